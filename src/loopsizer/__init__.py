@@ -1,0 +1,1 @@
+"""Sizing of a continuous-time delta-sigma modulator and its op-amps."""
