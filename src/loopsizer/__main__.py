@@ -1,0 +1,5 @@
+import sys
+
+from loopsizer.cli import main
+
+sys.exit(main())

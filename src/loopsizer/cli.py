@@ -1,0 +1,111 @@
+"""The loopsizer command: `loopsizer design SPEC` builds every view the specification asks for."""
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from loopsizer import render
+
+SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict}
+LAYOUT_SCRIPTS = {"sky130": Path("layout/sky130/opamp.tcl")}
+
+
+class SpecError(Exception):
+    """A specification that can't be used; the message names the key."""
+
+    def __init__(self, key, problem):
+        super().__init__(f"{key}: {problem}")
+        self.key = key
+
+
+def read_spec(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SpecError(str(path), "no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(str(path), f"not TOML ({error})") from None
+
+    for key, kind in SPEC_KEYS.items():
+        if key not in data:
+            raise SpecError(key, "missing")
+        value = data[key]
+        if kind is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise SpecError(key, f"{value!r} is not a positive number")
+        elif not isinstance(value, kind):
+            raise SpecError(key, f"{value!r} is not a {kind.__name__}")
+    unknown = set(data) - set(SPEC_KEYS)
+    if unknown:
+        raise SpecError(sorted(unknown)[0], "unknown key")
+    if data["kit"] not in render.KITS:
+        raise SpecError("kit", f"unknown kit {data['kit']!r}, expected one of {sorted(render.KITS)}")
+    if data["bandwidth_hz"] * 2 >= data["fs_hz"]:
+        raise SpecError("bandwidth_hz", "must be below fs_hz/2")
+    if "sizing" not in data["opamp"]:
+        raise SpecError("opamp.sizing", "missing")
+    if set(data["opamp"]) - {"sizing"}:
+        raise SpecError(f"opamp.{sorted(set(data['opamp']) - {'sizing'})[0]}", "unknown key")
+    return data
+
+
+def design(spec_path, layout=True):
+    """Render the op-amp's netlist and Magic parameters, then lay it out."""
+    spec = read_spec(spec_path)
+    sizing = spec["opamp"]["sizing"]
+    try:
+        kit, cell, _ = render.load(sizing)
+    except render.SizingError as error:
+        raise SpecError("opamp.sizing", f"{sizing}: {error}") from None
+    if kit != spec["kit"]:
+        raise SpecError("opamp.sizing", f"{sizing} is for kit {kit!r}, the specification for {spec['kit']!r}")
+
+    out = Path("build") / Path(spec_path).stem
+    render.write(sizing, out / "netlist" / f"{cell}.spice", out / "params.tcl")
+    if layout:
+        _magic(kit)
+    return out
+
+
+def _magic(kit):
+    if shutil.which("magic") is None:
+        raise RuntimeError("magic is not on PATH")
+    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    if not rcfile.is_file():
+        raise RuntimeError(f"no Magic set-up at {rcfile} (is PDK_ROOT right?)")
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(LAYOUT_SCRIPTS[kit])]
+    result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
+        raise RuntimeError(f"magic failed on {LAYOUT_SCRIPTS[kit]} (exit {result.returncode})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="loopsizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    design_parser = commands.add_parser("design", help="build the views of a specification")
+    design_parser.add_argument("spec")
+    design_parser.add_argument("--no-layout", action="store_true", help="render netlists only")
+    args = parser.parse_args(argv)
+
+    try:
+        out = design(args.spec, layout=not args.no_layout)
+    except SpecError as error:
+        print(f"loopsizer: {args.spec}: {error}", file=sys.stderr)
+        return 1
+    except RuntimeError as error:
+        print(f"loopsizer: {error}", file=sys.stderr)
+        return 1
+    print(f"loopsizer: {args.spec}: views in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+from pathlib import Path
+
+import pytest
+
+from loopsizer import cli
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = (ROOT / "specs/ctdsm_sky130.toml").read_text()
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "sizing/sky130").mkdir(parents=True)
+    (tmp_path / "sizing/sky130/opamp.toml").write_text((ROOT / "sizing/sky130/opamp.toml").read_text())
+    (tmp_path / "specs").mkdir()
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def run(project, text):
+    (project / "specs/ctdsm_sky130.toml").write_text(text)
+    return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"])
+
+
+def test_default_specification_renders(project):
+    assert run(project, SPEC) == 0
+    assert (project / "build/ctdsm_sky130/netlist/opamp.spice").is_file()
+    assert (project / "build/ctdsm_sky130/params.tcl").is_file()
+
+
+@pytest.mark.parametrize("text, key", [
+    (SPEC.replace("fs_hz = 32e6\n", ""), "fs_hz"),
+    (SPEC.replace("vdd = 1.8", 'vdd = "high"'), "vdd"),
+    (SPEC.replace("vdd = 1.8", "vdd = -1.8"), "vdd"),
+    (SPEC.replace('kit = "sky130"', 'kit = "nokit"'), "kit"),
+    (SPEC.replace("bandwidth_hz = 250e3", "bandwidth_hz = 16e6"), "bandwidth_hz"),
+    (SPEC.replace('sizing = "sizing/sky130/opamp.toml"', 'sizing = "sizing/none.toml"'), "opamp.sizing"),
+    ("order = 2\n" + SPEC, "order"),
+    (SPEC + "order = 2\n", "opamp.order"),
+])
+def test_malformed_specification_names_the_key(project, capsys, text, key):
+    assert run(project, text) == 1
+    message = capsys.readouterr().err.strip().splitlines()
+    assert len(message) == 1 and f": {key}: " in message[0]
+    assert not (project / "build").exists()
+
+
+def test_garbled_specification(project, capsys):
+    assert run(project, SPEC.replace("[opamp]", "[opamp")) == 1
+    assert "not TOML" in capsys.readouterr().err
+    assert not (project / "build").exists()
+
+
+def test_bad_sizing_behind_a_good_specification(project, capsys):
+    sizing = project / "sizing/sky130/opamp.toml"
+    sizing.write_text(sizing.read_text().replace("m = 8", 'm = "x"'))
+    assert run(project, SPEC) == 1
+    assert "tail.m" in capsys.readouterr().err
+    assert not (project / "build").exists()
