@@ -1,0 +1,31 @@
+* opamp_vx: input common-mode sweep of the integrator op-amp, outputs held balanced
+.param ibias=5u rnext=50k
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+iib vdd ibias {ibias}
+vx x 0 {vdd/2}
+
+* differential-only feedback holding the outputs balanced
+efb fb 0 outp outn 1
+rfb fb fbf 1
+cfb fbf 0 1e12
+ep inp x fbf 0 -0.5m
+en inn x fbf 0 0.5m
+rnp outp mid {rnext}
+rnn outn mid {rnext}
+
+xdut inp inn outp outn mid ibias vdd 0 opamp
+
+.control
+set num_threads=1
+save @m.xdut.xm0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+dc vx 0.5 1.6 0.005
+let tail_vds = @m.xdut.xm0.msky130_fd_pr__nfet_01v8[vds]
+let tail_vdsat = @m.xdut.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+let pair_vds = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]
+let pair_vdsat = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata vx.dat tail_vds tail_vdsat pair_vds pair_vdsat
+.endc
+.end

@@ -1,0 +1,107 @@
+import math
+
+import numpy as np
+import pytest
+
+from loopsizer import opamp
+
+SIZING = "sizing/sky130/opamp.toml"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch, request):
+    monkeypatch.chdir(request.config.rootpath)
+
+
+def test_mirror_currents():
+    from loopsizer import render
+    _, _, sizes = render.load(SIZING)
+    branch = opamp.currents(sizes, 5e-6)
+    assert branch["tail"] == pytest.approx(20e-6)
+    assert branch["sink"] == pytest.approx(27.5e-6)
+    assert branch["total"] <= 90e-6
+
+
+def test_resistor_against_the_kit_formula():
+    kit = {"res_high_po_ohm_sq": 325, "res_high_po_dl_um": 0.247, "res_high_po_head_ohm_um": 345.8}
+    single = opamp.resistor_ohm({"w": 0.69, "l": 16.0, "segments": 1}, kit)
+    assert single == pytest.approx(325 * 16.247 / 0.69 + 345.8 / 0.69)
+    assert opamp.resistor_ohm({"w": 0.69, "l": 16.0, "segments": 3}, kit) == pytest.approx(3 * single)
+
+
+def test_figures_takes_the_last_value():
+    text = "gain_db = 40\nnoise\ngain_db             =  6.03e+01\nugf_mhz = 56.5\n"
+    assert opamp.figures(text, ["gain_db", "ugf_mhz"]) == {"gain_db": 60.3, "ugf_mhz": 56.5}
+
+
+def test_figures_missing():
+    with pytest.raises(opamp.MeasureError, match="ugf_mhz"):
+        opamp.figures("gain_db = 60\n", ["gain_db", "ugf_mhz"])
+
+
+def test_figures_garbled():
+    with pytest.raises(opamp.MeasureError, match="gain_db"):
+        opamp.figures("gain_db = 6.0x1\n", ["gain_db"])
+
+
+def test_figures_not_finite():
+    with pytest.raises(opamp.MeasureError):
+        opamp.figures("gain_db = nan\n", ["gain_db"])
+
+
+@pytest.mark.parametrize("measured, inside", [(80.01, True), (79.99, False), (119.99, True), (120.01, False)])
+def test_agree_just_inside_and_past_each_limit(measured, inside):
+    assert opamp.agree(100.0, measured, 0.2) is inside
+
+
+def test_agree_is_relative_to_the_expected_value():
+    assert opamp.agree(100.0, 80.5, 0.2)
+    assert not opamp.agree(80.5, 100.0, 0.2)
+
+
+def test_agree_refuses_no_value():
+    with pytest.raises(opamp.MeasureError):
+        opamp.agree(0.0, 1.0, 0.2)
+    with pytest.raises(opamp.MeasureError):
+        opamp.agree(1.0, math.nan, 0.2)
+
+
+def sweep(low=0.85, high=1.12):
+    vx = np.linspace(0.5, 1.6, 111)
+    tail_vds = vx - 0.7
+    pair_vds = 1.3 - vx
+    # margins are zero exactly at the edges given
+    tail_vdsat = np.full_like(vx, low - 0.7 - 0.05)
+    pair_vdsat = np.full_like(vx, 1.3 - high - 0.05)
+    return vx, tail_vds, tail_vdsat, pair_vds, pair_vdsat
+
+
+def test_window_edges():
+    low, high = opamp.vx_window(*sweep(), margin=0.05)
+    assert low == pytest.approx(0.85) and high == pytest.approx(1.12)
+
+
+def test_window_with_edges_the_other_way_round():
+    low, high = opamp.vx_window(*sweep(low=0.95, high=1.02), margin=0.05)
+    assert low == pytest.approx(0.95) and high == pytest.approx(1.02)
+
+
+def test_no_window_when_the_edges_cross():
+    with pytest.raises(opamp.MeasureError, match="no window"):
+        opamp.vx_window(*sweep(low=1.1, high=0.9), margin=0.05)
+
+
+def test_edge_outside_the_sweep():
+    vx, tail_vds, tail_vdsat, pair_vds, pair_vdsat = sweep()
+    with pytest.raises(opamp.MeasureError):
+        opamp.vx_window(vx, tail_vds + 1.0, tail_vdsat, pair_vds, pair_vdsat, margin=0.05)
+    with pytest.raises(opamp.MeasureError):
+        opamp.vx_window(vx, tail_vds, tail_vdsat, pair_vds + 1.0, pair_vdsat, margin=0.05)
+
+
+def test_ragged_or_unordered_sweep():
+    vx, tail_vds, tail_vdsat, pair_vds, pair_vdsat = sweep()
+    with pytest.raises(opamp.MeasureError):
+        opamp.vx_window(vx[:-1], tail_vds, tail_vdsat, pair_vds, pair_vdsat, margin=0.05)
+    with pytest.raises(opamp.MeasureError):
+        opamp.vx_window(vx[::-1], tail_vds[::-1], tail_vdsat, pair_vds[::-1], pair_vdsat, margin=0.05)

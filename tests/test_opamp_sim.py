@@ -1,0 +1,40 @@
+"""The hand calculation and the input common-mode window against ngspice on the schematic."""
+
+import numpy as np
+import pytest
+
+from loopsizer import opamp, spice
+
+NETLIST = "netlist/sky130/opamp.spice"
+SIZING = "sizing/sky130/opamp.toml"
+DESIGN = "sizing/sky130/opamp_design.toml"
+SATURATION_MARGIN = 0.05
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch, request):
+    monkeypatch.chdir(request.config.rootpath)
+
+
+def ac(corner):
+    output, _ = spice.run("benches/opamp_ac.sp", corner, [NETLIST])
+    return opamp.figures(output, ["gain_db", "ugf_mhz", "pm_deg", "vx_v"])
+
+
+def test_hand_calculation_against_ac():
+    hand = opamp.hand(SIZING, DESIGN)
+    simulated = ac("tt")
+    assert opamp.agree(10 ** (hand["gain_db"] / 20), 10 ** (simulated["gain_db"] / 20), 0.2)
+    assert opamp.agree(hand["ugf_mhz"], simulated["ugf_mhz"], 0.2)
+
+
+def window(corner):
+    _, files = spice.run("benches/opamp_vx.sp", corner, [NETLIST], files=["vx.dat"])
+    data = np.loadtxt(files["vx.dat"].splitlines())
+    return opamp.vx_window(data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7], SATURATION_MARGIN)
+
+
+def test_bench_virtual_ground_inside_the_window_at_ss_cold():
+    low, high = window("ss_cold")
+    vx = ac("ss_cold")["vx_v"]
+    assert low < vx < high, f"Vx {vx:.3f} V outside {low:.3f} to {high:.3f} V"
