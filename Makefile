@@ -6,11 +6,17 @@ BUILD := build/$(basename $(notdir $(SPEC)))
 
 .PHONY: design netlist layout unit signoff test clean
 
+# Python packages, installed once per build folder
+DEPS := build/.deps
+$(DEPS):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy jinja2 matplotlib pytest
+	mkdir -p build && touch $@
+
 # main job: every view of the default specification
-design:
+design: $(DEPS)
 	$(PYTHON) -m loopsizer design $(SPEC)
 
-netlist:
+netlist: $(DEPS)
 	$(PYTHON) -m loopsizer design $(SPEC) --no-layout
 
 # committed netlist, regenerated from the sizing data
@@ -19,7 +25,7 @@ netlist/sky130/opamp.spice: sizing/sky130/opamp.toml src/loopsizer/templates/sky
 
 layout: design
 
-unit:
+unit: $(DEPS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 signoff: design

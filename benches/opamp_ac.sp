@@ -39,15 +39,18 @@ cin outn 0 {cint}
 cwp outp 0 {cwire}
 cwn outn 0 {cwire}
 
-xdut inp inn outp outn mid ibias vdd 0 opamp
+* supply of the op-amp alone, for its current
+vsupply vdd vdd_opamp 0
+
+xdut inp inn outp outn mid ibias vdd_opamp 0 opamp
 
 .control
 set num_threads=1
 op
 let vx_v = v(inp)
 let vocm_v = (v(outp) + v(outn))/2
-let idd_ua = -i(vdd)*1e6
-print vx_v vocm_v idd_ua
+let opamp_idd_ua = (i(vsupply) + @iib[dc])*1e6
+print vx_v vocm_v opamp_idd_ua
 ac dec 50 1 1g
 let gain = v(outp) - v(outn)
 meas ac gain_db find vdb(gain) at=10

@@ -1,0 +1,94 @@
+Integrator op-amp
+=================
+
+The op-amp of both integrators is a fully differential two-stage Miller amplifier. An NMOS pair (XM1, XM2) with its tail XM0 drives PMOS current-source loads (XM3, XM4). The second stage is a PMOS common source (XM5, XM6) with NMOS sinks (XM7, XM8). Each side is compensated by a MIM capacitor Cc in series with a res_high_po nulling resistor Rz. All currents are mirrored from one diode (XMB) fed at the ``ibias`` pin.
+
+The common-mode feedback senses the outputs through two res_high_po strings (XRS1, XRS2) into the node ``sense``. An NMOS pair (XM9, XM10) compares ``sense`` with ``vcm`` and its diode load XM12 drives the gates of the first-stage loads. The CMFB therefore acts through the first stage, and Cc compensates the common-mode loop in the same way as the differential one. A second-stage CMFB at the sinks was not chosen because it would leave the first-stage common mode undefined.
+
+The sizes live in ``sizing/sky130/opamp.toml``. The netlist ``netlist/sky130/opamp.spice`` and the Magic parameters are both rendered from that file.
+
+Ports
+-----
+
+===========  =========  ==========================================================
+Port         Direction  Description
+===========  =========  ==========================================================
+inp, inn     in         inputs, at the raised virtual ground Vx
+outp, outn   out        outputs, common mode held at ``vcm``
+vcm          in         output common-mode reference, vdd/2
+ibias        in         bias current into the diode XMB, 5 uA nominal
+vdd, vss     supply     1.8 V and ground
+===========  =========  ==========================================================
+
+Why the inputs sit above mid-supply
+-----------------------------------
+
+With the DAC switching between the rails and the input at vdd/2, the virtual grounds would sit near vdd/2. At ss and -40 C the nfet_01v8 threshold is about 0.71 V and the pfet_01v8 threshold about 1.10 V, so neither input pair fits around 0.81 V at 1.62 V. We use an NMOS pair and raise Vx with a pull-up resistor from each virtual ground to vdd. With the provisional 50 kOhm input and DAC resistors and 100 kOhm pull-ups, Vx = 0.6 vdd (1.08 V at tt, 0.972 V at ss_cold, 1.188 V at ff_hot). The first-stage outputs then sit one PMOS Vsg below vdd, which keeps the pair out of triode.
+
+The CMFB pair runs at ``vcm`` itself. At ss_cold it is in weak inversion with about 0.12 V left across its tail, which leaves the tail in triode there. This moves the sensed level by a few millivolts and does no harm.
+
+Sizing
+------
+
+Branch currents follow from the mirror ratios of the 5 uA bias. They add up to 85 uA with the CMFB and the bias diode, against the 90 uA that the current budget gives each integrator op-amp. The next integrator's input resistors feed 7.2 uA of the sinks' current, so the op-amp draws 78 uA from vdd at tt (opamp_idd_ua of the opamp_ac bench).
+
+==========  ========  =========  ======  =========  =====  =========================================
+Group       Devices   Type       W (um)  L (um)     m      Current and role
+==========  ========  =========  ======  =========  =====  =========================================
+bias        XMB       nfet_01v8  2       1          2      5 uA, mirror reference
+tail        XM0       nfet_01v8  2       1          8      20 uA
+pair        XM1, XM2  nfet_01v8  4       0.5        4      10 uA each, gm/ID = 20.7 (weak inversion)
+load        XM3, XM4  pfet_01v8  2       1          4      10 uA each, gm/ID = 9.8
+driver      XM5, XM6  pfet_01v8  4       0.5        12     23.9 uA each, gm/ID = 15.1
+sink        XM7, XM8  nfet_01v8  2       1          11     27.5 uA each
+cm_pair     XM9, XM10 nfet_01v8  4       1          4      2.5 uA each
+cm_tail     XM11      nfet_01v8  2       1          2      5 uA
+cm_load     XM12,13   pfet_01v8  2       1          1      2.5 uA each, a quarter of the load's width
+zero        XRZ1, 2   res_high_po 0.69   16         1      8.2 kOhm
+sense       XRS1, 2   res_high_po 0.35   30 x 5     --     145 kOhm per side
+miller      XCC1, 2   cap_mim_m3_1 18    18         --     0.66 pF
+==========  ========  =========  ======  =========  =====  =========================================
+
+The input pair runs in weak inversion for the most gm per current. Its length of 0.5 um keeps the first pole's parasitics small. The loads and mirrors use 1 um for output resistance and matching. The CMFB diode has a quarter of the load's width and carries a quarter of its current, so the loads carry exactly half the tail current when ``sense`` equals ``vcm``.
+
+The next integrator's input resistor sources (Vx - vcm)/50 kOhm = 3.6 uA into each output at tt, so the driver carries 27.5 - 3.6 = 23.9 uA.
+
+Hand calculation
+----------------
+
+The small-signal figures are the kit's values at each device's bias (``sizing/sky130/opamp_design.toml``), taken from a ``.op`` of the schematic at tt. The gm/ID tables that will replace them come with the sizer. Capacitances are the kit's 2 fF/um² for MIM, and res_high_po is 325 Ohm/sq plus its head resistance.
+
+Gain. The first stage gives gm1/(gds1 + gds3) with gds/ID = 0.205 /V for the pair and 0.026 /V for the load, so A1 = 39.0 dB. Each output sees the next integrator's 50 kOhm, the 145 kOhm sense string and the drains of XM5 and XM7 (gds/ID = 0.113 and 0.097 /V). With gm5 = 361 uS that gives A2 = 21.0 dB. The loaded DC gain is 60.0 dB.
+
+Unity-gain frequency. gm1/(2 pi Cc) = 207 uS/(2 pi 0.659 pF) = 50 MHz. The load of 0.5 pF integrating capacitor, 0.2 pF wiring and 0.05 pF of junctions, with C1 = 0.12 pF at the first-stage output, puts the second pole at gm5/(2 pi (CL + C1)) = 66 MHz. Rz = 8.2 kOhm is larger than 1/gm5 = 2.8 kOhm, so the zero sits in the left half plane at 1/(2 pi Cc (Rz - 1/gm5)) = 45 MHz. It lifts the magnitude near crossover, and the third pole 1/(2 pi Rz C1) = 163 MHz lowers it. The magnitude crosses unity at 57.8 MHz.
+
+Phase margin. The same poles and zero give 81 degrees. The schematic shows 71 degrees at tt, because the sense string's pole and the CMFB loop add phase lag that the hand calculation leaves out. We keep Rz well above 1/gm5 across corners so the zero stays in the left half plane.
+
+=============  ==============  ================  =========
+Figure         Hand, tt        ngspice .ac, tt   Limit
+=============  ==============  ================  =========
+gain           60.0 dB         60.3 dB           >= 50 dB
+UGF            57.8 MHz        56.5 MHz          >= 32 MHz
+phase margin   81 deg          71 deg            >= 50 deg
+=============  ==============  ================  =========
+
+The ngspice column is ``benches/opamp_ac.sp`` on the schematic at tt, run by ``signoff sim signoff/ctdsm_sky130.toml opamp_ac --schematic``. ``tests/test_opamp_sim.py`` holds the hand gain (in V/V) and UGF to that run within 20 %. The schematic gives 59.5 dB, 70.6 MHz and 66 degrees at ss_cold, and 59.0 dB, 42.8 MHz and 75 degrees at ff_hot, from the same command. UGF is lowest at ff_hot because gm/ID of the weakly inverted pair falls with temperature while the bench holds ibias constant.
+
+Input common-mode window
+------------------------
+
+The window is bounded below by the tail leaving saturation and above by the input pair entering triode against the first-stage outputs. ``benches/opamp_vx.sp`` sweeps the input common mode with the outputs held balanced, and we put each edge where the device keeps 50 mV over its Vdsat.
+
+==========  ===========  ============  ========
+Corner      Lower edge   Upper edge    Vx
+==========  ===========  ============  ========
+ss_cold     0.855 V      1.134 V       0.972 V
+tt          0.810 V      1.420 V       1.080 V
+==========  ===========  ============  ========
+
+At ff_hot the pair stays saturated up to the top of the sweep (1.6 V). ``tests/test_opamp_sim.py`` checks that the Vx the opamp_ac bench sets at ss_cold lies inside the ss_cold window. Vx has 117 mV to the lower edge and 162 mV to the upper one there.
+
+Testbench
+---------
+
+``benches/opamp_ac.sp`` loads each output with the first integrator's provisional passives as deck parameters: 50 kOhm to the next virtual ground, a 0.5 pF integrating capacitor and 0.2 pF of wiring. The inputs are biased through the input, DAC and pull-up resistors, so the op-amp sits at the Vx it will see in the loop. A differential-only DC feedback (a VCVS on the output difference into a 1e12 F low-pass and back into the inputs as a current) keeps the outputs balanced at DC and leaves the common mode to the resistors. The integrating capacitor is tied to ground, which is what it looks like from the output with the loop open. The bench prints gain_db, ugf_mhz and pm_deg, and also vx_v, vocm_v and opamp_idd_ua (the op-amp's own supply current with ibias) for reference.

@@ -1,0 +1,46 @@
+# loopsizer
+
+loopsizer sizes a second-order continuous-time delta-sigma modulator and its integrator op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
+
+The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off. The other steps are listed as open items in `signoff/pending`.
+
+## Commands
+
+Set up a fresh machine and run the main job on the default specification:
+
+    make design
+
+Run the unit tests, build every netlist and layout from source, and run sign-off:
+
+    make test
+
+`.ci/run` installs what the tests use and calls `make test`.
+
+## What the project needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches at every corner and the planted faults. It is installed on the machine, not in this repository. Only a last line of `SIGNOFF PASS` is signed off |
+| ngspice | benches and the unit tests' simulations |
+| Magic | layout, with the SKY130 device generators |
+| Netgen | LVS, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| SKY130 PDK | models and rules, found under `$PDK_ROOT/sky130A` |
+
+Python 3.11 with numpy, scipy, jinja2, matplotlib and pytest. Every package the plan names is served, so nothing was replaced. `tomllib` from the standard library reads the TOML files.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `specs/` | specifications; `ctdsm_sky130.toml` is the default |
+| `sizing/sky130/` | device sizes of each cell and the design point of its hand calculation |
+| `src/loopsizer/` | the flow, its netlist templates and checks |
+| `netlist/sky130/` | rendered netlists, committed and compared with the ones CI builds |
+| `layout/sky130/` | Magic scripts that draw each cell |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes, the op-amp hand calculation and the design-review table |
+| `runs/` | records of sign-off runs and their cost |
+
+Built files go to `build/`, which is never committed.
