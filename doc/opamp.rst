@@ -25,7 +25,7 @@ Why the inputs sit above mid-supply
 
 With the DAC switching between the rails and the input at vdd/2, the virtual grounds would sit near vdd/2. At ss and -40 C the nfet_01v8 threshold is about 0.71 V and the pfet_01v8 threshold about 1.10 V, so neither input pair fits around 0.81 V at 1.62 V. We use an NMOS pair and raise Vx with a pull-up resistor from each virtual ground to vdd. With the provisional 50 kOhm input and DAC resistors and 100 kOhm pull-ups, Vx = 0.6 vdd (1.08 V at tt, 0.972 V at ss_cold, 1.188 V at ff_hot). The first-stage outputs then sit one PMOS Vsg below vdd, which keeps the pair out of triode.
 
-The CMFB pair runs at ``vcm`` itself. At ss_cold it is in weak inversion with about 0.12 V left across its tail, which leaves the tail in triode there. This moves the sensed level by a few millivolts and does no harm.
+The CMFB pair runs at ``vcm`` itself. At ss_cold it is in weak inversion with 0.12 V left across its tail, which puts the tail near triode there. A lower tail current only moves the balance point of the pair by a few millivolts.
 
 Sizing
 ------
@@ -41,7 +41,7 @@ pair        XM1, XM2  nfet_01v8  4       0.5        4      10 uA each, gm/ID = 2
 load        XM3, XM4  pfet_01v8  2       1          4      10 uA each, gm/ID = 9.8
 driver      XM5, XM6  pfet_01v8  4       0.5        12     23.9 uA each, gm/ID = 15.1
 sink        XM7, XM8  nfet_01v8  2       1          11     27.5 uA each
-cm_pair     XM9, XM10 nfet_01v8  4       1          4      2.5 uA each
+cm_pair     XM9, XM10 nfet_01v8  4       0.5        2      2.5 uA each
 cm_tail     XM11      nfet_01v8  2       1          2      5 uA
 cm_load     XM12,13   pfet_01v8  2       1          1      2.5 uA each, a quarter of the load's width
 zero        XRZ1, 2   res_high_po 0.69   16         1      8.2 kOhm
@@ -87,6 +87,11 @@ tt          0.810 V      1.420 V       1.080 V
 ==========  ===========  ============  ========
 
 At ff_hot the pair stays saturated up to the top of the sweep (1.6 V). ``tests/test_opamp_sim.py`` checks that the Vx the opamp_ac bench sets at ss_cold lies inside the ss_cold window. Vx has 117 mV to the lower edge and 162 mV to the upper one there.
+
+Common-mode loop
+----------------
+
+The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers the pole sat near 30 MHz and a 50 mV step on ``vcm`` overshot by 28 %. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp closed in its integrator, and ``tests/test_opamp_sim.py`` requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 5.0 % at tt, 4.5 % at ss_cold and 4.8 % at ff_hot.
 
 Testbench
 ---------

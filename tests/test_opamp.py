@@ -105,3 +105,25 @@ def test_ragged_or_unordered_sweep():
         opamp.vx_window(vx[:-1], tail_vds, tail_vdsat, pair_vds, pair_vdsat, margin=0.05)
     with pytest.raises(opamp.MeasureError):
         opamp.vx_window(vx[::-1], tail_vds[::-1], tail_vdsat, pair_vds[::-1], pair_vdsat, margin=0.05)
+
+
+def test_overshoot():
+    assert opamp.overshoot(0.90, 0.95, 0.96) == pytest.approx(0.2)
+    assert opamp.overshoot(0.90, 0.95, 0.94) == 0.0
+
+
+def test_overshoot_refuses_a_falling_or_flat_step():
+    with pytest.raises(opamp.MeasureError):
+        opamp.overshoot(0.95, 0.90, 0.96)
+    with pytest.raises(opamp.MeasureError):
+        opamp.overshoot(0.90, 0.90, 0.96)
+
+
+def test_overshoot_refuses_no_value():
+    with pytest.raises(opamp.MeasureError):
+        opamp.overshoot(0.90, math.nan, 0.96)
+
+
+def test_figures_after_a_measure_with_its_time():
+    text = "cm_peak             =  9.543234e-01 at=  2.221000e-07\n"
+    assert opamp.figures(text, ["cm_peak"]) == {"cm_peak": 0.9543234}

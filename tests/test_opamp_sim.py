@@ -9,6 +9,9 @@ NETLIST = "netlist/sky130/opamp.spice"
 SIZING = "sizing/sky130/opamp.toml"
 DESIGN = "sizing/sky130/opamp_design.toml"
 SATURATION_MARGIN = 0.05
+CM_STEP_V = 0.05
+CM_OVERSHOOT = 0.15
+CM_ERROR_V = 0.01
 
 
 @pytest.fixture(autouse=True)
@@ -38,3 +41,13 @@ def test_bench_virtual_ground_inside_the_window_at_ss_cold():
     low, high = window("ss_cold")
     vx = ac("ss_cold")["vx_v"]
     assert low < vx < high, f"Vx {vx:.3f} V outside {low:.3f} to {high:.3f} V"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_common_mode_step_settles(corner):
+    output, _ = spice.run("benches/opamp_cmstep.sp", corner, [NETLIST])
+    cm = opamp.figures(output, ["cm_start", "cm_peak", "cm_final"])
+    vdd = spice.CORNERS[corner]["vdd"]
+    assert abs(cm["cm_start"] - vdd / 2) < CM_ERROR_V
+    assert abs(cm["cm_final"] - (vdd / 2 + CM_STEP_V)) < CM_ERROR_V
+    assert opamp.overshoot(cm["cm_start"], cm["cm_final"], cm["cm_peak"]) < CM_OVERSHOOT

@@ -18,7 +18,7 @@ from scipy.optimize import brentq
 
 from loopsizer import render
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?$")
 
 
 class MeasureError(Exception):
@@ -159,3 +159,16 @@ def vx_window(vx, tail_vds, tail_vdsat, pair_vds, pair_vdsat, margin):
         raise MeasureError(f"no window: the pair leaves saturation at {high:.3f} V, "
                            f"below the tail's edge at {low:.3f} V")
     return low, high
+
+
+def overshoot(start, final, peak):
+    """Overshoot of a rising step as a fraction of the step."""
+    for value in (start, final, peak):
+        if not math.isfinite(value):
+            raise MeasureError(f"{value} is not finite")
+    step = final - start
+    if step <= 0:
+        raise MeasureError(f"the output did not rise ({start} to {final})")
+    if peak < start:
+        raise MeasureError(f"peak {peak} lies below the start {start}")
+    return max(peak - final, 0.0) / step
