@@ -62,7 +62,7 @@ Gain. The first stage gives gm1/(gds1 + gds3) with gds/ID = 0.205 /V for the pai
 
 Unity-gain frequency. gm1/(2 pi Cc) = 207 uS/(2 pi 0.659 pF) = 50 MHz. The load of 0.5 pF integrating capacitor, 0.2 pF wiring and 0.05 pF of junctions, with C1 = 0.12 pF at the first-stage output, puts the second pole at gm5/(2 pi (CL + C1)) = 66 MHz. Rz = 8.2 kOhm is larger than 1/gm5 = 2.8 kOhm, so the zero sits in the left half plane at 1/(2 pi Cc (Rz - 1/gm5)) = 45 MHz. It lifts the magnitude near crossover, and the third pole 1/(2 pi Rz C1) = 163 MHz lowers it. The magnitude crosses unity at 57.8 MHz.
 
-Phase margin. The same poles and zero give 81 degrees. The schematic shows 71 degrees at tt, because the sense string's pole and the CMFB loop add phase lag that the hand calculation leaves out. We keep Rz well above 1/gm5 across corners so the zero stays in the left half plane.
+Phase margin. The same poles and zero give 81 degrees. The schematic shows 71 degrees at tt, because of parasitic poles that the hand calculation leaves out, chiefly the gate-drain capacitance of the drivers and the drains on the first-stage output. We keep Rz well above 1/gm5 across corners so the zero stays in the left half plane.
 
 =============  ==============  ================  =========
 Figure         Hand, tt        ngspice .ac, tt   Limit
