@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC ?= specs/ctdsm_sky130.toml
 BUILD := build/$(basename $(notdir $(SPEC)))
 
-.PHONY: design netlist layout unit signoff test clean
+.PHONY: design netlist layout unit signoff test record clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -34,6 +34,12 @@ signoff: design
 	@cat signoff/pending
 
 test: unit signoff
+
+# cost record of one whole sign-off run, committed under runs/
+record: design
+	start=$$(date +%s); signoff run signoff/ctdsm_sky130.toml; end=$$(date +%s); \
+	$(PYTHON) runs/record.py ctdsm_sky130 --seconds $$((end - start)) --cores $$(nproc) \
+		--out runs/ctdsm_sky130_signoff.md
 
 clean:
 	rm -rf build
