@@ -78,12 +78,12 @@ The plan was read by three reviewers before design work started, each hunting on
      - CI measures the SG13G2 rows with ``signoff sim`` on the schematic until its layout exists.
      - ``loopsizer:review:R13``. ``signoff/ctdsm_sg13g2.toml`` validates and has no bench yet
    * - R14
-     - With the summer's outputs at 0 V on power-up its virtual grounds fall and its NMOS pair may not turn on. On the project's op-amp in a summer of noise gain 2 at ss_cold, outputs forced to 0 V start at Vx = 0.65 V and recover in 0.45 us, because the CMFB turns the first-stage loads off and the pair's subthreshold current pulls the first stage down. Recovery slows about 30 times for every 0.15 V less starting Vx. With the summer's inputs also at 0 V (integrators not up yet) Vx starts at 0.32 V and the outputs had not recovered after 2 ms.
+     - With the summer's outputs at 0 V on power-up its virtual grounds fall and its NMOS pair may not turn on. On the project's op-amp in a summer of noise gain 2 at ss_cold, outputs forced to 0 V start at Vx = 0.65 V and settle in 0.41 us, because the CMFB turns the first-stage loads off and the pair's subthreshold current pulls the first stage down. Recovery slows about 30 times for every 0.15 V less starting Vx. With the summer's inputs also at 0 V (integrators not up yet) Vx starts at 0.32 V and the outputs had not recovered after 2 ms (``studies/summer_startup``).
      - serious
      - The summer's sizing checks its Vx at ss_cold with all inputs and outputs at 0 V and keeps it above the pair's threshold, or the summer gets a start-up path that does not rely on leakage. Power-up runs on the all-transistor view at all three corners from 0 V, with a fixed settling limit.
      - ``loopsizer:review:R14``
    * - R15
-     - With a finite summer pole wp the three coefficients a1, a2 and kb can't match the prototype at every sample. For H(z) = (2z^-1 - z^-2)/(1 - z^-1)^2 and both DACs at T/2, matching every sample from n = 2 forces a first sample of 9/8 instead of 2. The resulting loop filter has poles at 1, 1, exp(-wp T) and 0, so the NTF has four poles, which the plan does not choose.
+     - With a finite summer pole wp the three coefficients a1, a2 and kb can't match the prototype at every sample. For H(z) = (2z^-1 - z^-2)/(1 - z^-1)^2 and both DACs at T/2, matching every sample from n = 2 forces a first sample of 9/8 instead of 2. The resulting loop filter has poles at 1, 1, exp(-wp T) and 0, so the NTF has four poles, which the plan does not choose (``studies/summer_pole``).
      - serious
      - The conversion matches the first sample and the offset and slope of the response, and reports the remaining summer term, which decays as exp(-wp T n). The CT response is checked to 1e-9 against the conversion's own exact DT equivalent with the summer pole, and the behavioural study judges the four-pole NTF over the summer pole's spread.
      - ``loopsizer:review:R15``

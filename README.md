@@ -27,7 +27,7 @@ Run the unit tests, build every netlist and layout from source, and run sign-off
 | KLayout | the kit's DRC deck, run by `signoff` |
 | SKY130 PDK | models and rules, found under `$PDK_ROOT/sky130A` |
 
-Python 3.11 with numpy, scipy, jinja2, matplotlib and pytest. Every package the plan names is served, so nothing was replaced. `tomllib` from the standard library reads the TOML files.
+Python 3.11 with numpy, scipy, jinja2, matplotlib and pytest. The study in `studies/summer_pole` also needs sympy. Every package the plan names is served, so nothing was replaced. `tomllib` from the standard library reads the TOML files.
 
 ## Layout of the repository
 
@@ -42,5 +42,6 @@ Python 3.11 with numpy, scipy, jinja2, matplotlib and pytest. Every package the 
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes, the op-amp hand calculation and the design-review table |
 | `runs/` | records of sign-off runs and their cost |
+| `studies/` | design studies that back rows of the design-review table |
 
 Built files go to `build/`, which is never committed.
