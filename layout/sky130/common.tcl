@@ -376,24 +376,60 @@ proc lay::bank_reach {l top_level bottom_level} {
 
 # Channel
 #
-# Spines are ordered as given, left to right, starting at x. Every run is
-# extended to its spine and dropped onto it with a via. Returns a dict of
-# net -> {x ymin ymax}.
+# Every net gets one vertical metal3 spine, spanning the runs that end on it.
+# Spines whose spans do not overlap share a column, taken left to right in
+# the order the nets are given, from x. Runs are extended to their spine and
+# dropped onto it with a via; they only cross other spines on metal2 or
+# metal4. Returns a dict of net -> {x ymin ymax}.
 proc lay::channel {nets x} {
     variable runs
     variable spine_pitch
-    set spines [dict create]
-    set sx [grid [+ $x 0.17]]
-    foreach net $nets {
-        dict set spines $net [list $sx 1e9 -1e9]
-        set sx [grid [+ $sx $spine_pitch]]
-    }
+
+    # spans
+    set spans [dict create]
     foreach entry $runs {
-        lassign $entry net layer y xs
-        if {![dict exists $spines $net]} {
+        lassign $entry net layer y
+        if {$net ni $nets} {
             error "net $net has no spine"
         }
-        lassign [dict get $spines $net] px ymin ymax
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] ymin ymax
+            dict set spans $net [list [expr {min($ymin, $y)}] [expr {max($ymax, $y)}]]
+        } else {
+            dict set spans $net [list $y $y]
+        }
+    }
+
+    # columns, with room above each spine for its label
+    set tops {}
+    set spines [dict create]
+    foreach net $nets {
+        if {![dict exists $spans $net]} {
+            error "spine $net has no connection"
+        }
+        lassign [dict get $spans $net] ymin ymax
+        set mid [/ [+ $ymin $ymax] 2.0]
+        set ymin [expr {min($ymin - 0.2, $mid - 0.4)}]
+        set ymax [expr {max($ymax + 0.2, $mid + 0.4)}]
+        set column 0
+        while {$column < [llength $tops] && [lindex $tops $column 0] < $ymax + 1.0 \
+                && [lindex $tops $column 1] > $ymin - 1.0} {
+            incr column
+        }
+        set px [grid [+ $x 0.17 [* $column $spine_pitch]]]
+        if {$column == [llength $tops]} {
+            lappend tops [list $ymin $ymax]
+        } else {
+            lassign [lindex $tops $column] low high
+            lset tops $column [list [expr {min($low, $ymin)}] [expr {max($high, $ymax)}]]
+        }
+        rect m3 [- $px 0.17] $ymin [+ $px 0.17] $ymax
+        dict set spines $net [list $px $ymin $ymax]
+    }
+
+    foreach entry $runs {
+        lassign $entry net layer y xs
+        set px [lindex [dict get $spines $net] 0]
         if {$layer eq "m2"} {
             rect m2 $xs [- $y 0.14] [+ $px 0.185] [+ $y 0.14]
             via2 $px $y
@@ -401,18 +437,6 @@ proc lay::channel {nets x} {
             rect m4 $xs [- $y 0.2] [+ $px 0.2] [+ $y 0.2]
             via3 $px $y
         }
-        dict set spines $net [list $px [expr {min($ymin, $y)}] [expr {max($ymax, $y)}]]
-    }
-    dict for {net spine} $spines {
-        lassign $spine px ymin ymax
-        if {$ymin > $ymax} {
-            error "spine $net has no connection"
-        }
-        set mid [/ [+ $ymin $ymax] 2.0]
-        set ymin [expr {min($ymin - 0.2, $mid - 0.4)}]
-        set ymax [expr {max($ymax + 0.2, $mid + 0.4)}]
-        rect m3 [- $px 0.17] $ymin [+ $px 0.17] $ymax
-        dict set spines $net [list $px $ymin $ymax]
     }
     return $spines
 }

@@ -25,12 +25,12 @@ proc build {root ports} {
         [list [lay::pair_cell pfet load d1 d2 cmfb cmfb vdd vdd]] \
         [list [lay::pair_cell pfet driver outp outn d1 d2 vdd vdd]]]
     set nmos [list \
-        [list [lay::pair_cell nfet sink outp outn ibias ibias vss vss]] \
         [list [lay::pair_cell nfet pair d1 d2 inp inn tail vss 1]] \
         [list [lay::pair_cell nfet cm_pair cmfb cref sense vcm ctail vss]] \
         [list [lay::single_cell nfet bias ibias ibias vss vss] \
               [lay::single_cell nfet tail tail ibias vss vss] \
-              [lay::single_cell nfet cm_tail ctail ibias vss vss]]]
+              [lay::single_cell nfet cm_tail ctail ibias vss vss]] \
+        [list [lay::pair_cell nfet sink outp outn ibias ibias vss vss]]]
 
     set top 0.0
     set well_right 0.0
@@ -121,9 +121,7 @@ proc build {root ports} {
 
 if {[catch {build $root $ports} message]} {
     puts stderr "opamp: $message"
-    if {[info exists ::env(LAYOUT_TRACE)]} {
-        puts stderr $::errorInfo
-    }
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt
