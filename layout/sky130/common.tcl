@@ -1,19 +1,16 @@
 # Placement and routing procedures shared by the sky130 analog cells.
 #
-# A cell is built as a stack of rows, each row made of kit generator cells
-# (guard-ringed transistors or resistor banks). Every row brings its nets out
-# as horizontal metal2 runs that end on a channel of vertical metal3 spines at
-# the right of the stack, one spine per net. Capacitors reach the spines on
-# metal4. Coordinates are in um, and the generator cells are centred on their
-# origin.
+# A cell is a stack of rows of kit generator cells (guard-ringed transistors
+# or resistor banks). Every row brings its nets out as horizontal metal2 runs
+# that end on vertical metal3 spines in a channel at the right of the stack,
+# and capacitors reach the spines on metal4. Coordinates are in um.
 
 namespace eval lay {
     namespace path {::tcl::mathop ::tcl::mathfunc}
 
-    # runs to the channel: {net layer y x}, and the right edge of everything drawn
+    # runs to the channel as {net layer y x}, right edge of all cells
     variable runs {}
     variable right -1e9
-    variable left 1e9
 
     # spine pitch, metal2 track pitch
     variable spine_pitch 0.7
@@ -39,11 +36,9 @@ proc lay::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc lay::extent {x1 x2} {
+proc lay::extent {x} {
     variable right
-    variable left
-    set right [expr {max($right, $x1, $x2)}]
-    set left [expr {min($left, $x1, $x2)}]
+    set right [expr {max($right, $x)}]
 }
 
 # via1 with its metal1 landing stretched along one axis (h or v)
@@ -69,7 +64,7 @@ proc lay::via3 {x y} {
     rect via3 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
 }
 
-# A horizontal run on metal2 (or metal4) from x toward the channel, finished later
+# Horizontal run from x to the spine of net, drawn with the channel
 proc lay::run {net layer y x} {
     variable runs
     lappend runs [list $net $layer [grid $y] [grid $x]]
@@ -94,15 +89,18 @@ proc lay::place {cell x y} {
 # finger), contacts (net of every diffusion contact, nf+1 of them), supply,
 # and dummies (1 for an isolated dummy finger at each end, tied to supply).
 # Gates are contacted on top only, so the diffusion strips can run down
-# through the guard ring to the tracks below.
+# through the guard ring to the tracks below. The offsets in mos_frame repeat
+# the generator's own arithmetic (contact, gate and ring spacings), so our
+# vias land on its contacts; they hold for gate lengths of 0.36 um and up.
 
 proc lay::gate_offset {type} {
     return [expr {$type eq "pfet" ? 0.32 : 0.275}]
 }
 
-proc lay::pair_cell {type size netA netB gateA gateB source supply {dummies 0}} {
+# Two devices of one size group, fingers in the order A B B A A B B A ...
+proc lay::pair_cell {type group drainA drainB gateA gateB source supply {dummies 0}} {
     upvar #0 size params
-    set m $params($size.m)
+    set m $params($group.m)
     set nf [expr {2 * $m}]
     set gates {}
     for {set f 0} {$f < $nf} {incr f} {
@@ -114,25 +112,25 @@ proc lay::pair_cell {type size netA netB gateA gateB source supply {dummies 0}} 
         if {$c % 2} {
             lappend contacts $source
         } else {
-            lappend contacts [expr {($c / 2) % 2 == 0 ? $netA : $netB}]
+            lappend contacts [expr {($c / 2) % 2 == 0 ? $drainA : $drainB}]
         }
     }
-    return [dict create type $type w $params($size.w) l $params($size.l) nf $nf \
+    return [dict create type $type w $params($group.w) l $params($group.l) nf $nf \
         gates $gates contacts $contacts supply $supply dummies $dummies]
 }
 
-proc lay::single_cell {type size drain gate source supply} {
+proc lay::single_cell {type group drain gate source supply} {
     upvar #0 size params
-    set nf $params($size.m)
+    set nf $params($group.m)
     set contacts {}
     for {set c 0} {$c <= $nf} {incr c} {
         lappend contacts [expr {$c % 2 ? $drain : $source}]
     }
-    return [dict create type $type w $params($size.w) l $params($size.l) nf $nf \
+    return [dict create type $type w $params($group.w) l $params($group.l) nf $nf \
         gates [lrepeat $nf $gate] contacts $contacts supply $supply dummies 0]
 }
 
-# Derived sizes of a transistor cell: finger pitch, core width, ring box
+# Finger pitch, core width and ring size of a transistor cell
 proc lay::mos_frame {spec} {
     dict with spec {}
     set gtp [gate_offset $type]
@@ -145,7 +143,7 @@ proc lay::mos_frame {spec} {
     }
     set gx [+ $corex [* 2 $side]]
     set gy [+ $corey 0.69]
-    # gate centre line sits below the cell origin because only the top has contacts
+    # The gate center sits below the cell origin, since only the top has contacts.
     set yc [grid [expr {-($gtp + 0.035) / 2.0}]]
     return [dict create pitch $pitch corex $corex gx $gx gy $gy yc $yc gtp $gtp]
 }
@@ -155,8 +153,9 @@ proc lay::mos_halfwidth {spec} {
     return [expr {[dict get [mos_frame $spec] gx] / 2.0 + 0.2}]
 }
 
-# Draw one transistor cell centred at x, with its ring bottom at ybottom.
-# Returns a dict of the track requests: net -> list of x of the strips to land.
+# Draw one transistor cell centered at x, with its ring bottom at ybottom.
+# Adds the strips to land on the tracks below to the dict tracks
+# (net -> list of {x ytop}) and returns it.
 proc lay::mos_cell {spec x ybottom tracks} {
     variable track_pitch
     dict with spec {}
@@ -169,7 +168,7 @@ proc lay::mos_cell {spec x ybottom tracks} {
     set cell [generate $device {*}$common nf $nf guard 1 viagl 100 viagr 100 \
         {*}[expr {$dummies ? [list set_x_to_guard [+ $l 1.285]] : {}}]]
     place $cell $x $y
-    extent [- $x [/ $gx 2.0] 0.3] [+ $x [/ $gx 2.0] 0.3]
+    extent [+ $x [/ $gx 2.0] 0.3]
 
     set gate_y [grid [+ $y $yc [/ $w 2.0] $gtp]]
     set strap_a [+ $gate_y 0.015]
@@ -178,29 +177,27 @@ proc lay::mos_cell {spec x ybottom tracks} {
     set first_c [+ $x [* -0.5 $nf $pitch]]
     set strip_bottom [+ $y $yc [/ $w -2.0]]
 
-    # gate straps, the first net on the pads, any second one lifted above
-    set nets [lsort -unique $gates]
+    # gate straps, a second gate net lifted one track above the pads
     set upper {}
-    if {[llength $nets] > 1} {
+    if {[llength [lsort -unique $gates]] > 1} {
         set upper [lindex $gates 1]
     }
     for {set f 0} {$f < $nf} {incr f} {
-        set fx [+ $first_x [* $f $pitch]]
+        set fx [grid [+ $first_x [* $f $pitch]]]
         set net [lindex $gates $f]
         if {$net eq $upper} {
             rect m1 [- $fx 0.13] [- $gate_y 0.115] [+ $fx 0.13] [+ $strap_b 0.16]
             via1 $fx $strap_b
-            lappend straps($net) $fx
         } else {
-            via1 [grid $fx] $strap_a h
-            lappend straps($net) $fx
+            via1 $fx $strap_a h
+        }
+        if {![info exists start($net)]} {
+            set start($net) $fx
         }
     }
-    foreach net [array names straps] {
+    foreach net [array names start] {
         set ys [expr {$net eq $upper ? $strap_b : $strap_a}]
-        set xs [tcl::mathfunc::min {*}$straps($net)]
-        rect m2 [- $xs 0.2] [- $ys 0.14] [+ $xs 0.2] [+ $ys 0.14]
-        run $net m2 $ys [- $xs 0.2]
+        run $net m2 $ys [- $start($net) 0.2]
     }
 
     # diffusion strips
@@ -213,7 +210,7 @@ proc lay::mos_cell {spec x ybottom tracks} {
     set ring_x [grid [- $x [/ $gx 2.0]]]
     dict lappend tracks $supply [list $ring_x [+ $y [/ $gy -2.0] 0.025]]
 
-    # dummies, gate tied to the outer strip
+    # dummies, gate tied to the outer strip, both strips to the supply track
     if {$dummies} {
         set dummy [generate $device {*}$common nf 1 guard 0]
         foreach side {-1 1} {
@@ -262,10 +259,7 @@ proc lay::mos_row {cells x ybottom} {
             via1 $sx $y
             lappend xs $sx
         }
-        set xl [tcl::mathfunc::min {*}$xs]
-        set xr [tcl::mathfunc::max {*}$xs]
-        rect m2 [- $xl 0.16] [- $y 0.14] [+ $xr 0.16] [+ $y 0.14]
-        run $net m2 $y [- $xl 0.16]
+        run $net m2 $y [- [tcl::mathfunc::min {*}$xs] 0.16]
         set y [- $y $track_pitch]
     }
     return [+ $y $track_pitch -0.14]
@@ -295,7 +289,8 @@ proc lay::mos_row_height {cells} {
 # Two chains (A and B) of equal strips, interleaved A B A B, each strip a
 # separate res_high_po device. Series links alternate between the top and
 # bottom ends on metal2, chain A on the level nearest the strips and chain B
-# one level out. Both chains start at the bottom.
+# one level out. Both chains start at the bottom; the runs of their ends take
+# the next free levels beyond the links.
 
 proc lay::bank_model {w} {
     set names {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
@@ -314,9 +309,16 @@ proc lay::bank_frame {w l segments} {
         width [+ [* 2 $segments $pitch] -0.48]]
 }
 
-# Draw a bank centred at (x, y). ends: {startA startB endA endB}.
-# levels: index of the first free metal2 level above and below for the
-# outgoing runs. Returns the outermost levels used {top bottom}.
+# Metal2 levels a bank uses above and below its strips, as {top bottom}
+proc lay::bank_levels {segments} {
+    if {$segments % 2} {
+        return {4 4}
+    }
+    return {2 6}
+}
+
+# Draw a bank centered at (x, y), with the nets {startA startB endA endB}.
+# The runs of the ends use levels from top_level + 1 and bottom_level + 1.
 proc lay::bank {w l segments x y ends top_level bottom_level} {
     variable track_pitch
     set frame [bank_frame $w $l $segments]
@@ -327,17 +329,16 @@ proc lay::bank {w l segments x y ends top_level bottom_level} {
     lassign $ends start_a start_b end_a end_b
     set top [+ $y $end]
     set bottom [- $y $end]
-    extent [- $first 0.5] [+ $first [* [- $count 1] $pitch] 0.5]
+    extent [+ $first [* [- $count 1] $pitch] 0.5]
 
     foreach chain {0 1} {
         for {set k 0} {$k < $segments} {incr k} {
             set strip [+ [* 2 $k] $chain]
             set sx [grid [+ $first [* $strip $pitch]]]
-            # segment k runs up when k is even
-            set lower [expr {$k % 2 == 0 ? "start" : "end"}]
             foreach side {bottom top} {
                 set at [expr {$side eq "top" ? $top : $bottom}]
                 set dir [expr {$side eq "top" ? 1 : -1}]
+                # even segments are entered at the bottom
                 set entering [expr {($side eq "bottom") == ($k % 2 == 0)}]
                 if {$entering && $k == 0} {
                     set net [expr {$chain ? $start_b : $start_a}]
@@ -353,20 +354,17 @@ proc lay::bank {w l segments x y ends top_level bottom_level} {
                 rect m1 [- $sx 0.13] $at [+ $sx 0.13] [+ $ly [* $dir 0.16]]
                 via1 $sx $ly
                 if {$net ne ""} {
-                    rect m2 [- $sx 0.16] [- $ly 0.14] [+ $sx 0.16] [+ $ly 0.14]
                     run $net m2 $ly [- $sx 0.16]
                 } elseif {!$entering} {
-                    # link to the next strip of the same chain
-                    set nx [grid [+ $sx [* 2 $pitch]]]
-                    rect m2 [- $sx 0.16] [- $ly 0.14] [+ $nx 0.16] [+ $ly 0.14]
+                    set next [grid [+ $sx [* 2 $pitch]]]
+                    rect m2 [- $sx 0.16] [- $ly 0.14] [+ $next 0.16] [+ $ly 0.14]
                 }
             }
         }
     }
-    return [list $top_level $bottom_level]
 }
 
-# Lowest and highest y of a bank's metal with the given outer levels
+# Lowest and highest y of a bank's metal, relative to its center
 proc lay::bank_reach {l top_level bottom_level} {
     variable track_pitch
     set end [grid [+ [/ [- $l 0.16] 2.0] 1.985]]

@@ -50,56 +50,52 @@ proc build {root ports} {
         set top [- [lay::mos_row $row 0.0 $bottom] 0.4]
     }
 
-    # resistor banks: zero resistors on the left, sense resistors interleaved on the right
-    set zero_frame [lay::bank_frame $size(zero.w) $size(zero.l) $size(zero.segments)]
-    set sense_frame [lay::bank_frame $size(sense.w) $size(sense.l) $size(sense.segments)]
-    set zero_end [dict get $zero_frame end]
-    set sense_end [dict get $sense_frame end]
+    # resistor banks, zero on the left, sense on the right
+    set zero [lay::bank_frame $size(zero.w) $size(zero.l) $size(zero.segments)]
+    set sense [lay::bank_frame $size(sense.w) $size(sense.l) $size(sense.segments)]
+    lassign [lay::bank_levels $size(sense.segments)] sense_top sense_bottom
 
-    # the zero bank's runs pass over the sense bank, so they start beyond its levels
-    set sense_levels 2
-    if {$size(sense.segments) % 2 == 0} {
-        set sense_top_used 2
-        set sense_bottom_used 6
-    } else {
-        set sense_top_used 4
-        set sense_bottom_used 4
-    }
-    set sense_used [expr {max($sense_top_used, $sense_bottom_used)}]
-    set zero_level [expr {max(2, $sense_used + int(ceil(($sense_end - $zero_end) / $lay::track_pitch)))}]
+    # The zero bank's runs cross the sense bank, so they start beyond its levels.
+    set climb [expr {int(ceil(([dict get $sense end] - [dict get $zero end]) / $lay::track_pitch))}]
+    set zero_level [expr {max(2, max($sense_top, $sense_bottom) + $climb)}]
+    lassign [lay::bank_levels $size(zero.segments)] zero_top zero_bottom
 
     set cap_w $size(miller.w)
     set cap_l $size(miller.l)
-    set reach_sense [lay::bank_reach $size(sense.l) $sense_top_used $sense_bottom_used]
-    set reach_zero [lay::bank_reach $size(zero.l) [+ $zero_level 2] [+ $zero_level 2]]
-    set bank_half [expr {max(-[lindex $reach_sense 0], [lindex $reach_sense 1], \
-        -[lindex $reach_zero 0], [lindex $reach_zero 1])}]
-    set cap_half [+ $cap_l 0.4 1.2 1.0]
-    set half [expr {max($bank_half, $cap_half)}]
+    set half [+ $cap_l 2.6]
+    foreach reach [list \
+            [lay::bank_reach $size(sense.l) $sense_top $sense_bottom] \
+            [lay::bank_reach $size(zero.l) [+ $zero_level $zero_top -2] [+ $zero_level $zero_bottom -2]]] {
+        set half [expr {max($half, -[lindex $reach 0], [lindex $reach 1])}]
+    }
     set bank_y [- $top $half]
 
-    set zero_x [+ 0.5 [/ [dict get $zero_frame width] 2.0]]
+    set zero_x [+ 0.5 [/ [dict get $zero width] 2.0]]
     lay::bank $size(zero.w) $size(zero.l) $size(zero.segments) $zero_x $bank_y \
         {d1 d2 z1 z2} $zero_level $zero_level
-    set sense_x [+ $zero_x [/ [dict get $zero_frame width] 2.0] 1.5 \
-        [/ [dict get $sense_frame width] 2.0]]
+    set sense_x [+ $zero_x [/ [dict get $zero width] 2.0] 1.5 [/ [dict get $sense width] 2.0]]
     lay::bank $size(sense.w) $size(sense.l) $size(sense.segments) $sense_x $bank_y \
-        {outp outn sense sense} $sense_levels $sense_levels
+        {outp outn sense sense} 2 2
 
     # Miller capacitors, one above the other over the banks
+    #
+    # The generator centers its bounding box, which includes the bottom plate's
+    # contact column on the right, so the plates sit 0.73 um left of the origin.
     set cap_cell [lay::generate sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
     set cap_x [+ [/ $cap_w 2.0] 0.93]
+    set plate_x [- $cap_x 0.73]
+    set plate_edge [+ $plate_x [/ $cap_w 2.0] -0.195]
+    lay::extent [+ $cap_x [/ $cap_w 2.0] 0.93]
     foreach {net plate side} {outp z1 1 outn z2 -1} {
-        set cy [lay::grid [+ $bank_y [* $side [+ [/ $cap_l 2.0] 0.2 0.6]]]]
-        lay::place $cap_cell $cap_x $cy
-        lay::extent [- $cap_x [/ $cap_w 2.0] 0.93] [+ $cap_x [/ $cap_w 2.0] 0.93]
-        set mid [- $cap_x 0.73]
-        # bottom plate from its metal4 strip at the right edge
-        lay::run $net m4 $cy [+ $mid [/ $cap_w 2.0] 1.16]
-        # top plate through a tab past the far edge of the plates
-        set plate_edge [+ $mid [/ $cap_w 2.0] -0.195]
-        set tab_y [+ $cy [* $side [+ [/ $cap_l 2.0] 0.8]]]
-        lay::rect m4 [- $plate_edge 1.0] [+ $cy [* $side [- [/ $cap_l 2.0] 1.0]]] \
+        set cap_y [lay::grid [+ $bank_y [* $side [+ [/ $cap_l 2.0] 0.8]]]]
+        lay::place $cap_cell $cap_x $cap_y
+
+        # bottom plate from its metal4 column
+        lay::run $net m4 $cap_y [+ $plate_x [/ $cap_w 2.0] 1.16]
+
+        # top plate through a tab past the outer edge
+        set tab_y [+ $cap_y [* $side [+ [/ $cap_l 2.0] 0.8]]]
+        lay::rect m4 [- $plate_edge 1.0] [+ $cap_y [* $side [- [/ $cap_l 2.0] 1.0]]] \
             $plate_edge [+ $tab_y [* $side 0.2]]
         lay::run $plate m4 $tab_y [- $plate_edge 1.0]
     }
