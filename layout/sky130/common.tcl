@@ -91,7 +91,8 @@ proc lay::place {cell x y} {
 # Gates are contacted on top only, so the diffusion strips can run down
 # through the guard ring to the tracks below. The offsets in mos_frame repeat
 # the generator's own arithmetic (contact, gate and ring spacings), so our
-# vias land on its contacts; they hold for gate lengths of 0.36 um and up.
+# vias land on its contacts. Below 0.3 um the generator moves its contacts, so
+# shorter gates are refused.
 
 proc lay::gate_offset {type} {
     return [expr {$type eq "pfet" ? 0.32 : 0.275}]
@@ -133,6 +134,9 @@ proc lay::single_cell {type group drain gate source supply} {
 # Finger pitch, core width and ring size of a transistor cell
 proc lay::mos_frame {spec} {
     dict with spec {}
+    if {$l < 0.3} {
+        error "gate length $l um is under the 0.3 um these rows are drawn for"
+    }
     set gtp [gate_offset $type]
     set pitch [+ $l 0.29]
     set corex [+ [* $nf $pitch] 0.29]
@@ -143,7 +147,7 @@ proc lay::mos_frame {spec} {
     }
     set gx [+ $corex [* 2 $side]]
     set gy [+ $corey 0.69]
-    # The gate center sits below the cell origin, since only the top has contacts.
+    # The gate centre sits below the cell origin, since only the top has contacts.
     set yc [grid [expr {-($gtp + 0.035) / 2.0}]]
     return [dict create pitch $pitch corex $corex gx $gx gy $gy yc $yc gtp $gtp]
 }
@@ -153,7 +157,7 @@ proc lay::mos_halfwidth {spec} {
     return [expr {[dict get [mos_frame $spec] gx] / 2.0 + 0.2}]
 }
 
-# Draw one transistor cell centered at x, with its ring bottom at ybottom.
+# Draw one transistor cell centred at x, with its ring bottom at ybottom.
 # Adds the strips to land on the tracks below to the dict tracks
 # (net -> list of {x ytop}) and returns it.
 proc lay::mos_cell {spec x ybottom tracks} {
@@ -317,7 +321,7 @@ proc lay::bank_levels {segments} {
     return {2 6}
 }
 
-# Draw a bank centered at (x, y), with the nets {startA startB endA endB}.
+# Draw a bank centred at (x, y), with the nets {startA startB endA endB}.
 # The runs of the ends use levels from top_level + 1 and bottom_level + 1.
 proc lay::bank {w l segments x y ends top_level bottom_level} {
     variable track_pitch
@@ -364,7 +368,7 @@ proc lay::bank {w l segments x y ends top_level bottom_level} {
     }
 }
 
-# Lowest and highest y of a bank's metal, relative to its center
+# Lowest and highest y of a bank's metal, relative to its centre
 proc lay::bank_reach {l top_level bottom_level} {
     variable track_pitch
     set end [grid [+ [/ [- $l 0.16] 2.0] 1.985]]

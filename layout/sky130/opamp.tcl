@@ -79,7 +79,7 @@ proc build {root ports} {
 
     # Miller capacitors, one above the other over the banks
     #
-    # The generator centers its bounding box, which includes the bottom plate's
+    # The generator centres its bounding box, which includes the bottom plate's
     # contact column on the right, so the plates sit 0.73 um left of the origin.
     set cap_cell [lay::generate sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l]
     set cap_x [+ [/ $cap_w 2.0] 0.93]
