@@ -99,9 +99,10 @@ proc lay::gate_offset {type} {
 }
 
 # Two devices of one size group, fingers in the order A B B A A B B A ...
-proc lay::pair_cell {type group drainA drainB gateA gateB source supply {dummies 0}} {
+# count, if given, is the number of fingers of each device in this cell.
+proc lay::pair_cell {type group drainA drainB gateA gateB source supply {dummies 0} {count {}}} {
     upvar #0 size params
-    set m $params($group.m)
+    set m [expr {$count eq "" ? $params($group.m) : $count}]
     set nf [expr {2 * $m}]
     set gates {}
     for {set f 0} {$f < $nf} {incr f} {

@@ -29,8 +29,23 @@ proc build {root ports} {
         [list [lay::pair_cell nfet cm_pair cmfb cref sense vcm ctail vss]] \
         [list [lay::single_cell nfet bias ibias ibias vss vss] \
               [lay::single_cell nfet tail tail ibias vss vss] \
-              [lay::single_cell nfet cm_tail ctail ibias vss vss]] \
-        [list [lay::pair_cell nfet sink outp outn ibias ibias vss vss]]]
+              [lay::single_cell nfet cm_tail ctail ibias vss vss]]]
+
+    # The sinks take two rows, the second mirrored, when one row would be the widest part.
+    set sinks [list [lay::pair_cell nfet sink outp outn ibias ibias vss vss]]
+    set widest [+ $size(miller.w) 1.86]
+    foreach row [concat $pmos $nmos] {
+        set widest [expr {max($widest, [lay::mos_row_width $row])}]
+    }
+    set sink_m $size(sink.m)
+    if {$sink_m > 1 && [lay::mos_row_width $sinks] > $widest} {
+        set first [expr {($sink_m + 1) / 2}]
+        lappend nmos \
+            [list [lay::pair_cell nfet sink outp outn ibias ibias vss vss 0 $first]] \
+            [list [lay::pair_cell nfet sink outn outp ibias ibias vss vss 0 [- $sink_m $first]]]
+    } else {
+        lappend nmos $sinks
+    }
 
     set top 0.0
     set well_right 0.0
