@@ -74,6 +74,22 @@ phase margin   81 deg          71 deg            >= 50 deg
 
 The ngspice column is ``benches/opamp_ac.sp`` on the schematic at tt, run by ``signoff sim signoff/ctdsm_sky130.toml opamp_ac --schematic``. ``tests/test_opamp_sim.py`` holds the hand gain (in V/V) and UGF to that run within 20 %. The schematic gives 59.5 dB, 70.6 MHz and 66 degrees at ss_cold, and 59.0 dB, 42.8 MHz and 75 degrees at ff_hot, from the same command. UGF is lowest at ff_hot because gm/ID of the weakly inverted pair falls with temperature while the bench holds ibias constant.
 
+After extraction
+----------------
+
+``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of the layout (381.6 fF of wiring) at every corner and over 40 mismatch samples at tt. The run recorded in ``runs/ctdsm_sky130_signoff.md`` gave:
+
+=====================  =============  ================  =========
+Row                    Worst          Where             Limit
+=====================  =============  ================  =========
+loaded gain            58.96 dB       ff_hot            >= 50 dB
+gain over mismatch     60.01 dB       tt, 40 samples    >= 50 dB
+UGF                    38.7 MHz       ff_hot            >= 32 MHz
+phase margin           56.3 deg       ss_cold           >= 50 deg
+=====================  =============  ================  =========
+
+The wiring costs about 10 degrees of phase margin at ss_cold and 4 MHz of UGF at ff_hot against the schematic. The layout is 30.4 um by 93.0 um (2822 um²).
+
 Input common-mode window
 ------------------------
 
