@@ -104,10 +104,24 @@ tt          0.810 V      1.420 V       1.080 V
 
 At ff_hot the pair stays saturated up to the top of the sweep (1.6 V). ``tests/test_opamp_sim.py`` checks that the Vx the opamp_ac bench sets at ss_cold lies inside the ss_cold window. Vx has 117 mV to the lower edge and 162 mV to the upper one there.
 
+As a hand check at ss_cold, the pair's Vgs is 0.742 V at 10 uA and the tail's Vdsat is 0.085 V, so the lower edge is 0.742 + 0.085 + 0.05 = 0.877 V. The first-stage outputs sit at 0.465 V and the pair's Vdsat is 0.051 V, so the pair keeps its 50 mV margin up to Vx = 0.465 + 0.742 - 0.051 - 0.05 = 1.106 V. The sweep gives 0.855 V and 1.134 V, because Vgs falls with the source voltage at the lower edge and rises with it at the upper one.
+
 Common-mode loop
 ----------------
 
-The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers the pole sat near 30 MHz and a 50 mV step on ``vcm`` overshot by 28 %. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp closed in its integrator, and ``tests/test_opamp_sim.py`` requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 5.0 % at tt, 4.5 % at ss_cold and 4.8 % at ff_hot.
+The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and the loads mirror it four times over, so each first-stage output sees 2 gm9 = 106 uS against Cc. The hand calculation puts the crossover at 2 gm9/(2 pi Cc) = 27 MHz.
+
+``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in its integrator. ``tests/test_opamp_sim.py`` renames the subcircuit to ``opamp_broken`` for this and asks for more than 40 dB of loop gain and 60 degrees of phase margin at every corner. It also holds the crossover at tt to the hand value within 30 %.
+
+=========  ==========  ==========  ============
+Corner     Loop gain   Crossover   Phase margin
+=========  ==========  ==========  ============
+tt         74.8 dB     20.4 MHz    73.5 deg
+ss_cold    77.6 dB     23.1 MHz    75.3 deg
+ff_hot     69.7 dB     16.8 MHz    72.6 deg
+=========  ==========  ==========  ============
+
+The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers that pole sat near 30 MHz. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV, and the test requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 5.0 % at tt, 4.5 % at ss_cold and 4.8 % at ff_hot. With the first trial it overshot by 28 %. The overshoot is larger than a second-order loop of 73 degrees would give, because the step on ``vcm`` also reaches the outputs through XM10's gate-drain capacitance.
 
 Testbench
 ---------

@@ -127,3 +127,25 @@ def test_overshoot_refuses_no_value():
 def test_figures_after_a_measure_with_its_time():
     text = "cm_peak             =  9.543234e-01 at=  2.221000e-07\n"
     assert opamp.figures(text, ["cm_peak"]) == {"cm_peak": 0.9543234}
+
+
+NETLIST = """.subckt opamp inp inn outp outn vcm ibias vdd vss
+XM9 cmfb sense ctail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=2
+XM10 cref vcm ctail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 m=2
+.ends opamp
+"""
+
+
+def test_break_cmfb_moves_only_the_gate():
+    broken = opamp.break_cmfb(NETLIST).splitlines()
+    assert broken[0] == ".subckt opamp_broken inp inn outp outn vcm ibias vdd vss sense sense_loop"
+    assert broken[1].startswith("XM9 cmfb sense_loop ctail vss")
+    assert broken[2].startswith("XM10 cref vcm ctail vss")
+    assert broken[3] == ".ends opamp_broken"
+
+
+def test_break_cmfb_refuses_a_netlist_without_the_pair():
+    with pytest.raises(opamp.MeasureError):
+        opamp.break_cmfb(NETLIST.replace("XM9 cmfb sense ", "XM9 cmfb other "))
+    with pytest.raises(opamp.MeasureError):
+        opamp.break_cmfb(NETLIST + NETLIST)

@@ -1,5 +1,7 @@
 """The hand calculation and the input common-mode window against ngspice on the schematic."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -12,6 +14,8 @@ SATURATION_MARGIN = 0.05
 CM_STEP_V = 0.05
 CM_OVERSHOOT = 0.15
 CM_ERROR_V = 0.01
+CM_PHASE_MARGIN = 60
+CM_LOOP_GAIN_DB = 40
 
 
 @pytest.fixture(autouse=True)
@@ -51,3 +55,22 @@ def test_common_mode_step_settles(corner):
     assert abs(cm["cm_start"] - vdd / 2) < CM_ERROR_V
     assert abs(cm["cm_final"] - (vdd / 2 + CM_STEP_V)) < CM_ERROR_V
     assert opamp.overshoot(cm["cm_start"], cm["cm_final"], cm["cm_peak"]) < CM_OVERSHOOT
+
+
+def cm_loop(corner, tmp_path):
+    broken = tmp_path / "opamp_broken.spice"
+    broken.write_text(opamp.break_cmfb((Path(NETLIST)).read_text()))
+    output, _ = spice.run("benches/opamp_cmloop.sp", corner, [broken])
+    return opamp.figures(output, ["cm_loop_db", "cm_crossover_mhz", "cm_pm_deg"])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_common_mode_loop_margin(corner, tmp_path):
+    loop = cm_loop(corner, tmp_path)
+    assert loop["cm_loop_db"] > CM_LOOP_GAIN_DB
+    assert loop["cm_pm_deg"] > CM_PHASE_MARGIN
+
+
+def test_common_mode_crossover_against_hand_calculation(tmp_path):
+    hand = opamp.hand(SIZING, DESIGN)
+    assert opamp.agree(hand["cm_crossover_mhz"], cm_loop("tt", tmp_path)["cm_crossover_mhz"], 0.3)

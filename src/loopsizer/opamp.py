@@ -90,12 +90,17 @@ def hand(sizing_path, design_path):
         return gm1 / (2 * math.pi * f * cc) * math.hypot(1, f / zero) / poles - 1
 
     ugf = brentq(magnitude, 1e5, 1e10)
+
+    # common-mode loop: half of gm9 reaches the CMFB diode, the loads mirror it four times over
+    gm9 = design["gm_id"]["cm_pair"] * branch["cm_tail"] / 2
+    mirror = (sizes["load"]["w"] * sizes["load"]["m"]) / (sizes["cm_load"]["w"] * sizes["cm_load"]["m"])
+    cm_crossover = gm9 / 2 * mirror / (2 * math.pi * cc)
     pm = 90 - math.degrees(math.atan(ugf / p2)) + math.degrees(math.atan(ugf / zero)) \
         - math.degrees(math.atan(ugf / p3))
     return {"gain_db": gain_db, "ugf_mhz": ugf / 1e6, "pm_deg": pm, "gm1_s": gm1, "gm5_s": gm5,
             "cc_f": cc, "rzero_ohm": rzero, "rsense_ohm": rsense, "p2_mhz": p2 / 1e6,
             "zero_mhz": zero / 1e6, "p3_mhz": p3 / 1e6, "a1_db": 20 * math.log10(a1),
-            "a2_db": 20 * math.log10(a2), "currents": branch}
+            "a2_db": 20 * math.log10(a2), "cm_crossover_mhz": cm_crossover / 1e6, "currents": branch}
 
 
 def figures(text, names):
@@ -172,3 +177,17 @@ def overshoot(start, final, peak):
     if peak < start:
         raise MeasureError(f"peak {peak} lies below the start {start}")
     return max(peak - final, 0.0) / step
+
+
+def break_cmfb(netlist):
+    """The op-amp subcircuit with the CMFB pair's gate on a port of its own, as `opamp_broken`."""
+    lines = netlist.splitlines()
+    headers = [index for index, line in enumerate(lines) if line.startswith(".subckt opamp ")]
+    gates = [index for index, line in enumerate(lines) if line.startswith("XM9 cmfb sense ")]
+    ends = [index for index, line in enumerate(lines) if line.strip() == ".ends opamp"]
+    if len(headers) != 1 or len(gates) != 1 or len(ends) != 1:
+        raise MeasureError("the netlist has no single opamp subcircuit with XM9 on sense")
+    lines[headers[0]] = lines[headers[0]].replace(".subckt opamp ", ".subckt opamp_broken ") + " sense sense_loop"
+    lines[gates[0]] = lines[gates[0]].replace("XM9 cmfb sense ", "XM9 cmfb sense_loop ")
+    lines[ends[0]] = ".ends opamp_broken"
+    return "\n".join(lines) + "\n"
