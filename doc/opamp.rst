@@ -121,7 +121,7 @@ ss_cold    77.6 dB     23.1 MHz    75.3 deg
 ff_hot     69.7 dB     16.8 MHz    72.6 deg
 =========  ==========  ==========  ============
 
-The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers that pole sat near 30 MHz. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV, and the test requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 5.0 % at tt, 4.5 % at ss_cold and 4.8 % at ff_hot. With the first trial it overshot by 28 %. The overshoot is larger than a second-order loop of 73 degrees would give, because the step on ``vcm`` also reaches the outputs through XM10's gate-drain capacitance.
+The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers that pole sat near 30 MHz. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV, and the test requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 5.0 % at tt, 4.5 % at ss_cold and 4.8 % at ff_hot. With the first trial it overshot by 28 %. The overshoot is larger than a second-order loop with 73 degrees of margin would give, and we have not traced where it comes from. The test bounds it directly.
 
 Testbench
 ---------
