@@ -1,12 +1,10 @@
 """The loopsizer command: `loopsizer design SPEC` builds every view the specification asks for."""
 
 import argparse
-import math
 import os
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from loopsizer import render
@@ -24,22 +22,14 @@ class SpecError(Exception):
 
 
 def read_spec(path):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpecError(str(path), "no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(str(path), f"not TOML ({error})") from None
+    data = render.read_toml(path, SpecError)
 
     for key, kind in SPEC_KEYS.items():
         if key not in data:
             raise SpecError(key, "missing")
         value = data[key]
         if kind is float:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                    or not math.isfinite(value) or value <= 0:
-                raise SpecError(key, f"{value!r} is not a positive number")
+            render.number(key, value, float, SpecError)
         elif not isinstance(value, kind):
             raise SpecError(key, f"{value!r} is not a {kind.__name__}")
     unknown = set(data) - set(SPEC_KEYS)

@@ -13,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 import jinja2
+from jinja2 import meta
 
 KITS = {"sky130"}
 TEMPLATES = Path(__file__).parent / "templates"
@@ -43,26 +44,29 @@ class SizingError(Exception):
         self.key = key
 
 
-def _number(key, value, kind):
+def number(key, value, kind=float, error=SizingError):
+    """A positive number of the kind asked for, or an error that names the key."""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SizingError(key, f"{value!r} is not a number")
+        raise error(key, f"{value!r} is not a number")
     if kind is int and value != int(value):
-        raise SizingError(key, f"{value!r} is not a whole number")
+        raise error(key, f"{value!r} is not a whole number")
     if not math.isfinite(value) or value <= 0:
-        raise SizingError(key, f"{value!r} is not a positive number")
+        raise error(key, f"{value!r} is not a positive number")
     return kind(value)
 
 
-def validate(data, groups):
-    """Check a parsed sizing file and return its groups with typed values."""
-    for key in ("kit", "cell"):
-        if key not in data:
-            raise SizingError(key, "missing")
-        if not isinstance(data[key], str):
-            raise SizingError(key, f"{data[key]!r} is not a name")
-    if data["kit"] not in KITS:
-        raise SizingError("kit", f"unknown kit {data['kit']!r}, expected one of {sorted(KITS)}")
+def read_toml(path, error=SizingError):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(str(path), "no such file") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(str(path), f"not TOML ({problem})") from None
 
+
+def validate(data, groups):
+    """Check the device groups of a parsed sizing file and return them with typed values."""
     sizes = {}
     for group in groups:
         if group not in data:
@@ -80,7 +84,7 @@ def validate(data, groups):
             key = f"{group}.{field}"
             if field not in table:
                 raise SizingError(key, "missing")
-            entry[field] = _number(key, table[field], kind)
+            entry[field] = number(key, table[field], kind)
         unknown = set(table) - set(FIELDS[device]) - {"device"}
         if unknown:
             raise SizingError(f"{group}.{sorted(unknown)[0]}", "unknown key")
@@ -116,7 +120,6 @@ def template_groups(kit, cell):
     env = _environment(kit)
     source = env.loader.get_source(env, f"{cell}.spice.j2")[0]
     parsed = env.parse(source)
-    from jinja2 import meta
     names = meta.find_undeclared_variables(parsed) - {"fet", "resistor", "capacitor", "source"}
     return sorted(names)
 
@@ -157,13 +160,7 @@ def capacitor(name, nodes, size):
 
 def load(path):
     """Read and validate a sizing file; return (kit, cell, sizes)."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(str(path), "no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizingError(str(path), f"not TOML ({error})") from None
+    data = read_toml(path)
     for key in ("kit", "cell"):
         if key not in data:
             raise SizingError(key, "missing")
