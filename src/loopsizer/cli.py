@@ -1,13 +1,12 @@
 """The loopsizer command: `loopsizer design SPEC` builds every view the specification asks for."""
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from loopsizer import render
+from loopsizer import render, spice
 
 SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict}
 LAYOUT_SCRIPTS = {"sky130": Path("layout/sky130/opamp.tcl")}
@@ -67,7 +66,7 @@ def design(spec_path, layout=True):
 def _magic(kit):
     if shutil.which("magic") is None:
         raise RuntimeError("magic is not on PATH")
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rcfile = spice.kit_root() / "libs.tech/magic/sky130A.magicrc"
     if not rcfile.is_file():
         raise RuntimeError(f"no Magic set-up at {rcfile} (is PDK_ROOT right?)")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(LAYOUT_SCRIPTS[kit])]
@@ -90,7 +89,7 @@ def main(argv=None):
     except SpecError as error:
         print(f"loopsizer: {args.spec}: {error}", file=sys.stderr)
         return 1
-    except RuntimeError as error:
+    except (RuntimeError, spice.SimulationError) as error:
         print(f"loopsizer: {error}", file=sys.stderr)
         return 1
     print(f"loopsizer: {args.spec}: views in {out}")

@@ -17,9 +17,15 @@ class SimulationError(Exception):
     """ngspice failed, or is missing."""
 
 
+def kit_root():
+    """The SKY130 kit under PDK_ROOT; there is no default, so a missing kit fails."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A"
+
+
 def models():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    library = root / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = kit_root() / "libs.tech/combined/sky130.lib.spice"
     if not library.is_file():
         raise SimulationError(f"no SKY130 model library at {library}")
     return library
