@@ -32,22 +32,22 @@ Sizing
 
 Branch currents follow from the mirror ratios of the 5 uA bias. They add up to 85 uA with the CMFB and the bias diode, against the 90 uA that the current budget gives each integrator op-amp. The next integrator's input resistors feed 7.2 uA of the sinks' current, so the op-amp draws 78 uA from vdd at tt (opamp_idd_ua of the opamp_ac bench).
 
-==========  ========  =========  ======  =========  =====  =========================================
-Group       Devices   Type       W (um)  L (um)     m      Current and role
-==========  ========  =========  ======  =========  =====  =========================================
-bias        XMB       nfet_01v8  2       1          2      5 uA, mirror reference
-tail        XM0       nfet_01v8  2       1          8      20 uA
-pair        XM1, XM2  nfet_01v8  4       0.5        4      10 uA each, gm/ID = 20.7 (weak inversion)
-load        XM3, XM4  pfet_01v8  2       1          4      10 uA each, gm/ID = 9.8
-driver      XM5, XM6  pfet_01v8  4       0.5        12     23.9 uA each, gm/ID = 15.1
-sink        XM7, XM8  nfet_01v8  2       1          11     27.5 uA each
-cm_pair     XM9, XM10 nfet_01v8  4       0.5        2      2.5 uA each
-cm_tail     XM11      nfet_01v8  2       1          2      5 uA
-cm_load     XM12,13   pfet_01v8  2       1          1      2.5 uA each, a quarter of the load's width
-zero        XRZ1, 2   res_high_po 0.69   16         1      8.2 kOhm
-sense       XRS1, 2   res_high_po 0.35   30 x 5     --     145 kOhm per side
-miller      XCC1, 2   cap_mim_m3_1 18    18         --     0.66 pF
-==========  ========  =========  ======  =========  =====  =========================================
+==========  ==========  ============  ======  =========  =====  =========================================
+Group       Devices     Type          W (um)  L (um)     m      Current and role
+==========  ==========  ============  ======  =========  =====  =========================================
+bias        XMB         nfet_01v8     2       1          2      5 uA, mirror reference
+tail        XM0         nfet_01v8     2       1          8      20 uA
+pair        XM1, XM2    nfet_01v8     4       0.5        4      10 uA each, gm/ID = 20.7 (weak inversion)
+load        XM3, XM4    pfet_01v8     2       1          4      10 uA each, gm/ID = 9.8
+driver      XM5, XM6    pfet_01v8     4       0.5        12     23.9 uA each, gm/ID = 15.1
+sink        XM7, XM8    nfet_01v8     2       1          11     27.5 uA each
+cm_pair     XM9, XM10   nfet_01v8     4       0.5        2      2.5 uA each
+cm_tail     XM11        nfet_01v8     2       1          2      5 uA
+cm_load     XM12, 13    pfet_01v8     2       1          1      2.5 uA each, a quarter of the load's width
+zero        XRZ1, 2     res_high_po   0.69    16         1      8.2 kOhm
+sense       XRS1, 2     res_high_po   0.35    5 x 30     --     145 kOhm per side
+miller      XCC1, 2     cap_mim_m3_1  18      18         --     0.66 pF
+==========  ==========  ============  ======  =========  =====  =========================================
 
 The input pair runs in weak inversion for the most gm per current. Its length of 0.5 um keeps the first pole's parasitics small. The loads and mirrors use 1 um for output resistance and matching. The CMFB diode has a quarter of the load's width and carries a quarter of its current, so the loads carry exactly half the tail current when ``sense`` equals ``vcm``.
 
