@@ -34,6 +34,10 @@ def test_figures_takes_the_last_value():
     assert opamp.figures(text, ["gain_db", "ugf_mhz"]) == {"gain_db": 60.3, "ugf_mhz": 56.5}
 
 
+def test_figures_takes_the_last_value_when_it_is_the_smaller():
+    assert opamp.figures("gain_db = 60.3\ngain_db = 40\n", ["gain_db"]) == {"gain_db": 40.0}
+
+
 def test_figures_missing():
     with pytest.raises(opamp.MeasureError, match="ugf_mhz"):
         opamp.figures("gain_db = 60\n", ["gain_db", "ugf_mhz"])
