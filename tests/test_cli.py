@@ -17,9 +17,25 @@ def project(tmp_path, monkeypatch):
     return tmp_path
 
 
-def run(project, text):
-    (project / "specs/ctdsm_sky130.toml").write_text(text)
+def run(project, text=None):
+    if text is not None:
+        (project / "specs/ctdsm_sky130.toml").write_text(text)
     return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"])
+
+
+def not_utf8(path):
+    path.write_bytes(b"\x00\xff")
+
+
+def folder(path):
+    path.unlink(missing_ok=True)
+    path.mkdir()
+
+
+UNREADABLE = pytest.mark.parametrize("spoil, problem", [
+    (not_utf8, "not UTF-8 text"),
+    (folder, "is a folder, not a file"),
+], ids=["not-utf8", "folder"])
 
 
 def test_default_specification_renders(project):
@@ -35,6 +51,7 @@ def test_default_specification_renders(project):
     (SPEC.replace('kit = "sky130"', 'kit = "nokit"'), "kit"),
     (SPEC.replace("bandwidth_hz = 250e3", "bandwidth_hz = 16e6"), "bandwidth_hz"),
     (SPEC.replace('sizing = "sizing/sky130/opamp.toml"', 'sizing = "sizing/none.toml"'), "opamp.sizing"),
+    (SPEC.replace('sizing = "sizing/sky130/opamp.toml"', "sizing = 5"), "opamp.sizing"),
     ("order = 2\n" + SPEC, "order"),
     (SPEC + "order = 2\n", "opamp.order"),
 ])
@@ -56,4 +73,21 @@ def test_bad_sizing_behind_a_good_specification(project, capsys):
     sizing.write_text(sizing.read_text().replace("m = 8", 'm = "x"'))
     assert run(project, SPEC) == 1
     assert "tail.m" in capsys.readouterr().err
+    assert not (project / "build").exists()
+
+
+@UNREADABLE
+def test_unreadable_specification(project, capsys, spoil, problem):
+    spoil(project / "specs/ctdsm_sky130.toml")
+    assert run(project) == 1
+    assert capsys.readouterr().err.splitlines() == [f"loopsizer: specs/ctdsm_sky130.toml: {problem}"]
+    assert not (project / "build").exists()
+
+
+@UNREADABLE
+def test_unreadable_sizing_behind_a_good_specification(project, capsys, spoil, problem):
+    spoil(project / "sizing/sky130/opamp.toml")
+    assert run(project, SPEC) == 1
+    message = "loopsizer: specs/ctdsm_sky130.toml: opamp.sizing: sizing/sky130/opamp.toml"
+    assert capsys.readouterr().err.splitlines() == [f"{message}: {problem}"]
     assert not (project / "build").exists()

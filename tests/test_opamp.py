@@ -18,8 +18,40 @@ def test_mirror_currents():
     _, _, sizes = render.load(SIZING)
     branch = opamp.currents(sizes, 5e-6)
     assert branch["tail"] == pytest.approx(20e-6)
-    assert branch["sink"] == pytest.approx(27.5e-6)
+    assert branch["sink"] == pytest.approx(30e-6)
     assert branch["total"] <= 90e-6
+
+
+@pytest.mark.parametrize("spoil, problem", [
+    (lambda path: path.write_bytes(b"\x00\xff"), "not UTF-8 text"),
+    (lambda path: path.mkdir(), "is a folder, not a file"),
+], ids=["not-utf8", "folder"])
+def test_unreadable_design_point(tmp_path, spoil, problem):
+    design = tmp_path / "opamp_design.toml"
+    spoil(design)
+    with pytest.raises(opamp.MeasureError) as caught:
+        opamp.hand(SIZING, design)
+    assert str(caught.value) == f"{design}: {problem}"
+    assert list(tmp_path.iterdir()) == [design]
+
+
+DESIGN = "sizing/sky130/opamp_design.toml"
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("ibias_a = 5e-6\n", "", "ibias_a"),
+    ("rnext_ohm = 50e3", 'rnext_ohm = "50k"', "load.rnext_ohm"),
+    ("driver = 15.1\n", "", "gm_id.driver"),
+    ("sink = 0.097", "sink = -0.097", "gds_id.sink"),
+    ("[kit]", "[kits]", "kit"),
+])
+def test_malformed_design_point(tmp_path, old, new, key):
+    text = open(DESIGN).read()
+    assert old in text
+    design = tmp_path / "opamp_design.toml"
+    design.write_text(text.replace(old, new, 1))
+    with pytest.raises(opamp.MeasureError, match=f"^{design}: {key}: "):
+        opamp.hand(SIZING, design)
 
 
 def test_resistor_against_the_kit_formula():

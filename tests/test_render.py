@@ -63,7 +63,7 @@ def test_series_segments_chain_from_start_to_end(tmp_path):
 
 
 def test_missing_key(tmp_path):
-    expect_error(tmp_path, sizing_text().replace("w = 18.0\n", ""), "miller.w")
+    expect_error(tmp_path, sizing_text().replace("w = 17.5\n", ""), "miller.w")
 
 
 def test_missing_group(tmp_path):
@@ -121,6 +121,41 @@ def test_missing_file(tmp_path):
     with pytest.raises(render.SizingError):
         render.write(tmp_path / "none.toml", tmp_path / "out" / "a.spice")
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("spoil, problem", [
+    (lambda path: path.write_bytes(b"\x00\xff"), "not UTF-8 text"),
+    (lambda path: path.mkdir(), "is a folder, not a file"),
+], ids=["not-utf8", "folder"])
+def test_unreadable_file(tmp_path, spoil, problem):
+    source = tmp_path / "opamp.toml"
+    spoil(source)
+    with pytest.raises(render.SizingError) as caught:
+        render.write(source, tmp_path / "out" / "opamp.spice", tmp_path / "out" / "params.tcl")
+    assert caught.value.key == str(source)
+    assert str(caught.value) == f"{source}: {problem}"
+    assert not (tmp_path / "out").exists()
+
+
+def test_file_without_read_permission(tmp_path, monkeypatch):
+    source = tmp_path / "opamp.toml"
+    source.write_text(sizing_text())
+
+    # root reads past chmod, so refuse the read itself
+    def refuse(self, encoding=None):
+        raise PermissionError(13, "Permission denied", str(self))
+
+    monkeypatch.setattr(Path, "read_text", refuse)
+    with pytest.raises(render.SizingError, match=r"can't be read \(Permission denied\)$"):
+        render.load(source)
+
+
+def test_command_line_names_an_unreadable_file_once(tmp_path, capsys):
+    source = tmp_path / "opamp.toml"
+    source.write_bytes(b"\x00\xff")
+    assert render.main([str(source), "--netlist", str(tmp_path / "out.spice")]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"loopsizer: {source}: not UTF-8 text"]
+    assert not (tmp_path / "out.spice").exists()
 
 
 def test_command_line_reports_the_key(tmp_path, capsys):

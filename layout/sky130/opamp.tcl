@@ -116,7 +116,7 @@ proc build {root ports} {
     }
 
     # spine channel
-    set spines [lay::channel {vdd cmfb cref d1 d2 outp outn z1 z2 sense ibias inp inn vcm tail ctail vss} \
+    set spines [lay::channel {vdd d1 cmfb d2 cref outp sense outn ibias z1 vcm z2 tail inp ctail inn vss} \
         [+ $lay::right 0.6]]
 
     set index 1

@@ -40,6 +40,8 @@ def read_spec(path):
         raise SpecError("bandwidth_hz", "must be below fs_hz/2")
     if "sizing" not in data["opamp"]:
         raise SpecError("opamp.sizing", "missing")
+    if not isinstance(data["opamp"]["sizing"], str):
+        raise SpecError("opamp.sizing", f"{data['opamp']['sizing']!r} is not a str")
     if set(data["opamp"]) - {"sizing"}:
         raise SpecError(f"opamp.{sorted(set(data['opamp']) - {'sizing'})[0]}", "unknown key")
     return data
@@ -52,7 +54,7 @@ def design(spec_path, layout=True):
     try:
         kit, cell, _ = render.load(sizing)
     except render.SizingError as error:
-        raise SpecError("opamp.sizing", f"{sizing}: {error}") from None
+        raise SpecError("opamp.sizing", render.with_file(sizing, error)) from None
     if kit != spec["kit"]:
         raise SpecError("opamp.sizing", f"{sizing} is for kit {kit!r}, the specification for {spec['kit']!r}")
 
@@ -87,7 +89,7 @@ def main(argv=None):
     try:
         out = design(args.spec, layout=not args.no_layout)
     except SpecError as error:
-        print(f"loopsizer: {args.spec}: {error}", file=sys.stderr)
+        print(f"loopsizer: {render.with_file(args.spec, error)}", file=sys.stderr)
         return 1
     except (RuntimeError, spice.SimulationError) as error:
         print(f"loopsizer: {error}", file=sys.stderr)

@@ -10,8 +10,6 @@ common-mode window from a DC sweep.
 
 import math
 import re
-import tomllib
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -51,10 +49,39 @@ def capacitor_f(entry, kit):
     return kit["mim_f_per_um2"] * (entry["w"] + side) * (entry["l"] + side)
 
 
+DESIGN_KEYS = {
+    "gm_id": ("pair", "driver", "cm_pair"),
+    "gds_id": ("pair", "load", "driver", "sink"),
+    "load": ("rnext_ohm", "vnext_v", "vocm_v", "cint_f", "cwire_f", "c1_f", "cout_f"),
+    "kit": ("mim_f_per_um2", "mim_dw_um", "res_high_po_ohm_sq", "res_high_po_dl_um",
+            "res_high_po_head_ohm_um"),
+}
+
+
+def read_design(path):
+    """The design point with every value the hand calculation uses, each a positive number."""
+    def error(key, problem):
+        return MeasureError(f"{key}: {problem}")
+
+    design = render.read_toml(path, error)
+    if "ibias_a" not in design:
+        raise MeasureError(f"{path}: ibias_a: missing")
+    render.number(f"{path}: ibias_a", design["ibias_a"], float, error)
+    for group, keys in DESIGN_KEYS.items():
+        table = design.get(group)
+        if not isinstance(table, dict):
+            raise MeasureError(f"{path}: {group}: missing or not a table")
+        for key in keys:
+            if key not in table:
+                raise MeasureError(f"{path}: {group}.{key}: missing")
+            render.number(f"{path}: {group}.{key}", table[key], float, error)
+    return design
+
+
 def hand(sizing_path, design_path):
     """Loaded gain, unity-gain frequency and phase margin from the design point."""
     _, _, sizes = render.load(sizing_path)
-    design = tomllib.loads(Path(design_path).read_text())
+    design = read_design(design_path)
     kit, load = design["kit"], design["load"]
     branch = currents(sizes, design["ibias_a"])
 

@@ -56,13 +56,31 @@ def number(key, value, kind=float, error=SizingError):
 
 
 def read_toml(path, error=SizingError):
+    """Parse a TOML file; any failure to read or parse it raises `error` keyed by the path."""
     path = Path(path)
     try:
-        return tomllib.loads(path.read_text())
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise error(str(path), "no such file") from None
+    except UnicodeDecodeError:
+        raise error(str(path), "not UTF-8 text") from None
+    except OSError as problem:
+        # a folder can fail as IsADirectoryError or PermissionError, so ask the path itself
+        if path.is_dir():
+            raise error(str(path), "is a folder, not a file") from None
+        raise error(str(path), f"can't be read ({problem.strerror or problem})") from None
+
+    try:
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
         raise error(str(path), f"not TOML ({problem})") from None
+
+
+def with_file(path, error):
+    """The error's text led by the file it concerns, unless its key is that file already."""
+    if error.key == str(Path(path)):
+        return str(error)
+    return f"{path}: {error}"
 
 
 def validate(data, groups):
@@ -212,7 +230,7 @@ def main(argv=None):
     try:
         write(args.sizing, args.netlist, args.params)
     except SizingError as error:
-        print(f"loopsizer: {args.sizing}: {error}", file=sys.stderr)
+        print(f"loopsizer: {with_file(args.sizing, error)}", file=sys.stderr)
         return 1
     return 0
 
