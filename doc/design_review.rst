@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
+The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. A review of the plan's steps 1 to 3 added R16 to R20, and a measurement of a rough all-transistor loop added R21. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,33 @@ The plan was read by three reviewers before design work started, each hunting on
      - serious
      - The conversion matches the first sample and the offset and slope of the response, and reports the remaining summer term, which decays as exp(-wp T n). The CT response is checked to 1e-9 against the conversion's own exact DT equivalent with the summer pole, and the behavioural study judges the four-pole NTF over the summer pole's spread.
      - ``loopsizer:review:R15``
+   * - R16
+     - SNDR is not monotonic in DC gain and GBW, so the point where it falls 0.25 dB below ideal does not set a requirement. With out-of-band gain 1.5, an optimised zero and wp T = 10 the power mean over 14 tone bins is 72.47 dB ideal, 73.82 dB at 60 dB gain and 71.09 dB at 40 dB, and a 0.1 to 0.5 % change of one coefficient moves it by -0.34 to +0.73 dB. A search for that point can stop at any gain from about 45 to 80 dB.
+     - serious
+     - The least gain and GBW are those that keep the in-band noise power gain of the exact DT equivalent, with A0, GBW and wp included, within 0.25 dB of ideal. SNDR runs then confirm that point with a tolerance from the estimator's spread.
+     - ``loopsizer:review:R16``, ``loopsizer:step:behavioural``
+   * - R17
+     - With a summer pole the sign-flip fault checks the conversion against itself. With a2 flipped, the scipy simulation and the conversion's own DT equivalent both use -a2 and agree to 1e-9, so the fault is not caught.
+     - serious
+     - The summer-pole case is also held to the prototype: the first sample to 1e-9, samples from n = 8 (summer term below 1e-28) to 1e-9 of the peak, and n = 2 to 7 within the summer term that the conversion reports.
+     - ``loopsizer:review:R17``, ``loopsizer:proof:conversion``, ``loopsizer:fault:feedforward_sign_flip``
+   * - R18
+     - The differential pulse test's 5 % tolerance fails a correct loop inside the plan's own allowances. With the summer pole 30 % slow and the DAC edge 2 ns late, sample 1 is off by 13.6 to 14.4 %. The wrong-phase latch gives +54 to +62 %.
+     - serious
+     - The pulse test's reference is the exact DT equivalent recomputed at the DAC delay that the loop-timing test measures and at the summer pole that opamp_ac measures at that corner. The 5 % tolerance stays.
+     - ``loopsizer:review:R18``, ``loopsizer:proof:loop_timing``
+   * - R19
+     - The first fix of R14 can't be met inside the Vx window. At ss_cold, operation needs a pull-up fraction alpha of at most 0.32 (Vx at most 1.07 V), and Vx at power-up is then 1.62 alpha, at most 0.52 V, below the pair's 0.71 V threshold. An alpha of 0.44 or more would put Vx at 1.165 V in operation.
+     - moderate
+     - The summer always gets a start-up circuit, and a test shows that it carries no current at -3 dBFS at every corner.
+     - ``loopsizer:review:R19``, ``loopsizer:cell:summer_opamp``
+   * - R20
+     - The resonator resistor of an optimised zero is large. R_g C1 = k2 T/theta^2 = 14.6 us, so with C1 = 1.44 pF R_g is 10.1 MOhm a half, about 9000 um² of res_high_po each, or 36 % of the 50 000 um² area row for one coefficient.
+     - moderate
+     - R_g is built as a T-network whose shunt joins the two halves (for example 2 x 300 kOhm and a 9.6 kOhm shunt give 9.98 MOhm in about 1/16 of the area). Its area counts in the NTF pick and in the passives optimiser.
+     - ``loopsizer:review:R20``, ``loopsizer:step:behavioural``, ``loopsizer:step:passives``
+   * - R21
+     - On a rough all-transistor loop (two of the project's op-amps, 50 kOhm input and DAC resistors, rail-to-rail DAC) every DAC edge steps the current into a virtual ground by vdd/Rdac = 36 uA a side. With the next stage's input resistor the first op-amp must sink about 40 uA at peak, but its class-A output sink carries 27.5 uA. It slews at every edge (outputs down to 0.13 V, common mode down to 0.63 V), and the loop gives 38 to 42 dB where an ideal model with the same coefficients gives 68 dB. With the sinks doubled or tripled and nothing else changed, SNDR rose from 39.1 to 58.8 and 60.5 dB on the same 2048-point record. Neither the behavioural model nor the op-amp requirements had an output current limit.
+     - serious
+     - The behavioural model limits each op-amp's output current (source and sink, per corner) and reports the peak current each must deliver at -3 dBFS and in overload. The sizer meets that peak with margin at every corner, with more sink current or a class-AB output stage. An integrator step bench checks the virtual-ground excursion and charge error of each integrator at every corner.
+     - ``loopsizer:review:R21``, ``loopsizer:step:behavioural``, ``loopsizer:step:opamp_sizing``
