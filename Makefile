@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC ?= specs/ctdsm_sky130.toml
 BUILD := build/$(basename $(notdir $(SPEC)))
 
-.PHONY: design netlist layout unit signoff test record clean
+.PHONY: design netlist layout unit signoff test record crossings clean
 
 # Python packages, installed once per build folder
 DEPS := build/.deps
@@ -30,6 +30,7 @@ unit: $(DEPS)
 
 signoff: design
 	signoff run signoff/ctdsm_sky130.toml
+	signoff run signoff/opamp_crossings.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
@@ -37,9 +38,16 @@ test: unit signoff
 
 # cost record of one whole sign-off run, committed under runs/
 record: design
-	start=$$(date +%s); signoff run signoff/ctdsm_sky130.toml; end=$$(date +%s); \
-	$(PYTHON) runs/record.py ctdsm_sky130 --seconds $$((end - start)) --cores $$(nproc) \
-		--out runs/ctdsm_sky130_signoff.md
+	for name in ctdsm_sky130 opamp_crossings; do \
+		start=$$(date +%s); signoff run signoff/$$name.toml || exit 1; end=$$(date +%s); \
+		$(PYTHON) runs/record.py $$name --seconds $$((end - start)) --cores $$(nproc) \
+			--out runs/$${name}_signoff.md || exit 1; \
+	done
+
+# every crossing of the specification's ranges on the extracted op-amp, outside CI;
+# rewrites runs/opamp_crossings.md and the limits of signoff/opamp_crossings.toml
+crossings: design
+	$(PYTHON) -m loopsizer.crossings
 
 clean:
 	rm -rf build

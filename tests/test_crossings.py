@@ -1,0 +1,119 @@
+import tomllib
+
+import pytest
+
+from loopsizer import crossings
+
+ROWS = ["opamp_gain", "opamp_ugf"]
+HEADER = "row,where,value,unit,netlist\n"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch, request):
+    monkeypatch.chdir(request.config.rootpath)
+
+
+def values(lines):
+    return HEADER + "".join(f"{row},{where},{value},dB,layout\n" for row, where, value in lines)
+
+
+def test_names():
+    assert crossings.name("ff", 1.98, -40, "high") == "ff_1v98_m40_high"
+    assert crossings.name("tt", 1.8, 27, "typical") == "tt"
+    assert crossings.name("tt", 1.8, 27, "low") == "tt_1v80_27_low"
+    assert crossings.name("ss", 1.62, 125, "low") == "ss_1v62_125_low"
+
+
+def test_every_crossing_once():
+    names = [crossings.name(*crossing) for crossing in crossings.crossings()]
+    assert len(names) == 81 == len(set(names))
+
+
+def test_locked_opamp_rows_leave_out_mismatch():
+    rows = crossings.opamp_rows()
+    assert sorted(row["name"] for row in rows) == ["opamp_gain", "opamp_phase_margin", "opamp_ugf"]
+
+
+def test_limits_round_trip():
+    rows = crossings.opamp_rows()
+    chosen = [("ff", 1.98, -40, "high"), ("tt", 1.8, 27, "typical"), ("ss", 1.62, 125, "typical")]
+    data = tomllib.loads(crossings.limits_text(chosen, rows, "test"))
+    corners = {corner["name"]: corner for corner in data["corner"]}
+    assert list(corners) == ["tt", "ff_1v98_m40_high", "ss_1v62_125_typical"]
+    assert corners["ff_1v98_m40_high"]["res"] == "high" == corners["ff_1v98_m40_high"]["cap"]
+    assert "res" not in corners["ss_1v62_125_typical"]
+    assert [(row["name"], row["min"]) for row in data["spec"]] == [(row["name"], row["min"]) for row in rows]
+
+
+def test_committed_ci_limits_follow_the_lock():
+    locked = {row["name"]: row for row in crossings.opamp_rows()}
+    committed = tomllib.loads(open("signoff/opamp_crossings.limits.toml").read())
+    assert {row["name"] for row in committed["spec"]} == set(locked)
+    for row in committed["spec"]:
+        assert row["figure"] == locked[row["name"]]["figure"]
+        assert row.get("min") == locked[row["name"]].get("min")
+        assert row.get("max") == locked[row["name"]].get("max")
+    names = [corner["name"] for corner in committed["corner"]]
+    assert crossings.name(*crossings.FIRST_MISS) in names
+
+
+def test_read_values():
+    text = values([("opamp_gain", "a", 60.1), ("opamp_ugf", "a", 40), ("opamp_gain", "b", 59),
+                   ("opamp_ugf", "b", 35.5), ("other", "c", 1)])
+    assert crossings.read_values(text, ROWS, ["a", "b"]) == {
+        "a": {"opamp_gain": 60.1, "opamp_ugf": 40.0}, "b": {"opamp_gain": 59.0, "opamp_ugf": 35.5}}
+
+
+@pytest.mark.parametrize("text, problem", [
+    (values([("opamp_gain", "a", 60)]), "no opamp_ugf at a"),
+    (values([("opamp_gain", "a", 60), ("opamp_ugf", "a", "6x0")]), "not a number"),
+    (values([("opamp_gain", "a", 60), ("opamp_ugf", "a", "nan")]), "not finite"),
+    (values([("opamp_gain", "a", 60), ("opamp_gain", "a", 61), ("opamp_ugf", "a", 40)]), "twice"),
+    (values([("opamp_gain", "a", 60), ("opamp_ugf", "a", 40), ("opamp_ugf", "z", 40)]), "unknown corner"),
+    ("figure;corner\n", "columns"),
+    ("", "columns"),
+])
+def test_read_values_refuses(text, problem):
+    with pytest.raises(crossings.CrossingError, match=problem):
+        crossings.read_values(text, ROWS, ["a"])
+
+
+@pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
+def test_worst_in_both_orders(order):
+    figures = {"a": {"opamp_ugf": 33.0}, "b": {"opamp_ugf": 41.0}}
+    table = {corner: figures[corner] for corner in order}
+    assert crossings.worst(table, "opamp_ugf", "min") == ("a", 33.0)
+    assert crossings.worst(table, "opamp_ugf", "max") == ("b", 41.0)
+
+
+def test_worst_refuses_nothing_and_a_bad_sense():
+    with pytest.raises(crossings.CrossingError):
+        crossings.worst({}, "opamp_ugf", "min")
+    with pytest.raises(crossings.CrossingError):
+        crossings.worst({"a": {"opamp_ugf": 1.0}}, "opamp_ugf", "least")
+
+
+@pytest.mark.parametrize("value, row, expected", [
+    (50.0, {"min": 50}, True), (49.99, {"min": 50}, False),
+    (600.0, {"max": 600}, True), (600.01, {"max": 600}, False),
+])
+def test_met_just_past_each_limit(value, row, expected):
+    assert crossings.met(value, row) is expected
+
+
+def test_worst_set_keeps_the_first_miss_and_each_worst():
+    rows = [{"name": "opamp_gain", "min": 50}, {"name": "opamp_ugf", "min": 32}]
+    table = {"ff_1v98_m40_high": {"opamp_gain": 62, "opamp_ugf": 80},
+             "ss_1v62_125_low": {"opamp_gain": 58, "opamp_ugf": 34},
+             "tt_1v62_125_low": {"opamp_gain": 57, "opamp_ugf": 36}}
+    assert crossings.worst_set(table, rows) == ["ff_1v98_m40_high", "tt_1v62_125_low", "ss_1v62_125_low"]
+
+
+def test_report_names_the_worst_and_the_misses():
+    rows = [{"name": "opamp_gain", "min": 50, "unit": "dB"}, {"name": "opamp_ugf", "min": 32, "unit": "MHz"}]
+    table = {"tt": {"opamp_gain": 60.0, "opamp_ugf": 50.0, "opamp_idd": 83.0},
+             "ss_1v62_125_low": {"opamp_gain": 58.0, "opamp_ugf": 31.9, "opamp_idd": 82.0}}
+    text = crossings.report(table, rows, "signoff sim x", 10, "abc")
+    assert "| opamp_gain | at least 50 dB | 58.00 | ss_1v62_125_low | met |" in text
+    assert "| opamp_ugf | at least 32 MHz | 31.90 | ss_1v62_125_low | missed |" in text
+    assert "82.0 to 83.0 uA" in text
