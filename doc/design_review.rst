@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. A review of the plan's steps 1 to 3 added R16 to R20, and a measurement of a rough all-transistor loop added R21. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
+The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. A review of the plan's steps 1 to 3 added R16 to R20, and a measurement of a rough all-transistor loop added R21. C1 was found by running the op-amp bench at crossings of the specification's ranges that the locked corners do not reach. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -116,4 +116,9 @@ The plan was read by three reviewers before design work started, each hunting on
      - On a rough all-transistor loop (two of the project's op-amps, 50 kOhm input and DAC resistors, rail-to-rail DAC) every DAC edge steps the current into a virtual ground by vdd/Rdac = 36 uA a side. With the next stage's input resistor the first op-amp must sink about 40 uA at peak, but its class-A output sink carries 27.5 uA. It slews at every edge (outputs down to 0.13 V, common mode down to 0.63 V), and the loop gives 38 to 42 dB where an ideal model with the same coefficients gives 68 dB. With the sinks doubled or tripled and nothing else changed, SNDR rose from 39.1 to 58.8 and 60.5 dB on the same 2048-point record. Neither the behavioural model nor the op-amp requirements had an output current limit.
      - serious
      - The behavioural model limits each op-amp's output current (source and sink, per corner) and reports the peak current each must deliver at -3 dBFS and in overload. The sizer meets that peak with margin at every corner, with more sink current or a class-AB output stage. An integrator step bench checks the virtual-ground excursion and charge error of each integrator at every corner.
-     - ``loopsizer:review:R21``, ``loopsizer:step:behavioural``, ``loopsizer:step:opamp_sizing``
+     - ``loopsizer:review:R21``, ``loopsizer:step:behavioural``, ``loopsizer:step:opamp_sizing``. The sinks now carry 30 uA, still short of the 40 uA peak
+   * - C1
+     - The op-amp's phase margin was 42.8 degrees on the extraction at ff, 1.98 V, -40 C with high passives, a crossing that the locked corners miss. The nulling resistor's zero fell below gm1/(2 pi Cc) there and carried the crossover out to the poles at the outputs of both stages.
+     - serious
+     - Drivers shortened to 0.35 um at the same W/L, the nulling resistor and Miller plates trimmed, one more sink finger a side within the 90 uA share. All 81 crossings are run on the extraction outside CI, and the worst crossing of each op-amp row is kept in a configuration that CI signs off.
+     - ``signoff/opamp_crossings.toml`` (57.66 degrees at that crossing, the worst of all 81 in ``runs/opamp_crossings.md``). ``studies/opamp_crossing`` shows the cause on the schematic

@@ -30,7 +30,7 @@ The CMFB pair runs at ``vcm`` itself. At ss_cold it is in weak inversion with 0.
 Sizing
 ------
 
-Branch currents follow from the mirror ratios of the 5 uA bias. They add up to 85 uA with the CMFB and the bias diode, against the 90 uA that the current budget gives each integrator op-amp. The next integrator's input resistors feed 7.2 uA of the sinks' current, so the op-amp draws 78 uA from vdd at tt (opamp_idd_ua of the opamp_ac bench).
+Branch currents follow from the mirror ratios of the 5 uA bias. They add up to 90 uA with the CMFB and the bias diode, which is exactly the share that the current budget gives each integrator op-amp. The next integrator's input resistors feed 7.2 uA of the sinks' current, so the op-amp draws 83 uA from vdd at tt (opamp_idd_ua of the opamp_ac bench).
 
 ==========  ==========  ============  ======  =========  =====  =========================================
 Group       Devices     Type          W (um)  L (um)     m      Current and role
@@ -39,56 +39,88 @@ bias        XMB         nfet_01v8     2       1          2      5 uA, mirror ref
 tail        XM0         nfet_01v8     2       1          8      20 uA
 pair        XM1, XM2    nfet_01v8     4       0.5        4      10 uA each, gm/ID = 20.7 (weak inversion)
 load        XM3, XM4    pfet_01v8     2       1          4      10 uA each, gm/ID = 9.8
-driver      XM5, XM6    pfet_01v8     4       0.5        12     23.9 uA each, gm/ID = 15.1
-sink        XM7, XM8    nfet_01v8     2       1          11     27.5 uA each
+driver      XM5, XM6    pfet_01v8     2.8     0.35       12     26.4 uA each, gm/ID = 14.5
+sink        XM7, XM8    nfet_01v8     2       1          12     30 uA each
 cm_pair     XM9, XM10   nfet_01v8     4       0.5        2      2.5 uA each
 cm_tail     XM11        nfet_01v8     2       1          2      5 uA
 cm_load     XM12, 13    pfet_01v8     2       1          1      2.5 uA each, a quarter of the load's width
-zero        XRZ1, 2     res_high_po   0.69    16         1      8.2 kOhm
+zero        XRZ1, 2     res_high_po   0.69    14.5       1      7.4 kOhm
 sense       XRS1, 2     res_high_po   0.35    5 x 30     --     145 kOhm per side
-miller      XCC1, 2     cap_mim_m3_1  18      18         --     0.66 pF
+miller      XCC1, 2     cap_mim_m3_1  17.5    17.5       --     0.62 pF
 ==========  ==========  ============  ======  =========  =====  =========================================
 
-The input pair runs in weak inversion for the most gm per current. Its length of 0.5 um keeps the first pole's parasitics small. The loads and mirrors use 1 um for output resistance and matching. The CMFB diode has a quarter of the load's width and carries a quarter of its current, so the loads carry exactly half the tail current when ``sense`` equals ``vcm``.
+The input pair runs in weak inversion for the most gm per current. Its length of 0.5 um keeps the first pole's parasitics small. The drivers are short (0.35 um) because their gates load the first-stage outputs, where the pole that sets the phase margin at the cold crossings sits (see below). The loads and mirrors use 1 um for output resistance and matching. The CMFB diode has a quarter of the load's width and carries a quarter of its current, so the loads carry exactly half the tail current when ``sense`` equals ``vcm``.
 
-The next integrator's input resistor sources (Vx - vcm)/50 kOhm = 3.6 uA into each output at tt, so the driver carries 27.5 - 3.6 = 23.9 uA.
+The next integrator's input resistor sources (Vx - vcm)/50 kOhm = 3.6 uA into each output at tt, so the driver carries 30 - 3.6 = 26.4 uA.
 
 Hand calculation
 ----------------
 
 The small-signal figures are the kit's values at each device's bias (``sizing/sky130/opamp_design.toml``), taken from a ``.op`` of the schematic at tt. The gm/ID tables that will replace them come with the sizer. Capacitances are the kit's 2 fF/um² for MIM, and res_high_po is 325 Ohm/sq plus its head resistance.
 
-Gain. The first stage gives gm1/(gds1 + gds3) with gds/ID = 0.205 /V for the pair and 0.026 /V for the load, so A1 = 39.0 dB. Each output sees the next integrator's 50 kOhm, the 145 kOhm sense string and the drains of XM5 and XM7 (gds/ID = 0.113 and 0.097 /V). With gm5 = 361 uS that gives A2 = 21.0 dB. The loaded DC gain is 60.0 dB.
+Gain. The first stage gives gm1/(gds1 + gds3) with gds/ID = 0.197 /V for the pair and 0.027 /V for the load, so A1 = 39.3 dB. Each output sees the next integrator's 50 kOhm, the 145 kOhm sense string and the drains of XM5 and XM7 (gds/ID = 0.185 and 0.097 /V). With gm5 = 383 uS that gives A2 = 20.9 dB. The loaded DC gain is 60.2 dB.
 
-Unity-gain frequency. gm1/(2 pi Cc) = 207 uS/(2 pi 0.659 pF) = 50 MHz. The load of 0.5 pF integrating capacitor, 0.2 pF wiring and 0.05 pF of junctions, with C1 = 0.12 pF at the first-stage output, puts the second pole at gm5/(2 pi (CL + C1)) = 66 MHz. Rz = 8.2 kOhm is larger than 1/gm5 = 2.8 kOhm, so the zero sits in the left half plane at 1/(2 pi Cc (Rz - 1/gm5)) = 45 MHz. It lifts the magnitude near crossover, and the third pole 1/(2 pi Rz C1) = 163 MHz lowers it. The magnitude crosses unity at 57.8 MHz.
+Unity-gain frequency. gm1/(2 pi Cc) = 207 uS/(2 pi 0.623 pF) = 52.9 MHz. The load of 0.5 pF integrating capacitor, 0.2 pF wiring and 0.05 pF of junctions, with C1 = 0.07 pF at the first-stage output, puts the second pole at gm5/(2 pi (CL + C1)) = 74 MHz. Rz = 7.4 kOhm is larger than 1/gm5 = 2.6 kOhm, so the zero sits in the left half plane at 1/(2 pi Cc (Rz - 1/gm5)) = 53 MHz. It lifts the magnitude near crossover, and the third pole 1/(2 pi Rz C1) = 305 MHz lowers it. The magnitude crosses unity at 61.2 MHz.
 
-Phase margin. The same poles and zero give 81 degrees. The schematic shows 71 degrees at tt, because of parasitic poles that the hand calculation leaves out, chiefly the gate-drain capacitance of the drivers and the drains on the first-stage output. We keep Rz well above 1/gm5 across corners so the zero stays in the left half plane.
+Phase margin. The same poles and zero give 88 degrees. The schematic shows 77 degrees at tt, because of parasitic poles that the hand calculation leaves out, chiefly the gate-drain capacitance of the drivers and the drains on the first-stage output. We keep Rz well above 1/gm5 across corners so the zero stays in the left half plane.
 
 =============  ==============  ================  =========
 Figure         Hand, tt        ngspice .ac, tt   Limit
 =============  ==============  ================  =========
-gain           60.0 dB         60.3 dB           >= 50 dB
-UGF            57.8 MHz        56.5 MHz          >= 32 MHz
-phase margin   81 deg          71 deg            >= 50 deg
+gain           60.2 dB         60.5 dB           >= 50 dB
+UGF            61.2 MHz        54.8 MHz          >= 32 MHz
+phase margin   88 deg          77 deg            >= 50 deg
 =============  ==============  ================  =========
 
-The ngspice column is ``benches/opamp_ac.sp`` on the schematic at tt, run by ``signoff sim signoff/ctdsm_sky130.toml opamp_ac --schematic``. ``tests/test_opamp_sim.py`` holds the hand gain (in V/V) and UGF to that run within 20 %. The schematic gives 59.5 dB, 70.6 MHz and 66 degrees at ss_cold, and 59.0 dB, 42.8 MHz and 75 degrees at ff_hot, from the same command. UGF is lowest at ff_hot because gm/ID of the weakly inverted pair falls with temperature while the bench holds ibias constant.
+The ngspice column is ``benches/opamp_ac.sp`` on the schematic at tt, run by ``signoff sim signoff/ctdsm_sky130.toml opamp_ac --schematic``. ``tests/test_opamp_sim.py`` holds the hand gain (in V/V) and UGF to that run within 20 %. The schematic gives 59.8 dB, 66.6 MHz and 76 degrees at ss_cold, and 59.3 dB, 42.3 MHz and 78 degrees at ff_hot, from the same command. UGF is lowest at ff_hot because gm/ID of the weakly inverted pair falls with temperature while the bench holds ibias constant.
 
 After extraction
 ----------------
 
-``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of the layout (381.6 fF of wiring) at every corner and over 40 mismatch samples at tt. The run recorded in ``runs/ctdsm_sky130_signoff.md`` gave:
+``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of the layout (360.4 fF of wiring) at every corner and over 40 mismatch samples at tt. The run recorded in ``runs/ctdsm_sky130_signoff.md`` gave:
 
 =====================  =============  ================  =========
 Row                    Worst          Where             Limit
 =====================  =============  ================  =========
-loaded gain            58.96 dB       ff_hot            >= 50 dB
-gain over mismatch     60.01 dB       tt, 40 samples    >= 50 dB
-UGF                    38.7 MHz       ff_hot            >= 32 MHz
-phase margin           56.3 deg       ss_cold           >= 50 deg
+loaded gain            58.88 dB       ff_hot            >= 50 dB
+gain over mismatch     60.09 dB       tt, 40 samples    >= 50 dB
+UGF                    39.1 MHz       ff_hot            >= 32 MHz
+phase margin           65.4 deg       ss_cold           >= 50 deg
 =====================  =============  ================  =========
 
-The wiring costs about 10 degrees of phase margin at ss_cold and 4 MHz of UGF at ff_hot against the schematic. The layout is 30.4 um by 93.0 um (2822 um²).
+The wiring costs about 11 degrees of phase margin at ss_cold and 3 MHz of UGF at ff_hot against the schematic. The layout is 29.0 um by 91.0 um (2635 um²).
+
+Crossings of the ranges
+-----------------------
+
+The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction at all 81. The sweep recorded in ``runs/opamp_crossings.md`` gave:
+
+=====================  =============  =========================================  =========
+Row                    Worst          Crossing                                   Limit
+=====================  =============  =========================================  =========
+loaded gain            57.38 dB       ff, 1.62 V, 125 C, low passives            >= 50 dB
+UGF                    35.98 MHz      ss, 1.62 V, 125 C, low passives            >= 32 MHz
+phase margin           57.66 deg      ff, 1.98 V, -40 C, high passives           >= 50 deg
+=====================  =============  =========================================  =========
+
+The same sweep writes the limits of ``signoff/opamp_crossings.toml``, which holds tt, these three crossings and the row limits of the locked file. CI runs ``signoff run`` on it beside the main configuration.
+
+The first sizes (drivers of 4/0.5 um, 11 sink fingers a side, a 16 um nulling resistor and 18 um Miller plates) missed at ff, 1.98 V, -40 C with high passives, where the extraction gave 42.8 degrees. At -40 C the weakly inverted pair has 1.35 times its gm at 125 C, and the high passives add 14 % to Rz and 12 % to Cc. The zero 1/(2 pi Cc (Rz - 1/gm5)) then falls to about 30 MHz, far below gm1/(2 pi Cc), so the magnitude stays flat above it and crosses unity only near 96 MHz. There the second pole and the pole of Rz with the first-stage output capacitance C1 have taken most of the phase. ``studies/opamp_crossing/results.txt`` shows it on the schematic at that crossing:
+
+===============================================  =========  ============
+Case                                             UGF (MHz)  PM (deg)
+===============================================  =========  ============
+first sizes                                      95.7       50.8
+first sizes, 12 um nulling resistor              65.1       72.0
+first sizes, 20 um nulling resistor              114.7      30.3
+first sizes, 50 fF more on each of d1 and d2     90.2       45.6
+first sizes, drivers of 2.8/0.35 um              95.8       65.5
+present sizes                                    91.2       70.1
+===============================================  =========  ============
+
+A shorter resistor alone would have cost the hot crossings their UGF, because there the zero is what carries the crossover above 32 MHz. We therefore cut C1 instead. The drivers keep their W/L at 0.35 um length, which halves their gate capacitance (56 fF against 105 fF at tt), the resistor is trimmed to 14.5 um and the Miller plates to 17.5 um to hold the UGF at 125 C, and each sink gets one more finger. That finger takes the last 5 uA of the op-amp's 90 uA and raises gm5. The layout's spine channel also puts a quiet spine between d1 and d2 and between outp and outn.
+
+The wiring on d1 and d2 is now a larger part of C1 than the driver gates, so the extraction costs 12 degrees at that crossing (70.1 degrees on the schematic, 57.7 after extraction). Shorter first-stage output wiring is where the next margin would come from.
 
 Input common-mode window
 ------------------------
@@ -98,30 +130,30 @@ The window is bounded below by the tail leaving saturation and above by the inpu
 ==========  ===========  ============  ========
 Corner      Lower edge   Upper edge    Vx
 ==========  ===========  ============  ========
-ss_cold     0.855 V      1.134 V       0.972 V
-tt          0.810 V      1.420 V       1.080 V
+ss_cold     0.855 V      1.161 V       0.972 V
+tt          0.810 V      1.455 V       1.080 V
 ==========  ===========  ============  ========
 
-At ff_hot the pair stays saturated up to the top of the sweep (1.6 V). ``tests/test_opamp_sim.py`` checks that the Vx the opamp_ac bench sets at ss_cold lies inside the ss_cold window. Vx has 117 mV to the lower edge and 162 mV to the upper one there.
+At ff_hot the pair stays saturated up to the top of the sweep (1.6 V). ``tests/test_opamp_sim.py`` checks that the Vx the opamp_ac bench sets at ss_cold lies inside the ss_cold window. Vx has 117 mV to the lower edge and 189 mV to the upper one there.
 
-As a hand check at ss_cold, the pair's Vgs is 0.742 V at 10 uA and the tail's Vdsat is 0.085 V, so the lower edge is 0.742 + 0.085 + 0.05 = 0.877 V. The first-stage outputs sit at 0.465 V and the pair's Vdsat is 0.051 V, so the pair keeps its 50 mV margin up to Vx = 0.465 + 0.742 - 0.051 - 0.05 = 1.106 V. The sweep gives 0.855 V and 1.134 V, because Vgs falls with the source voltage at the lower edge and rises with it at the upper one.
+As a hand check at ss_cold, the pair's Vgs is 0.742 V at 10 uA and the tail's Vdsat is 0.085 V, so the lower edge is 0.742 + 0.085 + 0.05 = 0.877 V. The first-stage outputs sit at 0.494 V and the pair's Vdsat is 0.051 V, so the pair keeps its 50 mV margin up to Vx = 0.494 + 0.742 - 0.051 - 0.05 = 1.135 V. The sweep gives 0.855 V and 1.161 V, because Vgs falls with the source voltage at the lower edge and rises with it at the upper one.
 
 Common-mode loop
 ----------------
 
-The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and the loads mirror it four times over, so each first-stage output sees 2 gm9 = 106 uS against Cc. The hand calculation puts the crossover at 2 gm9/(2 pi Cc) = 27 MHz.
+The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and the loads mirror it four times over, so each first-stage output sees 2 gm9 = 106 uS against Cc. The hand calculation puts the crossover at 2 gm9/(2 pi Cc) = 28 MHz.
 
 ``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in its integrator. ``tests/test_opamp_sim.py`` renames the subcircuit to ``opamp_broken`` for this and asks for more than 40 dB of loop gain and 60 degrees of phase margin at every corner. It also holds the crossover at tt to the hand value within 30 %.
 
 =========  ==========  ==========  ============
 Corner     Loop gain   Crossover   Phase margin
 =========  ==========  ==========  ============
-tt         74.8 dB     20.4 MHz    73.5 deg
-ss_cold    77.6 dB     23.1 MHz    75.3 deg
-ff_hot     69.7 dB     16.8 MHz    72.6 deg
+tt         74.3 dB     21.2 MHz    71.8 deg
+ss_cold    77.2 dB     23.8 MHz    73.3 deg
+ff_hot     69.0 dB     17.5 MHz    70.9 deg
 =========  ==========  ==========  ============
 
-The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers that pole sat near 30 MHz. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV, and the test requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 5.0 % at tt, 4.5 % at ss_cold and 4.8 % at ff_hot. With the first trial it overshot by 28 %. The overshoot is larger than a second-order loop with 73 degrees of margin would give, and we have not traced where it comes from. The test bounds it directly.
+The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers that pole sat near 30 MHz. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV, and the test requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 7.0 % at tt, 6.8 % at ss_cold and 6.6 % at ff_hot. With the first trial it overshot by 28 %. The overshoot is larger than a second-order loop with 71 degrees of margin would give, and we have not traced where it comes from. The test bounds it directly.
 
 Testbench
 ---------

@@ -115,7 +115,7 @@ proc build {root ports} {
         lay::run $plate m4 $tab_y [- $plate_edge 1.0]
     }
 
-    # spine channel
+    # spine channel, with a quiet spine between the nets of the two halves
     set spines [lay::channel {vdd d1 cmfb d2 cref outp sense outn ibias z1 vcm z2 tail inp ctail inn vss} \
         [+ $lay::right 0.6]]
 

@@ -2,7 +2,7 @@
 
 loopsizer sizes a second-order continuous-time delta-sigma modulator and its integrator op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
 
-The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off. The other steps are listed as open items in `signoff/pending`.
+The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
 
 ## Commands
 
@@ -14,7 +14,13 @@ Run the unit tests, build every netlist and layout from source, and run sign-off
 
     make test
 
-`.ci/run` installs what the tests use and calls `make test`.
+`.ci/run` installs what the tests use and calls `make test`. `make test` signs off two configurations: `signoff/ctdsm_sky130.toml` at the locked corners and `signoff/opamp_crossings.toml` at the worst crossings of the specification's ranges.
+
+Run the op-amp bench at all 81 crossings of the ranges on the extraction, outside CI (about 3 minutes on 8 cores):
+
+    make crossings
+
+It rewrites `runs/opamp_crossings.md` and the limits of `signoff/opamp_crossings.toml`.
 
 ## What the project needs
 
