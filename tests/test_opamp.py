@@ -41,7 +41,7 @@ DESIGN = "sizing/sky130/opamp_design.toml"
 @pytest.mark.parametrize("old, new, key", [
     ("ibias_a = 5e-6\n", "", "ibias_a"),
     ("rnext_ohm = 50e3", 'rnext_ohm = "50k"', "load.rnext_ohm"),
-    ("driver = 15.1\n", "", "gm_id.driver"),
+    ("driver = 14.5\n", "", "gm_id.driver"),
     ("sink = 0.097", "sink = -0.097", "gds_id.sink"),
     ("[kit]", "[kits]", "kit"),
 ])
