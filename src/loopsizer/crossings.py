@@ -15,7 +15,6 @@ import math
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from loopsizer import render
@@ -217,11 +216,15 @@ def run(out, ci_limits):
     limits.write_text(text + "\n" + _table("[[spec]]", supply))
     Path(SWEEP).write_text(sweep_config(PROJECT, limits.as_posix()))
 
+    # a stale table from an earlier sweep must not pass for this one
+    values = Path("build/signoff") / f"{Path(SWEEP).stem}.sim.{BENCH}" / "spec" / "values.csv"
+    values.unlink(missing_ok=True)
+
+    # signoff sim exits non-zero when a row misses; the table still records it
     command = f"signoff sim {SWEEP} {BENCH} --samples 0"
     start = time.monotonic()
     result = subprocess.run(command.split(), stdin=subprocess.DEVNULL, capture_output=True, text=True)
     seconds = time.monotonic() - start
-    values = Path("build/signoff") / f"{Path(SWEEP).stem}.sim.{BENCH}" / "spec" / "values.csv"
     if not values.is_file():
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise CrossingError(f"signoff sim wrote no {values} (exit {result.returncode})")
