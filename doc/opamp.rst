@@ -72,7 +72,7 @@ UGF            61.2 MHz        54.8 MHz          >= 32 MHz
 phase margin   88 deg          77 deg            >= 50 deg
 =============  ==============  ================  =========
 
-The ngspice column is ``benches/opamp_ac.sp`` on the schematic at tt, run by ``signoff sim signoff/ctdsm_sky130.toml opamp_ac --schematic``. ``tests/test_opamp_sim.py`` holds the hand gain (in V/V) and UGF to that run within 20 %. The schematic gives 59.8 dB, 66.6 MHz and 76 degrees at ss_cold, and 59.3 dB, 42.3 MHz and 78 degrees at ff_hot, from the same command. UGF is lowest at ff_hot because gm/ID of the weakly inverted pair falls with temperature while the bench holds ibias constant.
+The ngspice column is ``benches/opamp_ac.sp`` on the schematic at tt, run by ``signoff sim signoff/ctdsm_sky130.toml opamp_ac --schematic``. ``tests/test_opamp_sim.py`` holds the hand gain (in V/V) and UGF to that run within 20 %. The schematic gives 60.0 dB, 66.8 MHz and 76 degrees at ss_cold, and 58.9 dB, 42.3 MHz and 78 degrees at ff_hot, from the same command. UGF is lowest at ff_hot because gm/ID of the weakly inverted pair falls with temperature while the bench holds ibias constant.
 
 After extraction
 ----------------
@@ -105,7 +105,7 @@ phase margin           57.66 deg      ff, 1.98 V, -40 C, high passives          
 
 The same sweep writes the limits of ``signoff/opamp_crossings.toml``, which holds tt, these three crossings and the row limits of the locked file. CI runs ``signoff run`` on it beside the main configuration.
 
-The first sizes (drivers of 4/0.5 um, 11 sink fingers a side, a 16 um nulling resistor and 18 um Miller plates) missed at ff, 1.98 V, -40 C with high passives, where the extraction gave 42.8 degrees. At -40 C the weakly inverted pair has 1.35 times its gm at 125 C, and the high passives add 14 % to Rz and 12 % to Cc. The zero 1/(2 pi Cc (Rz - 1/gm5)) then falls to about 30 MHz, far below gm1/(2 pi Cc), so the magnitude stays flat above it and crosses unity only near 96 MHz. There the second pole and the pole of Rz with the first-stage output capacitance C1 have taken most of the phase. ``studies/opamp_crossing/results.txt`` shows it on the schematic at that crossing:
+The first sizes (drivers of 4/0.5 um, 11 sink fingers a side, a 16 um nulling resistor and 18 um Miller plates) missed at ff, 1.98 V, -40 C with high passives, where the extraction gave 42.8 degrees. At that crossing the weakly inverted pair has gm1 = 231 uS against 161 uS at ss, 1.62 V, 125 C, and the high passives add 14 % to the sheet resistance of Rz and 12 % to the MIM capacitance (Rz about 9.2 kOhm, Cc about 0.74 pF). With 1/gm5 = 2.2 kOhm the zero 1/(2 pi Cc (Rz - 1/gm5)) falls to about 31 MHz, below gm1/(2 pi Cc) = 50 MHz, so the magnitude stays flat above it and crosses unity only near 96 MHz. There the second pole and the pole of Rz with the first-stage output capacitance C1 have taken most of the phase. ``studies/opamp_crossing/results.txt`` shows it on the schematic at that crossing, and also gives the gm figures above:
 
 ===============================================  =========  ============
 Case                                             UGF (MHz)  PM (deg)
@@ -118,7 +118,7 @@ first sizes, drivers of 2.8/0.35 um              95.8       65.5
 present sizes                                    91.2       70.1
 ===============================================  =========  ============
 
-A shorter resistor alone would have cost the hot crossings their UGF, because there the zero is what carries the crossover above 32 MHz. We therefore cut C1 instead. The drivers keep their W/L at 0.35 um length, which halves their gate capacitance (56 fF against 105 fF at tt), the resistor is trimmed to 14.5 um and the Miller plates to 17.5 um to hold the UGF at 125 C, and each sink gets one more finger. That finger takes the last 5 uA of the op-amp's 90 uA and raises gm5. The layout's spine channel also puts a quiet spine between d1 and d2 and between outp and outn.
+A shorter resistor alone would have cost the hot crossings their UGF, because there the zero is what carries the crossover above 32 MHz. We therefore cut C1 instead. The drivers keep their W/L at 0.35 um length, which halves their gate area (11.8 um² against 24 um² a side), the resistor is trimmed to 14.5 um and the Miller plates to 17.5 um to hold the UGF at 125 C, and each sink gets one more finger. That finger takes the last 5 uA of the op-amp's 90 uA and raises gm5. The layout's spine channel also puts a quiet spine between d1 and d2 and between outp and outn.
 
 The wiring on d1 and d2 is now a larger part of C1 than the driver gates, so the extraction costs 12 degrees at that crossing (70.1 degrees on the schematic, 57.7 after extraction). Shorter first-stage output wiring is where the next margin would come from.
 
