@@ -23,21 +23,6 @@ def run(project, text=None):
     return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"])
 
 
-def not_utf8(path):
-    path.write_bytes(b"\x00\xff")
-
-
-def folder(path):
-    path.unlink(missing_ok=True)
-    path.mkdir()
-
-
-UNREADABLE = pytest.mark.parametrize("spoil, problem", [
-    (not_utf8, "not UTF-8 text"),
-    (folder, "is a folder, not a file"),
-], ids=["not-utf8", "folder"])
-
-
 def test_default_specification_renders(project):
     assert run(project, SPEC) == 0
     assert (project / "build/ctdsm_sky130/netlist/opamp.spice").is_file()
@@ -76,16 +61,16 @@ def test_bad_sizing_behind_a_good_specification(project, capsys):
     assert not (project / "build").exists()
 
 
-@UNREADABLE
-def test_unreadable_specification(project, capsys, spoil, problem):
+def test_unreadable_specification(project, capsys, unreadable):
+    spoil, problem = unreadable
     spoil(project / "specs/ctdsm_sky130.toml")
     assert run(project) == 1
     assert capsys.readouterr().err.splitlines() == [f"loopsizer: specs/ctdsm_sky130.toml: {problem}"]
     assert not (project / "build").exists()
 
 
-@UNREADABLE
-def test_unreadable_sizing_behind_a_good_specification(project, capsys, spoil, problem):
+def test_unreadable_sizing_behind_a_good_specification(project, capsys, unreadable):
+    spoil, problem = unreadable
     spoil(project / "sizing/sky130/opamp.toml")
     assert run(project, SPEC) == 1
     message = "loopsizer: specs/ctdsm_sky130.toml: opamp.sizing: sizing/sky130/opamp.toml"

@@ -22,11 +22,8 @@ def test_mirror_currents():
     assert branch["total"] <= 90e-6
 
 
-@pytest.mark.parametrize("spoil, problem", [
-    (lambda path: path.write_bytes(b"\x00\xff"), "not UTF-8 text"),
-    (lambda path: path.mkdir(), "is a folder, not a file"),
-], ids=["not-utf8", "folder"])
-def test_unreadable_design_point(tmp_path, spoil, problem):
+def test_unreadable_design_point(tmp_path, unreadable):
+    spoil, problem = unreadable
     design = tmp_path / "opamp_design.toml"
     spoil(design)
     with pytest.raises(opamp.MeasureError) as caught:

@@ -123,11 +123,8 @@ def test_missing_file(tmp_path):
     assert not (tmp_path / "out").exists()
 
 
-@pytest.mark.parametrize("spoil, problem", [
-    (lambda path: path.write_bytes(b"\x00\xff"), "not UTF-8 text"),
-    (lambda path: path.mkdir(), "is a folder, not a file"),
-], ids=["not-utf8", "folder"])
-def test_unreadable_file(tmp_path, spoil, problem):
+def test_unreadable_file(tmp_path, unreadable):
+    spoil, problem = unreadable
     source = tmp_path / "opamp.toml"
     spoil(source)
     with pytest.raises(render.SizingError) as caught:
