@@ -26,12 +26,12 @@ The plan was read by three reviewers before design work started, each hunting on
      - At a noise gain of 3 to 6 and a 32 MHz UGF the summer's pole is near 0.3 fs, the kb step settles to 41 % and SNDR falls to 37 to 53 dB.
      - serious
      - The summer pole enters the model and the coefficient rule. Summing gains are scaled for a noise gain near 2, and the summer op-amp gets its own GBW of about 100 MHz.
-     - ``loopsizer:review:R3``, ``loopsizer:cell:summer_opamp``
+     - The summer pole in the coefficient rule: ``tests/test_conversion.py`` and ``tests/test_conversion_pulse.py`` (``doc/conversion.rst``). The model, the summing gains and the summer's GBW: ``loopsizer:review:R3``, ``loopsizer:cell:summer_opamp``
    * - R4
      - Eq. 3-16 is exact for NRZ feedback only at m = 1 and m = 0. At m = 0.5 the exact first sample is 0.875, where the equation gives 1.0.
      - serious
      - The conversion computes the exact modified z-transform for the DAC pulse and is never bent to the equation.
-     - ``loopsizer:review:R4``
+     - ``test_equation_3_16_is_exact_at_whole_periods``, ``test_equation_3_16_after_the_first_sample``, ``test_exact_first_sample`` and ``test_exact_numerator`` in ``tests/test_conversion.py``. ``doc/conversion.rst`` tabulates the first sample at m = 1, 0.75, 0.5, 0.25 and 0
    * - R5
      - The closed loop does not notice a latch on the wrong phase. The DAC edge moves from T/2 to about 0.05 T and SNDR even rises by 1 dB.
      - serious
@@ -86,7 +86,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - With a finite summer pole wp the three coefficients a1, a2 and kb can't match the prototype at every sample. For H(z) = (2z^-1 - z^-2)/(1 - z^-1)^2 and both DACs at T/2, matching every sample from n = 2 forces a first sample of 9/8 instead of 2. The resulting loop filter has poles at 1, 1, exp(-wp T) and 0, so the NTF has four poles, which the plan does not choose (``studies/summer_pole``).
      - serious
      - The conversion matches the first sample and the offset and slope of the response, and reports the remaining summer term, which decays as exp(-wp T n). The CT response is checked to 1e-9 against the conversion's own exact DT equivalent with the summer pole, and the behavioural study judges the four-pole NTF over the summer pole's spread.
-     - ``loopsizer:review:R15``
+     - The rule and the summer term: ``test_summer_pole_matches_own_dt_equivalent`` and ``test_summer_pole_matches_prototype`` in ``tests/test_conversion_pulse.py``, ``test_summer_pole_closed_form``, ``test_summer_pole_gives_four_ntf_poles`` and ``test_ideal_summer_is_the_plain_rule`` in ``tests/test_conversion.py``. The four-pole NTF over the summer pole's spread: ``loopsizer:review:R15``
    * - R16
      - SNDR is not monotonic in DC gain and GBW, so the point where it falls 0.25 dB below ideal does not set a requirement. With out-of-band gain 1.5, an optimised zero and wp T = 10 the power mean over 14 tone bins is 72.47 dB ideal, 73.82 dB at 60 dB gain and 71.09 dB at 40 dB, and a 0.1 to 0.5 % change of one coefficient moves it by -0.34 to +0.73 dB. A search for that point can stop at any gain from about 45 to 80 dB.
      - serious
@@ -96,7 +96,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - With a summer pole the sign-flip fault checks the conversion against itself. With a2 flipped, the scipy simulation and the conversion's own DT equivalent both use -a2 and agree to 1e-9, so the fault is not caught.
      - serious
      - The summer-pole case is also held to the prototype: the first sample to 1e-9, samples from n = 8 (summer term below 1e-28) to 1e-9 of the peak, and n = 2 to 7 within the summer term that the conversion reports.
-     - ``loopsizer:review:R17``, ``loopsizer:proof:conversion``, ``loopsizer:fault:feedforward_sign_flip``
+     - ``test_summer_pole_matches_prototype`` in ``tests/test_conversion_pulse.py`` (``make proof-conversion``), and the ``feedforward_sign_flip`` fault of ``signoff/ctdsm_sky130.toml``, which that command catches
    * - R18
      - The differential pulse test's 5 % tolerance fails a correct loop inside the plan's own allowances. With the summer pole 30 % slow and the DAC edge 2 ns late, sample 1 is off by 13.6 to 14.4 %. The wrong-phase latch gives +54 to +62 %.
      - serious

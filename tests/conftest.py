@@ -16,6 +16,16 @@ def _folder(path):
     path.mkdir()
 
 
+# a scratch project with the default sizing, where the design command writes its build
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    (tmp_path / "sizing/sky130").mkdir(parents=True)
+    (tmp_path / "sizing/sky130/opamp.toml").write_text((ROOT / "sizing/sky130/opamp.toml").read_text())
+    (tmp_path / "specs").mkdir()
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
 # a file that can't be read, and the problem every reader must name
 @pytest.fixture(params=[(_not_utf8, "not UTF-8 text"), (_folder, "is a folder, not a file")],
                 ids=["not-utf8", "folder"])

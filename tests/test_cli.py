@@ -8,15 +8,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = (ROOT / "specs/ctdsm_sky130.toml").read_text()
 
 
-@pytest.fixture
-def project(tmp_path, monkeypatch):
-    (tmp_path / "sizing/sky130").mkdir(parents=True)
-    (tmp_path / "sizing/sky130/opamp.toml").write_text((ROOT / "sizing/sky130/opamp.toml").read_text())
-    (tmp_path / "specs").mkdir()
-    monkeypatch.chdir(tmp_path)
-    return tmp_path
-
-
 def run(project, text=None):
     if text is not None:
         (project / "specs/ctdsm_sky130.toml").write_text(text)
@@ -38,7 +29,7 @@ def test_default_specification_renders(project):
     (SPEC.replace('sizing = "sizing/sky130/opamp.toml"', 'sizing = "sizing/none.toml"'), "opamp.sizing"),
     (SPEC.replace('sizing = "sizing/sky130/opamp.toml"', "sizing = 5"), "opamp.sizing"),
     ("order = 2\n" + SPEC, "order"),
-    (SPEC + "order = 2\n", "opamp.order"),
+    (SPEC.replace("[opamp]\n", "[opamp]\norder = 2\n"), "opamp.order"),
 ])
 def test_malformed_specification_names_the_key(project, capsys, text, key):
     assert run(project, text) == 1

@@ -6,9 +6,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from loopsizer import render, spice
+from loopsizer import conversion, render, spice
 
-SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict}
+SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
 LAYOUT_SCRIPTS = {"sky130": Path("layout/sky130/opamp.tcl")}
 
 
@@ -44,11 +44,15 @@ def read_spec(path):
         raise SpecError("opamp.sizing", f"{data['opamp']['sizing']!r} is not a str")
     if set(data["opamp"]) - {"sizing"}:
         raise SpecError(f"opamp.{sorted(set(data['opamp']) - {'sizing'})[0]}", "unknown key")
+    try:
+        data["conversion"] = conversion.read_loop(data["loop"], data["fs_hz"], data["bandwidth_hz"])
+    except conversion.ConversionError as error:
+        raise SpecError(f"loop.{error.key}", error.problem) from None
     return data
 
 
 def design(spec_path, layout=True):
-    """Render the op-amp's netlist and Magic parameters, then lay it out."""
+    """Convert the loop, render the op-amp's netlist and Magic parameters, then lay it out."""
     spec = read_spec(spec_path)
     sizing = spec["opamp"]["sizing"]
     try:
@@ -59,6 +63,7 @@ def design(spec_path, layout=True):
         raise SpecError("opamp.sizing", f"{sizing} is for kit {kit!r}, the specification for {spec['kit']!r}")
 
     out = Path("build") / Path(spec_path).stem
+    conversion.write(spec["conversion"], spec["fs_hz"], out / "coefficients.json")
     render.write(sizing, out / "netlist" / f"{cell}.spice", out / "params.tcl")
     if layout:
         _magic(kit)

@@ -2,7 +2,7 @@
 
 loopsizer sizes a second-order continuous-time delta-sigma modulator and its integrator op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
 
-The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
+The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), and builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
 
 ## Commands
 
@@ -21,6 +21,11 @@ Run the op-amp bench at all 81 crossings of the ranges on the extraction, outsid
     make crossings
 
 It rewrites `runs/opamp_crossings.md` and the limits of `signoff/opamp_crossings.toml`.
+
+Run the conversion's pulse-response proof alone (the `feedforward_sign_flip` fault runs this), and print the coefficients of the prototypes that the conversion tests use into `runs/conversion_table.txt`:
+
+    make proof-conversion
+    make conversion-table
 
 ## What the project needs
 
@@ -46,7 +51,7 @@ Python 3.11 with numpy, scipy, jinja2, matplotlib and pytest. The study in `stud
 | `layout/sky130/` | Magic scripts that draw each cell |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the op-amp hand calculation and the design-review table |
+| `doc/` | design notes, the DT-to-CT conversion, the op-amp hand calculation and the design-review table |
 | `runs/` | records of sign-off runs and their cost |
 | `studies/` | design studies that back rows of the design-review table |
 
