@@ -59,6 +59,12 @@ def test_exact_numerator(m):
     assert np.allclose(np.pad(b.real, (0, 4 - len(b))), expected, atol=1e-12)
 
 
+def test_undelayed_pulse_gives_the_thesis_filter():
+    pulses = {"main": (0.0, 1.0), "kb": (0.5, 1.5)}
+    loop = conversion.convert(PROTOTYPES["double integrator"], pulses=pulses, gains=(1.0, 1.0)).loop
+    assert (loop.a1, loop.a2, loop.kb) == pytest.approx((1.5, 1.0, 0.0), abs=1e-12)
+
+
 # residues and the modified z-transform
 
 def test_double_integrator_step_is_a_parabola():
