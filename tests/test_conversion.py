@@ -8,7 +8,7 @@ from scipy import signal
 from loopsizer import conversion
 
 ROOT = Path(__file__).resolve().parents[1]
-PROTOTYPES = conversion.test_prototypes()
+PROTOTYPES = conversion.reference_prototypes()
 
 # CT filter that gives H(z) = (2/z - 1/z^2) / (1 - 1/z)^2 with an undelayed NRZ pulse
 THESIS_FILTER = ((1.0, 1.5), ((0.0, 2),))

@@ -11,7 +11,7 @@ from loopsizer import conversion
 
 SAMPLES = 48
 TOLERANCE = 1e-9
-PROTOTYPES = conversion.test_prototypes()
+PROTOTYPES = conversion.reference_prototypes()
 
 
 def simulate(loop, count, step=0.25):

@@ -620,7 +620,7 @@ def write(conversion, fs_hz, path):
 
 # prototypes that the tests use, and the table of their coefficients
 
-def test_prototypes(osr=64):
+def reference_prototypes(osr=64):
     return {
         "double integrator": Prototype((1 + 0j, 1 + 0j), (0j, 0j)),
         "poles at 0.5 +- 0.5j": Prototype((1 + 0j, 1 + 0j), (0.5 + 0.5j, 0.5 - 0.5j)),
@@ -632,7 +632,7 @@ def test_prototypes(osr=64):
 def table(summer_wts=(math.inf, 10.0)):
     lines = [f"{'prototype':26} {'form':5} {'wp T':>5} {'k1':>5} {'k2':>5} {'a0':>10} {'a1':>10} {'a2':>10}"
              f" {'kb':>10} {'g':>11} {'term n=1':>10} {'n=2':>10} {'n=3':>10}"]
-    for name, prototype in test_prototypes().items():
+    for name, prototype in reference_prototypes().items():
         for form in DELAY_FORMS:
             for summer_wt in summer_wts:
                 loop = convert(prototype, form, summer_wt).loop
