@@ -61,7 +61,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - The ideal-loop noise proof at 1.5 dB on one 4096-point record passes or fails by chance.
      - moderate
      - The proof runs at -10 dBFS over 14 fixed tone bins with a tolerance from the estimator's spread.
-     - ``loopsizer:review:R10``
+     - ``test_ideal_loop_noise_against_the_bound`` and ``test_bound_formula_with_both_full_scales`` in ``tests/test_behavioural_proofs.py`` (``doc/behavioural.rst``)
    * - R11
      - The op-amp needs its load from the passives and the passives need the op-amp's noise.
      - moderate
@@ -71,7 +71,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - The half-by-half behavioural model has no common-mode loop, so a 1 % resistor draw drifts a half into a clip.
      - moderate
      - Each integrator model gets its CMFB loop.
-     - ``loopsizer:review:R12``
+     - ``test_r_mismatch_drifts_into_a_clip_level_without_the_cm_loop`` in ``tests/test_behavioural.py``: without the CM loop an output reaches a clip level after 78 periods, with it the outputs stay between 0.386 and 1.414 V
    * - R13
      - An analog configuration whose rows are all stretch can't pass signoff's spec check.
      - moderate
@@ -116,7 +116,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - On a rough all-transistor loop (two of the project's op-amps, 50 kOhm input and DAC resistors, rail-to-rail DAC) every DAC edge steps the current into a virtual ground by vdd/Rdac = 36 uA a side. With the next stage's input resistor the first op-amp must sink about 40 uA at peak, but its class-A output sink carries 27.5 uA. It slews at every edge (outputs down to 0.13 V, common mode down to 0.63 V), and the loop gives 38 to 42 dB where an ideal model with the same coefficients gives 68 dB. With the sinks doubled or tripled and nothing else changed, SNDR rose from 39.1 to 58.8 and 60.5 dB on the same 2048-point record. Neither the behavioural model nor the op-amp requirements had an output current limit.
      - serious
      - The behavioural model limits each op-amp's output current (source and sink, per corner) and reports the peak current each must deliver at -3 dBFS and in overload. The sizer meets that peak with margin at every corner, with more sink current or a class-AB output stage. An integrator step bench checks the virtual-ground excursion and charge error of each integrator at every corner.
-     - ``loopsizer:review:R21``, ``loopsizer:step:behavioural``, ``loopsizer:step:opamp_sizing``. The sinks now carry 30 uA, still short of the 40 uA peak
+     - The model's current limit: ``test_sink_limit_loses_the_excess_charge_each_period`` and ``test_sink_limit_below_the_dac_step_costs_sndr`` in ``tests/test_behavioural.py``. The peak currents at -3 dBFS and in overload, the sizer's margin and the step bench: ``loopsizer:review:R21``, ``loopsizer:step:behavioural``, ``loopsizer:step:opamp_sizing``. The sinks now carry 30 uA, still short of the 40 uA peak
    * - C1
      - The op-amp's phase margin was 42.8 degrees on the extraction at ff, 1.98 V, -40 C with high passives, a crossing that the locked corners miss. The nulling resistor's zero fell below gm1/(2 pi Cc) there and carried the crossover out to the poles at the outputs of both stages.
      - serious

@@ -7,17 +7,14 @@ import sys
 from pathlib import Path
 
 from loopsizer import conversion, render, spice
+from loopsizer.errors import KeyedError
 
 SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
 LAYOUT_SCRIPTS = {"sky130": Path("layout/sky130/opamp.tcl")}
 
 
-class SpecError(Exception):
+class SpecError(KeyedError):
     """A specification that can't be used; the message names the key."""
-
-    def __init__(self, key, problem):
-        super().__init__(f"{key}: {problem}")
-        self.key = key
 
 
 def read_spec(path):

@@ -24,6 +24,8 @@ import numpy as np
 from numpy.polynomial import polynomial as poly
 from scipy import signal
 
+from loopsizer.errors import KeyedError
+
 # DAC pulses in periods after the sampling edge, main DAC and kb DAC
 DELAY_FORMS = {
     "half": {"main": (0.5, 1.5), "kb": (0.5, 1.5)},
@@ -35,13 +37,8 @@ ORDER = 2
 ROUNDING = 1e-12
 
 
-class ConversionError(Exception):
+class ConversionError(KeyedError):
     """A loop that can't be converted; the message names the key of the [loop] table."""
-
-    def __init__(self, key, problem):
-        super().__init__(f"{key}: {problem}")
-        self.key = key
-        self.problem = problem
 
 
 def _real(values, what):
@@ -148,6 +145,14 @@ def synthesise(osr, out_of_band_gain, optimised_zero, order=ORDER):
     analog = [cutoff * cmath.exp(1j * 3 * math.pi / 4), cutoff * cmath.exp(-1j * 3 * math.pi / 4)]
     poles = tuple((1 + s) / (1 - s) for s in analog)
     return Prototype(zeros, poles)
+
+
+def pydsm_prototype(osr, out_of_band_gain, optimised_zero, order=ORDER):
+    """The Delta-Sigma Toolbox's NTF from pydsm's synthesizeNTF, as a checked prototype."""
+    from pydsm.delsig import synthesizeNTF
+
+    zeros, poles, _ = synthesizeNTF(order, osr, 1 if optimised_zero else 0, out_of_band_gain)
+    return check_prototype(Prototype(tuple(complex(z) for z in zeros), tuple(complex(p) for p in poles)))
 
 
 # exact sampled responses

@@ -15,6 +15,8 @@ from pathlib import Path
 import jinja2
 from jinja2 import meta
 
+from loopsizer.errors import KeyedError
+
 KITS = {"sky130"}
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -36,12 +38,8 @@ MIN_RES_L = 0.5
 MIN_CAP_SIDE = 2.0
 
 
-class SizingError(Exception):
+class SizingError(KeyedError):
     """A sizing file that can't be rendered; the message names the key."""
-
-    def __init__(self, key, problem):
-        super().__init__(f"{key}: {problem}")
-        self.key = key
 
 
 def number(key, value, kind=float, error=SizingError):

@@ -1,0 +1,155 @@
+Behavioural loop
+================
+
+``loopsizer.behavioural`` is a numpy model of the fully differential modulator, built from the coefficients that ``loopsizer.conversion`` gives. ``loopsizer.spectrum`` turns its bit stream into SNDR. The model answers the questions that the circuit can't answer cheaply: which NTF to use, how much gain, bandwidth and output current each op-amp needs, and how the loop behaves with mismatch, jitter, overload and power-up.
+
+The circuit that is modelled
+----------------------------
+
+Each integrator is an active-RC integrator, and each half of it is simulated as its own half circuit. The virtual ground g of a half collects the currents of its resistors, and they all flow into the integrating capacitor, so C dvc/dt equals the sum of the resistor currents, where vc = g - o is the capacitor's voltage and o the op-amp output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 60 20
+
+   * - Half circuit
+     - Resistors into the virtual ground
+     - Capacitor
+   * - first integrator
+     - input (r1) from vdd/2 + vdd u/2, main DAC (r1) from a rail, pull-up to vdd, resonator from the other half of the second integrator
+     - C1 = T/(k1 r1)
+   * - second integrator
+     - r2 from the same half of the first integrator, pull-up to vdd
+     - C2 = T/(k2 r2)
+
+The DAC is cross-connected and switches between the rails, so for a decision v the first half sees vdd(1 - v)/2 and the second vdd(1 + v)/2. The pull-ups raise the virtual grounds as the op-amp bench does (Vx = 0.6 vdd for the first integrator with r1 = 50 kOhm and 100 kOhm pull-ups). With matched parts and ideal op-amps the differential mode reduces exactly to the CT loop of ``doc/conversion.rst``, with x1 = -(o1a - o1b)/vdd and x2 = (o2a - o2b)/vdd. With mismatch, the common-mode current of the rail DACs, which is large, turns into a differential error, which is what §4-2.4 of "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" found to dominate.
+
+Each op-amp has one of three differential models:
+
+* ideal, where both virtual grounds are equal,
+* static gain A0, where the virtual-ground difference is (vca - vcb)/(1 + A0),
+* one pole, where do_d/dt = -wu (ga - gb) - (wu/A0) o_d with wu = 2 pi GBW.
+
+Each integrator has its own CM loop (R12), which pulls the output common mode to vdd/2 with a first-order response of ``cmfb_hz`` (20 MHz by default, near the measured CMFB loop of the op-amp). With ``cmfb_hz = None`` the loop is removed and each half's virtual ground is pinned at Vx, so nothing stops the output common mode from drifting.
+
+The summer adds a0 u + a1 x1 + a2 x2 - kb v_kb in units of the DAC level, through its closed-loop pole wp when that is finite. The comparator samples the summer just before each rising clock edge and adds its offset. The half-delay latch passes the decision to both DACs half a period later. In the unit-delay variant the main DAC takes it a whole period later. Before the first decision both DACs sit at mid-rail.
+
+Time steps
+----------
+
+The input tone is carried by two extra states (a cosine and a sine), so every linear part, the tone included, is discretised exactly by the matrix exponential. The sampling edge and the DAC edge cut each period into two halves. For each half period the model computes the states at every fine step (64 a period by default) from one precomputed map of the half period's start. Where no op-amp output leaves the clip levels and no output current exceeds its limit, the half period is taken as one exact step. Only a case that reaches a limit is stepped one fine step at a time, with the current limit and the clip applied after each step. The fine steps therefore set how finely the limits are looked at, not the accuracy of the linear parts.
+
+Non-idealities
+--------------
+
+Every non-ideality has its own parameter, and the default of each is off.
+
+========================  ============================  ==============================================================
+Parameter                 Default                       Effect
+========================  ============================  ==============================================================
+``opamps[i].dc_gain``     inf                           finite DC gain (eq. 3-9 of the thesis)
+``opamps[i].gbw_hz``      inf                           one-pole op-amp, which gives eq. 3-12 and 3-13
+``opamps[i].source_a``    inf                           largest current the output stage can source
+``opamps[i].sink_a``      inf                           largest current it can sink; a DAC edge that asks for more slews the integrator (R21)
+``clip``                  off                           op-amp outputs held in [``clip_margin``, vdd - ``clip_margin``] at each case's vdd (R9)
+``cmfb_hz``               20 MHz                        CM loop of each integrator, or none
+``loop.summer_wt``        from the conversion           summer's closed-loop pole wp T
+``jitter_s``              0                             rms timing error of every DAC edge, as the charge of eq. 3-14
+``noise_density``         0                             white input-referred noise, V/sqrt(Hz), differential
+``r_mismatch``            0                             relative sigma of every resistor (the thesis uses 1 %)
+``c_mismatch``            0                             relative sigma of every capacitor (the thesis uses 0.2 %)
+``Case.rc_scale``         1                             one factor on every RC product
+``Case.offset``           0                             comparator offset, in units of the DAC level at the summer
+``Case.vdd``              1.8 V                         supply of the corner, which sets the DAC levels and the clip levels
+========================  ============================  ==============================================================
+
+Every random number comes from the case's own seed, in a fixed order: the resistor and capacitor draws first, then one jitter and one noise draw for each half period. A case therefore gives the same result in any batch. A late DAC edge keeps the old level for its delay, so it adds the charge (d_old - d_new) delay / R to the first integrator (eq. 3-14), and with a finite summer pole it moves the summer by the same rule.
+
+Cases run as one batch. ``behavioural.batch`` builds them from columns of equal length, for example every tone bin at one amplitude and seed. Malformed parameters stop with one ``ModelError`` that names the parameter. That covers a zero or negative gain, bandwidth, RC scale or supply, a NaN, a DAC pulse of neither form, an empty batch and columns of unequal length.
+
+``simulate`` returns the bit stream and the summer output at each sample, the four op-amp outputs at each sample, the lowest and highest value of each output over the record (from every fine step), the largest source and sink current of each output, the charge that current limits kept from each capacitor, and how many half periods were stepped finely.
+
+The spectrum
+------------
+
+``loopsizer.spectrum`` takes a coherent record. The tone lies on an odd bin, so the 4096 samples after 256 settling samples hold a whole number of its periods. The record is weighted by a Hann window, the signal is its bin and the two neighbours, and noise and distortion are summed from bin 3 to the band edge, bin N/(2 OSR) = 32. Full scale is a sine whose peak equals the DAC level. One 4096-point record scatters with the tone's bin and phase (by 0.6 to 1.7 dB between bins in the proofs below), so every study reports the spread over the fixed list of 14 odd tone bins, 3 to 29. Every odd bin whose neighbours stay inside bins 2 to 32 is on the list, and the list was fixed before any result was seen. The benches use bin 9, the highest on the list whose third harmonic still lies in the band.
+
+Proofs
+------
+
+The proofs are tests in ``make test``. The figures below come from ``studies/behavioural_proofs/run.py`` (``studies/behavioural_proofs/results.txt``) and from the tests' own messages, as named.
+
+Ideal loop against the bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With NTF (1 - 1/z)^2 the loop's output is v = NTF (w + e), where w is the input's contribution at the quantiser and e = v - y its error, so the in-band noise of v is the NTF applied to e. ``test_behavioural_proofs.py`` runs the ideal double-integrator loop at -10 dBFS on the 14 tone bins and takes the power mean of their in-band noise (R10). It compares that mean with sigma_e^2 pi^4 / (5 OSR^5), with sigma_e^2 the variance of e in the same runs, and with the NTF applied to the measured spectrum of e.
+
+====================================  ==========================
+Figure                                Value (phase 0)
+====================================  ==========================
+sigma_e^2                             0.4318
+formula, over the estimator's bins    1.571e-8 of full scale
+measured power mean                   1.481e-8 (-78.3 dBFS)
+measured / formula                    0.943, tolerance +-0.31
+measured / NTF applied to e           1.0002, tolerance +-0.0072
+====================================  ==========================
+
+Each tolerance is three standard errors of a 14-run power mean. The spread of the per-run ratio was measured over 8 input phases (0.38 against the formula, 0.0089 against the shaped error), and the study prints it. The formula assumes a white error, and a 1-bit error is not white, so it holds only to that spread. The shaped error holds to 0.2 %.
+
+The bound 6.02 N + 1.76 - 12.9 + 50 log10(OSR) gives 85.2 dB for N = 1 and OSR 64 with a full scale of twice the DAC level, which the formula assumes, and 79.2 dB with a full scale equal to the DAC level, which is ours. The test prints both.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+The same test file holds the ideal CT model against ``pydsm.simulateDSM``. The prototypes are the double integrator and pydsm's own synthesizeNTF with an out-of-band gain of 1.5, with and without the optimised zero, each converted for the half-delay form. pydsm's NTF-form loop has a unit STF, so it is fed the input's own contribution at our quantiser filtered by the NTF of our exact DT equivalent. Both start from rest. Over 4352 samples on all 14 bins at -10 dBFS the bit streams agree on every sample, with an ideal summer and with wp T = 10 on the optimised prototype, so no pair parts. The smallest quantiser input met along the way was 8.2e-7. Fed the ideal-summer NTF instead, the wp T = 10 loop parts from pydsm at samples 332, 56 and 1141, so the test does see a wrong loop.
+
+With the same plain tone fed to both, the 14-bin power means of SQNR agree within 1.5 dB at -10 dBFS (4 phases per bin):
+
+==================  ======  ========  ========  ===========
+Prototype           dBFS    ours      pydsm     difference
+==================  ======  ========  ========  ===========
+double integrator   -10     68.07     68.49     -0.42
+double integrator   -3      70.43     70.02     +0.41
+pydsm, no zero      -10     62.16     62.54     -0.38
+pydsm, no zero      -3      68.85     68.33     +0.52
+pydsm, opt. zero    -10     66.16     66.18     -0.02
+pydsm, opt. zero    -3      72.83     72.75     +0.08
+==================  ======  ========  ========  ===========
+
+A single phase can differ by up to 1.7 dB at -10 dBFS and 2.1 dB at -3 dBFS, while the 8-phase means agree within 0.3 dB. The CT input path shifts the tone's phase at the quantiser, and the 1-bit sequence scatters with it, more so at -3 dBFS where the loop is nearer overload. The -3 dBFS comparison therefore only has a loose 3 dB limit.
+
+Hand calculations
+~~~~~~~~~~~~~~~~~
+
+``tests/test_behavioural.py`` holds each non-ideality to a hand calculation at one point. Here G/C is the total conductance on one virtual ground over its capacitor, which takes the place of k fs in the thesis's equations.
+
+=====================================  ======================================================  ===========================
+Figure                                 Hand value                                              Model
+=====================================  ======================================================  ===========================
+gain error of finite GBW (eq. 3-13)    GBW/(GBW + G/C) = 0.8828 at 3 fs, 0.7152 at fs          0.8822, 0.7149
+finite DC gain (eq. 3-9)               leaky integrator, A0 = 30 and 100                       within 5e-14 of it
+jitter, 0.5 % of T (eq. 3-15)          mean((v[n] - v[n-1])^2) (sigma/T)^2 / OSR = 2.00e-6     1.99e-6
+RC scale 1.2                           k1, k2 and g divided by 1.2 in the exact DT equivalent  1.7e-10 of the peak
+charge lost at a sink limit of 5 uA    excess current 9 uA times T, 0.281 pC a period          0.281 pC
+=====================================  ======================================================  ===========================
+
+Each non-ideality alone
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The same file switches each non-ideality on alone on the provisional loop at -3 dBFS and compares the 14-bin power mean with the ideal loop (noise 2.31e-8 of full scale, SNDR 73.4 dB). A DC gain of 30 raises the in-band noise 11 times and a GBW of fs 1.3 times, 0.5 % jitter 57 times, and a summer pole at wp T = 3 six times. Noise of 400 nV/sqrt(Hz) adds its hand value within 30 %. Clipping holds every output in 0.2 to 1.6 V and a sink limit of 28.8 uA holds the peak sink current at exactly that. Both cost more than 10 dB. A comparator offset of 0.05 changes a third of the bits but not the SNDR.
+
+R and C mismatch of 1 % move SNDR and swing less than the scatter between runs. With the CM loop in place, the rail DACs' common-mode current through mismatched resistors gives a DC offset (7.6e-4 of the DAC level a period, below bin 3), and each integrator's mean RC error acts as a small RC scale. Nothing else in this linear model turns the mismatch into in-band error. The thesis's result in §4-2.4 is therefore not reproduced by this model, and the Monte Carlo of the next step will show whether it matters.
+
+Without the CM loop, the same resistor draw drifts an output half into a clip level after 78 periods, and with the CM loop the outputs stay between 0.386 and 1.414 V (R12). The drift grows exponentially, not linearly, because the resonator feeds the second integrator's common mode back into the first with the same sign on both halves, which gives a growth time of 1/sqrt(g k2) = 35 periods.
+
+With ``fine = True`` every half period is stepped finely. On a case that never clips it gives the same bit stream as the default, and the outputs agree within 1e-9.
+
+Speed
+-----
+
+``make bench-behavioural`` runs the 14 tone bins in batches of 1, 14 and 40 beside ``pydsm.simulateDSM`` on the same prototype and writes ``runs/behavioural_speed.md``. The model costs a fixed overhead of numpy calls per half period and a matrix product whose size grows with the batch, so its cost per case falls with the batch. At batch 40 the ideal model is within 10 times pydsm's cost per period, and with every non-ideality on it is about 15 times. The extra states of the one-pole op-amps and the jitter and noise kicks make up the difference. The run with every non-ideality on uses integrator gains of 0.4 and 0.3, so its outputs stay inside the clip levels and no half period has to be stepped finely. A loop that clips or slews on most edges is stepped one fine step at a time in Python, which is much slower, so the clipping and current-limit tests use 1024-point records.
+
+The provisional loop
+--------------------
+
+The provisional loop of the default specification (k1 = 1, k2 = 0.5) swings its first integrator from about -0.4 to 2.2 V at -3 dBFS with ideal op-amps, far outside the supply. The NTF study scales the integrator gains for swing once it has picked the prototype.

@@ -1,0 +1,8 @@
+"""The error that every reader of an input raises: its message names the offending key."""
+
+
+class KeyedError(Exception):
+    def __init__(self, key, problem):
+        super().__init__(f"{key}: {problem}")
+        self.key = key
+        self.problem = problem

@@ -2,7 +2,7 @@
 
 loopsizer sizes a second-order continuous-time delta-sigma modulator and its integrator op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
 
-The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), and builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
+The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), has a behavioural model of the fully differential loop with its SNDR estimate (`doc/behavioural.rst`), and builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
 
 ## Commands
 
@@ -27,6 +27,10 @@ Run the conversion's pulse-response proof alone (the `feedforward_sign_flip` fau
     make proof-conversion
     make conversion-table
 
+Measure the behavioural model's cost per clock period beside pydsm, outside CI (`runs/behavioural_speed.md`):
+
+    make bench-behavioural
+
 ## What the project needs
 
 | Tool | Used for |
@@ -38,7 +42,7 @@ Run the conversion's pulse-response proof alone (the `feedforward_sign_flip` fau
 | KLayout | the kit's DRC deck, run by `signoff` |
 | SKY130 PDK | models and rules, found under `$PDK_ROOT/sky130A` |
 
-Python 3.11 with numpy, scipy, jinja2, matplotlib and pytest. The study in `studies/summer_pole` also needs sympy. Every package the plan names is served, so nothing was replaced. `tomllib` from the standard library reads the TOML files.
+Python 3.11 with numpy, scipy, jinja2, matplotlib, pydsm and pytest. pydsm builds a C extension against the system's CBLAS, so the apt package libopenblas-dev must be installed first (`.ci/run` installs both). The study in `studies/summer_pole` also needs sympy. Every package the plan names is served, so nothing was replaced. `tomllib` from the standard library reads the TOML files.
 
 ## Layout of the repository
 
@@ -51,7 +55,7 @@ Python 3.11 with numpy, scipy, jinja2, matplotlib and pytest. The study in `stud
 | `layout/sky130/` | Magic scripts that draw each cell |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes, the DT-to-CT conversion, the op-amp hand calculation and the design-review table |
+| `doc/` | design notes, the DT-to-CT conversion, the behavioural loop, the op-amp hand calculation and the design-review table |
 | `runs/` | records of sign-off runs and their cost |
 | `studies/` | design studies that back rows of the design-review table |
 
