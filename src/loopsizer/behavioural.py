@@ -88,6 +88,7 @@ class Result:
     current: np.ndarray                 # (cases, 4, 2): largest source and sink current of each output
     lost_charge: np.ndarray             # (cases, 4): charge that current limits kept from each capacitor
     fine_intervals: np.ndarray          # (cases,): half periods that had to be stepped finely
+    final: np.ndarray                   # (cases, width): the state at the end, to continue from
 
 
 def batch(**columns):
@@ -363,18 +364,74 @@ class _System:
         self.probe = np.ascontiguousarray(np.concatenate([probe, powers[:, -1, :size, :]], axis=1))
         self.sample_rows = np.concatenate([self.quantiser[:, None, :], self.output_rows], axis=1)
 
-    def initial(self, cases):
+    def initial(self, cases, powered=True):
+        """Operating point at rest, or with every node at 0 V as at power-up."""
         state = np.zeros((self.batch, self.size))
         amplitude = np.array([case.amplitude for case in cases])
         phase = np.array([case.phase for case in cases])
         state[:, self.index["cos"]] = amplitude * np.cos(phase)
         state[:, self.index["sin"]] = amplitude * np.sin(phase)
+        if not powered:
+            return state
         for stage, vx in ((1, self.vx1), (2, self.vx2)):
             for half in "ab":
                 state[:, self.index[f"vc{stage}{half}"]] = vx - self.vcm
             if f"ocm{stage}" in self.index:
                 state[:, self.index[f"ocm{stage}"]] = self.vcm
         return state
+
+
+# the loop's exact DT equivalent
+
+def loop_filter(model, case):
+    """DT state space (a, b, c) of the sampled loop filter L(z), with y[n] = w[n] - L v[n].
+
+    It is read from the model's own exact half-period maps, so the op-amps' gain and
+    bandwidth, the CM loops, the summer pole and the case's mismatch draws are all in it.
+    """
+    check(model, [case])
+    draws, _, _ = _draws(model, [case], 1)
+    system = _System(model, [case], draws)
+    size, one, main, kb = system.size, system.size, system.size + 1, system.size + 2
+    half = system.probe[0, 8 * system.steps:, :]
+    unit_delay = model.loop.main == conversion.DELAY_FORMS["unit"]["main"]
+
+    # state (x[n], v[n-1]) and, for the unit delay, v[n-2]; input v[n]
+    extra = 2 if unit_delay else 1
+    order = size + extra
+    first = np.zeros((size + 3, order + 1))
+    first[:size, :size] = np.eye(size)
+    first[main, size] = 1.0
+    first[kb, size] = 1.0
+    middle = half @ first
+    second = np.zeros((size + 3, order + 1))
+    second[:size] = middle
+    second[main, size if unit_delay else order] = 1.0
+    second[kb, order] = 1.0
+    step = half @ second
+
+    a = np.zeros((order, order))
+    b = np.zeros(order)
+    a[:size] = step[:, :order]
+    b[:size] = step[:, order]
+    b[size] = 1.0
+    if unit_delay:
+        a[size + 1, size] = 1.0
+    row = system.quantiser[0]
+    c = np.zeros(order)
+    c[:size] = row[:size]
+    c[size] = row[kb]
+    c[size + (1 if unit_delay else 0)] += row[main]
+    return a, -b, c
+
+
+def ntf_response(model, case, omega):
+    """NTF(e^jw) = 1 / (1 + L) of the loop's exact DT equivalent at the angles omega."""
+    a, b, c = loop_filter(model, case)
+    z = np.exp(1j * np.asarray(omega, float))
+    identity = np.eye(len(a))
+    response = np.array([c @ np.linalg.solve(point * identity - a, b) for point in z])
+    return 1 / (1 + response)
 
 
 # simulation
@@ -396,8 +453,13 @@ def _draws(model, cases, samples):
     return draws, jitter * model.jitter_s, noise
 
 
-def simulate(model, cases, samples=SETTLE + POINTS, settle=SETTLE):
-    """Run every case for `samples` clock periods and return the bit streams and swings."""
+def simulate(model, cases, samples=SETTLE + POINTS, settle=SETTLE, start="rest"):
+    """Run every case for `samples` clock periods and return the bit streams and swings.
+
+    start is "rest" (the operating point, DACs at mid-rail), "zero" (every node at 0 V,
+    as at power-up) or the `final` of an earlier run of the same model and cases, which
+    continues it; a continued run draws its jitter and noise afresh from the seeds.
+    """
     check(model, cases)
     if isinstance(samples, bool) or not isinstance(samples, int) or samples <= settle or settle < 0:
         raise ModelError("samples", f"{samples!r} must be a whole number above settle = {settle}")
@@ -406,11 +468,17 @@ def simulate(model, cases, samples=SETTLE + POINTS, settle=SETTLE):
     loop = model.loop
     batch, size = system.batch, system.size
     unit_delay = loop.main == conversion.DELAY_FORMS["unit"]["main"]
+    one, main, kb = size, size + 1, size + 2
 
     full = np.zeros((batch, system.width))
-    full[:, :size] = system.initial(cases)
-    full[:, size] = 1.0
-    one, main, kb = size, size + 1, size + 2
+    if isinstance(start, str) and start in ("rest", "zero"):
+        full[:, :size] = system.initial(cases, powered=start == "rest")
+        full[:, one] = 1.0
+    else:
+        given = np.asarray(start, float) if not isinstance(start, str) else None
+        if given is None or given.shape != full.shape or not np.all(np.isfinite(given)):
+            raise ModelError("start", f"must be 'rest', 'zero' or a finite state of shape {full.shape}")
+        full[:] = given
     bits = np.empty((batch, samples), np.int8)
     quantiser = np.empty((batch, samples))
     outputs = np.empty((batch, samples, 4))
@@ -420,10 +488,8 @@ def simulate(model, cases, samples=SETTLE + POINTS, settle=SETTLE):
     lost = np.zeros((batch, 4))
     fine = np.zeros(batch, int)
     offsets = np.array([case.offset for case in cases])
-    # both DACs sit at mid-rail until the first decision
-    previous = np.zeros(batch)
-    full[:, main] = previous
-    full[:, kb] = previous
+    # both DACs sit at mid-rail until the first decision, unless a run is continued
+    previous = full[:, kb].copy()
     noise_kick, main_kick, kb_kick = _impulses(model, system)
     noisy = model.noise_density > 0
     jittery = model.jitter_s > 0
@@ -459,7 +525,7 @@ def simulate(model, cases, samples=SETTLE + POINTS, settle=SETTLE):
 
     swing = np.stack([low[:, :4], high[:, :4]], axis=2)
     peak = np.stack([np.maximum(high[:, 4:], 0), np.maximum(-low[:, 4:], 0)], axis=2)
-    return Result(bits[:, settle:], quantiser[:, settle:], outputs[:, settle:], swing, peak, lost, fine)
+    return Result(bits[:, settle:], quantiser[:, settle:], outputs[:, settle:], swing, peak, lost, fine, full)
 
 
 def _impulses(model, system):
@@ -514,44 +580,44 @@ def _interval(system, full, record, low, high, lost, fine):
         low[free] = np.minimum(low[free], lowest[free])
         high[free] = np.maximum(high[free], highest[free])
     fine += flagged
-    for index in np.flatnonzero(flagged):
-        full[index, :size] = _fine(system, index, start[index], record, low, high, lost)
+    which = np.flatnonzero(flagged)
+    full[which, :size] = _fine(system, which, start[which], record, low, high, lost)
 
 
-def _fine(system, index, start, record, low, high, lost):
-    """One case through half a period, a fine step at a time, with the current and output limits."""
+def _fine(system, which, start, record, low, high, lost):
+    """The flagged cases through half a period, a fine step at a time, with the current and output limits."""
     model = system.model
-    size = system.size
-    transition = system.one[index]
-    output_rows = system.output_rows[index]
-    load_rows = system.load_rows[index]
-    capacitors = system.capacitors[index]
-    floor, ceiling = model.clip_margin, system.vdd[index] - model.clip_margin
+    size, step, charges = system.size, system.step, system.charge_index
+    transition = system.one[which]
+    output_rows = system.output_rows[which]
+    load_rows = system.load_rows[which]
+    capacitors = system.capacitors[which]
+    clip_maps = [system.clip_map[stage][which] for stage in (1, 2)]
+    ceiling = (system.vdd[which] - model.clip_margin)[:, None]
     full = start.copy()
     for _ in range(system.steps):
-        load = load_rows @ full
-        new = transition @ full
+        load = np.einsum("fkw,fw->fk", load_rows, full)
+        new = np.einsum("fsw,fw->fs", transition, full)
 
         # the output stage gives at most its source or sink current
-        before = full[system.charge_index]
-        wanted = (new[system.charge_index] - before) * capacitors / system.step
+        before = full[:, charges]
+        wanted = (new[:, charges] - before) * capacitors / step
         allowed = np.clip(wanted, load - system.source, load + system.sink)
-        new[system.charge_index] = before + allowed * system.step / capacitors
-        lost[index] += (wanted - allowed) * system.step
+        new[:, charges] = before + allowed * step / capacitors
+        lost[which] += (wanted - allowed) * step
 
         # op-amp outputs held inside the clip levels
-        full[:size] = new
-        out = output_rows @ full
+        full[:, :size] = new
+        out = np.einsum("fkw,fw->fk", output_rows, full)
         if model.clip:
-            clipped = np.clip(out, floor, ceiling)
-            for stage in (1, 2):
-                change = clipped[2 * stage - 2:2 * stage] - out[2 * stage - 2:2 * stage]
-                if np.any(change):
-                    full[:size] += system.clip_map[stage][index] @ change
-            out = output_rows @ full
+            change = np.clip(out, model.clip_margin, ceiling) - out
+            if np.any(change):
+                for stage, clip_map in enumerate(clip_maps):
+                    full[:, :size] += np.einsum("fsk,fk->fs", clip_map, change[:, 2 * stage:2 * stage + 2])
+                out = np.einsum("fkw,fw->fk", output_rows, full)
 
         if record:
-            current = load - allowed
-            low[index] = np.minimum(low[index], np.concatenate([out, current]))
-            high[index] = np.maximum(high[index], np.concatenate([out, current]))
-    return full[:size]
+            both = np.concatenate([out, load - allowed], axis=1)
+            low[which] = np.minimum(low[which], both)
+            high[which] = np.maximum(high[which], both)
+    return full[:, :size]
