@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,7 @@ from loopsizer import cli, conversion
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = (ROOT / "specs/ctdsm_sky130.toml").read_text()
 PROTOTYPE = "out_of_band_gain = 1.5\noptimised_zero = true\n"
+GAINS = re.search(r"^integrator_gains = (\[.*\])$", SPEC, re.MULTILINE).group(1)
 DOUBLE_ZERO = "[[1.0, 0.0], [1.0, 0.0]]"
 ORIGIN = "[[0.0, 0.0], [0.0, 0.0]]"
 UPPER_ZERO = f"[{math.cos(0.01)}, {math.sin(0.01)}]"
@@ -73,7 +75,7 @@ def check(project, capsys, text, key):
     pytest.param(edit("osr = 64\n", ""), "loop.osr", id="missing-osr"),
     pytest.param(edit('delay_form = "half"\n', ""), "loop.delay_form", id="missing-delay-form"),
     pytest.param(edit("summer_pole_wt = 10.0\n", ""), "loop.summer_pole_wt", id="missing-summer-pole"),
-    pytest.param(edit("integrator_gains = [1.0, 0.5]\n", ""), "loop.integrator_gains", id="missing-gains"),
+    pytest.param(edit(f"integrator_gains = {GAINS}\n", ""), "loop.integrator_gains", id="missing-gains"),
     pytest.param(edit("\n[loop.prototype]\n" + PROTOTYPE, ""), "loop.prototype", id="missing-prototype"),
     pytest.param(edit("[loop]\n", "[loop]\nquantiser_levels = 2\n"), "loop.quantiser_levels", id="unknown-in-loop"),
     pytest.param(prototype(PROTOTYPE + "ripple_db = 0.1\n"), "loop.prototype.ripple_db", id="unknown-in-prototype"),
@@ -102,11 +104,11 @@ def test_loop_keys(project, capsys, text, key):
     pytest.param(edit("summer_pole_wt = 10.0", 'summer_pole_wt = "fast"'), "loop.summer_pole_wt",
                  id="summer-string"),
     pytest.param(edit("summer_pole_wt = 10.0", "summer_pole_wt = inf"), None, id="summer-inf"),
-    pytest.param(edit("[1.0, 0.5]", "[1.0]"), "loop.integrator_gains", id="gains-one"),
-    pytest.param(edit("[1.0, 0.5]", "[1.0, 0.5, 0.25]"), "loop.integrator_gains", id="gains-three"),
-    pytest.param(edit("[1.0, 0.5]", "[0.0, 0.5]"), "loop.integrator_gains", id="gains-zero"),
-    pytest.param(edit("[1.0, 0.5]", "[1.0, -0.5]"), "loop.integrator_gains", id="gains-negative"),
-    pytest.param(edit("[1.0, 0.5]", '[1.0, "0.5"]'), "loop.integrator_gains", id="gains-string"),
+    pytest.param(edit(GAINS, "[1.0]"), "loop.integrator_gains", id="gains-one"),
+    pytest.param(edit(GAINS, "[1.0, 0.5, 0.25]"), "loop.integrator_gains", id="gains-three"),
+    pytest.param(edit(GAINS, "[0.0, 0.5]"), "loop.integrator_gains", id="gains-zero"),
+    pytest.param(edit(GAINS, "[1.0, -0.5]"), "loop.integrator_gains", id="gains-negative"),
+    pytest.param(edit(GAINS, '[1.0, "0.5"]'), "loop.integrator_gains", id="gains-string"),
 ])
 def test_loop_values(project, capsys, text, key):
     check(project, capsys, text, key)
