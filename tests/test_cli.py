@@ -11,7 +11,7 @@ SPEC = (ROOT / "specs/ctdsm_sky130.toml").read_text()
 def run(project, text=None):
     if text is not None:
         (project / "specs/ctdsm_sky130.toml").write_text(text)
-    return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"])
+    return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout", "--no-behavioural"])
 
 
 def test_default_specification_renders(project):

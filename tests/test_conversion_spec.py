@@ -48,7 +48,7 @@ def pulses(text):
 
 def run(project, text):
     (project / "specs/ctdsm_sky130.toml").write_text(text)
-    return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"])
+    return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout", "--no-behavioural"])
 
 
 def check(project, capsys, text, key):

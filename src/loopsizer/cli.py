@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from loopsizer import conversion, render, spice
+from loopsizer import conversion, datasheet, render, spice
 from loopsizer.errors import KeyedError
 
 SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
@@ -48,8 +48,19 @@ def read_spec(path):
     return data
 
 
-def design(spec_path, layout=True):
-    """Convert the loop, render the op-amp's netlist and Magic parameters, then lay it out."""
+def corners(spec_path):
+    """The corners of the specification's sign-off limits, as (name, vdd)."""
+    path = Path("signoff") / f"{Path(spec_path).stem}.limits.toml"
+    limits = render.read_toml(path, SpecError)
+    found = [datasheet.Corner(entry.get("name"), entry.get("vdd")) for entry in limits.get("corner", [])]
+    if not found or any(not isinstance(c.name, str) or isinstance(c.vdd, bool) or not isinstance(c.vdd, (int, float))
+                        for c in found):
+        raise SpecError(str(path), "no [[corner]] with a name and a vdd")
+    return found
+
+
+def design(spec_path, layout=True, behavioural=True):
+    """Convert the loop, write the datasheet, render the op-amp's netlist and Magic parameters, then lay it out."""
     spec = read_spec(spec_path)
     sizing = spec["opamp"]["sizing"]
     try:
@@ -59,8 +70,12 @@ def design(spec_path, layout=True):
     if kit != spec["kit"]:
         raise SpecError("opamp.sizing", f"{sizing} is for kit {kit!r}, the specification for {spec['kit']!r}")
 
+    found = corners(spec_path) if behavioural else None
+
     out = Path("build") / Path(spec_path).stem
     conversion.write(spec["conversion"], spec["fs_hz"], out / "coefficients.json")
+    if behavioural:
+        datasheet.write(spec_path, spec, out, found)
     render.write(sizing, out / "netlist" / f"{cell}.spice", out / "params.tcl")
     if layout:
         _magic(kit)
@@ -86,10 +101,12 @@ def main(argv=None):
     design_parser = commands.add_parser("design", help="build the views of a specification")
     design_parser.add_argument("spec")
     design_parser.add_argument("--no-layout", action="store_true", help="render netlists only")
+    design_parser.add_argument("--no-behavioural", action="store_true",
+                               help="skip the behavioural runs behind the datasheet and the requirements")
     args = parser.parse_args(argv)
 
     try:
-        out = design(args.spec, layout=not args.no_layout)
+        out = design(args.spec, layout=not args.no_layout, behavioural=not args.no_behavioural)
     except SpecError as error:
         print(f"loopsizer: {render.with_file(args.spec, error)}", file=sys.stderr)
         return 1
