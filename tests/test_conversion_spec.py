@@ -11,7 +11,7 @@ from loopsizer import cli, conversion
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = (ROOT / "specs/ctdsm_sky130.toml").read_text()
-PROTOTYPE = "out_of_band_gain = 1.5\noptimised_zero = true\n"
+PROTOTYPE = SPEC.split("[loop.prototype]\n")[1]
 GAINS = re.search(r"^integrator_gains = (\[.*\])$", SPEC, re.MULTILINE).group(1)
 DOUBLE_ZERO = "[[1.0, 0.0], [1.0, 0.0]]"
 ORIGIN = "[[0.0, 0.0], [0.0, 0.0]]"
@@ -68,8 +68,8 @@ def check(project, capsys, text, key):
 # keys of the table
 
 @pytest.mark.parametrize("text, key", [
-    pytest.param(SPEC.split("\n# Provisional loop")[0] + "\n", "loop", id="no-loop-table"),
-    pytest.param(edit("[opamp]", "loop = 2\n\n[opamp]").split("\n# Provisional loop")[0] + "\n", "loop",
+    pytest.param(SPEC.split("\n[loop]")[0] + "\n", "loop", id="no-loop-table"),
+    pytest.param(edit("[opamp]", "loop = 2\n\n[opamp]").split("\n[loop]")[0] + "\n", "loop",
                  id="loop-not-a-table"),
     pytest.param(edit("order = 2\n", ""), "loop.order", id="missing-order"),
     pytest.param(edit("osr = 64\n", ""), "loop.osr", id="missing-osr"),

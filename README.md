@@ -2,7 +2,7 @@
 
 loopsizer sizes a second-order continuous-time delta-sigma modulator and its integrator op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
 
-The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), has a behavioural model of the fully differential loop with its SNDR estimate (`doc/behavioural.rst`), and builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
+The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), has a behavioural model of the fully differential loop with its SNDR estimate, which writes a datasheet of the loop (`build/<spec>/datasheet.md`, see `doc/behavioural.rst`), and builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
 
 ## Commands
 
