@@ -109,7 +109,7 @@ A finite summer pole adds a mode in exp(-wp t) to every branch. The three coeffi
 
 With the summer pole in the loop, the exact DT equivalent has the extra pole exp(-wp T) and a numerator one degree higher, so its NTF has four poles. Its zeros are the prototype's two, exp(-wp T) and the origin. The conversion reports them. For the double integrator in the half-delay form, the rule gives a1 k1 = 2 + 1/(wp T), a2 k1 k2 = 1 and kb = 7/(8 (1 - exp(-wp T/2))) + 2/(wp T). This is the closed form that the summer-pole study derived with sympy, and ``test_summer_pole_closed_form`` holds the code to it.
 
-For the provisional prototype (out-of-band gain 1.5 with the optimised zero), ``make conversion-table`` printed the following into ``runs/conversion_table.txt``. The term is the summer term at n = 2 and is also given as a fraction of l[2]. The last two columns are the exact DT equivalent's peak NTF gain and its in-band noise power gain against the prototype's.
+For the first provisional prototype (our closed-form synthesis at an out-of-band gain of 1.5 with the optimised zero), ``make conversion-table`` printed the following into ``runs/conversion_table.txt``. The term is the summer term at n = 2 and is also given as a fraction of l[2]. The last two columns are the exact DT equivalent's peak NTF gain and its in-band noise power gain against the prototype's.
 
 =====  =====  ==========  ========  ==========  ==========
 Form   wp T   term n=2    of l[2]   peak gain   in-band
@@ -128,12 +128,12 @@ Because the rule keeps the offset and slope, the in-band noise power gain moves 
 The direct feed-in
 ------------------
 
-We set a0 = 1, the unit feed-in of the DT prototype, so that the input reaches the comparator directly and the integrators carry mostly quantisation noise (thesis §3-2.4). ``studies/direct_feed_in/run.py`` steps the ideal half-delay loop with the provisional prototype at half the DAC level and scans a0. The tone left at the second integrator's output is smallest at a0 = 1.0 (0.018 of the DAC level, against 0.089 at 0.9 and 0.131 at 1.1), and that integrator's peak swing is also smallest there. The behavioural study checks the swing of the chosen loop at every corner.
+We set a0 = 1, the unit feed-in of the DT prototype, so that the input reaches the comparator directly and the integrators carry mostly quantisation noise (thesis §3-2.4). ``studies/direct_feed_in/run.py`` steps the ideal half-delay loop with that first provisional prototype at half the DAC level and scans a0. The tone left at the second integrator's output is smallest at a0 = 1.0 (0.018 of the DAC level, against 0.089 at 0.9 and 0.131 at 1.1), and that integrator's peak swing is also smallest there. The behavioural study checks the swing of the chosen loop at every corner.
 
-The provisional prototype
--------------------------
+Prototypes by out-of-band gain
+------------------------------
 
-The behavioural study picks the prototype NTF with pydsm. Until then the specification names a provisional one by its out-of-band gain and whether it has the optimised zero, and the conversion synthesises it in closed form. The poles are those of a second-order Butterworth high-pass s^2/(s^2 + sqrt(2) wc s + wc^2) mapped by the bilinear transform. The monic denominator then has the value 4/(1 + sqrt(2) wc + wc^2) at z = -1, and the NTF's magnitude rises monotonically up to z = -1, so the out-of-band gain is ``|N(-1)| (1 + sqrt(2) wc + wc^2) / 4``. We solve this for wc, with N(-1) = 4 for the double zero and 2 + 2 cos theta for the optimised pair. For a gain of 1.5 the poles lie at 0.6093 +- 0.2762j. Gains from just above 1 up to 4 are accepted, and 4 is the peak gain of (1 - 1/z)^2 with both poles at the origin.
+The NTF study picks the prototype with pydsm's synthesizeNTF, and the specification gives its zeros and poles. A specification may instead name a prototype by its out-of-band gain and whether it has the optimised zero, and the conversion then synthesises it in closed form without pydsm. The tests' reference prototypes use this synthesis too. The poles are those of a second-order Butterworth high-pass s^2/(s^2 + sqrt(2) wc s + wc^2) mapped by the bilinear transform. The monic denominator then has the value 4/(1 + sqrt(2) wc + wc^2) at z = -1, and the NTF's magnitude rises monotonically up to z = -1, so the out-of-band gain is ``|N(-1)| (1 + sqrt(2) wc + wc^2) / 4``. We solve this for wc, with N(-1) = 4 for the double zero and 2 + 2 cos theta for the optimised pair. For a gain of 1.5 the poles lie at 0.6093 +- 0.2762j. Gains from just above 1 up to 4 are accepted, and 4 is the peak gain of (1 - 1/z)^2 with both poles at the origin.
 
 The specification
 -----------------
@@ -152,9 +152,9 @@ prototype             ``out_of_band_gain`` and ``optimised_zero``, or ``zeros`` 
 dac_pulses            optional ``main`` and ``kb`` pulses [start, end] in periods, replacing those of the delay form
 ====================  ======================================================================
 
-The default specification names the provisional loop: half-delay form, wp T = 10, k1 = 1 and k2 = 0.5, and the gain 1.5 prototype with the optimised zero. The behavioural study replaces the prototype and scales the gains for swing. A malformed table stops ``loopsizer design`` with one message naming the key, and nothing is written. That covers an unknown delay form, a pole on or outside the unit circle, an order other than 2, a prototype with more zeros than poles or a loop filter without a delay, zeros off the unit circle, and a DAC pulse that ends before it starts. A pulse must also leave the rule solvable, so the main pulse must end by the second sample and the kb pulse must cover the first sample and end before the second.
+The default specification names the loop that the NTF study picked (``doc/behavioural.rst``): half-delay form, wp T = 10, pydsm's prototype with an out-of-band gain of 2.1 and the optimised zero, given by its zeros and poles, and k1 = 0.1931 and k2 = 0.2336 scaled for swing. A malformed table stops ``loopsizer design`` with one message naming the key, and nothing is written. That covers an unknown delay form, a pole on or outside the unit circle, an order other than 2, a prototype with more zeros than poles or a loop filter without a delay, zeros off the unit circle, and a DAC pulse that ends before it starts. A pulse must also leave the rule solvable, so the main pulse must end by the second sample and the kb pulse must cover the first sample and end before the second.
 
-``coefficients.json`` holds the prototype, the coefficients, the RC products T/k1, T/k2 and T/g in seconds, the summer term at n = 1 to 3, and the exact DT equivalent with its NTF zeros and poles. For the default specification the coefficients are a0 = 1, a1 = 0.8034, a2 = 0.4556, kb = 0.4423 and g = 1.606e-3, and the RC products are 31.25 ns, 62.5 ns and 19.5 us.
+``coefficients.json`` holds the prototype, the coefficients, the RC products T/k1, T/k2 and T/g in seconds, the summer term at n = 1 to 3, and the exact DT equivalent with its NTF zeros and poles. For the default specification the coefficients are a0 = 1, a1 = 7.024, a2 = 11.40, kb = 0.7226 and g = 3.439e-3, the summer term at n = 2 is 3.99e-3, and the RC products are 161.8 ns, 133.8 ns and 9.09 us.
 
 Proofs
 ------
