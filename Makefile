@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC ?= specs/ctdsm_sky130.toml
 BUILD := build/$(basename $(notdir $(SPEC)))
 
-.PHONY: design netlist layout unit signoff test record crossings proof-conversion conversion-table bench-behavioural clean
+.PHONY: design netlist layout unit signoff test record crossings proof-conversion conversion-table bench-behavioural figures clean
 
 # Python packages, installed once per build folder; pydsm builds against the system's CBLAS
 DEPS := build/.deps
@@ -69,6 +69,11 @@ conversion-table: $(DEPS)
 # cost of the behavioural model per clock period beside pydsm, outside CI
 bench-behavioural: $(TEST_DEPS)
 	$(PYTHON) runs/behavioural_speed.py
+
+# small copies of the datasheet's plots that doc/behavioural.rst shows
+figures: netlist
+	mkdir -p doc/figures
+	cp $(BUILD)/spectrum.png $(BUILD)/sndr_vs_amplitude.png $(BUILD)/integrator_swing.png $(BUILD)/ntf.png doc/figures/
 
 clean:
 	rm -rf build

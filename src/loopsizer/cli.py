@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from loopsizer import conversion, datasheet, render, spice
+from loopsizer import conversion, datasheet, render, requirements, spice
 from loopsizer.errors import KeyedError
 
 SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
@@ -75,7 +75,9 @@ def design(spec_path, layout=True, behavioural=True):
     out = Path("build") / Path(spec_path).stem
     conversion.write(spec["conversion"], spec["fs_hz"], out / "coefficients.json")
     if behavioural:
-        datasheet.write(spec_path, spec, out, found)
+        needs = requirements.compute(spec, corners=found)
+        requirements.write(needs, out / "requirements.json")
+        datasheet.write(spec_path, spec, out, found, needs)
     render.write(sizing, out / "netlist" / f"{cell}.spice", out / "params.tcl")
     if layout:
         _magic(kit)

@@ -165,7 +165,8 @@ def write(spec_path, spec, out, corners, requirements=None):
         lines.append(f"| {corner.name} | {corner.vdd:g} | {sndr:.1f} | {low:.3f} | {high:.3f} |")
     if requirements:
         lines += ["", "## Op-amp requirements", "", "| Figure | Value |", "|---|---|"]
-        lines += [f"| {key} | {value} |" for key, value in _flat(requirements)]
+        lines += [f"| {key} | {value:.4g} |" if isinstance(value, float) else f"| {key} | {value} |"
+                  for key, value in _flat(requirements)]
     lines += ["", "## Plots", ""] + [f"![{name}]({path})" for name, path in plots.items()]
     (out / "datasheet.md").write_text("\n".join(lines) + "\n")
     return out / "datasheet.md"
