@@ -32,3 +32,11 @@ def test_finite_bandwidth_changes_the_ntf_and_a_wide_one_does_not():
         opamp = behavioural.OpAmp(gbw_hz=gbw_hz)
         ntf = behavioural.ntf_response(behavioural.Model(loop, opamps=(opamp, opamp)), case, OMEGA)
         assert (np.max(np.abs(ntf - ideal)) > 1e-3) == changed
+
+
+def test_response_at_the_tone_bin_is_finite():
+    loop = conversion.convert(PROTOTYPE, "half", 10.0, gains=(0.4, 0.3)).loop
+    case = behavioural.Case(9, 0.5)
+    at_tone = behavioural.ntf_response(behavioural.Model(loop), case, [2 * math.pi * 9 / 4096])
+    without_tone = behavioural.ntf_response(behavioural.Model(loop), behavioural.Case(0, 0.0), [2 * math.pi * 9 / 4096])
+    assert np.all(np.isfinite(at_tone)) and np.allclose(at_tone, without_tone, rtol=1e-9)

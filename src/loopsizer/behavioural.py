@@ -422,7 +422,10 @@ def loop_filter(model, case):
     c[:size] = row[:size]
     c[size] = row[kb]
     c[size + (1 if unit_delay else 0)] += row[main]
-    return a, -b, c
+
+    # the tone's two states can't be reached from v, and they would put poles on the unit circle
+    keep = [i for i in range(order) if i not in (system.index["cos"], system.index["sin"])]
+    return a[np.ix_(keep, keep)], -b[keep], c[keep]
 
 
 def ntf_response(model, case, omega):
