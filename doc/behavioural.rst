@@ -149,7 +149,127 @@ Speed
 
 ``make bench-behavioural`` runs the 14 tone bins in batches of 1, 14 and 40 beside ``pydsm.simulateDSM`` on the same prototype and writes ``runs/behavioural_speed.md``. The model costs a fixed overhead of numpy calls per half period and a matrix product whose size grows with the batch, so its cost per case falls with the batch. In the run recorded there (pydsm at 1.6 us a period), the ideal model cost 7 times pydsm's cost per period at batch 40 and 9 times at batch 14, which meets the aim of 10 times. With every non-ideality on it cost 15 times at batch 40, which misses it. The extra states of the one-pole op-amps and the summer widen every matrix, and the jitter and noise kicks add work each half period. At batch 1 the fixed overhead of numpy calls dominates (51 and 152 times). The run with every non-ideality on uses integrator gains of 0.4 and 0.3, so its outputs stay inside the clip levels and no half period has to be stepped finely. A loop that clips or slews on most edges is stepped one fine step at a time in Python, which is much slower, so the clipping and current-limit tests use 1024-point records.
 
-The provisional loop
---------------------
+The NTF study
+-------------
 
-The provisional loop of the default specification (k1 = 1, k2 = 0.5) swings its first integrator from about -0.4 to 2.2 V at -3 dBFS with ideal op-amps, far outside the supply. The NTF study scales the integrator gains for swing once it has picked the prototype.
+``studies/ntf/run.py`` picks the prototype NTF (R1, R2, R15). It takes pydsm's synthesizeNTF at out-of-band gains of 1.3 to 2.5 in steps of 0.1, with and without the optimised zero pair, and converts each for the half-delay form with wp T = 10. Before judging, the integrator gains of each prototype are scaled for swing. An ideal run without clipping measures the largest excursion of each output around vdd/2 over the 14 bins and the three RC scales, and k1 and k2 are set so that it stays 0.1 V inside the 0.2 to 1.6 V window at every corner. The window is fixed in volts while the common mode is vdd/2, so the binding sides are 1.6 V at ff_hot and 0.2 V at ss_cold.
+
+Each prototype is then judged at -3 dBFS on the 14 bins at RC scales 0.8, 1.0 and 1.2, at the three corners' supplies with clipping, and with the summer pole at wp T = 7, 10 and 13, while the coefficients stay converted for 10. A point counts with its worst bin, because sign-off sees one record a corner. A prototype is eligible when no output leaves the window or clips and its passives take at most 20 % of the 50 000 um^2 row. Eligible prototypes rank by their worst SNDR margin to the rows (68 dB at RC 1.0, 62 dB at RC 0.8 and 1.2, held at every corner).
+
+The passive area counts C1 and C2 as MIM at 2 fF/um^2, the 50 kOhm input, DAC and second-integrator resistors, and the resonator resistor of an optimised zero as a T-network (R20): two 300 kOhm arms a half and one resistor that joins the halves. All 26 prototypes take 3 700 to 7 500 um^2 this way. With a plain resonator resistor the optimised prototypes would take 9 800 to 15 900 um^2, and most would fail the 20 % share.
+
+The pick is the out-of-band gain of 2.1 with the optimised zero. Its worst-bin SNDR over the summer-pole spread is the same at every corner, because nothing clips:
+
+=========  ==============  ============  =======================================
+RC scale   worst SNDR      margin        swing margin tt / ss_cold / ff_hot
+=========  ==============  ============  =======================================
+0.8        66.65 dB        +4.65 dB      184 / 146 / 42 mV
+1.0        71.65 dB        +3.65 dB      418 / 356 / 299 mV
+1.2        69.79 dB        +7.79 dB      490 / 421 / 379 mV
+=========  ==============  ============  =======================================
+
+=====  ==========================  ===========  ============  ============
+Rank   Prototype                   SNDR margin  Swing margin  Area (um^2)
+=====  ==========================  ===========  ============  ============
+1      2.1, optimised zero         +3.65 dB      42 mV        6 968
+2      1.8, optimised zero         +2.87 dB      29 mV        6 377
+3      1.6, optimised zero         +2.60 dB      17 mV        5 528
+4      2.2, optimised zero         +2.11 dB      40 mV        7 150
+5      2.3, optimised zero         +1.34 dB      51 mV        7 309
+=====  ==========================  ===========  ============  ============
+
+The first three lie within about 1 dB, which is inside the scatter of a worst-of-14 figure, so gains from 1.6 to 2.2 with the zero are about equal. Gains 1.9 and 2.0 scored higher than 1.8 but leave the window at RC 0.8, ff_hot and wp T = 7, because the slow summer pole adds up to 0.28 V of swing that the scaling did not see. Every prototype without the optimised zero misses a row, the best by 1.36 dB at RC 1.0. The gains of the pick are k1 = 0.1931 and k2 = 0.2336, which make C1 = 3.24 pF and C2 = 2.68 pF a half with 50 kOhm resistors. The resonator needs 2.81 MOhm a half.
+
+In the unit-delay form the same prototype reaches a peak NTF gain of 3.04 against 2.08, and misses the 62 dB row at RC 0.8 (60.94 dB) with its outputs leaving the window. The half-delay form stays.
+
+SQNR against amplitude at tt and wp T = 10, worst and median of the 14 bins:
+
+=======  =============  =============  =============
+dBFS     RC 0.8         RC 1.0         RC 1.2
+=======  =============  =============  =============
+-20      55.8 / 60.2    57.7 / 60.3    51.7 / 55.6
+-10      68.3 / 69.9    66.0 / 70.0    62.6 / 66.9
+-3       67.3 / 70.0    72.0 / 75.4    69.8 / 74.2
+-2       66.8 / 72.2    68.5 / 76.2    70.3 / 73.7
+-1       60.1 / 68.2    61.8 / 73.1    61.2 / 71.9
+0        43.4 / 48.5    43.1 / 49.8    41.7 / 48.5
+=======  =============  =============  =============
+
+The overload amplitude is -1 dBFS at every RC scale, taken as the lowest level at which an output clips or the worst bin falls more than 6 dB below its peak. The last clean level, -2 dBFS, leaves only 1 dB above the -3 dBFS test level.
+
+The whole study takes 416 s on three worker processes (12 180 cases of 4352 periods). Its figures are in ``studies/ntf/results.txt``, and ``tests/test_ntf.py`` runs a reduced form in CI.
+
+SNDR budget
+-----------
+
+The budget starts from the pick's worst bin at -3 dBFS, RC 1.0 and the nominal summer pole, 72.0 dB (``studies/ntf/results.txt``), and allots each loss below it.
+
+=====================================  ==========  ======================================================
+Entry                                  Cost        Source
+=====================================  ==========  ======================================================
+quantisation noise, worst bin          72.0 dB     ``studies/ntf/results.txt``, amplitude sweep at RC 1.0
+thermal noise, 78 dB below the signal  -1.0 dB     allotment; the passives step sizes for it
+DC gain of each op-amp                 -0.25 dB    allotment; ``studies/requirements/results.txt``
+GBW of each op-amp and the summer      -0.25 dB    allotment; ``studies/requirements/results.txt``
+summer pole at +-30 %                  -0.35 dB    71.65 against 72.0 dB, ``studies/ntf/results.txt``
+jitter, 30 ps rms                      stretch     69.3 dB median, ``studies/robustness/results.txt``
+mismatch and comparator offset         none seen   Monte Carlo, ``studies/robustness/results.txt``
+left for extraction                    2.15 dB     to the 68 dB row
+=====================================  ==========  ======================================================
+
+The thermal entry follows from adding noise 78 dB below the -3 dBFS signal (-81 dBFS) to 72 dB of quantisation noise. The DC-gain and GBW entries are allotments. The requirements below find each op-amp's figure with the others ideal, at 0.25 dB each, and with every op-amp at its threshold together the in-band figure loses 1.26 dB (``studies/requirements/results.txt``). The sizer must therefore share the 0.5 dB out among the op-amps, which ``signoff/pending`` keeps open. Jitter at 30 ps belongs to the stretch row, so the budget does not carry it. The Monte Carlo spreads no wider than one record's own scatter.
+
+Op-amp requirements
+-------------------
+
+``loopsizer.requirements`` finds, for each op-amp alone, the least DC gain and GBW that keep the in-band noise power gain of the loop's exact DT equivalent within 0.25 dB of the ideal loop's (R16). The DT equivalent is read from the model's own maps, so the op-amp's gain, its pole, the summer pole and the CM loops are all in it. Each search bisects on a log scale over a 21-point grid, and the figure changed from fail to pass exactly once on every grid. The peak currents and swings come from ideal runs with clipping over the 14 bins. ``loopsizer design`` writes the results to ``build/<spec>/requirements.json``, and ``studies/requirements/run.py`` adds the SNDR confirmations and the current-limit runs.
+
+==============  ==============  ============  ===========================  ============================  ======================
+Op-amp          Least DC gain   Least GBW     Peak source / sink, -3 dBFS  Peak source / sink, overload  Swing at -3 dBFS
+==============  ==============  ============  ===========================  ============================  ======================
+integrator 1    39.8 dB         86.7 MHz      34.9 / 42.8 uA (ff_hot)      38.4 / 46.3 uA (ff_hot)       0.575 to 1.277 V
+integrator 2    34.1 dB         52.2 MHz      6.0 / 6.1 uA (ff_hot)        8.5 / 8.7 uA (ff_hot)         0.667 to 1.165 V
+summer          50 dB floor     71.3 MHz      --                           --                            --
+==============  ==============  ============  ===========================  ============================  ======================
+
+Overload is taken at -1 dBFS, because at +3 dBFS the loop is unstable without clipping. With clipping at +3 dBFS the first op-amp must sink 51.2 uA and the second 32.0 uA at ff_hot. The summer's DC gain scales all its inputs alike, so it can't change a 1-bit decision, and the only floor given is the op-amp gain row of 50 dB. The in-band figure does not see the summer pole until the loop turns unstable at wp T = 1.15, so the summer's requirement is the ±30 % spread of the plan, wp T of at least 7, which is GBW = 7 fs x 2 / 2 pi = 71.3 MHz at a noise gain of 2.
+
+SNDR runs over the 14 bins confirm each point within 0.25 dB plus three standard errors of the per-bin difference (1.2 to 2.0 dB). Twenty dB less gain costs 5.5 and 8.2 dB, and a quarter of the summer pole costs 11.7 dB, so the runs can see a real loss. A quarter of either integrator's GBW costs nothing measurable. The in-band figure of GBW is almost all a static gain error, which a 1-bit quantiser absorbs, so it overstates the need, and it scales with k1.
+
+Against the signed-off integrator op-amp (58.88 dB and 39.1 MHz worst at ff_hot, ``runs/ctdsm_sky130_signoff.md``, and a class-A sink of 30 uA a side):
+
+* the gain has 19 dB of margin;
+* the UGF is 0.45 of the 86.7 MHz figure, so it fails the in-band rule, although SNDR runs put its cost at 0.56 +- 0.51 dB;
+* the sink fails. The loop needs 42.8 uA at ff_hot and 46.3 uA in overload. A 30 uA sink costs 16 dB (worst bin 40.7 dB, median 67.7 dB), and even 40 uA is thin at ff_hot.
+
+The current limit in the model discards the excess charge rather than letting the virtual ground move, so it does not show the output dip that R21 measured on transistors.
+
+Monte Carlo, jitter, start-up and overload
+------------------------------------------
+
+``studies/robustness/run.py`` runs the picked loop with clipping on. Its distributions are Gaussian:
+
+==================  ===========  ==========  ===========================================================
+Draw                Mean         Sigma       Source
+==================  ===========  ==========  ===========================================================
+resistor            0            1 %         the thesis's figure, each resistor
+capacitor           0            0.2 %       the thesis's figure, each capacitor
+comparator offset   0            5 mV        provisional StrongARM figure, one DAC level = 0.9 V at the comparator
+op-amp DC gain      60.41 dB     0.15 dB     the signed-off op-amp's 40 samples at tt, each op-amp
+==================  ===========  ==========  ===========================================================
+
+The comparator and gain spreads are provisional until the transistor-level draws of the comparator and the summer exist. Over 40 seeds at -3 dBFS on bin 9 the SNDR runs from 69.60 to 74.60 dB (5th percentile 69.90, median 72.13 dB). The nominal loop at 40 tone phases spreads from 69.35 to 75.78 dB, so the spread is the record's own. The worst seed (25) over all 14 bins has a median of 75.42 dB against 75.41 dB nominal. No seed clipped, and the in-band noise gain moved by at most 0.2 dB.
+
+With 30 ps rms of jitter on the DAC edges the median over the 14 bins falls from 75.41 to 69.29 dB and the worst bin to 67.30 dB, so one bin of 14 misses the 68 dB stretch row. The rise agrees with eq. 3-14 applied to the runs' own DAC transitions (4.46e-8 against 5.00e-8).
+
+From every node at 0 V with the clock running, the output common mode settles within 10 mV in 2 periods and the swing within 15 periods, and the SNDR after 256 periods is within 1 dB of a start from rest, averaged over 64 tone phases a bin. After 200 periods at +3 dBFS, where both integrators clip, the loop is back inside its swing band after at most 26 periods, and its SNDR is within 1 dB from the first record after the step. One 4096-point record scatters by 1 to 2 dB with the loop's trajectory, so these comparisons average 64 phases. The power-up here is the linear model's, and the transistor-level start-up of the summer (R14) is a separate matter.
+
+The datasheet
+-------------
+
+``loopsizer design`` writes ``build/<spec>/datasheet.md``: the loop's coefficients and RC products, the SNDR against amplitude at each RC scale and the swing at each corner on the bench bin, the requirements, and four plots. ``make figures`` copies the plots into ``doc/figures``.
+
+.. image:: figures/spectrum.png
+.. image:: figures/sndr_vs_amplitude.png
+.. image:: figures/integrator_swing.png
+.. image:: figures/ntf.png

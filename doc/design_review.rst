@@ -16,17 +16,17 @@ The plan was read by three reviewers before design work started, each hunting on
      - The ideal 1-bit loop with NTF (1 - z^-1)^2 gives 66.7 to 77.6 dB SQNR at -3 dBFS over tone bins, not 85 dB, and the 85.2 dB bound assumes a full scale of twice the DAC level.
      - serious
      - The behavioural study picks the NTF (out-of-band gain 1.5 to 2, optimised zero). The SNDR budget starts from the measured SQNR. The bound is printed with its full scale.
-     - ``loopsizer:review:R1``
+     - The NTF study (``studies/ntf/run.py``, ``tests/test_ntf.py``) picked an out-of-band gain of 2.1 with the optimised zero, and the SNDR budget of ``doc/behavioural.rst`` starts from its measured 72.0 dB worst bin. ``tests/test_behavioural_proofs.py`` prints the bound with both full scales
    * - R2
      - At RC x 0.8 the ideal loop gives a median of about 61 dB against the 62 dB row, and the second integrator's swing grows about three times. The kit's passives reach RC 0.73 and 1.32.
      - serious
      - The NTF is judged at RC 0.8, 1.0 and 1.2 with clipping, and swing is scaled after. The ll and hh passives join the crossings outside CI.
-     - ``loopsizer:review:R2``
+     - The NTF study judges every prototype at RC 0.8, 1.0 and 1.2 with clipping at each corner's supply, and scales the gains for swing (pick: 66.65, 71.65 and 69.79 dB worst). The ll and hh passives in the modulator's crossings: ``loopsizer:review:R2``
    * - R3
      - At a noise gain of 3 to 6 and a 32 MHz UGF the summer's pole is near 0.3 fs, the kb step settles to 41 % and SNDR falls to 37 to 53 dB.
      - serious
      - The summer pole enters the model and the coefficient rule. Summing gains are scaled for a noise gain near 2, and the summer op-amp gets its own GBW of about 100 MHz.
-     - The summer pole in the coefficient rule: ``tests/test_conversion.py`` and ``tests/test_conversion_pulse.py`` (``doc/conversion.rst``). The model, the summing gains and the summer's GBW: ``loopsizer:review:R3``, ``loopsizer:cell:summer_opamp``
+     - The summer pole in the coefficient rule: ``tests/test_conversion.py`` and ``tests/test_conversion_pulse.py`` (``doc/conversion.rst``). In the model and its requirement (wp T of at least 7, 71.3 MHz at a noise gain of 2): ``doc/behavioural.rst``, ``tests/test_requirements.py``. The summing gains and the summer cell: ``loopsizer:review:R3``, ``loopsizer:cell:summer_opamp``
    * - R4
      - Eq. 3-16 is exact for NRZ feedback only at m = 1 and m = 0. At m = 0.5 the exact first sample is 0.875, where the equation gives 1.0.
      - serious
@@ -56,7 +56,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - The swing window is fixed at 0.2 to 1.6 V while common mode and signal scale with vdd.
      - moderate
      - The behavioural swing check runs at each corner's vdd with the common mode at vdd/2.
-     - ``loopsizer:review:R9``
+     - The model clips at each case's supply, and the NTF study and ``loopsizer.requirements`` report every output's swing at each corner against the 0.2 to 1.6 V window with the common mode at vdd/2 (``studies/ntf/results.txt``, ``studies/requirements/results.txt``)
    * - R10
      - The ideal-loop noise proof at 1.5 dB on one 4096-point record passes or fails by chance.
      - moderate
@@ -86,12 +86,12 @@ The plan was read by three reviewers before design work started, each hunting on
      - With a finite summer pole wp the three coefficients a1, a2 and kb can't match the prototype at every sample. For H(z) = (2z^-1 - z^-2)/(1 - z^-1)^2 and both DACs at T/2, matching every sample from n = 2 forces a first sample of 9/8 instead of 2. The resulting loop filter has poles at 1, 1, exp(-wp T) and 0, so the NTF has four poles, which the plan does not choose (``studies/summer_pole``).
      - serious
      - The conversion matches the first sample and the offset and slope of the response, and reports the remaining summer term, which decays as exp(-wp T n). The CT response is checked to 1e-9 against the conversion's own exact DT equivalent with the summer pole, and the behavioural study judges the four-pole NTF over the summer pole's spread.
-     - The rule and the summer term: ``test_summer_pole_matches_own_dt_equivalent`` and ``test_summer_pole_matches_prototype`` in ``tests/test_conversion_pulse.py``, ``test_summer_pole_closed_form``, ``test_summer_pole_gives_four_ntf_poles`` and ``test_ideal_summer_is_the_plain_rule`` in ``tests/test_conversion.py``. The four-pole NTF over the summer pole's spread: ``loopsizer:review:R15``
+     - The rule and the summer term: ``test_summer_pole_matches_own_dt_equivalent`` and ``test_summer_pole_matches_prototype`` in ``tests/test_conversion_pulse.py``, ``test_summer_pole_closed_form``, ``test_summer_pole_gives_four_ntf_poles`` and ``test_ideal_summer_is_the_plain_rule`` in ``tests/test_conversion.py``. The four-pole NTF over the summer pole's spread: the NTF study judges every point at wp T = 7, 10 and 13 (``studies/ntf/results.txt``)
    * - R16
      - SNDR is not monotonic in DC gain and GBW, so the point where it falls 0.25 dB below ideal does not set a requirement. With out-of-band gain 1.5, an optimised zero and wp T = 10 the power mean over 14 tone bins is 72.47 dB ideal, 73.82 dB at 60 dB gain and 71.09 dB at 40 dB, and a 0.1 to 0.5 % change of one coefficient moves it by -0.34 to +0.73 dB. A search for that point can stop at any gain from about 45 to 80 dB.
      - serious
      - The least gain and GBW are those that keep the in-band noise power gain of the exact DT equivalent, with A0, GBW and wp included, within 0.25 dB of ideal. SNDR runs then confirm that point with a tolerance from the estimator's spread.
-     - ``loopsizer:review:R16``, ``loopsizer:step:behavioural``
+     - ``loopsizer.requirements`` sets the least gain and GBW from the in-band noise power gain of the model's exact DT equivalent and confirms them by SNDR runs over 14 bins (``studies/requirements/results.txt``, ``tests/test_requirements.py``). Each figure is found alone, and together they cost 1.26 dB: ``loopsizer:requirements:combined``
    * - R17
      - With a summer pole the sign-flip fault checks the conversion against itself. With a2 flipped, the scipy simulation and the conversion's own DT equivalent both use -a2 and agree to 1e-9, so the fault is not caught.
      - serious
@@ -111,7 +111,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - The resonator resistor of an optimised zero is large. R_g C1 = k2 T/theta^2 = 14.6 us, so with C1 = 1.44 pF R_g is 10.1 MOhm a half, about 9000 um² of res_high_po each, or 36 % of the 50 000 um² area row for one coefficient.
      - moderate
      - R_g is built as a T-network whose shunt joins the two halves (for example 2 x 300 kOhm and a 9.6 kOhm shunt give 9.98 MOhm in about 1/16 of the area). Its area counts in the NTF pick and in the passives optimiser.
-     - ``loopsizer:review:R20``, ``loopsizer:step:behavioural``, ``loopsizer:step:passives``
+     - The NTF study counts the resonator as a T-network in its area (``src/loopsizer/ntf.py``, ``tests/test_ntf.py``). The passives optimiser: ``loopsizer:review:R20``, ``loopsizer:step:passives``
    * - R21
      - On a rough all-transistor loop (two of the project's op-amps, 50 kOhm input and DAC resistors, rail-to-rail DAC) every DAC edge steps the current into a virtual ground by vdd/Rdac = 36 uA a side. With the next stage's input resistor the first op-amp must sink about 40 uA at peak, but its class-A output sink carries 27.5 uA. It slews at every edge (outputs down to 0.13 V, common mode down to 0.63 V), and the loop gives 38 to 42 dB where an ideal model with the same coefficients gives 68 dB. With the sinks doubled or tripled and nothing else changed, SNDR rose from 39.1 to 58.8 and 60.5 dB on the same 2048-point record. Neither the behavioural model nor the op-amp requirements had an output current limit.
      - serious
