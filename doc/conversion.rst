@@ -128,7 +128,7 @@ Because the rule keeps the offset and slope, the in-band noise power gain moves 
 The direct feed-in
 ------------------
 
-We set a0 = 1, the unit feed-in of the DT prototype, so that the input reaches the comparator directly and the integrators carry mostly quantisation noise (thesis §3-2.4). ``studies/direct_feed_in/run.py`` steps the ideal half-delay loop with that first provisional prototype at half the DAC level and scans a0. The tone left at the second integrator's output is smallest at a0 = 1.0 (0.018 of the DAC level, against 0.089 at 0.9 and 0.131 at 1.1), and that integrator's peak swing is also smallest there. The behavioural study checks the swing of the chosen loop at every corner.
+We set a0 = 1, the unit feed-in of the DT prototype, so that the input reaches the comparator directly and the integrators carry mostly quantisation noise (thesis §3-2.4). ``studies/direct_feed_in/run.py`` steps the ideal half-delay loop at half the DAC level and scans a0 from 0.6 to 2.2. For the first provisional prototype (our synthesis at an out-of-band gain of 1.5, kb = 0.36) the tone left at the second integrator's output is smallest at a0 = 1.0 (0.018 of the DAC level, against 0.24 at 0.8 and 0.23 at 1.2). For the picked prototype of the default specification (kb = 0.59 with an ideal summer) it is smallest near a0 = 1.6, close to 1 + kb, where it falls from 0.029 to 0.003 and the second integrator's peak from 0.101 to 0.079. The first integrator's peak, which quantisation noise sets, does not move. We keep a0 = 1 for now, because the NTF study scaled the gains with it, and the pending list holds the change.
 
 Prototypes by out-of-band gain
 ------------------------------
