@@ -250,10 +250,10 @@ def reduced():
 
 def test_compute_on_the_provisional_loop(reduced):
     bounds = {
-        "integrator1.dc_gain_db_min": (43, 47),
-        "integrator1.gbw_hz_min": (160e6, 200e6),
-        "integrator2.dc_gain_db_min": (33, 37),
-        "integrator2.gbw_hz_min": (58e6, 76e6),
+        "integrator1.dc_gain_db_alone": (43, 47),
+        "integrator1.gbw_hz_alone": (160e6, 200e6),
+        "integrator2.dc_gain_db_alone": (33, 37),
+        "integrator2.gbw_hz_alone": (58e6, 76e6),
         "summer.wp_t_min_inband": (0.45, 0.65),
         "summer.wp_t_min": (7, 7),
         "overload_dbfs": (-1.5, -0.5),
@@ -349,3 +349,27 @@ def test_study_refuses_a_garbled_record(tmp_path, text, row):
         record.write_text(text)
     with pytest.raises(ValueError):
         study.signed_off_worst(record, row)
+
+
+def test_joint_figures_lie_above_the_single_ones(reduced):
+    # both integrators at their single least figures lose more than the limit, so the joint step is positive
+    for stage in (1, 2):
+        assert reduced[f"integrator{stage}.dc_gain_db_min"] > reduced[f"integrator{stage}.dc_gain_db_alone"]
+        assert reduced[f"integrator{stage}.gbw_hz_min"] > reduced[f"integrator{stage}.gbw_hz_alone"]
+    step = reduced["integrator1.dc_gain_db_min"] - reduced["integrator1.dc_gain_db_alone"]
+    assert reduced["integrator2.dc_gain_db_min"] - reduced["integrator2.dc_gain_db_alone"] == pytest.approx(step)
+
+
+def test_joint_figures_hold_the_limit_together():
+    model = Model(PROVISIONAL.loop)
+    reference, found = requirements.searches(model, 64, points=257, grid_points=9)
+    factors = requirements.joint(model, reference, found, 64, points=257, grid_points=9)
+    built = model
+    for stage in (1, 2):
+        gain_db = found[f"integrator{stage}.dc_gain_db"].value + 20 * math.log10(factors["dc_gain"])
+        built = requirements.with_opamp(built, stage, dc_gain=10 ** (gain_db / 20))
+    assert abs(requirements.penalty_db(built, reference, 64, points=257)) <= requirements.LIMIT_DB + 1e-3
+    slower = model
+    for stage in (1, 2):
+        slower = requirements.with_opamp(slower, stage, gbw_hz=found[f"integrator{stage}.gbw_hz"].value * 0.9 * factors["gbw"])
+    assert abs(requirements.penalty_db(slower, reference, 64, points=257)) > requirements.LIMIT_DB

@@ -30,6 +30,7 @@ MINUS_3_DBFS = -3.0
 GAIN_RANGE_DB = (10.0, 120.0)
 GBW_RANGE_HZ = (1e5, 1e11)
 WP_T_RANGE = (0.05, 1000.0)
+JOINT_RANGE = (1.0, 100.0)
 
 # The tone states of the model are uncoupled from the feedback, and a tone at half the
 # sampling rate puts their poles at z = -1, far from the band, where the NTF is never read.
@@ -69,8 +70,11 @@ FIELDS = {
     "loop.summer_wp_t": "nominal closed-loop pole of the summer times T, null for an ideal summer",
     "inband_noise_gain_ideal": "integral of |NTF|^2 over the band over pi, ideal op-amps, nominal summer",
     "overload_dbfs": "highest input amplitude that keeps the loop stable, up to +3 dBFS",
-    "integrator{n}.dc_gain_db_min": "least DC gain, the GBW ideal",
-    "integrator{n}.gbw_hz_min": "least gain-bandwidth product, the DC gain ideal",
+    "integrator{n}.dc_gain_db_min": "least DC gain with both integrators' gains finite together, the GBW ideal",
+    "integrator{n}.gbw_hz_min": "least gain-bandwidth product with both integrators' GBW finite together, the DC gain"
+                                " ideal",
+    "integrator{n}.dc_gain_db_alone": "least DC gain with every other op-amp figure ideal",
+    "integrator{n}.gbw_hz_alone": "least gain-bandwidth product with every other op-amp figure ideal",
     "integrator{n}.source_ua_peak": "largest output source current at -3 dBFS with ideal op-amps, worst corner",
     "integrator{n}.sink_ua_peak": "largest output sink current at -3 dBFS, worst corner",
     "integrator{n}.source_ua_peak_overload": "largest source current at overload_dbfs, worst corner",
@@ -244,6 +248,37 @@ def searches(model, osr, points=BAND_POINTS, grid_points=GRID_POINTS):
     found["summer.wp_t"] = least_passing(figure(lambda wp_t: with_summer(model, wp_t)), *WP_T_RANGE,
                                          points=grid_points)
     return reference, found
+
+
+def joint(model, reference, found, osr, points=BAND_POINTS, grid_points=GRID_POINTS):
+    """Common step over both integrators' least gains, and common factor over their least GBWs.
+
+    Each figure of searches() holds one op-amp alone. With both integrators at their least
+    gain the penalties add up, so every least gain is raised by one step in dB, and every least
+    GBW multiplied by one factor, until the two together hold the limit again.
+    """
+    model = _model(model)
+
+    def gains(factor):
+        built = model
+        for stage in STAGES:
+            db = found[f"integrator{stage}.dc_gain_db"].value + 20 * math.log10(factor)
+            built = with_opamp(built, stage, dc_gain=10 ** (db / 20))
+        return penalty_db(built, reference, osr, points)
+
+    def bandwidths(factor):
+        built = model
+        for stage in STAGES:
+            built = with_opamp(built, stage, gbw_hz=found[f"integrator{stage}.gbw_hz"].value * factor)
+        return penalty_db(built, reference, osr, points)
+
+    factors = {}
+    for name, figure in (("dc_gain", gains), ("gbw", bandwidths)):
+        if passes(figure(1.0)):
+            factors[name] = 1.0
+        else:
+            factors[name] = least_passing(figure, *JOINT_RANGE, points=grid_points).value
+    return factors
 
 
 def summer_wp_t_min(inband, nominal):
@@ -434,10 +469,13 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
         "inband_noise_gain_ideal": reference,
         "overload_dbfs": overload,
     }
+    factors = joint(model, reference, found, osr, points, grid_points)
     for stage in STAGES:
         name = f"integrator{stage}"
-        figures[f"{name}.dc_gain_db_min"] = found[f"{name}.dc_gain_db"].value
-        figures[f"{name}.gbw_hz_min"] = found[f"{name}.gbw_hz"].value
+        figures[f"{name}.dc_gain_db_alone"] = found[f"{name}.dc_gain_db"].value
+        figures[f"{name}.gbw_hz_alone"] = found[f"{name}.gbw_hz"].value
+        figures[f"{name}.dc_gain_db_min"] = found[f"{name}.dc_gain_db"].value + 20 * math.log10(factors["dc_gain"])
+        figures[f"{name}.gbw_hz_min"] = found[f"{name}.gbw_hz"].value * factors["gbw"]
         for suffix, by_corner in runs.items():
             every = np.concatenate([run["current"] for run in by_corner.values()])
             source, sink = peaks(every, stage)
