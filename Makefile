@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC ?= specs/ctdsm_sky130.toml
 BUILD := build/$(basename $(notdir $(SPEC)))
 
-.PHONY: design netlist layout unit signoff test record crossings proof-conversion conversion-table bench-behavioural figures clean
+.PHONY: design netlist layout unit signoff test record crossings proof-conversion conversion-table bench-behavioural figures gmid clean
 
 # Python packages, installed once per build folder; pydsm builds against the system's CBLAS
 DEPS := build/.deps
@@ -69,6 +69,10 @@ conversion-table: $(DEPS)
 # cost of the behavioural model per clock period beside pydsm, outside CI
 bench-behavioural: $(TEST_DEPS)
 	$(PYTHON) runs/behavioural_speed.py
+
+# gm/ID tables of both kits' core devices at three corners; needs pygmid
+gmid: $(DEPS)
+	$(PYTHON) -m loopsizer.gmid build --out build/gmid
 
 # small copies of the datasheet's plots that doc/behavioural.rst shows
 figures: netlist

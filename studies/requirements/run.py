@@ -260,6 +260,16 @@ def requirement_table(lines, data):
               f" {requirements.SUMMER_GAIN_FLOOR_DB:g} dB floor of the op-amp gain row.",
               f"Every op-amp at its threshold together: {data['combined_db']:+.3f} dB. The signed-off op-amp"
               f" ({gain_db:g} dB, {ugf_mhz:g} MHz) in both integrators: {data['signed_off_db']:+.3f} dB."]
+    figures = data["figures"]
+    step_db = figures["integrator1.dc_gain_db_min"] - figures["integrator1.dc_gain_db_alone"]
+    factor = figures["integrator1.gbw_hz_min"] / figures["integrator1.gbw_hz_alone"]
+    lines += ["",
+              f"requirements.json raises both integrators' least gains by one step ({step_db:+.2f} dB) and their"
+              f" least GBWs by one factor ({factor:.3f}) until the two together hold {requirements.LIMIT_DB} dB:",
+              f"{'op-amp':12} {'DC gain dB':>11} {'GBW MHz':>9}"]
+    for stage in requirements.STAGES:
+        lines.append(f"{'integrator' + str(stage):12} {figures[f'integrator{stage}.dc_gain_db_min']:11.2f}"
+                     f" {figures[f'integrator{stage}.gbw_hz_min'] / 1e6:9.1f}")
 
 
 def search_tables(lines, data):
