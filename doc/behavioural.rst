@@ -217,29 +217,29 @@ mismatch and comparator offset         none seen   Monte Carlo, ``studies/robust
 left for extraction                    2.15 dB     to the 68 dB row
 =====================================  ==========  ======================================================
 
-The thermal entry follows from adding noise 78 dB below the -3 dBFS signal (-81 dBFS) to 72 dB of quantisation noise. The DC-gain and GBW entries are allotments. The requirements below find each op-amp's figure with the others ideal, at 0.25 dB each, and with every op-amp at its threshold together the in-band figure loses 1.26 dB (``studies/requirements/results.txt``). The sizer must therefore share the 0.5 dB out among the op-amps, which ``signoff/pending`` keeps open. Jitter at 30 ps belongs to the stretch row, so the budget does not carry it. The Monte Carlo spreads no wider than one record's own scatter.
+The thermal entry follows from adding noise 78 dB below the -3 dBFS signal (-81 dBFS) to 72 dB of quantisation noise. The DC-gain and GBW entries are the allotments that the requirements below hold: both integrators' gains together cost 0.25 dB of in-band figure, and so do their GBWs together. Jitter at 30 ps belongs to the stretch row, so the budget does not carry it. The Monte Carlo spreads no wider than one record's own scatter.
 
 Op-amp requirements
 -------------------
 
-``loopsizer.requirements`` finds, for each op-amp alone, the least DC gain and GBW that keep the in-band noise power gain of the loop's exact DT equivalent within 0.25 dB of the ideal loop's (R16). The DT equivalent is read from the model's own maps, so the op-amp's gain, its pole, the summer pole and the CM loops are all in it. Each search bisects on a log scale over a 21-point grid, and the figure changed from fail to pass exactly once on every grid. The peak currents and swings come from ideal runs with clipping over the 14 bins. ``loopsizer design`` writes the results to ``build/<spec>/requirements.json``, and ``studies/requirements/run.py`` adds the SNDR confirmations and the current-limit runs.
+``loopsizer.requirements`` finds, for each op-amp alone, the least DC gain and GBW that keep the in-band noise power gain of the loop's exact DT equivalent within 0.25 dB of the ideal loop's (R16). With both integrators at their single figures the losses add up (1.26 dB with every op-amp at its threshold), so the requirements raise both least gains by one common step and both least GBWs by one common factor until the two together hold 0.25 dB. With both gains and both GBWs at these joint figures the loop loses 0.49 dB. The DT equivalent is read from the model's own maps, so the op-amp's gain, its pole, the summer pole and the CM loops are all in it. Each search bisects on a log scale over a 21-point grid, and the figure changed from fail to pass exactly once on every grid. The peak currents and swings come from ideal runs with clipping over the 14 bins. ``loopsizer design`` writes the results to ``build/<spec>/requirements.json``, and ``studies/requirements/run.py`` adds the SNDR confirmations and the current-limit runs.
 
 ==============  ==============  ============  ===========================  ============================  ======================
 Op-amp          Least DC gain   Least GBW     Peak source / sink, -3 dBFS  Peak source / sink, overload  Swing at -3 dBFS
 ==============  ==============  ============  ===========================  ============================  ======================
-integrator 1    39.8 dB         86.7 MHz      34.9 / 42.8 uA (ff_hot)      38.4 / 46.3 uA (ff_hot)       0.575 to 1.277 V
-integrator 2    34.1 dB         52.2 MHz      6.0 / 6.1 uA (ff_hot)        8.5 / 8.7 uA (ff_hot)         0.667 to 1.165 V
+integrator 1    45.8 dB         174.5 MHz     34.9 / 42.8 uA (ff_hot)      38.4 / 46.3 uA (ff_hot)       0.575 to 1.277 V
+integrator 2    40.2 dB         105.1 MHz     6.0 / 6.1 uA (ff_hot)        8.5 / 8.7 uA (ff_hot)         0.667 to 1.165 V
 summer          50 dB floor     71.3 MHz      --                           --                            --
 ==============  ==============  ============  ===========================  ============================  ======================
 
 Overload is taken at -1 dBFS, because at +3 dBFS the loop is unstable without clipping. With clipping at +3 dBFS the first op-amp must sink 51.2 uA and the second 32.0 uA at ff_hot. The summer's DC gain scales all its inputs alike, so it can't change a 1-bit decision, and the only floor given is the op-amp gain row of 50 dB. The in-band figure does not see the summer pole until the loop turns unstable at wp T = 1.15, so the summer's requirement is the ±30 % spread of the plan, wp T of at least 7, which is GBW = 7 fs x 2 / 2 pi = 71.3 MHz at a noise gain of 2.
 
-SNDR runs over the 14 bins confirm each point within 0.25 dB plus three standard errors of the per-bin difference (1.2 to 2.0 dB). Twenty dB less gain costs 5.5 and 8.2 dB, and a quarter of the summer pole costs 11.7 dB, so the runs can see a real loss. A quarter of either integrator's GBW costs nothing measurable. The in-band figure of GBW is almost all a static gain error, which a 1-bit quantiser absorbs, so it overstates the need, and it scales with k1.
+Alone, the figures are 39.8 dB and 86.7 MHz for the first integrator and 34.1 dB and 52.2 MHz for the second, a step of 6.03 dB and a factor of 2.01 below the joint ones. SNDR runs over the 14 bins confirm each single point within 0.25 dB plus three standard errors of the per-bin difference (1.2 to 2.0 dB). Twenty dB less gain costs 5.5 and 8.2 dB, and a quarter of the summer pole costs 11.7 dB, so the runs can see a real loss. A quarter of either integrator's GBW costs nothing measurable. The in-band figure of GBW is almost all a static gain error, which a 1-bit quantiser absorbs, so it overstates the need, and it scales with k1.
 
 Against the signed-off integrator op-amp (58.88 dB and 39.1 MHz worst at ff_hot, ``runs/ctdsm_sky130_signoff.md``, and a class-A sink of 30 uA a side):
 
-* the gain has 19 dB of margin;
-* the UGF is 0.45 of the 86.7 MHz figure, so it fails the in-band rule, although SNDR runs put its cost at 0.56 +- 0.51 dB;
+* the gain has 13 dB of margin over the joint 45.8 dB;
+* the UGF is 0.22 of the joint 174.5 MHz figure (0.45 of the single one), so it fails the in-band rule, although SNDR runs put its cost at 0.56 +- 0.51 dB;
 * the sink fails. The loop needs 42.8 uA at ff_hot and 46.3 uA in overload. A 30 uA sink costs 16 dB (worst bin 40.7 dB, median 67.7 dB), and even 40 uA is thin at ff_hot.
 
 The current limit in the model discards the excess charge rather than letting the virtual ground move, so it does not show the output dip that R21 measured on transistors.

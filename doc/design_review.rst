@@ -91,7 +91,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - SNDR is not monotonic in DC gain and GBW, so the point where it falls 0.25 dB below ideal does not set a requirement. With out-of-band gain 1.5, an optimised zero and wp T = 10 the power mean over 14 tone bins is 72.47 dB ideal, 73.82 dB at 60 dB gain and 71.09 dB at 40 dB, and a 0.1 to 0.5 % change of one coefficient moves it by -0.34 to +0.73 dB. A search for that point can stop at any gain from about 45 to 80 dB.
      - serious
      - The least gain and GBW are those that keep the in-band noise power gain of the exact DT equivalent, with A0, GBW and wp included, within 0.25 dB of ideal. SNDR runs then confirm that point with a tolerance from the estimator's spread.
-     - ``loopsizer.requirements`` sets the least gain and GBW from the in-band noise power gain of the model's exact DT equivalent and confirms them by SNDR runs over 14 bins (``studies/requirements/results.txt``, ``tests/test_requirements.py``). Each figure is found alone, and together they cost 1.26 dB: ``loopsizer:requirements:combined``
+     - ``loopsizer.requirements`` sets the least gain and GBW from the in-band noise power gain of the model's exact DT equivalent and confirms them by SNDR runs over 14 bins (``studies/requirements/results.txt``, ``tests/test_requirements.py``). Each figure is found alone, then both integrators' gains, and both their GBWs, are raised together until the pair holds 0.25 dB (``test_joint_figures_hold_the_limit_together``)
    * - R17
      - With a summer pole the sign-flip fault checks the conversion against itself. With a2 flipped, the scipy simulation and the conversion's own DT equivalent both use -a2 and agree to 1e-9, so the fault is not caught.
      - serious
