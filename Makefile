@@ -16,7 +16,7 @@ TEST_DEPS := build/.test-deps
 $(TEST_DEPS): $(DEPS)
 	dpkg -s libopenblas-dev >/dev/null 2>&1 || { apt-get update -q && \
 		DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends libopenblas-dev; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest pydsm
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest pydsm pygmid
 	touch $@
 
 # main job: every view of the default specification
@@ -71,7 +71,7 @@ bench-behavioural: $(TEST_DEPS)
 	$(PYTHON) runs/behavioural_speed.py
 
 # gm/ID tables of both kits' core devices at three corners; needs pygmid
-gmid: $(DEPS)
+gmid: $(TEST_DEPS)
 	$(PYTHON) -m loopsizer.gmid build --out build/gmid
 
 # small copies of the datasheet's plots that doc/behavioural.rst shows

@@ -1,8 +1,8 @@
 """gm/ID tables of single devices on SKY130 and SG13G2, swept with ngspice and read with pygmid.
 
 Every device and corner is one batch ngspice process, which runs a nested .dc
-sweep of VGS and VDS for each length and source-bulk voltage and writes each
-plane to a binary raw file. We convert the planes into the dictionary that
+sweep of VGS and VDS for each length and source-bulk voltage, then one .noise
+run for the noise factors. We convert the planes into the dictionary that
 pygmid.Lookup reads, per micrometre of width, and pickle it. Every lookup goes
 through pygmid, after a guard that refuses any point outside the swept grid.
 """
@@ -24,7 +24,6 @@ from pathlib import Path
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-GAMMA = 2 / 3
 REFERENCE_WIDTH = 5.0
 MAX_PROCESSES = 6
 LIMITS = {"sky130": "signoff/ctdsm_sky130.limits.toml", "sg13g2": "signoff/ctdsm_sg13g2.limits.toml"}
@@ -55,8 +54,9 @@ def steps(stop, step):
     return np.round(np.arange(round(stop / step) + 1) * step, 6)
 
 
+# geometric lengths, kept on a 10 nm grid so every one can be drawn on either kit
 def lengths(minimum, count):
-    return tuple(float(x) for x in np.round(np.geomspace(minimum, 4.0, count), 3))
+    return tuple(float(x) for x in np.round(np.geomspace(minimum, 4.0, count), 2))
 
 
 # full and test grids
@@ -74,6 +74,7 @@ class Kit:
     devices: dict
     lmin: float
     supply: float
+    noise_vgs: dict
 
     def root(self):
         if not os.environ.get("PDK_ROOT"):
@@ -143,10 +144,12 @@ class Sg13g2(Kit):
         }
 
 
+# The noise reference VGS puts each device near gm/ID = 10 at L = 1 um in tt.
 KITS = {
     "sky130": Sky130("sky130", {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"},
-                     0.15, 1.8),
-    "sg13g2": Sg13g2("sg13g2", {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}, 0.13, 1.2),
+                     0.15, 1.8, {"nmos": 0.77, "pmos": 1.17}),
+    "sg13g2": Sg13g2("sg13g2", {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
+                     0.13, 1.2, {"nmos": 0.41, "pmos": 0.53}),
 }
 
 
@@ -157,20 +160,25 @@ def kit_of(name):
 
 
 def corners(kit, root=Path(".")):
-    """tt and the two extremes of the kit's limits file, as {name: (process, temp)}."""
+    """tt and the coldest and hottest corners of the kit's limits file, as {process: (process, temp)}."""
     path = Path(root) / LIMITS[kit]
     try:
-        limits = tomllib.loads(path.read_text())
+        listed = tomllib.loads(path.read_text()).get("corner", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"{path}: {error}") from error
-    found = {corner["name"]: (corner["process"], corner["temp"]) for corner in limits.get("corner", [])}
-    chosen = {}
-    for process in ("tt", "ss", "ff"):
-        matches = [name for name, (p, _) in found.items() if p == process]
-        if len(matches) != 1:
-            raise TableError(f"{path}: expected one {process} corner, found {len(matches)}")
-        chosen[process] = found[matches[0]]
-    return chosen
+    typical = [corner for corner in listed if corner["process"] == "tt"]
+    if len(typical) != 1:
+        raise TableError(f"{path}: expected one tt corner, found {len(typical)}")
+
+    temperatures = sorted(corner["temp"] for corner in listed)
+    if len(temperatures) < 3 or temperatures[0] == temperatures[1] or temperatures[-1] == temperatures[-2]:
+        raise TableError(f"{path}: the coldest and hottest corners are not unique")
+    cold = min(listed, key=lambda corner: corner["temp"])
+    hot = max(listed, key=lambda corner: corner["temp"])
+    if (cold["process"], hot["process"]) != ("ss", "ff"):
+        raise TableError(f"{path}: expected ss coldest and ff hottest, found "
+                         f"{cold['process']} and {hot['process']}")
+    return {corner["process"]: (corner["process"], corner["temp"]) for corner in (typical[0], cold, hot)}
 
 
 # deck for one device and corner
@@ -188,30 +196,50 @@ def deck(kit, polarity, process, temp, grid, folder):
         for j, vsb in enumerate(grid.vsb):
             control += [f"alter vb dc={-sign * vsb}", f"save {vectors}", sweep,
                         f"write {folder}/plane_{i}_{j}.raw", "destroy all"]
-    control += flicker_control(kit, polarity, folder)
+    control += noise_control(kit, polarity, folder)
 
     lines = [f"* gm/ID sweep of {kit.devices[polarity]}, {process} at {temp} C",
              *library, f".temp {temp}", f".param len={grid.lengths[0]}",
              kit.instance(polarity),
-             "vd d 0 0", f"vg g 0 dc 0 ac 1", "vs s 0 0", "vb b 0 0",
+             "vd d 0 0", "vg g 0 dc 0 ac 1", "vs s 0 0", "vb b 0 0",
              "hsense out 0 vd 1",
              ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-# The flicker coefficient is taken from one .noise run at a reference bias (L = 1 um,
-# VGS = VDS = half the supply). The input-referred density there, times the gate area,
-# scales every point of the table as K gm^2 / (W L).
-FLICKER_LENGTH = 1.0
+# Noise is taken from one .noise run per device and corner at L = 1 um, VDS at half the supply,
+# VSB = 0 and the VGS of Kit.noise_vgs. The drain current density at 1 Hz, referred to the gate
+# and times the gate area, gives the flicker coefficient K of K gm^2 / (W L). The density at
+# 100 MHz, less its flicker part, gives the thermal factor gamma of 4 k T gamma gm. Note that
+# 100 MHz is kept low on purpose, because the gate resistance's noise lifts the SG13G2 PMOS
+# density by a third at 1 GHz.
+NOISE_LENGTH = 1.0
+NOISE_TOP = 1e8
 
 
-def flicker_control(kit, polarity, folder):
+def noise_control(kit, polarity, folder):
     sign = 1 if polarity == "nmos" else -1
-    half = sign * kit.supply / 2
-    return [f"alterparam len={FLICKER_LENGTH}", "reset", "alter vb dc=0",
-            f"alter vg dc={half}", f"alter vd dc={half}",
-            "noise v(out) vg lin 1 1 1",
-            f"wrdata {folder}/flicker.txt inoise_spectrum"]
+    return [f"alterparam len={NOISE_LENGTH}", "reset", "alter vb dc=0",
+            f"alter vg dc={sign * kit.noise_vgs[polarity]}", f"alter vd dc={sign * kit.supply / 2}",
+            f"noise v(out) vg dec 1 1 {NOISE_TOP:g}",
+            "setplot noise1", f"wrdata {folder}/noise.txt onoise_spectrum",
+            "op", f"let gm_reference = @{kit.path(polarity)}[gm]",
+            f"wrdata {folder}/reference.txt gm_reference"]
+
+
+def noise_factors(folder, kelvin):
+    """(K in V^2 um^2 / Hz, gamma) from the reference .noise run."""
+    spectrum = np.loadtxt(Path(folder) / "noise.txt", ndmin=2)
+    gm = np.loadtxt(Path(folder) / "reference.txt", ndmin=2)[0, -1]
+    if spectrum.shape[0] < 3 or spectrum[0, 0] != 1.0 or spectrum[-1, 0] != NOISE_TOP:
+        raise TableError(f"the reference .noise run gave frequencies {spectrum[:, 0]}")
+
+    # ngspice gives noise spectra per root hertz, and hsense makes the output one volt per
+    # ampere, so the squares are drain current densities
+    density = spectrum[:, 1] ** 2
+    exponent = math.log10(density[0] / density[1])
+    thermal = density[-1] - density[0] / NOISE_TOP ** exponent
+    return density[0] / gm ** 2 * REFERENCE_WIDTH * NOISE_LENGTH, thermal / (4 * BOLTZMANN * kelvin * gm)
 
 
 def read_raw(path):
@@ -231,10 +259,14 @@ def read_raw(path):
     return {name: values[:, k].copy() for k, name in enumerate(names)}
 
 
-def plane(path, kit, polarity, nvgs, nvds):
+def plane(path, kit, polarity, vgs, vds):
     """One VGS by VDS plane, per micrometre of width, with PMOS as magnitudes."""
     raw = read_raw(path)
     sign = 1 if polarity == "nmos" else -1
+    nvgs, nvds = len(vgs), len(vds)
+    swept = raw.get("v(v-sweep)", np.zeros(0))
+    if swept.size != nvgs * nvds or not np.allclose(sign * swept[:nvgs], vgs, atol=1e-9):
+        raise TableError(f"{path}: the VGS sweep does not match the grid")
     prefix = f"@{kit.path(polarity)}["
     values = {}
     for name, vector in raw.items():
@@ -244,7 +276,8 @@ def plane(path, kit, polarity, nvgs, nvds):
         values[key] = vector.reshape(nvds, nvgs).T
     converted = kit.convert(values)
 
-    # ID is the drain terminal's current, drawn out of the drain supply for NMOS and into it for PMOS
+    # ngspice counts a source's current positive into its positive node, so an NMOS drain
+    # current shows as negative in i(vd) and a PMOS one as positive
     converted["ID"] = -sign * converted["ID"]
     return {key: value / REFERENCE_WIDTH for key, value in converted.items()}
 
@@ -267,7 +300,8 @@ def keep_planes(folder, raw, stem, grid):
     for i, length in enumerate(grid.lengths):
         for j, vsb in enumerate(grid.vsb):
             vectors = read_raw(Path(folder) / f"plane_{i}_{j}.raw")
-            header = f"L={length} VSB={vsb}, VDS outer and VGS inner\n" + " ".join(vectors)
+            header = (f"generated by python3 -m loopsizer.gmid build --small --raw, L={length} VSB={vsb},"
+                      f" VDS outer and VGS inner\n" + " ".join(vectors))
             np.savetxt(Path(raw) / f"{stem}_plane_{i}_{j}.txt", np.column_stack(list(vectors.values())),
                        header=header, fmt="%.17g")
 
@@ -286,11 +320,10 @@ def sweep(kit_name, polarity, corner, grid, out, raw=None, root=Path(".")):
         table = {key: np.zeros(shape) for key in QUANTITIES}
         for i in range(len(grid.lengths)):
             for j in range(len(grid.vsb)):
-                values = plane(Path(folder) / f"plane_{i}_{j}.raw", kit, polarity, len(vgs), len(vds))
+                values = plane(Path(folder) / f"plane_{i}_{j}.raw", kit, polarity, vgs, vds)
                 for key, value in values.items():
                     table[key][i, :, :, j] = value
-        # ngspice gives noise spectra as densities per root hertz, so we square it
-        flicker = np.loadtxt(Path(folder) / "flicker.txt", ndmin=2)[0, 1] ** 2
+        coefficient, gamma = noise_factors(folder, temp + 273.15)
         if raw is not None:
             keep_planes(folder, raw, f"{kit_name}_{polarity}_{corner}", grid)
 
@@ -298,15 +331,14 @@ def sweep(kit_name, polarity, corner, grid, out, raw=None, root=Path(".")):
     kelvin = temp + 273.15
     with np.errstate(divide="ignore", invalid="ignore"):
         table["FT"] = np.nan_to_num(table["GM"] / (2 * math.pi * table["CGG"]))
-    table["STH"] = 4 * BOLTZMANN * kelvin * GAMMA * table["GM"]
-    coefficient = flicker * REFERENCE_WIDTH * FLICKER_LENGTH
+    table["STH"] = 4 * BOLTZMANN * kelvin * gamma * table["GM"]
     table["SFL"] = coefficient * table["GM"] ** 2 / np.array(grid.lengths)[:, None, None, None]
 
     table.update({
         "INFO": f"{kit_name} {kit.devices[polarity]} {corner}, per um of width at W = {REFERENCE_WIDTH} um",
         "KIT": kit_name, "DEVICE": kit.devices[polarity], "POLARITY": polarity,
         "CORNER": process, "TEMP": kelvin, "W": 1.0, "WREF": REFERENCE_WIDTH, "NFING": 1,
-        "KFLICKER": coefficient,
+        "KFLICKER": coefficient, "GAMMA": gamma,
         "L": np.array(grid.lengths), "VGS": vgs, "VDS": vds, "VSB": np.array(grid.vsb),
     })
     Path(out).mkdir(parents=True, exist_ok=True)
@@ -330,6 +362,7 @@ class Table:
     """One device and corner, looked up through pygmid inside its swept grid only."""
 
     def __init__(self, path, kit):
+        # pygmid is imported here because only lookups need it, not the build
         import pygmid
 
         kit_of(kit)
@@ -393,6 +426,9 @@ class Table:
     # the range of that branch at every requested L, VDS and VSB.
     def check_ratio(self, name, point):
         numerator, denominator = name.split("_")
+        for axis in ("VGS", "VDS", "VSB"):
+            if axis in point and np.size(point[axis]) != 1:
+                raise TableError(f"{axis} must be a single value when looking up against {name}")
         wanted = np.atleast_1d(np.asarray(point[name], dtype=float))
         for length in np.atleast_1d(point.get("L", min(self.data["L"]))):
             curve = self.lookup.look_up(name, L=length, VGS=self.data["VGS"],

@@ -1,0 +1,227 @@
+import math
+import pickle
+import re
+import tempfile
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from loopsizer import gmid
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/gmid"
+SIGN = {"nmos": 1, "pmos": -1}
+
+
+def table(kit="sg13g2", polarity="nmos"):
+    return gmid.Table(CASES / f"{kit}_{polarity}_tt.pkl", kit)
+
+
+def raw_plane(kit, polarity, i, j):
+    """The plane's L and VSB, and its vectors as ngspice wrote them."""
+    path = CASES / f"raw/{kit}_{polarity}_tt_plane_{i}_{j}.txt"
+    first, second = path.read_text().splitlines()[:2]
+    bias = dict(re.findall(r"(L|VSB)=(\S+?),? ", first + " "))
+    names = second.lstrip("# ").split()
+    values = np.loadtxt(path)
+    return float(bias["L"]), float(bias["VSB"]), {name: values[:, k] for k, name in enumerate(names)}
+
+
+# lookups on the grid
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("polarity", ["nmos", "pmos"])
+def test_lookup_at_swept_point_equals_raw_value(kit, polarity):
+    lookup = table(kit, polarity)
+    axes = lookup.axes
+    length, vsb, raw = raw_plane(kit, polarity, 1, 1)
+    assert (length, vsb) == (axes["L"][1], axes["VSB"][1])
+    device = gmid.KITS[kit].path(polarity)
+    nvgs, nvds = len(axes["VGS"]), len(axes["VDS"])
+
+    for vgs_index, vds_index in [(nvgs * 2 // 3, 2), (nvgs - 1, nvds - 1)]:
+        row = vds_index * nvgs + vgs_index
+        assert raw["v(v-sweep)"][row] == pytest.approx(SIGN[polarity] * axes["VGS"][vgs_index], abs=1e-9)
+        point = dict(L=length, VGS=axes["VGS"][vgs_index], VDS=axes["VDS"][vds_index], VSB=vsb)
+        gm = raw[f"@{device}[gm]"][row] / gmid.REFERENCE_WIDTH
+        current = -SIGN[polarity] * raw["i(vd)"][row] / gmid.REFERENCE_WIDTH
+        assert gm > 0 and current > 0
+        assert lookup.look_up("GM", **point) == pytest.approx(gm, rel=1e-12)
+        assert lookup.look_up("ID", **point) == pytest.approx(current, rel=1e-12)
+        assert lookup.look_up("GM_ID", **point) == pytest.approx(gm / current, rel=1e-12)
+
+
+def test_ratio_against_ratio_passes_through_grid_points():
+    lookup = table()
+    axes = lookup.axes
+    point = dict(L=axes["L"][0], VDS=axes["VDS"][3], VSB=0.0)
+    gm_id = lookup.look_up("GM_ID", VGS=axes["VGS"], **point)
+    peak = int(np.argmax(gm_id))
+    index = peak + 4
+    expected = lookup.look_up("GM_CGG", VGS=axes["VGS"][index], **point)
+    assert lookup.look_up("GM_CGG", GM_ID=gm_id[index], **point) == pytest.approx(expected, rel=1e-9)
+
+
+def test_derived_quantities_follow_from_the_table():
+    data = table().data
+    assert 0.5 < data["GAMMA"] < 1.5
+    assert np.allclose(data["STH"], 4 * gmid.BOLTZMANN * data["TEMP"] * data["GAMMA"] * data["GM"])
+    lengths = data["L"][:, None, None, None]
+    assert np.allclose(data["SFL"], data["KFLICKER"] * data["GM"] ** 2 / lengths)
+    strong = data["CGG"] > 0
+    assert np.allclose(data["FT"][strong], data["GM"][strong] / (2 * math.pi * data["CGG"][strong]))
+
+
+# a separate .op of both devices
+def test_gm_id_against_operating_point():
+    kit = gmid.KITS["sg13g2"]
+    library, preload = kit.header("tt")
+    bias = dict(L=1.0, VGS=0.55, VDS=0.6, VSB=0.4)
+    lines = ["* gm/ID check of both SG13G2 devices", *library, ".temp 27"]
+    for polarity, sign in SIGN.items():
+        name = polarity[0]
+        lines += [f"X{name} d{name} g{name} 0 b{name} {kit.devices[polarity]} "
+                  f"w={gmid.REFERENCE_WIDTH}u l={bias['L']}u ng=1",
+                  f"vd{name} d{name} 0 {sign * bias['VDS']}", f"vg{name} g{name} 0 {sign * bias['VGS']}",
+                  f"vb{name} b{name} 0 {-sign * bias['VSB']}"]
+    printed = " ".join(f"i(vd{p[0]}) @n.x{p[0]}.n{kit.devices[p]}[gm]" for p in SIGN)
+    lines += [".control", *preload, "op", f"print {printed}", ".endc", ".end"]
+
+    with tempfile.TemporaryDirectory() as folder:
+        output = gmid.run_deck("\n".join(lines) + "\n", folder)
+    values = {name: float(value) for name, value in re.findall(r"^(\S+) = (\S+)$", output, re.M)}
+
+    for polarity, sign in SIGN.items():
+        name = polarity[0]
+        current = -sign * values[f"i(vd{name})"]
+        gm = values[f"@n.x{name}.n{kit.devices[polarity]}[gm]"]
+        expected = table("sg13g2", polarity).look_up("GM_ID", **bias)
+        assert gm / current == pytest.approx(expected, rel=0.02)
+
+
+# deck and raw files
+def test_pmos_deck_sweeps_negative_with_the_bulk_above():
+    grid = gmid.small_grid("sg13g2")
+    text = gmid.deck("sg13g2", "pmos", "tt", 27, grid, "/folder")
+    assert text.startswith("* gm/ID sweep of sg13_lv_pmos, tt at 27 C\n")
+    assert "dc vg 0 -1.2 -0.05 vd 0 -1.2 -0.2" in text
+    assert "alter vb dc=0.4" in text and "alter vb dc=-0.4" not in text
+    assert text.count("\nreset\n") == len(grid.lengths) + 1
+
+
+def test_truncated_raw_file(tmp_path):
+    header = ("Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n"
+              "\t0\tv(v-sweep)\tvoltage\n\t1\ti(vd)\tcurrent\n")
+    path = tmp_path / "plane_0_0.raw"
+    path.write_bytes(header.encode() + b"Binary:\n" + np.arange(5, dtype="<f8").tobytes())
+    with pytest.raises(gmid.TableError, match="holds 5 values, expected 6"):
+        gmid.read_raw(path)
+    path.write_bytes(header.encode() + b"Binary:\n" + np.arange(6, dtype="<f8").tobytes())
+    assert list(gmid.read_raw(path)["i(vd)"]) == [1.0, 3.0, 5.0]
+
+
+# largest and smallest picks
+def write_limits(root, corners):
+    (root / "signoff").mkdir(exist_ok=True)
+    text = "".join(f'[[corner]]\nname = "{process}"\nprocess = "{process}"\ntemp = {temp}\n\n'
+                   for process, temp in corners)
+    (root / gmid.LIMITS["sky130"]).write_text(text)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_coldest_and_hottest_corners_in_either_order(tmp_path, order):
+    write_limits(tmp_path, [("ss", -40), ("tt", 27), ("ff", 125)][::order])
+    assert gmid.corners("sky130", tmp_path) == {"tt": ("tt", 27), "ss": ("ss", -40), "ff": ("ff", 125)}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_extremes_that_are_not_ss_and_ff(tmp_path, order):
+    write_limits(tmp_path, [("ff", -40), ("tt", 27), ("ss", 125)][::order])
+    with pytest.raises(gmid.TableError, match="expected ss coldest and ff hottest"):
+        gmid.corners("sky130", tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_tied_extremes(tmp_path, order):
+    write_limits(tmp_path, [("ss", -40), ("sf", -40), ("tt", 27), ("ff", 125)][::order])
+    with pytest.raises(gmid.TableError, match="not unique"):
+        gmid.corners("sky130", tmp_path)
+
+
+def test_corners_of_both_kits():
+    for kit in gmid.KITS:
+        found = gmid.corners(kit, ROOT)
+        assert found["ss"][1] == -40 and found["ff"][1] == 125 and found["tt"][0] == "tt"
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_query_order_does_not_hide_a_point_outside(order):
+    lookup = table()
+    for axis, grid in lookup.axes.items():
+        for outside in (grid.min() - 0.05, grid.max() + 0.05):
+            values = [float(np.median(grid)), outside][::order]
+            with pytest.raises(gmid.TableError, match=f"^{axis} = "):
+                lookup.look_up("GM", **{axis: values})
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
+def test_ratio_argument_range_in_either_order(order):
+    lookup = table()
+    point = dict(L=1.0, VDS=0.6)
+    inside = lookup.look_up("GM_CGG", GM_ID=[8.0, 14.0][::order], **point)
+    assert np.all(np.isfinite(inside)) and (inside[0] > inside[1]) == (order == 1)
+    for wanted in ([8.0, 60.0], [0.5, 8.0]):
+        with pytest.raises(gmid.TableError, match="^GM_ID = "):
+            lookup.look_up("GM_CGG", GM_ID=wanted[::order], **point)
+
+
+# files that can't be used
+def test_missing_table(tmp_path):
+    with pytest.raises(gmid.TableError, match="no such table"):
+        gmid.Table(tmp_path / "sg13g2_nmos_tt.pkl", "sg13g2")
+
+
+def test_truncated_table(tmp_path):
+    data = (CASES / "sg13g2_nmos_tt.pkl").read_bytes()
+    path = tmp_path / "sg13g2_nmos_tt.pkl"
+    path.write_bytes(data[: len(data) // 2])
+    with pytest.raises(gmid.TableError, match="not a readable table"):
+        gmid.Table(path, "sg13g2")
+
+
+def test_table_without_a_quantity(tmp_path):
+    data = pickle.loads((CASES / "sg13g2_nmos_tt.pkl").read_bytes())
+    del data["CGG"]
+    path = tmp_path / "sg13g2_nmos_tt.pkl"
+    path.write_bytes(pickle.dumps(data))
+    with pytest.raises(gmid.TableError, match="missing CGG"):
+        gmid.Table(path, "sg13g2")
+
+
+def test_table_of_another_kit():
+    with pytest.raises(gmid.TableError, match="table is for kit sg13g2, not sky130"):
+        gmid.Table(CASES / "sg13g2_nmos_tt.pkl", "sky130")
+
+
+def test_unknown_kit():
+    with pytest.raises(gmid.TableError, match="unknown kit 'nokit'"):
+        gmid.Table(CASES / "sg13g2_nmos_tt.pkl", "nokit")
+
+
+def test_output_that_pygmid_cant_give():
+    with pytest.raises(gmid.TableError, match="ratio output"):
+        table().look_up("ID", GM_ID=10.0, L=1.0, VDS=0.6)
+
+
+# every axis, below and above
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("axis", gmid.AXES)
+def test_axis_out_of_range_is_named(axis, side):
+    lookup = table("sky130")
+    grid = lookup.axes[axis]
+    value = grid.min() - 0.01 if side == "below" else grid.max() + 0.01
+
+    # without pygmid behind it, only the guard can answer
+    lookup.lookup = None
+    with pytest.raises(gmid.TableError, match=f"^{axis} = .* outside the table's {axis} range"):
+        lookup.look_up("GM_ID", **{axis: value})

@@ -27,6 +27,10 @@ Run the conversion's pulse-response proof alone (the `feedforward_sign_flip` fau
     make proof-conversion
     make conversion-table
 
+Build the gm/ID tables of both kits' core devices at three corners into `build/gmid/` (about 40 s on 8 cores, `runs/gmid.md`):
+
+    make gmid
+
 Measure the behavioural model's cost per clock period beside pydsm, outside CI (`runs/behavioural_speed.md`):
 
     make bench-behavioural
@@ -41,8 +45,9 @@ Measure the behavioural model's cost per clock period beside pydsm, outside CI (
 | Netgen | LVS, run by `signoff` |
 | KLayout | the kit's DRC deck, run by `signoff` |
 | SKY130 PDK | models and rules, found under `$PDK_ROOT/sky130A` |
+| SG13G2 PDK | models for the gm/ID tables, found under `$PDK_ROOT/ihp-sg13g2` |
 
-Python 3.11 with numpy, scipy, jinja2, matplotlib, pydsm and pytest. pydsm builds a C extension against the system's CBLAS, so the apt package libopenblas-dev must be installed first (`.ci/run` installs both). The study in `studies/summer_pole` also needs sympy. Every package the plan names is served, so nothing was replaced. `tomllib` from the standard library reads the TOML files.
+Python 3.11 with numpy, scipy, jinja2, matplotlib, pydsm, pygmid and pytest. pydsm builds a C extension against the system's CBLAS, so the apt package libopenblas-dev must be installed first (`.ci/run` installs both). The study in `studies/summer_pole` also needs sympy. Every package the plan names is served, so nothing was replaced. `tomllib` from the standard library reads the TOML files.
 
 ## Layout of the repository
 
