@@ -155,6 +155,20 @@ ff_hot     69.0 dB     17.5 MHz    70.9 deg
 
 The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers that pole sat near 30 MHz. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV, and the test requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 7.0 % at tt, 6.8 % at ss_cold and 6.6 % at ff_hot. With the first trial it overshot by 28 %. The overshoot is larger than a second-order loop with 71 degrees of margin would give, and we have not traced where it comes from. The test bounds it directly.
 
+Why not a folded cascode
+------------------------
+
+The thesis "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" (chapter 4) gives up the folded cascode because the resistive input of the next integrator takes away its gain, and SKY130 shows the same. We sized a fully differential folded cascode with an NMOS pair from the gm/ID tables at tt, within the same 90 uA, and ran both op-amps in ``benches/opamp_ac.sp`` with and without the 50 kOhm load. On its own the folded cascode has 21.6 MOhm of output resistance and 79.5 dB of gain, but the 50 kOhm input resistor in parallel leaves 49.9 kOhm, so the gain falls to gm1 (442 uS) times 50 kOhm, which is 26.7 dB. The two-stage op-amp starts from only 66.6 kOhm and loses 8 dB, because its first stage gives about 39 dB ahead of the load and the drivers' 394 uS still give 21 dB into 29 kOhm. In this study the folded cascode's cascode gates come from ideal sources, and its CMFB is a 1 GOhm ideal resistive sense with an ideal amplifier (an ngspice E-source), which flatters only its unloaded gain. Its phase margin was not tuned. The numbers are from ``studies/folded_cascode/results.txt``, written by ``python3 studies/folded_cascode/run.py``.
+
+================  ================  ==========  =========  ==============
+Op-amp            Load              DC gain     UGF        Output res.
+================  ================  ==========  =========  ==============
+two-stage Miller  50 kOhm + 0.7 pF  60.5 dB     54.8 MHz   29.0 kOhm
+two-stage Miller  0.7 pF only       68.5 dB     62.4 MHz   66.6 kOhm
+folded cascode    50 kOhm + 0.7 pF  26.7 dB     65.6 MHz   49.9 kOhm
+folded cascode    0.7 pF only       79.5 dB     66.2 MHz   21.6 MOhm
+================  ================  ==========  =========  ==============
+
 Testbench
 ---------
 
