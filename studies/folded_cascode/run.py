@@ -302,7 +302,7 @@ def report(devices, bias, hand, tables, cases, results):
               ""]
 
     # hand numbers of the folded cascode
-    lines += ["Folded cascode by hand (tables at the planned bias)", "",
+    lines += ["Folded cascode in closed form from the tables at the planned bias", "",
               f"gm1 = {hand['gm1_us']:.1f} uS, PMOS cascode gm/gds = {hand['pcascode_gain']:.1f}, "
               f"NMOS cascode gm/gds = {hand['ncascode_gain']:.1f}",
               f"Rup = {hand['rup_mohm']:.1f} MOhm, Rdown = {hand['rdown_mohm']:.1f} MOhm, "
@@ -325,7 +325,7 @@ def report(devices, bias, hand, tables, cases, results):
                          f" {values[name + '_gds'] * 1e6:7.3f}")
         if subcircuit == "opamp":
             two = hand_two_stage(table, loaded)
-            lines.append(f"  by hand: A1 = {two['first_db']:.1f} dB, gm5 = {two['gm5_us']:.1f} uS into "
+            lines.append(f"  closed form: A1 = {two['first_db']:.1f} dB, gm5 = {two['gm5_us']:.1f} uS into "
                          f"{two['rout_kohm']:.1f} kOhm gives A2 = {two['second_db']:.1f} dB, "
                          f"total {two['gain_db']:.1f} dB")
         else:
