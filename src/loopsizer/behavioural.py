@@ -224,6 +224,13 @@ class _System:
         self.sink = np.array([op.sink_a for op in model.opamps for _ in "ab"])
         self.limited = bool(np.any(np.isfinite(self.source)) or np.any(np.isfinite(self.sink)))
 
+        # limits of the four outputs and their op-amp currents, which flag a half period for fine steps
+        clip = model.clip_margin if model.clip else -np.inf
+        self.floor = np.concatenate([np.full((batch, 4), clip), np.broadcast_to(-self.sink, (batch, 4))], axis=1)
+        self.ceiling = np.concatenate([(vdd[:, None] - clip) * np.ones((1, 4)), np.broadcast_to(self.source, (batch, 4))],
+                                      axis=1)
+        self.checked = model.clip or self.limited
+
         # virtual grounds that the pull-ups set, used when there is no CM loop
         self.vx1 = (vcm / p.r1 + vcm / p.r1 + vdd / p.pullup1 + (vcm * loop.g * c1 / period if loop.g else 0)) \
             / (2 / p.r1 + 1 / p.pullup1 + (loop.g * c1 / period if loop.g else 0))
@@ -562,12 +569,12 @@ def _interval(system, full, record, low, high, lost, fine):
     lowest = fine_steps.min(axis=2)
     highest = fine_steps.max(axis=2)
 
-    flagged = np.full(batch, model.fine)
-    if model.clip:
-        flagged |= (lowest[:, :4].min(axis=1) < model.clip_margin) \
-            | (highest[:, :4].max(axis=1) > system.vdd - model.clip_margin)
-    if system.limited:
-        flagged |= np.any((highest[:, 4:] > system.source) | (lowest[:, 4:] < -system.sink), axis=1)
+    if model.fine:
+        flagged = np.ones(batch, bool)
+    elif system.checked:
+        flagged = ((lowest < system.floor) | (highest > system.ceiling)).any(axis=1)
+    else:
+        flagged = np.zeros(batch, bool)
 
     if not flagged.any():
         full[:, :size] = probe[:, 8 * steps:]
