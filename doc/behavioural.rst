@@ -147,7 +147,7 @@ With ``fine = True`` every half period is stepped finely. On a case that never c
 Speed
 -----
 
-``make bench-behavioural`` runs the 14 tone bins in batches of 1, 14 and 40 beside ``pydsm.simulateDSM`` on the same prototype and writes ``runs/behavioural_speed.md``. The model costs a fixed overhead of numpy calls per half period and a matrix product whose size grows with the batch, so its cost per case falls with the batch. In the run recorded there (the least of three runs each), the ideal model cost 8 times pydsm's cost per period at batch 40, which meets the aim of 10 times, and with every non-ideality on it cost 11 times, which misses it narrowly. Single runs on this machine scatter by about 30 %, and earlier runs put the second figure between 9 and 15 times. The one-pole op-amps and the summer widen every matrix, and the jitter and noise kicks add work each half period. At batch 1 the fixed overhead of numpy calls dominates (50 and 101 times). The run with every non-ideality on uses integrator gains of 0.4 and 0.3, so its outputs stay inside the clip levels and no half period has to be stepped finely. A loop that clips or slews on most edges is stepped one fine step at a time in Python, which is much slower, so the clipping and current-limit tests use 1024-point records.
+``make bench-behavioural`` runs the 14 tone bins in batches of 1, 14 and 40 beside ``pydsm.simulateDSM`` on the same prototype and writes ``runs/behavioural_speed.md``. The model costs a fixed overhead of numpy calls per half period and a matrix product whose size grows with the batch, so its cost per case falls with the batch. In the run recorded there (the least of three runs each, at 778f26a), pydsm cost 1.16 us a period. The ideal model cost 11 times that at batch 40, and with every non-ideality on it cost 19 times, so the aim of 10 times is missed. The ratio scatters from run to run on this machine, mostly through pydsm's own short timing (1.2 to 1.8 us a period). Over the runs made at 778f26a and the two commits before it, the model with every non-ideality on cost 9 to 19 times pydsm and the ideal model 7 to 11 times. The one-pole op-amps and the summer widen every matrix, and the jitter and noise kicks add work each half period. At batch 1 the fixed overhead of numpy calls dominates (83 and 100 times). The run with every non-ideality on uses integrator gains of 0.4 and 0.3, so its outputs stay inside the clip levels and no half period has to be stepped finely. A loop that clips or slews on most edges is stepped one fine step at a time in Python, which is much slower, so the clipping and current-limit tests use 1024-point records.
 
 The NTF study
 -------------
