@@ -39,4 +39,20 @@ def test_missing_limits_stop_the_datasheet(specified, capsys):
 def test_limits_without_corners_stop_the_datasheet(specified, capsys):
     (specified / LIMITS).write_text('kind = "analog"\n')
     assert cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"]) == 1
-    assert "no [[corner]] with a name and a vdd" in capsys.readouterr().err
+    assert "holds no [[corner]] table" in capsys.readouterr().err
+
+
+def test_a_negative_corner_supply_stops_the_design(specified, capsys):
+    limits = (specified / LIMITS).read_text().replace("vdd = 1.62", "vdd = -1.62")
+    (specified / LIMITS).write_text(limits)
+    assert cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"]) == 1
+    assert "vdd" in capsys.readouterr().err
+    assert not (specified / "build").exists()
+
+
+def test_a_supply_below_the_clip_levels_stops_the_design_unwritten(specified, capsys):
+    limits = (specified / LIMITS).read_text().replace("vdd = 1.62", "vdd = 0.3")
+    (specified / LIMITS).write_text(limits)
+    assert cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"]) == 1
+    assert "leaves no room between the clip levels" in capsys.readouterr().err
+    assert not (specified / "build").exists()

@@ -49,14 +49,13 @@ def read_spec(path):
 
 
 def corners(spec_path):
-    """The corners of the specification's sign-off limits, as (name, vdd)."""
+    """The corners of the specification's sign-off limits."""
     path = Path("signoff") / f"{Path(spec_path).stem}.limits.toml"
-    limits = render.read_toml(path, SpecError)
-    found = [datasheet.Corner(entry.get("name"), entry.get("vdd")) for entry in limits.get("corner", [])]
-    if not found or any(not isinstance(c.name, str) or isinstance(c.vdd, bool) or not isinstance(c.vdd, (int, float))
-                        for c in found):
-        raise SpecError(str(path), "no [[corner]] with a name and a vdd")
-    return found
+    try:
+        pairs = requirements.read_corners(path)
+    except requirements.RequirementError as error:
+        raise SpecError(error.key, error.problem) from None
+    return [datasheet.Corner(name, vdd) for name, vdd in pairs]
 
 
 def design(spec_path, layout=True, behavioural=True):
@@ -70,12 +69,13 @@ def design(spec_path, layout=True, behavioural=True):
     if kit != spec["kit"]:
         raise SpecError("opamp.sizing", f"{sizing} is for kit {kit!r}, the specification for {spec['kit']!r}")
 
+    # everything that can fail on the specification runs before the first file is written
     found = corners(spec_path) if behavioural else None
+    needs = requirements.compute(spec, corners=found) if behavioural else None
 
     out = Path("build") / Path(spec_path).stem
     conversion.write(spec["conversion"], spec["fs_hz"], out / "coefficients.json")
     if behavioural:
-        needs = requirements.compute(spec, corners=found)
         requirements.write(needs, out / "requirements.json")
         datasheet.write(spec_path, spec, out, found, needs)
     render.write(sizing, out / "netlist" / f"{cell}.spice", out / "params.tcl")
@@ -112,7 +112,7 @@ def main(argv=None):
     except SpecError as error:
         print(f"loopsizer: {render.with_file(args.spec, error)}", file=sys.stderr)
         return 1
-    except (RuntimeError, spice.SimulationError) as error:
+    except (KeyedError, RuntimeError, spice.SimulationError) as error:
         print(f"loopsizer: {error}", file=sys.stderr)
         return 1
     print(f"loopsizer: {args.spec}: views in {out}")
