@@ -40,3 +40,20 @@ def test_response_at_the_tone_bin_is_finite():
     at_tone = behavioural.ntf_response(behavioural.Model(loop), case, [2 * math.pi * 9 / 4096])
     without_tone = behavioural.ntf_response(behavioural.Model(loop), behavioural.Case(0, 0.0), [2 * math.pi * 9 / 4096])
     assert np.all(np.isfinite(at_tone)) and np.allclose(at_tone, without_tone, rtol=1e-9)
+
+
+def test_tone_states_hold_the_tone():
+    loop = conversion.convert(PROTOTYPE, "half", 10.0, gains=(0.4, 0.3)).loop
+    result = behavioural.simulate(behavioural.Model(loop), [behavioural.Case(9, 0.3, phase=0.7)], samples=3, settle=0)
+    cosine, sine = (result.final[0, column] for column in behavioural.TONE_STATES)
+    assert math.hypot(cosine, sine) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_element_draws_follow_the_seed():
+    loop = conversion.convert(PROTOTYPE, "half", 10.0, gains=(0.4, 0.3)).loop
+    model = behavioural.Model(loop, r_mismatch=0.01, c_mismatch=0.002)
+    first = behavioural.element_draws(model, behavioural.Case(9, 0.3, seed=4))
+    again = behavioural.element_draws(model, behavioural.Case(9, 0.3, seed=4))
+    other = behavioural.element_draws(model, behavioural.Case(9, 0.3, seed=5))
+    assert first == again and first != other
+    assert max(abs(v) for k, v in first.items() if k.startswith("c_")) < 0.02

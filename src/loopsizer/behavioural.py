@@ -21,6 +21,8 @@ from loopsizer import conversion
 from loopsizer.errors import KeyedError
 
 INPUTS = ("one", "main", "kb")
+# columns of a Result.final that carry the input tone, as cosine and sine
+TONE_STATES = (0, 1)
 SETTLE = 256
 POINTS = 4096
 
@@ -442,6 +444,14 @@ def ntf_response(model, case, omega):
     identity = np.eye(len(a))
     response = np.array([c @ np.linalg.solve(point * identity - a, b) for point in z])
     return 1 / (1 + response)
+
+
+def element_draws(model, case):
+    """The relative error of every resistor and capacitor that the case's seed gives, by element name."""
+    check(model, [case])
+    draws, _, _ = _draws(model, [case], 1)
+    return {name: float(values[0]) * (model.r_mismatch if name.startswith("r_") else model.c_mismatch)
+            for name, values in draws.items()}
 
 
 # simulation

@@ -36,7 +36,7 @@ RECOVERY_PHASES = 64
 
 # The tone is carried by the first two states of the model (cos, sin), so scaling both
 # changes its amplitude and keeps its phase.
-TONE_STATES = (0, 1)
+TONE_STATES = behavioural.TONE_STATES
 
 # Comparator offset and op-amp gains come from this child of the case's seed sequence. The
 # model draws R and C from the root sequence, so the two sets are independent.
@@ -363,9 +363,7 @@ def _seed_job(model, case, settle, points, tone_bin):
     gain = _inband_noise_gain(model, case, points)
 
     # the model draws these itself; read back so the worst seed can be reported
-    draws, _, _ = behavioural._draws(model, [case], 1)
-    elements = {name: float(values[0]) * (model.r_mismatch if name.startswith("r_") else model.c_mismatch)
-                for name, values in draws.items()}
+    elements = behavioural.element_draws(model, case)
     return _sndr(result.bits[0], tone_bin, points), result.swing[0], int(result.fine_intervals[0]), gain, elements
 
 
