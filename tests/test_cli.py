@@ -17,7 +17,7 @@ def run(project, text=None):
 def test_default_specification_renders(project):
     assert run(project, SPEC) == 0
     assert (project / "build/ctdsm_sky130/netlist/opamp.spice").is_file()
-    assert (project / "build/ctdsm_sky130/params.tcl").is_file()
+    assert (project / "build/ctdsm_sky130/params_opamp.tcl").is_file()
 
 
 @pytest.mark.parametrize("text, key", [

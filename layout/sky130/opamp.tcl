@@ -1,4 +1,4 @@
-# Layout of the integrator op-amp; sizes come from build/ctdsm_sky130/params.tcl.
+# Layout of the integrator op-amp; sizes come from build/ctdsm_sky130/params_opamp.tcl.
 #
 # Transistor rows are stacked with the PMOS on top in one n-well, the NMOS
 # below, then the zero and sense resistor banks with the two Miller capacitors
@@ -13,7 +13,7 @@ namespace import ::tcl::mathop::*
 proc build {root ports} {
     global size
     source [file join [file dirname [info script]] common.tcl]
-    source $root/params.tcl
+    source $root/params_opamp.tcl
 
     load opamp -silent
     snap internal

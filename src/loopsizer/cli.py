@@ -10,7 +10,10 @@ from loopsizer import conversion, datasheet, render, requirements, spice
 from loopsizer.errors import KeyedError
 
 SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
-LAYOUT_SCRIPTS = {"sky130": Path("layout/sky130/opamp.tcl")}
+# cells that a specification may name besides the integrator op-amp, each a table with its sizing file
+OPTIONAL_CELLS = ("summer",)
+LAYOUT_SCRIPTS = {("sky130", "opamp"): Path("layout/sky130/opamp.tcl"),
+                  ("sky130", "summer"): Path("layout/sky130/summer.tcl")}
 
 
 class SpecError(KeyedError):
@@ -28,19 +31,25 @@ def read_spec(path):
             render.number(key, value, float, SpecError)
         elif not isinstance(value, kind):
             raise SpecError(key, f"{value!r} is not a {kind.__name__}")
-    unknown = set(data) - set(SPEC_KEYS)
+    unknown = set(data) - set(SPEC_KEYS) - set(OPTIONAL_CELLS)
     if unknown:
         raise SpecError(sorted(unknown)[0], "unknown key")
     if data["kit"] not in render.KITS:
         raise SpecError("kit", f"unknown kit {data['kit']!r}, expected one of {sorted(render.KITS)}")
     if data["bandwidth_hz"] * 2 >= data["fs_hz"]:
         raise SpecError("bandwidth_hz", "must be below fs_hz/2")
-    if "sizing" not in data["opamp"]:
-        raise SpecError("opamp.sizing", "missing")
-    if not isinstance(data["opamp"]["sizing"], str):
-        raise SpecError("opamp.sizing", f"{data['opamp']['sizing']!r} is not a str")
-    if set(data["opamp"]) - {"sizing"}:
-        raise SpecError(f"opamp.{sorted(set(data['opamp']) - {'sizing'})[0]}", "unknown key")
+    for cell in ("opamp", *OPTIONAL_CELLS):
+        if cell not in data:
+            continue
+        table = data[cell]
+        if not isinstance(table, dict):
+            raise SpecError(cell, f"{table!r} is not a dict")
+        if "sizing" not in table:
+            raise SpecError(f"{cell}.sizing", "missing")
+        if not isinstance(table["sizing"], str):
+            raise SpecError(f"{cell}.sizing", f"{table['sizing']!r} is not a str")
+        if set(table) - {"sizing"}:
+            raise SpecError(f"{cell}.{sorted(set(table) - {'sizing'})[0]}", "unknown key")
     try:
         data["conversion"] = conversion.read_loop(data["loop"], data["fs_hz"], data["bandwidth_hz"])
     except conversion.ConversionError as error:
@@ -58,16 +67,31 @@ def corners(spec_path):
     return [datasheet.Corner(name, vdd) for name, vdd in pairs]
 
 
+def cells(spec):
+    """Each cell that the specification names, as (table, sizing file, cell name), every file checked."""
+    found = []
+    for table in ("opamp", *OPTIONAL_CELLS):
+        if table not in spec:
+            continue
+        sizing = spec[table]["sizing"]
+        try:
+            kit, cell, _ = render.load(sizing)
+        except render.SizingError as error:
+            raise SpecError(f"{table}.sizing", render.with_file(sizing, error)) from None
+        if kit != spec["kit"]:
+            raise SpecError(f"{table}.sizing", f"{sizing} is for kit {kit!r}, the specification for {spec['kit']!r}")
+        found.append((table, sizing, cell))
+    return found
+
+
 def design(spec_path, layout=True, behavioural=True):
-    """Convert the loop, write the datasheet, render the op-amp's netlist and Magic parameters, then lay it out."""
+    """Convert the loop, write the datasheet, render each cell's netlist and Magic parameters, then lay them out."""
     spec = read_spec(spec_path)
-    sizing = spec["opamp"]["sizing"]
-    try:
-        kit, cell, _ = render.load(sizing)
-    except render.SizingError as error:
-        raise SpecError("opamp.sizing", render.with_file(sizing, error)) from None
-    if kit != spec["kit"]:
-        raise SpecError("opamp.sizing", f"{sizing} is for kit {kit!r}, the specification for {spec['kit']!r}")
+    listed = cells(spec)
+    if layout:
+        for table, _, cell in listed:
+            if (spec["kit"], cell) not in LAYOUT_SCRIPTS:
+                raise SpecError(table, f"no layout script for cell {cell!r} on kit {spec['kit']!r}; use --no-layout")
 
     # everything that can fail on the specification runs before the first file is written
     found = corners(spec_path) if behavioural else None
@@ -78,23 +102,25 @@ def design(spec_path, layout=True, behavioural=True):
     if behavioural:
         requirements.write(needs, out / "requirements.json")
         datasheet.write(spec_path, spec, out, found, needs)
-    render.write(sizing, out / "netlist" / f"{cell}.spice", out / "params.tcl")
+    for _, sizing, cell in listed:
+        render.write(sizing, out / "netlist" / f"{cell}.spice", out / f"params_{cell}.tcl")
     if layout:
-        _magic(kit)
+        for _, _, cell in listed:
+            _magic(spec["kit"], LAYOUT_SCRIPTS[(spec["kit"], cell)])
     return out
 
 
-def _magic(kit):
+def _magic(kit, script):
     if shutil.which("magic") is None:
         raise RuntimeError("magic is not on PATH")
     rcfile = spice.kit_root() / "libs.tech/magic/sky130A.magicrc"
     if not rcfile.is_file():
         raise RuntimeError(f"no Magic set-up at {rcfile} (is PDK_ROOT right?)")
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(LAYOUT_SCRIPTS[kit])]
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)]
     result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-4000:] + result.stderr[-4000:])
-        raise RuntimeError(f"magic failed on {LAYOUT_SCRIPTS[kit]} (exit {result.returncode})")
+        raise RuntimeError(f"magic failed on {script} (exit {result.returncode})")
 
 
 def main(argv=None):

@@ -134,10 +134,18 @@ def _check_limits(group, entry):
 def template_groups(kit, cell):
     """The sizing groups that a cell's template uses, in the order it uses them."""
     env = _environment(kit)
-    source = env.loader.get_source(env, f"{cell}.spice.j2")[0]
-    parsed = env.parse(source)
-    names = meta.find_undeclared_variables(parsed) - {"fet", "resistor", "capacitor", "source"}
-    return sorted(names)
+    names = set()
+    pending, seen = [f"{cell}.spice.j2"], set()
+    # a template may include shared blocks, whose groups count as the cell's own
+    while pending:
+        name = pending.pop()
+        if name in seen:
+            continue
+        seen.add(name)
+        parsed = env.parse(env.loader.get_source(env, name)[0])
+        names |= meta.find_undeclared_variables(parsed)
+        pending += [child for child in meta.find_referenced_templates(parsed) if child]
+    return sorted(names - {"fet", "resistor", "capacitor", "source", "cell"})
 
 
 def _environment(kit):
@@ -193,7 +201,7 @@ def load(path):
 def netlist(path):
     kit, cell, sizes = load(path)
     template = _environment(kit).get_template(f"{cell}.spice.j2")
-    return template.render(source=Path(path).as_posix(), fet=fet, resistor=resistor,
+    return template.render(source=Path(path).as_posix(), cell=cell, fet=fet, resistor=resistor,
                            capacitor=capacitor, **sizes)
 
 
