@@ -4,48 +4,81 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC ?= specs/ctdsm_sky130.toml
 BUILD := build/$(basename $(notdir $(SPEC)))
 
-.PHONY: design netlist layout unit signoff test record crossings proof-conversion conversion-table bench-behavioural figures gmid clean
+.PHONY: design views sizing netlist layout unit signoff test record crossings proof-conversion conversion-table bench-behavioural figures gmid clean
 
 # Python packages, installed once per build folder; pydsm builds against the system's CBLAS
 DEPS := build/.deps
 $(DEPS):
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy jinja2 matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy jinja2 matplotlib pygmid
 	mkdir -p build && touch $@
 
 TEST_DEPS := build/.test-deps
 $(TEST_DEPS): $(DEPS)
 	dpkg -s libopenblas-dev >/dev/null 2>&1 || { apt-get update -q && \
 		DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends libopenblas-dev; }
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest pydsm pygmid
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest pydsm
+	touch $@
+
+# gm/ID tables of both kits' core devices at three corners, which the sizer reads
+TABLES := build/gmid/.built
+$(TABLES): $(DEPS) src/loopsizer/gmid.py
+	$(PYTHON) -m loopsizer.gmid build --out build/gmid
 	touch $@
 
 # main job: every view of the default specification
-design: $(DEPS)
+design: $(DEPS) $(TABLES)
 	$(PYTHON) -m loopsizer design $(SPEC)
 
-netlist: $(DEPS)
+# netlists and layouts from the committed sizing alone, without the behavioural runs and the sizer
+views: $(DEPS)
+	$(PYTHON) -m loopsizer design $(SPEC) --no-behavioural
+
+# the sizer's files, rewritten in sizing/ from the requirements and the tables
+sizing: design
+	$(PYTHON) -m loopsizer.sizer $(SPEC) --out sizing/$(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('$(SPEC)', 'rb'))['kit'])")
+
+netlist: $(DEPS) $(TABLES)
 	$(PYTHON) -m loopsizer design $(SPEC) --no-layout
 
 # committed netlist, regenerated from the sizing data
 netlist/sky130/opamp.spice: sizing/sky130/opamp.toml src/loopsizer/templates/sky130/opamp.spice.j2
 	$(PYTHON) -m loopsizer.render $< --netlist $@
 
+netlist/sky130/summer.spice: sizing/sky130/summer.toml src/loopsizer/templates/sky130/summer.spice.j2 \
+		src/loopsizer/templates/sky130/two_stage.j2
+	$(PYTHON) -m loopsizer.render $< --netlist $@
+
+netlist/sg13g2/opamp.spice: sizing/sg13g2/opamp.toml src/loopsizer/templates/sg13g2/opamp.spice.j2 \
+		src/loopsizer/templates/sg13g2/two_stage.j2
+	$(PYTHON) -m loopsizer.render $< --netlist $@
+
 layout: design
 
-unit: $(TEST_DEPS)
+unit: $(TEST_DEPS) $(TABLES)
 	$(PYTHON) -m pytest -q -p no:cacheprovider
 
 signoff: design
 	signoff run signoff/ctdsm_sky130.toml
 	signoff run signoff/opamp_crossings.toml
+	signoff run signoff/summer_startup.toml
+	signoff run signoff/integrator_step.toml
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	$(MAKE) sg13g2
 
-test: unit signoff
+# SG13G2 op-amp on its schematic. Its rows are all stretch rows until the layout exists, so
+# signoff sim prints them and fails only when a run gives no figure.
+.PHONY: sg13g2
+sg13g2: $(DEPS)
+	$(PYTHON) -m loopsizer design specs/ctdsm_sg13g2.toml --no-layout --no-behavioural
+	signoff sim signoff/ctdsm_sg13g2.toml opamp_ac --schematic
+
+# the unit tests read the requirements and views that design writes
+test: design unit signoff
 
 # cost record of one whole sign-off run, committed under runs/
 record: design
-	for name in ctdsm_sky130 opamp_crossings; do \
+	for name in ctdsm_sky130 opamp_crossings summer_startup integrator_step; do \
 		start=$$(date +%s); signoff run signoff/$$name.toml || exit 1; end=$$(date +%s); \
 		$(PYTHON) runs/record.py $$name --seconds $$((end - start)) --cores $$(nproc) \
 			--out runs/$${name}_signoff.md || exit 1; \
@@ -70,9 +103,7 @@ conversion-table: $(DEPS)
 bench-behavioural: $(TEST_DEPS)
 	$(PYTHON) runs/behavioural_speed.py
 
-# gm/ID tables of both kits' core devices at three corners; needs pygmid
-gmid: $(TEST_DEPS)
-	$(PYTHON) -m loopsizer.gmid build --out build/gmid
+gmid: $(TABLES)
 
 # small copies of the datasheet's plots that doc/behavioural.rst shows
 figures: netlist

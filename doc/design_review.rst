@@ -46,7 +46,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - An opamp_ac bench with a feedback inductor puts the op-amp inputs at the CMFB level instead of the raised Vx. The tail then sees 89 mV, and above about 1.07 V the pair enters triode.
      - serious
      - The bench biases the inputs through the input, DAC and pull-up resistors with DC feedback on the differential mode only. Both window edges are checked at ss_cold.
-     - ``benches/opamp_ac.sp`` (Vx = 0.972 V at ss_cold). ``tests/test_opamp_sim.py`` finds the ss_cold window (0.855 to 1.134 V) from ``benches/opamp_vx.sp`` and holds the bench's Vx inside it
+     - ``benches/opamp_ac.sp`` (Vx = 0.972 V at ss_cold). ``tests/test_opamp_sim.py`` finds the ss_cold window from ``benches/opamp_vx.sp`` and holds the bench's Vx inside it. The sizer keeps tail, pair, load and driver 50 mV above their saturation voltages at every corner (``test_window_closes_below_and_above`` in ``tests/test_sizer.py``)
    * - R8
      - The wrong-phase latch fault is caught only in the mixed view if the latch is written twice.
      - serious
@@ -76,12 +76,12 @@ The plan was read by three reviewers before design work started, each hunting on
      - An analog configuration whose rows are all stretch can't pass signoff's spec check.
      - moderate
      - CI measures the SG13G2 rows with ``signoff sim`` on the schematic until its layout exists.
-     - ``loopsizer:review:R13``. ``signoff/ctdsm_sg13g2.toml`` validates and has no bench yet
+     - ``make sg13g2``, which CI runs after the SKY130 sign-off, renders the SG13G2 op-amp and prints its rows with ``signoff sim signoff/ctdsm_sg13g2.toml opamp_ac --schematic``. The missed stretch gain stands in ``loopsizer:sg13g2:opamp_gain``
    * - R14
      - With the summer's outputs at 0 V on power-up its virtual grounds fall and its NMOS pair may not turn on. On the project's op-amp in a summer of noise gain 2 at ss_cold, outputs forced to 0 V start at Vx = 0.65 V and settle in 0.41 us, because the CMFB turns the first-stage loads off and the pair's subthreshold current pulls the first stage down. Recovery slows about 30 times for every 0.15 V less starting Vx. With the summer's inputs also at 0 V (integrators not up yet) Vx starts at 0.32 V and the outputs had not recovered after 2 ms (``studies/summer_startup``).
      - serious
      - The summer's sizing checks its Vx at ss_cold with all inputs and outputs at 0 V and keeps it above the pair's threshold, or the summer gets a start-up path that does not rely on leakage. Power-up runs on the all-transistor view at all three corners from 0 V, with a fixed settling limit.
-     - ``loopsizer:review:R14``
+     - The summer's start-up pair (``doc/summer.rst``). ``signoff/summer_startup.toml`` runs ``benches/summer_startup.sp`` on the extracted summer at every corner: power-up from 0 V with the inputs at 0 V and at vdd/2, and a release from the stuck state, each settled within 5 us (1.67 us worst, ss_cold). The modulator's own power-up stays in ``loopsizer:proof:startup_overload``
    * - R15
      - With a finite summer pole wp the three coefficients a1, a2 and kb can't match the prototype at every sample. For H(z) = (2z^-1 - z^-2)/(1 - z^-1)^2 and both DACs at T/2, matching every sample from n = 2 forces a first sample of 9/8 instead of 2. The resulting loop filter has poles at 1, 1, exp(-wp T) and 0, so the NTF has four poles, which the plan does not choose (``studies/summer_pole``).
      - serious
@@ -106,7 +106,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - The first fix of R14 can't be met inside the Vx window. At ss_cold, operation needs a pull-up fraction alpha of at most 0.32 (Vx at most 1.07 V), and Vx at power-up is then 1.62 alpha, at most 0.52 V, below the pair's 0.71 V threshold. An alpha of 0.44 or more would put Vx at 1.165 V in operation.
      - moderate
      - The summer always gets a start-up circuit, and a test shows that it carries no current at -3 dBFS at every corner.
-     - ``loopsizer:review:R19``, ``loopsizer:cell:summer_opamp``
+     - ``tests/test_summer.py`` holds the start-up pair's current under 1 % of the input device's at every corner with the summer's inputs at the extremes of the integrators' swings at -3 dBFS (worst 0.067 %, ss_cold), and runs a power-up at ss_cold
    * - R20
      - The resonator resistor of an optimised zero is large. R_g C1 = k2 T/theta^2 = 14.6 us, so with C1 = 1.44 pF R_g is 10.1 MOhm a half, about 9000 um² of res_high_po each, or 36 % of the 50 000 um² area row for one coefficient.
      - moderate
@@ -116,7 +116,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - On a rough all-transistor loop (two of the project's op-amps, 50 kOhm input and DAC resistors, rail-to-rail DAC) every DAC edge steps the current into a virtual ground by vdd/Rdac = 36 uA a side. With the next stage's input resistor the first op-amp must sink about 40 uA at peak, but its class-A output sink carries 27.5 uA. It slews at every edge (outputs down to 0.13 V, common mode down to 0.63 V), and the loop gives 38 to 42 dB where an ideal model with the same coefficients gives 68 dB. With the sinks doubled or tripled and nothing else changed, SNDR rose from 39.1 to 58.8 and 60.5 dB on the same 2048-point record. Neither the behavioural model nor the op-amp requirements had an output current limit.
      - serious
      - The behavioural model limits each op-amp's output current (source and sink, per corner) and reports the peak current each must deliver at -3 dBFS and in overload. The sizer meets that peak with margin at every corner, with more sink current or a class-AB output stage. An integrator step bench checks the virtual-ground excursion and charge error of each integrator at every corner.
-     - The model's current limit: ``test_sink_limit_loses_the_excess_charge_each_period`` and ``test_sink_limit_below_the_dac_step_costs_sndr`` in ``tests/test_behavioural.py``. The peak currents at -3 dBFS and in overload, the sizer's margin and the step bench: ``loopsizer:review:R21``, ``loopsizer:step:behavioural``, ``loopsizer:step:opamp_sizing``. The sinks now carry 30 uA, still short of the 40 uA peak
+     - The model's current limit: ``test_sink_limit_loses_the_excess_charge_each_period`` and ``test_sink_limit_below_the_dac_step_costs_sndr`` in ``tests/test_behavioural.py``. The peak currents at -3 dBFS and in overload come from ``loopsizer.requirements``, and the sizer gives each sink 1.2 times the worst peak (52.5 uA against 42.8 uA, 46.3 uA at overload; ``test_roles_take_the_worst_corner_and_the_margin`` in ``tests/test_sizer.py``). The step bench ``benches/integrator_step.sp`` runs in ``signoff/integrator_step.toml`` and still misses its rows through the op-amp's GBW: ``loopsizer:review:R21``, ``integrator_step:spec:vg_excursion``, ``integrator_step:spec:charge_error``
    * - C1
      - The op-amp's phase margin was 42.8 degrees on the extraction at ff, 1.98 V, -40 C with high passives, a crossing that the locked corners miss. The nulling resistor's zero fell below gm1/(2 pi Cc) there and carried the crossover out to the poles at the outputs of both stages.
      - serious

@@ -5,7 +5,7 @@ The op-amp of both integrators is a fully differential two-stage Miller amplifie
 
 The common-mode feedback senses the outputs through two res_high_po strings (XRS1, XRS2) into the node ``sense``. An NMOS pair (XM9, XM10) compares ``sense`` with ``vcm`` and its diode load XM12 drives the gates of the first-stage loads. The CMFB therefore acts through the first stage, and Cc compensates the common-mode loop in the same way as the differential one. A second-stage CMFB at the sinks was not chosen because it would leave the first-stage common mode undefined.
 
-The sizes live in ``sizing/sky130/opamp.toml``. The netlist ``netlist/sky130/opamp.spice`` and the Magic parameters are both rendered from that file.
+The sizes live in ``sizing/sky130/opamp.toml``, which the op-amp sizer writes. The netlist ``netlist/sky130/opamp.spice`` and the Magic parameters are both rendered from that file.
 
 Ports
 -----
@@ -27,146 +27,184 @@ With the DAC switching between the rails and the input at vdd/2, the virtual gro
 
 The CMFB pair runs at ``vcm`` itself. At ss_cold it is in weak inversion with 0.12 V left across its tail, which puts the tail near triode there. A lower tail current only moves the balance point of the pair by a few millivolts.
 
-Sizing
-------
+Sizing from the gm/ID tables
+----------------------------
 
-Branch currents follow from the mirror ratios of the 5 uA bias. They add up to 90 uA with the CMFB and the bias diode, which is exactly the share that the current budget gives each integrator op-amp. The next integrator's input resistors feed 7.2 uA of the sinks' current, so the op-amp draws 83 uA from vdd at tt (opamp_idd_ua of the opamp_ac bench).
+``loopsizer.sizer`` writes ``sizing/sky130/opamp.toml`` and ``summer.toml`` from the requirements of the behavioural study (``build/ctdsm_sky130/requirements.json``) and the gm/ID tables (``build/gmid``). ``make sizing`` reruns it into ``sizing/``, and ``loopsizer design`` writes the same files into ``build/ctdsm_sky130/sizing/``, where the sign-off run compares them with the committed ones. The design files beside them (``opamp_design.toml``, ``summer_design.toml``) hold the design point at tt that the hand calculation below reads, the search's choices and the predicted figures at every corner.
 
-==========  ==========  ============  ======  =========  =====  =========================================
-Group       Devices     Type          W (um)  L (um)     m      Current and role
-==========  ==========  ============  ======  =========  =====  =========================================
-bias        XMB         nfet_01v8     2       1          2      5 uA, mirror reference
-tail        XM0         nfet_01v8     2       1          8      20 uA
-pair        XM1, XM2    nfet_01v8     4       0.5        4      10 uA each, gm/ID = 20.7 (weak inversion)
-load        XM3, XM4    pfet_01v8     2       1          4      10 uA each, gm/ID = 9.8
-driver      XM5, XM6    pfet_01v8     2.8     0.35       12     26.4 uA each, gm/ID = 14.5
-sink        XM7, XM8    nfet_01v8     2       1          12     30 uA each
-cm_pair     XM9, XM10   nfet_01v8     4       0.5        2      2.5 uA each
-cm_tail     XM11        nfet_01v8     2       1          2      5 uA
-cm_load     XM12, 13    pfet_01v8     2       1          1      2.5 uA each, a quarter of the load's width
-zero        XRZ1, 2     res_high_po   0.69    14.5       1      7.4 kOhm
-sense       XRS1, 2     res_high_po   0.35    5 x 30     --     145 kOhm per side
-miller      XCC1, 2     cap_mim_m3_1  17.5    17.5       --     0.62 pF
-==========  ==========  ============  ======  =========  =====  =========================================
+The search tries every combination of gm/ID and L for the pair (gm/ID 12 to 20, L 0.38, 0.61 or 0.98 um), the loads (8 or 10, 0.98 or 1.57 um), the drivers (10 to 14, 0.38 or 0.61 um), the mirrors (0.98 or 1.57 um) and the tail (4 to 24 fingers of 2.5 uA in steps of 4). The 0.3 um floor on L is that of the layout's transistor rows. Each width follows from the current density that the typical table gives at the chosen gm/ID, rounded to fingers. The input pair always has 5 um fingers, the width of the tables, because the kit's models are binned by width and a 2 um finger showed a third more gds than the table. At every corner the sizer then looks up gm/ID, gds/ID, Cgg, Cgd and Cdb at the same densities, solves the bias (Vx from the input network, the tail node, the first-stage outputs one driver Vsg below vdd, the mirrors' output currents at their own drain voltages) and predicts the loaded gain, the unity-gain frequency and the phase margin from a three-node small-signal model (first-stage output, the node between Rz and Cc, output), with the input network's pole on the pair's gate. A candidate must meet, at every corner:
 
-The input pair runs in weak inversion for the most gm per current. Its length of 0.5 um keeps the first pole's parasitics small. The drivers are short (0.35 um) because their gates load the first-stage outputs, where the pole that sets the phase margin at the cold crossings sits (see below). The loads and mirrors use 1 um for output resistance and matching. The CMFB diode has a quarter of the load's width and carries a quarter of its current, so the loads carry exactly half the tail current when ``sense`` equals ``vcm``.
+=========================  ===============================================================================
+Target                     Value
+=========================  ===============================================================================
+DC gain                    the specification's 50 dB plus 3 dB, falling back to 50 dB and then to the
+                           loop's need from the requirements when no candidate reaches it
+unity-gain frequency       the requirement times 1.1, lowered in steps of 5 % down to 1.1 times the 32 MHz row
+phase margin               66 degrees, and 64 degrees at each table's process at 1.62, 1.8 and 1.98 V with
+                           low, typical and high passives (res_high_po -15/+14 %, MIM -11/+12 %)
+headroom                   tail, pair, load and driver each keep 2/(gm/ID) plus 50 mV at its bias
+noise                      2 gamma (1 + gm3/gm1)/gm1 at most 10 kOhm, the hand-sized op-amp's figure
+current                    140 uA for the integrator op-amp, 150 uA for the summer
+sink                       1.2 times the worst peak sink current at -3 dBFS and at least the overload peak
+=========================  ===============================================================================
 
-The next integrator's input resistor sources (Vx - vcm)/50 kOhm = 3.6 uA into each output at tt, so the driver carries 30 - 3.6 = 26.4 uA.
+Cc follows from gm1 and the unity-gain goal at the slowest corner, and Rz puts the zero on the second pole at tt. Among the candidates that pass, the least area wins (gate areas with their spacing, both Miller plates and the resistor strips). The search's figures use the planned densities and a 50 mV bias grid to keep the table lookups few, so the winner is the smallest candidate whose exact figures still meet every target. The model carries the wiring capacitance that extraction put on the first layout (44 fF on d1, 24 fF between Rz and Cc, 67 fF on each output). Even so it gave 68 degrees where the extracted layout gave 57 to 60 at the locked corners, and 60 and 59 degrees where the extraction gave 50 and 45 at ss, 1.98 V, -40 C with low passives, so the phase-margin targets sit 14 to 16 degrees above the row. The crossings of the model use each table at its own temperature (tt at 27 C, ss at -40 C, ff at 125 C), because the tables hold no other.
+
+Why the output stage is class A with more sink current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At each DAC edge the current into a virtual ground steps by vdd/Rdac, and the first op-amp must sink up to 42.8 uA at -3 dBFS (ff_hot) and 46.3 uA at overload, which the behavioural study reports. A class-A sink must carry that peak all the time, so each sink gets 21 fingers (52.5 uA, 1.2 times the peak). A class-AB stage through a capacitive level shift would need a coupling capacitor and a resistor of several hundred kOhm a side, comparable in area to the Miller plates, and its quiescent sink current would follow the coupling network rather than a mirror. The extra 2 x 22.5 uA over the hand-sized op-amp fits the modulator's supply row: two integrator op-amps at 140 uA and the summer at 80 uA leave 240 uA of the 600 uA for the comparator, the bias and the resistors, against the 140 uA that the plan gives them. The second integrator's op-amp needs only 6 uA of sink and is the same cell for now.
+
+The sized op-amps
+~~~~~~~~~~~~~~~~~
+
+==========  ==========  ============  ======  ======  =====  ==============================================
+Group       Devices     Type          W (um)  L (um)  m      Integrator op-amp
+==========  ==========  ============  ======  ======  =====  ==============================================
+bias        XMB         nfet_01v8     2       0.98    2      5 uA, mirror reference
+tail        XM0         nfet_01v8     2       0.98    8      20 uA
+pair        XM1, XM2    nfet_01v8     5       0.38    2      10 uA each, gm/ID = 20.0
+load        XM3, XM4    pfet_01v8     2.5     0.98    2      10 uA each
+driver      XM5, XM6    pfet_01v8     5       0.38    6      48.9 uA each at tt, gm/ID = 12.1
+sink        XM7, XM8    nfet_01v8     2       0.98    21     52.5 uA each
+cm_pair     XM9, XM10   nfet_01v8     3.5     0.61    2      5 uA each
+cm_tail     XM11        nfet_01v8     2       0.98    4      10 uA
+cm_load     XM12, 13    pfet_01v8     2.5     0.98    1      5 uA each, half of the load
+zero        XRZ1, 2     res_high_po   0.69    8.83    1      4.8 kOhm
+sense       XRS1, 2     res_high_po   0.35    5 x 30  --     145 kOhm per side
+miller      XCC1, 2     cap_mim_m3_1  15.52   15.52   --     0.491 pF
+==========  ==========  ============  ======  ======  =====  ==============================================
+
+The summer op-amp has 10 uA in its tail (a 5/0.38 um pair at gm/ID 20), one 2/0.98 um load a side, drivers of five 5/0.38 um fingers, 11 sink fingers (27.5 uA, 1.2 times the current of its 50 kOhm feedback resistor with the output at a rail), Rz = 8.3 kOhm, Cc = 0.122 pF and the start-up pair of the document "Summer op-amp". It draws 80 uA.
+
+The CMFB diodes carry 5 uA each, twice the hand-sized op-amp's, and the loads are whole multiples of them in the same finger width, because a 1.2 um CMFB finger against 3 um load fingers set the output common mode 45 mV high. With 2.5 uA diodes the pole of the diode with the load gates sat at about 70 MHz and took the common-mode loop's phase margin down to 54 degrees. The CMFB pair runs at gm/ID 20. At 18 it left 16 mV of output common-mode error at ss_cold, at 22 the common-mode step overshot by 27 %.
+
+Predicted and simulated figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The prediction includes the estimated wiring, the schematic does not. ``tests/test_sizer_sim.py`` holds gain (as a ratio) and UGF to the schematic's ``.ac`` within 20 % at every corner for both op-amps, and the tail and sink currents at tt to the sizer's within 10 %. The schematic column is the opamp_ac bench run through ngspice on the rendered netlists at each corner, the extracted one the sign-off run below.
+
+============  ========  ============================  ============================  ============================
+Op-amp        Corner    Predicted                     Schematic                     Extracted
+============  ========  ============================  ============================  ============================
+integrator    tt        59.4 dB, 76.6 MHz, 69.2 deg   59.4 dB, 79.8 MHz, 72.3 deg   59.3 dB, 72.0 MHz, 59.1 deg
+integrator    ss_cold   57.3 dB, 91.5 MHz, 69.1 deg   57.4 dB, 90.6 MHz, 72.4 deg   57.2 dB, 81.5 MHz, 58.5 deg
+integrator    ff_hot    58.9 dB, 61.0 MHz, 68.5 deg   59.1 dB, 65.5 MHz, 73.2 deg   59.1 dB, 59.5 MHz, 61.3 deg
+summer        tt        58.8 dB, 115 MHz, 68.2 deg    58.9 dB, 128 MHz, 82.3 deg    58.8 dB, 108 MHz, 56.4 deg
+summer        ss_cold   55.8 dB, 139 MHz, 66.7 deg    56.0 dB, 144 MHz, 81.8 deg    55.9 dB, 123 MHz, 54.8 deg
+summer        ff_hot    58.4 dB, 92 MHz, 68.6 deg     58.7 dB, 106 MHz, 83.2 deg    58.6 dB, 90 MHz, 59.3 deg
+============  ========  ============================  ============================  ============================
+
+The integrator op-amp reaches 60 to 82 MHz after extraction, short of the 174.5 MHz that the behavioural study asks with both integrators' GBW finite together. The budget of 140 uA and the 50-degree row bound it, and the gap stays listed in ``signoff/pending`` with its SNDR cost.
 
 Hand calculation
 ----------------
 
-The small-signal figures are the kit's values at each device's bias (``sizing/sky130/opamp_design.toml``), taken from a ``.op`` of the schematic at tt. The gm/ID tables that will replace them come with the sizer. Capacitances are the kit's 2 fF/um² for MIM, and res_high_po is 325 Ohm/sq plus its head resistance.
-
-Gain. The first stage gives gm1/(gds1 + gds3) with gds/ID = 0.197 /V for the pair and 0.027 /V for the load, so A1 = 39.3 dB. Each output sees the next integrator's 50 kOhm, the 145 kOhm sense string and the drains of XM5 and XM7 (gds/ID = 0.185 and 0.097 /V). With gm5 = 383 uS that gives A2 = 20.9 dB. The loaded DC gain is 60.2 dB.
-
-Unity-gain frequency. gm1/(2 pi Cc) = 207 uS/(2 pi 0.623 pF) = 52.9 MHz. The load of 0.5 pF integrating capacitor, 0.2 pF wiring and 0.05 pF of junctions, with C1 = 0.07 pF at the first-stage output, puts the second pole at gm5/(2 pi (CL + C1)) = 74 MHz. Rz = 7.4 kOhm is larger than 1/gm5 = 2.6 kOhm, so the zero sits in the left half plane at 1/(2 pi Cc (Rz - 1/gm5)) = 53 MHz. It lifts the magnitude near crossover, and the third pole 1/(2 pi Rz C1) = 305 MHz lowers it. The magnitude crosses unity at 61.2 MHz.
-
-Phase margin. The same poles and zero give 88 degrees. The schematic shows 77 degrees at tt, because of parasitic poles that the hand calculation leaves out, chiefly the gate-drain capacitance of the drivers and the drains on the first-stage output. We keep Rz well above 1/gm5 across corners so the zero stays in the left half plane.
-
-=============  ==============  ================  =========
-Figure         Hand, tt        ngspice .ac, tt   Limit
-=============  ==============  ================  =========
-gain           60.2 dB         60.5 dB           >= 50 dB
-UGF            61.2 MHz        54.8 MHz          >= 32 MHz
-phase margin   88 deg          77 deg            >= 50 deg
-=============  ==============  ================  =========
-
-The ngspice column is ``benches/opamp_ac.sp`` on the schematic at tt, run by ``signoff sim signoff/ctdsm_sky130.toml opamp_ac --schematic``. ``tests/test_opamp_sim.py`` holds the hand gain (in V/V) and UGF to that run within 20 %. The schematic gives 60.0 dB, 66.8 MHz and 76 degrees at ss_cold, and 58.9 dB, 42.3 MHz and 78 degrees at ff_hot, from the same command. UGF is lowest at ff_hot because gm/ID of the weakly inverted pair falls with temperature while the bench holds ibias constant.
+``loopsizer.opamp.hand`` repeats the calculation in closed form from the design point at tt that the sizer writes (gm/ID and gds/ID of each device, the load and the kit's passives), and ``tests/test_opamp_sim.py`` holds its gain and UGF to the schematic's ``.ac`` within 20 % for both op-amps. For the integrator op-amp, gm1 = 19.96 x 10 uA = 200 uS and the pair and load give gds/ID of 0.299 and 0.024 /V, so A1 = 19.96/0.323 = 61.8 (35.8 dB). Each output sees the next integrator's 50 kOhm, the 145 kOhm sense string and the drains of the driver (gds/ID = 0.168 /V at 48.9 uA) and the sink (0.0905 /V at 52.5 uA), 25.8 kOhm in all. With gm5 = 12.07 x 48.9 uA = 590 uS that gives A2 = 23.6 dB, and the loaded gain is 59.4 dB. gm1/(2 pi Cc) = 200 uS/(2 pi 0.491 pF) = 65 MHz.
 
 After extraction
 ----------------
 
-``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of the layout (360.4 fF of wiring) at every corner and over 40 mismatch samples at tt. The run recorded in ``runs/ctdsm_sky130_signoff.md`` gave:
+``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of both layouts at every corner and over 40 mismatch samples at tt. The run made for this document gave:
 
-=====================  =============  ================  =========
-Row                    Worst          Where             Limit
-=====================  =============  ================  =========
-loaded gain            58.88 dB       ff_hot            >= 50 dB
-gain over mismatch     60.09 dB       tt, 40 samples    >= 50 dB
-UGF                    39.1 MHz       ff_hot            >= 32 MHz
-phase margin           65.4 deg       ss_cold           >= 50 deg
-=====================  =============  ================  =========
+=====================  =============  ======================  =========
+Row                    Worst          Where                   Limit
+=====================  =============  ======================  =========
+loaded gain            55.86 dB       summer, ss_cold         >= 50 dB
+gain over mismatch     58.42 dB       tt, sample 6            >= 50 dB
+UGF                    59.5 MHz       integrator, ff_hot      >= 32 MHz
+phase margin           54.8 deg       summer, ss_cold         >= 50 deg
+=====================  =============  ======================  =========
 
-The wiring costs about 11 degrees of phase margin at ss_cold and 3 MHz of UGF at ff_hot against the schematic. The layout is 29.0 um by 91.0 um (2635 um²).
+The layouts are 3517 um² (integrator op-amp) and 2656 um² (summer), as signoff measures their bounding boxes.
 
 Crossings of the ranges
 -----------------------
 
-The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction at all 81. The sweep recorded in ``runs/opamp_crossings.md`` gave:
+The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction of both op-amps at all 81. The bench prints each row first for the integrator op-amp and then for the summer op-amp, and ``loopsizer.crossings`` keeps the worst crossing of each row over both op-amps and for each. The sweep in the run record "Op-amp rows at every crossing of the specification's ranges" was run as ``python3 -m loopsizer.crossings --jobs 4`` on the views that ``loopsizer design`` built from the sizer's op-amps. It took 883 s on four cores while other simulations shared the machine, and gave:
 
-=====================  =============  =========================================  =========
-Row                    Worst          Crossing                                   Limit
-=====================  =============  =========================================  =========
-loaded gain            57.38 dB       ff, 1.62 V, 125 C, low passives            >= 50 dB
-UGF                    35.98 MHz      ss, 1.62 V, 125 C, low passives            >= 32 MHz
-phase margin           57.66 deg      ff, 1.98 V, -40 C, high passives           >= 50 deg
-=====================  =============  =========================================  =========
+==========  ============  ==========  ================================  =========  =======
+Op-amp      Row           Worst       Crossing                          Limit      Status
+==========  ============  ==========  ================================  =========  =======
+integrator  loaded gain   56.95 dB    ff, 1.62 V, 125 C, low passives   >= 50 dB   met
+integrator  UGF           54.38 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
+integrator  phase margin  49.74 deg   ss, 1.98 V, -40 C, low passives   >= 50 deg  missed
+summer      loaded gain   55.57 dB    ss, 1.62 V, -40 C, low passives   >= 50 dB   met
+summer      UGF           80.39 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
+summer      phase margin  45.44 deg   ss, 1.98 V, -40 C, low passives   >= 50 deg  missed
+==========  ============  ==========  ================================  =========  =======
 
-The same sweep writes the limits of ``signoff/opamp_crossings.toml``, which holds tt, these three crossings and the row limits of the locked file. CI runs ``signoff run`` on it beside the main configuration.
+Every miss is in the phase margin and has low passives. The integrator op-amp misses at two crossings, ss and tt at 1.98 V and -40 C (49.74 and 49.90 degrees). The summer op-amp misses at all 18 crossings with low passives at -40 C or 27 C, with 45.44 to 49.37 degrees. At tt the two keep 59.1 and 56.4 degrees. Neither the op-amps nor the row's limit were changed for this record. With its bias the integrator op-amp draws 131.2 to 135.3 uA over the crossings and the summer op-amp 71.9 to 73.8 uA.
 
-The first sizes (drivers of 4/0.5 um, 11 sink fingers a side, a 16 um nulling resistor and 18 um Miller plates) missed at ff, 1.98 V, -40 C with high passives, where the extraction gave 42.8 degrees. At that crossing the weakly inverted pair has gm1 = 231 uS against 161 uS at ss, 1.62 V, 125 C, and the high passives add 14 % to the sheet resistance of Rz and 12 % to the MIM capacitance (Rz about 9.2 kOhm, Cc about 0.74 pF). With 1/gm5 = 2.2 kOhm the zero 1/(2 pi Cc (Rz - 1/gm5)) falls to about 31 MHz, below gm1/(2 pi Cc) = 50 MHz, so the magnitude stays flat above it and crosses unity only near 96 MHz. There the second pole and the pole of Rz with the first-stage output capacitance C1 have taken most of the phase. ``studies/opamp_crossing/results.txt`` shows it on the schematic at that crossing, and also gives the gm figures above:
+The same sweep writes the limits of ``signoff/opamp_crossings.toml``. They hold tt, the worst crossing of each row for each op-amp, the crossing where the hand-sized op-amp first missed (ff, 1.98 V, -40 C, high passives) and the row limits of the locked file, six corners in all. CI runs ``signoff run`` on it beside the main configuration. With the limits of this sweep that run ended in SIGNOFF FAIL (138 s on two cores). Of the 12 phase-margin values, three miss: both op-amps at ss, 1.98 V, -40 C with low passives and the summer op-amp at ss, 1.62 V, -40 C with low passives (46.98 degrees). Gain and UGF hold at every corner, and LVS, extraction and DRC pass.
 
-===============================================  =========  ============
-Case                                             UGF (MHz)  PM (deg)
-===============================================  =========  ============
-first sizes                                      95.7       50.8
-first sizes, 12 um nulling resistor              65.1       72.0
-first sizes, 20 um nulling resistor              114.7      30.3
-first sizes, 50 fF more on each of d1 and d2     90.2       45.6
-first sizes, drivers of 2.8/0.35 um              95.8       65.5
-present sizes                                    91.2       70.1
-===============================================  =========  ============
-
-A shorter resistor alone would have cost the hot crossings their UGF, because there the zero is what carries the crossover above 32 MHz. We therefore cut C1 instead. The drivers keep their W/L at 0.35 um length, which halves their gate area (11.8 um² against 24 um² a side), the resistor is trimmed to 14.5 um and the Miller plates to 17.5 um to hold the UGF at 125 C, and each sink gets one more finger. That finger takes the last 5 uA of the op-amp's 90 uA and raises gm5. The layout's spine channel also puts a quiet spine between d1 and d2 and between outp and outn.
-
-The wiring on d1 and d2 is now a larger part of C1 than the driver gates, so the extraction costs 12 degrees at that crossing (70.1 degrees on the schematic, 57.7 after extraction). Shorter first-stage output wiring is where the next margin would come from.
+Earlier sweeps ran on the hand-sized op-amp, which the sizer's op-amps have replaced, and their figures no longer apply.
 
 Input common-mode window
 ------------------------
 
-The window is bounded below by the tail leaving saturation and above by the input pair entering triode against the first-stage outputs. ``benches/opamp_vx.sp`` sweeps the input common mode with the outputs held balanced, and we put each edge where the device keeps 50 mV over its Vdsat.
+The window is bounded below by the tail leaving saturation and above by the input pair entering triode against the first-stage outputs. ``benches/opamp_vx.sp`` sweeps the input common mode from 0.5 to 1.6 V with the outputs held balanced, and ``loopsizer.opamp.vx_window`` puts each edge where the device keeps 50 mV over its Vdsat. The bench instantiates ``opamp``, so for the summer op-amp we ran it on a copy of the summer netlist with its subcircuit renamed to ``opamp``. Both ran on the schematics through ``loopsizer.spice.run``, as ``tests/test_opamp_sim.py`` does. Vx is the value that the opamp_ac bench sets at the same corner.
 
-==========  ===========  ============  ========
-Corner      Lower edge   Upper edge    Vx
-==========  ===========  ============  ========
-ss_cold     0.855 V      1.161 V       0.972 V
-tt          0.810 V      1.455 V       1.080 V
-==========  ===========  ============  ========
+==========  ========  ===========  ============  ========
+Op-amp      Corner    Lower edge   Upper edge    Vx
+==========  ========  ===========  ============  ========
+integrator  ss_cold   0.870 V      1.091 V       0.972 V
+integrator  tt        0.826 V      1.379 V       1.080 V
+summer      ss_cold   0.870 V      1.074 V       0.972 V
+summer      tt        0.831 V      1.363 V       1.080 V
+==========  ========  ===========  ============  ========
 
-At ff_hot the pair stays saturated up to the top of the sweep (1.6 V). ``tests/test_opamp_sim.py`` checks that the Vx the opamp_ac bench sets at ss_cold lies inside the ss_cold window. Vx has 117 mV to the lower edge and 189 mV to the upper one there.
+At ff_hot both pairs stay saturated up to the top of the sweep (1.6 V). At ss_cold Vx has 102 mV to the lower edge in both op-amps, and 119 mV (integrator) and 102 mV (summer) to the upper one. ``tests/test_opamp_sim.py`` checks that the bench's Vx at ss_cold lies inside the integrator op-amp's ss_cold window. No test checks the summer's window yet.
 
-As a hand check at ss_cold, the pair's Vgs is 0.742 V at 10 uA and the tail's Vdsat is 0.085 V, so the lower edge is 0.742 + 0.085 + 0.05 = 0.877 V. The first-stage outputs sit at 0.494 V and the pair's Vdsat is 0.051 V, so the pair keeps its 50 mV margin up to Vx = 0.494 + 0.742 - 0.051 - 0.05 = 1.135 V. The sweep gives 0.855 V and 1.161 V, because Vgs falls with the source voltage at the lower edge and rises with it at the upper one.
+As a hand check at ss_cold, we take the operating point of the same bench with the input common mode held at Vx = 0.972 V. In the integrator op-amp the pair's Vgs is 0.756 V at 9.1 uA a side and the tail's Vdsat is 0.084 V, so the lower edge is 0.756 + 0.084 + 0.05 = 0.890 V. The first-stage outputs sit at 0.417 V and the pair's Vdsat is 0.053 V, so the pair keeps its 50 mV margin up to Vx = 0.417 + 0.756 - 0.053 - 0.05 = 1.070 V. The summer's pair has the same Vgs at 4.6 uA a side, a Vdsat of 0.062 V and outputs at 0.413 V, which gives 0.890 V and 1.057 V. The sweep puts every edge about 20 mV further out, because the pair's Vgs follows its source voltage through the body effect. It falls at the lower edge and rises at the upper one.
 
 Common-mode loop
 ----------------
 
-The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and the loads mirror it four times over, so each first-stage output sees 2 gm9 = 106 uS against Cc. The hand calculation puts the crossover at 2 gm9/(2 pi Cc) = 28 MHz.
+The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and each load mirrors it by its width over the diode's, which is 2 in the integrator op-amp and 1 in the summer op-amp. With gm9 = 98 uS (5 uA at gm/ID 19.5) each first-stage output sees 98 uS against Cc in the integrator op-amp and 49 uS in the summer. The hand calculation puts the crossover at gm9/(2 pi Cc) = 41.5 MHz for the integrator op-amp (Cc = 0.375 pF) and at gm9/(4 pi Cc) = 72.5 MHz for the summer (Cc = 0.107 pF).
 
-``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in its integrator. ``tests/test_opamp_sim.py`` renames the subcircuit to ``opamp_broken`` for this and asks for more than 40 dB of loop gain and 60 degrees of phase margin at every corner. It also holds the crossover at tt to the hand value within 30 %.
+``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in the first integrator's network. ``loopsizer.opamp.break_cmfb`` moves that gate to a port of its own and renames the subcircuit to ``opamp_broken``, the name the bench instantiates. Its cell argument selects ``summer`` for the summer op-amp, which therefore runs in the integrator's network too, not in its own resistive feedback. ``tests/test_opamp_sim.py`` asks the integrator op-amp for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds its crossover at tt to the hand value within 30 %. No test runs the summer's loop yet. We ran the bench on both schematics through ``loopsizer.spice.run``:
 
-=========  ==========  ==========  ============
-Corner     Loop gain   Crossover   Phase margin
-=========  ==========  ==========  ============
-tt         74.3 dB     21.2 MHz    71.8 deg
-ss_cold    77.2 dB     23.8 MHz    73.3 deg
-ff_hot     69.0 dB     17.5 MHz    70.9 deg
-=========  ==========  ==========  ============
+==========  =========  ==========  ==========  ============
+Op-amp      Corner     Loop gain   Crossover   Phase margin
+==========  =========  ==========  ==========  ============
+integrator  tt         75.2 dB     32.8 MHz    74.7 deg
+integrator  ss_cold    77.0 dB     36.7 MHz    74.9 deg
+integrator  ff_hot     70.9 dB     27.8 MHz    74.8 deg
+summer      tt         71.6 dB     49.3 MHz    67.1 deg
+summer      ss_cold    73.9 dB     55.8 MHz    66.6 deg
+summer      ff_hot     66.8 dB     41.1 MHz    67.9 deg
+==========  =========  ==========  ==========  ============
 
-The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (4/0.5 um, two fingers, about 17 fF). With the first trial of four 4/1 um fingers that pole sat near 30 MHz. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV, and the test requires the output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. The schematic overshoots by 7.0 % at tt, 6.8 % at ss_cold and 6.6 % at ff_hot. With the first trial it overshot by 28 %. The overshoot is larger than a second-order loop with 71 degrees of margin would give, and we have not traced where it comes from. The test bounds it directly.
+Both op-amps have more than 40 dB and 60 degrees at all three corners. At tt the integrator op-amp's crossover lies 21 % below the hand value and the summer's 32 % below it, which is outside the 30 % that the test allows the integrator op-amp. We have not traced the difference. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (3.5/0.61 um, two fingers).
+
+``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires the integrator op-amp's output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. We ran it on both schematics, the summer again renamed to ``opamp``:
+
+==========  =========  ==============  ===========  ===========
+Op-amp      Corner     Start error     Final error  Overshoot
+==========  =========  ==============  ===========  ===========
+integrator  tt         4.0 mV          2.7 mV       9.7 %
+integrator  ss_cold    9.2 mV          4.2 mV       11.2 %
+integrator  ff_hot     3.8 mV          2.9 mV       8.0 %
+summer      tt         4.0 mV          2.7 mV       24.7 %
+summer      ss_cold    9.3 mV          4.4 mV       28.2 %
+summer      ff_hot     3.8 mV          2.8 mV       21.3 %
+==========  =========  ==============  ===========  ===========
+
+The integrator op-amp meets the test's bounds. The summer op-amp overshoots by more than 15 % at every corner in this network, although its loop keeps 67 degrees of margin. The overshoot is larger than a second-order loop with that margin would give in both op-amps, and we have not traced where it comes from. The start error is the offset of the output common mode from vdd/2 before the step. At ss_cold it is 9.2 mV, close to the 10 mV bound.
 
 Why not a folded cascode
 ------------------------
 
-The thesis "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" (chapter 4) gives up the folded cascode because the resistive input of the next integrator takes away its gain, and SKY130 shows the same. We sized a fully differential folded cascode with an NMOS pair from the gm/ID tables at tt, within the same 90 uA, and ran both op-amps in ``benches/opamp_ac.sp`` with and without the 50 kOhm load. On its own the folded cascode has 21.6 MOhm of output resistance and 79.5 dB of gain, but the 50 kOhm input resistor in parallel leaves 49.9 kOhm, so the gain falls to gm1 (442 uS) times 50 kOhm, which is 26.7 dB. The two-stage op-amp starts from only 66.6 kOhm and loses 8 dB, because its first stage gives about 39 dB ahead of the load and the drivers' 394 uS still give 21 dB into 29 kOhm. In this study the folded cascode's cascode gates come from ideal sources, and its CMFB is a 1 GOhm ideal resistive sense with an ideal amplifier (an ngspice E-source), which flatters only its unloaded gain. Its phase margin was not tuned. The numbers are from ``studies/folded_cascode/results.txt``, written by ``python3 studies/folded_cascode/run.py``.
+The thesis "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" (chapter 4) gives up the folded cascode because the resistive input of the next integrator takes away its gain, and SKY130 shows the same. We sized a fully differential folded cascode with an NMOS pair from the gm/ID tables at tt, within the two-stage op-amp's 140 uA (5 uA bias diode, 75 uA tail and two 30 uA sinks), and ran both op-amps in the integrator part of ``benches/opamp_ac.sp`` with and without the 50 kOhm load. On its own the folded cascode has 13.9 MOhm of output resistance and 80.0 dB of gain, but the 50 kOhm input resistor in parallel leaves 49.8 kOhm, so the gain falls to about gm1 (731 uS) times that, which is 31.1 dB in the bench. The two-stage op-amp starts from only 51.1 kOhm and loses 6.2 dB, because its first stage gives about 34 dB ahead of the load and the drivers' 480 uS still give 22 dB into 25.5 kOhm. With the load it also reaches 133.7 MHz of UGF, against 73.5 MHz for the folded cascode. In this study the folded cascode's cascode gates come from ideal sources, and its CMFB is a 1 GOhm ideal resistive sense with an ideal amplifier (an ngspice E-source), which flatters only its unloaded gain. Its phase margin was not tuned (19 degrees in the bench). The numbers are from ``studies/folded_cascode/results.txt``, written by ``python3 studies/folded_cascode/run.py`` on revision 21c5b2b with the re-sized op-amp not yet committed (the file records 21c5b2b-dirty).
 
 ================  ================  ==========  =========  ==============
 Op-amp            Load              DC gain     UGF        Output res.
 ================  ================  ==========  =========  ==============
-two-stage Miller  50 kOhm + 0.7 pF  60.5 dB     54.8 MHz   29.0 kOhm
-two-stage Miller  0.7 pF only       68.5 dB     62.4 MHz   66.6 kOhm
-folded cascode    50 kOhm + 0.7 pF  26.7 dB     65.6 MHz   49.9 kOhm
-folded cascode    0.7 pF only       79.5 dB     66.2 MHz   21.6 MOhm
+two-stage Miller  50 kOhm + 0.7 pF  56.1 dB     133.7 MHz  25.5 kOhm
+two-stage Miller  0.7 pF only       62.3 dB     139.3 MHz  51.1 kOhm
+folded cascode    50 kOhm + 0.7 pF  31.1 dB     73.5 MHz   49.8 kOhm
+folded cascode    0.7 pF only       80.0 dB     74.0 MHz   13.9 MOhm
 ================  ================  ==========  =========  ==============
 
 Testbench

@@ -58,18 +58,62 @@ def test_committed_ci_limits_follow_the_lock():
 
 
 def test_read_values():
-    text = values([("opamp_gain", "a", 60.1), ("opamp_ugf", "a", 40), ("opamp_gain", "b", 59),
-                   ("opamp_ugf", "b", 35.5), ("other", "c", 1)])
+    text = values([("opamp_gain", "a", 60.1), ("opamp_gain", "a", 55), ("opamp_ugf", "a", 40),
+                   ("opamp_ugf", "a", 70), ("opamp_gain", "b", 59), ("opamp_gain", "b", 58),
+                   ("opamp_ugf", "b", 35.5), ("opamp_ugf", "b", 61), ("other", "c", 1)])
     assert crossings.read_values(text, ROWS, ["a", "b"]) == {
-        "a": {"opamp_gain": 60.1, "opamp_ugf": 40.0}, "b": {"opamp_gain": 59.0, "opamp_ugf": 35.5}}
+        "opamp": {"a": {"opamp_gain": 60.1, "opamp_ugf": 40.0}, "b": {"opamp_gain": 59.0, "opamp_ugf": 35.5}},
+        "summer": {"a": {"opamp_gain": 55.0, "opamp_ugf": 70.0}, "b": {"opamp_gain": 58.0, "opamp_ugf": 61.0}}}
+
+
+def test_read_values_gives_a_supply_row_to_its_op_amp():
+    text = values([("opamp_gain", "a", 60), ("opamp_gain", "a", 55), ("opamp_ugf", "a", 40),
+                   ("opamp_ugf", "a", 70), ("opamp_idd", "a", 83), ("summer_idd", "a", 91)])
+    own = {"opamp_idd": "opamp", "summer_idd": "summer"}
+    table = crossings.read_values(text, ROWS, ["a"], crossings.OPAMPS, own)
+    assert table["opamp"]["a"]["opamp_idd"] == 83.0 and "summer_idd" not in table["opamp"]["a"]
+    assert table["summer"]["a"]["summer_idd"] == 91.0 and "opamp_idd" not in table["summer"]["a"]
+
+
+@pytest.mark.parametrize("lines, problem", [
+    ([("opamp_idd", "a", 83)], "no summer_idd at a"),
+    ([("opamp_idd", "a", 83), ("opamp_idd", "a", 84), ("summer_idd", "a", 91)], "opamp_idd at a printed 2 times"),
+])
+def test_read_values_refuses_a_supply_row_not_printed_once(lines, problem):
+    both = [("opamp_gain", "a", 60), ("opamp_gain", "a", 55), ("opamp_ugf", "a", 40), ("opamp_ugf", "a", 70)]
+    own = {"opamp_idd": "opamp", "summer_idd": "summer"}
+    with pytest.raises(crossings.CrossingError, match=problem):
+        crossings.read_values(values(both + lines), ROWS, ["a"], crossings.OPAMPS, own)
+
+
+def test_read_values_refuses_a_row_of_no_op_amp():
+    with pytest.raises(crossings.CrossingError, match="not among"):
+        crossings.read_values(values([]), ROWS, ["a"], crossings.OPAMPS, {"x_idd": "x"})
+
+
+def test_one_op_amp_reads_each_row_once():
+    text = values([("opamp_gain", "a", 60), ("opamp_ugf", "a", 40)])
+    assert crossings.read_values(text, ROWS, ["a"], ("opamp",)) == {"opamp": {"a": {"opamp_gain": 60.0, "opamp_ugf": 40.0}}}
+
+
+def test_op_amps_in_bench_order():
+    assert crossings.OPAMPS == ("opamp", "summer")
 
 
 @pytest.mark.parametrize("text, problem", [
     (values([("opamp_gain", "a", 60)]), "no opamp_ugf at a"),
     (values([("opamp_gain", "a", 60), ("opamp_ugf", "a", "6x0")]), "not a number"),
     (values([("opamp_gain", "a", 60), ("opamp_ugf", "a", "nan")]), "not finite"),
-    (values([("opamp_gain", "a", 60), ("opamp_gain", "a", 61), ("opamp_ugf", "a", 40)]), "twice"),
+    (values([("opamp_gain", "a", 60), ("opamp_gain", "a", 61), ("opamp_gain", "a", 62),
+             ("opamp_ugf", "a", 40), ("opamp_ugf", "a", 41)]), "opamp_gain at a printed 3 times"),
     (values([("opamp_gain", "a", 60), ("opamp_ugf", "a", 40), ("opamp_ugf", "z", 40)]), "unknown corner"),
+    (values([("opamp_gain", "a", 60), ("opamp_gain", "a", 61), ("opamp_ugf", "a", 40)]),
+     "opamp_ugf at a printed once, expected 2 times for 2 op-amps"),
+    (values([("opamp_gain", "a", 60), ("opamp_gain", "a", "--"), ("opamp_ugf", "a", 40),
+             ("opamp_ugf", "a", 41)]), "not a number"),
+    (values([("opamp_gain", "a", 60), ("opamp_gain", "a", ""), ("opamp_ugf", "a", 40),
+             ("opamp_ugf", "a", 41)]), "not a number"),
+    ("row,where,value\nopamp_gain,a\n", "not a number"),
     ("figure;corner\n", "columns"),
     ("", "columns"),
 ])
@@ -101,19 +145,51 @@ def test_met_just_past_each_limit(value, row, expected):
     assert crossings.met(value, row) is expected
 
 
+@pytest.mark.parametrize("order", [["opamp", "summer"], ["summer", "opamp"]])
+def test_worst_over_both_op_amps_in_both_orders(order):
+    figures = {"opamp": {"a": {"opamp_ugf": 33.0}, "b": {"opamp_ugf": 41.0}},
+               "summer": {"a": {"opamp_ugf": 52.0}, "b": {"opamp_ugf": 32.5}}}
+    tables = {opamp: figures[opamp] for opamp in order}
+    assert crossings.worst_over(tables, "opamp_ugf", "min") == ("summer", "b", 32.5)
+    assert crossings.worst_over(tables, "opamp_ugf", "max") == ("summer", "a", 52.0)
+
+
+def test_worst_over_refuses_no_op_amps_and_a_bad_sense():
+    with pytest.raises(crossings.CrossingError):
+        crossings.worst_over({}, "opamp_ugf", "min")
+    with pytest.raises(crossings.CrossingError):
+        crossings.worst_over({"opamp": {"a": {"opamp_ugf": 1.0}}}, "opamp_ugf", "least")
+
+
 def test_worst_set_keeps_the_first_miss_and_each_worst():
     rows = [{"name": "opamp_gain", "min": 50}, {"name": "opamp_ugf", "min": 32}]
-    table = {"ff_1v98_m40_high": {"opamp_gain": 62, "opamp_ugf": 80},
+    opamp = {"ff_1v98_m40_high": {"opamp_gain": 62, "opamp_ugf": 80},
              "ss_1v62_125_low": {"opamp_gain": 58, "opamp_ugf": 34},
              "tt_1v62_125_low": {"opamp_gain": 57, "opamp_ugf": 36}}
-    assert crossings.worst_set(table, rows) == ["ff_1v98_m40_high", "tt_1v62_125_low", "ss_1v62_125_low"]
+    summer = {"ff_1v98_m40_high": {"opamp_gain": 61, "opamp_ugf": 90},
+              "ss_1v62_125_low": {"opamp_gain": 59, "opamp_ugf": 60},
+              "tt_1v62_125_low": {"opamp_gain": 60, "opamp_ugf": 58}}
+    assert crossings.worst_set({"opamp": opamp}, rows) == [
+        "ff_1v98_m40_high", "tt_1v62_125_low", "ss_1v62_125_low"]
+    assert crossings.worst_set({"opamp": opamp, "summer": summer}, rows) == [
+        "ff_1v98_m40_high", "tt_1v62_125_low", "ss_1v62_125_low"]
+    summer["ff_1v98_m40_high"]["opamp_ugf"] = 33
+    summer["tt_1v62_125_low"]["opamp_gain"] = 62
+    assert crossings.worst_set({"summer": summer, "opamp": opamp}, rows) == [
+        "ff_1v98_m40_high", "ss_1v62_125_low", "tt_1v62_125_low"]
 
 
 def test_report_names_the_worst_and_the_misses():
     rows = [{"name": "opamp_gain", "min": 50, "unit": "dB"}, {"name": "opamp_ugf", "min": 32, "unit": "MHz"}]
-    table = {"tt": {"opamp_gain": 60.0, "opamp_ugf": 50.0, "opamp_idd": 83.0},
+    opamp = {"tt": {"opamp_gain": 60.0, "opamp_ugf": 50.0, "opamp_idd": 83.0},
              "ss_1v62_125_low": {"opamp_gain": 58.0, "opamp_ugf": 31.9, "opamp_idd": 82.0}}
-    text = crossings.report(table, rows, "signoff sim x", 10, "abc")
-    assert "| opamp_gain | at least 50 dB | 58.00 | ss_1v62_125_low | met |" in text
-    assert "| opamp_ugf | at least 32 MHz | 31.90 | ss_1v62_125_low | missed |" in text
-    assert "82.0 to 83.0 uA" in text
+    summer = {"tt": {"opamp_gain": 57.0, "opamp_ugf": 70.0, "summer_idd": 90.0},
+              "ss_1v62_125_low": {"opamp_gain": 59.0, "opamp_ugf": 45.0, "summer_idd": 91.5}}
+    text = crossings.report({"opamp": opamp, "summer": summer}, rows, "signoff sim x", 10, "abc")
+    assert "| opamp_gain | at least 50 dB | 57.00 | summer | tt | met |" in text
+    assert "| opamp_ugf | at least 32 MHz | 31.90 | opamp | ss_1v62_125_low | missed |" in text
+    assert "| opamp | opamp_gain | at least 50 dB | 58.00 | ss_1v62_125_low | met |" in text
+    assert "| summer | opamp_ugf | at least 32 MHz | 45.00 | ss_1v62_125_low | met |" in text
+    assert "82.0 to 83.0 uA (opamp_idd)" in text
+    assert "90.0 to 91.5 uA (summer_idd)" in text
+    assert "| ss_1v62_125_low | 59.00 | 45.00 | 91.50 |" in text

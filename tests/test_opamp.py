@@ -1,4 +1,5 @@
 import math
+import tomllib
 
 import numpy as np
 import pytest
@@ -17,9 +18,10 @@ def test_mirror_currents():
     from loopsizer import render
     _, _, sizes = render.load(SIZING)
     branch = opamp.currents(sizes, 5e-6)
-    assert branch["tail"] == pytest.approx(20e-6)
-    assert branch["sink"] == pytest.approx(30e-6)
-    assert branch["total"] <= 90e-6
+    design = tomllib.loads(open("sizing/sky130/opamp_design.toml").read())
+    assert branch["tail"] == pytest.approx(design["currents"]["tail_ua"] * 1e-6)
+    assert branch["sink"] == pytest.approx(design["currents"]["sink_ua"] * 1e-6)
+    assert branch["total"] == pytest.approx(design["search"]["current_ua"] * 1e-6)
 
 
 def test_unreadable_design_point(tmp_path, unreadable):
@@ -32,7 +34,8 @@ def test_unreadable_design_point(tmp_path, unreadable):
     assert list(tmp_path.iterdir()) == [design]
 
 
-DESIGN = "sizing/sky130/opamp_design.toml"
+HAND_SIZING = "tests/cases/opamp/hand_sizing.toml"
+HAND_DESIGN = "tests/cases/opamp/hand_design.toml"
 
 
 @pytest.mark.parametrize("old, new, key", [
@@ -43,12 +46,12 @@ DESIGN = "sizing/sky130/opamp_design.toml"
     ("[kit]", "[kits]", "kit"),
 ])
 def test_malformed_design_point(tmp_path, old, new, key):
-    text = open(DESIGN).read()
+    text = open(HAND_DESIGN).read()
     assert old in text
     design = tmp_path / "opamp_design.toml"
     design.write_text(text.replace(old, new, 1))
     with pytest.raises(opamp.MeasureError, match=f"^{design}: {key}: "):
-        opamp.hand(SIZING, design)
+        opamp.hand(HAND_SIZING, design)
 
 
 def test_resistor_against_the_kit_formula():
@@ -182,3 +185,41 @@ def test_break_cmfb_refuses_a_netlist_without_the_pair():
         opamp.break_cmfb(NETLIST.replace("XM9 cmfb sense ", "XM9 cmfb other "))
     with pytest.raises(opamp.MeasureError):
         opamp.break_cmfb(NETLIST + NETLIST)
+
+
+def test_break_cmfb_of_the_summer():
+    summer = NETLIST.replace(" opamp", " summer")
+    broken = opamp.break_cmfb(NETLIST + summer, cell="summer").splitlines()
+    assert broken[:4] == NETLIST.splitlines()
+    assert broken[4] == ".subckt opamp_broken inp inn outp outn vcm ibias vdd vss sense sense_loop"
+    assert broken[5].startswith("XM9 cmfb sense_loop ctail vss")
+    assert broken[7] == ".ends opamp_broken"
+
+
+def test_break_cmfb_refuses_a_cell_it_lacks():
+    with pytest.raises(opamp.MeasureError, match="no single summer subcircuit"):
+        opamp.break_cmfb(NETLIST, cell="summer")
+    with pytest.raises(opamp.MeasureError, match="no single summer subcircuit"):
+        opamp.break_cmfb(NETLIST.replace(".subckt opamp", ".subckt summer"), cell="summer")
+
+
+def test_figures_each_in_print_order():
+    text = "gain_db = 56.1\nugf_mhz = 130\nnoise\ngain_db = 58.9\nugf_mhz = 110\n"
+    first, second = opamp.figures_each(text, ["gain_db", "ugf_mhz"], 2)
+    assert (first["gain_db"], second["gain_db"]) == (56.1, 58.9)
+    assert (first["ugf_mhz"], second["ugf_mhz"]) == (130, 110)
+
+
+def test_figures_each_refuses_a_short_or_long_print():
+    text = "gain_db = 56.1\nugf_mhz = 130\ngain_db = 58.9\n"
+    with pytest.raises(opamp.MeasureError, match="ugf_mhz printed 1 times, expected 2"):
+        opamp.figures_each(text, ["gain_db", "ugf_mhz"], 2)
+    with pytest.raises(opamp.MeasureError, match="gain_db printed 2 times, expected 1"):
+        opamp.figures_each(text, ["gain_db"], 1)
+
+
+def test_figures_each_refuses_garbled_values():
+    with pytest.raises(opamp.MeasureError, match="not a number"):
+        opamp.figures_each("gain_db = 5x6\n", ["gain_db"], 1)
+    with pytest.raises(opamp.MeasureError, match="not finite"):
+        opamp.figures_each("gain_db = nan\n", ["gain_db"], 1)

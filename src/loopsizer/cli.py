@@ -6,12 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from loopsizer import conversion, datasheet, render, requirements, spice
+from loopsizer import conversion, datasheet, render, requirements, sizer, spice
 from loopsizer.errors import KeyedError
 
 SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
 # cells that a specification may name besides the integrator op-amp, each a table with its sizing file
 OPTIONAL_CELLS = ("summer",)
+TABLES = "build/gmid"
 LAYOUT_SCRIPTS = {("sky130", "opamp"): Path("layout/sky130/opamp.tcl"),
                   ("sky130", "summer"): Path("layout/sky130/summer.tcl")}
 
@@ -85,7 +86,7 @@ def cells(spec):
 
 
 def design(spec_path, layout=True, behavioural=True):
-    """Convert the loop, write the datasheet, render each cell's netlist and Magic parameters, then lay them out."""
+    """Convert the loop, size the op-amps, write the datasheet, render each cell's views, then lay them out."""
     spec = read_spec(spec_path)
     listed = cells(spec)
     if layout:
@@ -94,13 +95,15 @@ def design(spec_path, layout=True, behavioural=True):
                 raise SpecError(table, f"no layout script for cell {cell!r} on kit {spec['kit']!r}; use --no-layout")
 
     # everything that can fail on the specification runs before the first file is written
+    out = Path("build") / Path(spec_path).stem
     found = corners(spec_path) if behavioural else None
     needs = requirements.compute(spec, corners=found) if behavioural else None
+    sizes = sizer.size_spec(spec_path, needs, TABLES) if behavioural else None
 
-    out = Path("build") / Path(spec_path).stem
     conversion.write(spec["conversion"], spec["fs_hz"], out / "coefficients.json")
     if behavioural:
         requirements.write(needs, out / "requirements.json")
+        sizer.write(sizes, out / "sizing")
         datasheet.write(spec_path, spec, out, found, needs)
     for _, sizing, cell in listed:
         render.write(sizing, out / "netlist" / f"{cell}.spice", out / f"params_{cell}.tcl")
@@ -130,7 +133,7 @@ def main(argv=None):
     design_parser.add_argument("spec")
     design_parser.add_argument("--no-layout", action="store_true", help="render netlists only")
     design_parser.add_argument("--no-behavioural", action="store_true",
-                               help="skip the behavioural runs behind the datasheet and the requirements")
+                               help="skip the behavioural runs behind the datasheet, the requirements and the sizing")
     args = parser.parse_args(argv)
 
     try:

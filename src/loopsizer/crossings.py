@@ -3,9 +3,10 @@
 The locked corners cover three points of process, supply, temperature and
 passives. We write a configuration whose corners are all 81 crossings of
 those ranges, let `signoff sim` run the opamp_ac bench on the extracted
-op-amp at each, and tabulate the figures with the worst crossing of each row.
-The same module writes the limits of the configuration that CI runs at the
-worst crossings, with the rows and limits taken from the locked file.
+op-amps at each, and tabulate the figures with the worst crossing of each row,
+over both op-amps and for each. The same module writes the limits of the
+configuration that CI runs at the worst crossings, with the rows and limits
+taken from the locked file.
 """
 
 import argparse
@@ -28,7 +29,10 @@ BENCH = "opamp_ac"
 LOCKED = "signoff/ctdsm_sky130.limits.toml"
 PROJECT = "signoff/ctdsm_sky130.toml"
 SWEEP = "build/crossings/opamp_sweep.toml"
-SUPPLY_ROW = "opamp_idd"
+
+# the op-amps in the order opamp_ac prints them: integrator op-amp, then summer
+OPAMPS = ("opamp", "summer")
+ROLES = {"opamp": "integrator op-amp", "summer": "summer op-amp"}
 
 TYPICAL = ("tt", 1.8, 27, "typical")
 
@@ -115,17 +119,35 @@ def sweep_config(project_path, limits_path):
     return "\n".join(parts)
 
 
-def read_values(text, rows, corners):
-    """Figures from signoff's values.csv as {corner: {row: value}}; every row at every corner."""
-    table = {corner: {} for corner in corners}
+def supply_row(opamp):
+    return f"{opamp}_idd"
+
+
+def _times(count):
+    return "once" if count == 1 else f"{count} times"
+
+
+def read_values(text, rows, corners, opamps=OPAMPS, own=None):
+    """Figures from signoff's values.csv as {op-amp: {corner: {row: value}}}.
+
+    The bench prints each of rows once per op-amp, in the order of opamps, and
+    each row of own ({row: op-amp}) once for the op-amp it belongs to.
+    """
+    own = dict(own or {})
+    for row, opamp in own.items():
+        if opamp not in opamps:
+            raise CrossingError(f"row {row} belongs to {opamp!r}, which is not among {', '.join(opamps)}")
+    wanted = list(rows) + [row for row in own if row not in rows]
+
+    printed = {corner: {} for corner in corners}
     reader = csv.DictReader(io.StringIO(text))
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise CrossingError("values.csv has no row, where and value columns")
     for line in reader:
         row, where, value = line["row"], line["where"], line["value"]
-        if row not in rows:
+        if row not in wanted:
             continue
-        if where not in table:
+        if where not in printed:
             raise CrossingError(f"values.csv: unknown corner {where!r}")
         try:
             number = float(value)
@@ -133,13 +155,27 @@ def read_values(text, rows, corners):
             raise CrossingError(f"values.csv: {row} at {where}: {value!r} is not a number") from None
         if not math.isfinite(number):
             raise CrossingError(f"values.csv: {row} at {where}: {value} is not finite")
-        if row in table[where]:
-            raise CrossingError(f"values.csv: {row} at {where} appears twice")
-        table[where][row] = number
-    for corner, figures in table.items():
-        missing = [row for row in rows if row not in figures]
+        printed[where].setdefault(row, []).append(number)
+
+    for corner, figures in printed.items():
+        missing = [row for row in wanted if row not in figures]
         if missing:
             raise CrossingError(f"values.csv: no {', '.join(missing)} at {corner}")
+        for row in wanted:
+            expected = 1 if row in own else len(opamps)
+            count = len(figures[row])
+            if count != expected:
+                raise CrossingError(f"values.csv: {row} at {corner} printed {_times(count)}, "
+                                    f"expected {_times(expected)} for {len(opamps)} op-amps")
+
+    table = {opamp: {corner: {} for corner in corners} for opamp in opamps}
+    for corner, figures in printed.items():
+        for row in wanted:
+            if row in own:
+                table[own[row]][corner][row] = figures[row][0]
+            else:
+                for opamp, number in zip(opamps, figures[row]):
+                    table[opamp][corner][row] = number
     return table
 
 
@@ -154,45 +190,82 @@ def worst(table, row, sense):
     return corner, table[corner][row]
 
 
+def worst_over(tables, row, sense):
+    """The op-amp, crossing and value of the worst figure of a row over every op-amp."""
+    if not tables:
+        raise CrossingError("no op-amps")
+    picks = [(opamp,) + worst(table, row, sense) for opamp, table in tables.items()]
+    pick = min if sense == "min" else max
+    return pick(picks, key=lambda entry: entry[2])
+
+
+def sense_of(row):
+    return "min" if "min" in row else "max"
+
+
 def met(value, row):
     if "min" in row:
         return value >= row["min"]
     return value <= row["max"]
 
 
-def report(table, rows, command, seconds, commit):
-    """The sweep as Markdown: the worst crossing of each row, then one line a crossing."""
-    names = [row["name"] for row in rows] + [SUPPLY_ROW]
-    supply = [figures[SUPPLY_ROW] for figures in table.values()]
+def _limit(row):
+    sense = sense_of(row)
+    bound = f"at least {row['min']:g}" if sense == "min" else f"at most {row['max']:g}"
+    return f"{bound} {row.get('unit', '')}".rstrip()
+
+
+def report(tables, rows, command, seconds, commit):
+    """The sweep as Markdown: the worst crossing of each row, over both op-amps and for each,
+    then one line a crossing for each op-amp."""
+    count = len(next(iter(tables.values()))) if tables else 0
+    described = " and ".join(f"the {ROLES.get(opamp, opamp)} ({opamp})" for opamp in tables)
     lines = ["<!-- generated by loopsizer.crossings from the values signoff sim wrote -->",
              "# Op-amp rows at every crossing of the specification's ranges", "",
-             f"Commit {commit}, extracted op-amp (RC), {len(table)} crossings. "
-             "Made by `make crossings` (python3 -m loopsizer.crossings), which runs:", "",
+             f"Commit {commit}, extracted op-amps (RC): {described}, {count} crossings. "
+             "Made by python3 -m loopsizer.crossings (the target of `make crossings`), which ran:", "",
              f"    {command}", "", f"Whole sweep: {seconds:.0f} s.", "",
              "## Worst crossing of each row", "",
-             "| Row | Limit | Worst | Crossing | Status |", "|---|---|---|---|---|"]
+             "| Row | Limit | Worst | Op-amp | Crossing | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
-        sense = "min" if "min" in row else "max"
-        corner, value = worst(table, row["name"], sense)
-        limit = f"at least {row['min']:g}" if sense == "min" else f"at most {row['max']:g}"
+        opamp, corner, value = worst_over(tables, row["name"], sense_of(row))
         status = "met" if met(value, row) else "missed"
-        lines.append(f"| {row['name']} | {limit} {row.get('unit', '')} | {value:.2f} | {corner} | {status} |")
-    lines += ["", f"The op-amp draws {min(supply):.1f} to {max(supply):.1f} uA with its bias "
-              f"({SUPPLY_ROW}, no limit).", "", "## Every crossing", "",
-              "| Crossing | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
-    for corner, figures in table.items():
-        lines.append(f"| {corner} | " + " | ".join(f"{figures[row]:.2f}" for row in names) + " |")
+        lines.append(f"| {row['name']} | {_limit(row)} | {value:.2f} | {opamp} | {corner} | {status} |")
+
+    lines += ["", "## Worst crossing of each row for each op-amp", "",
+              "| Op-amp | Row | Limit | Worst | Crossing | Status |", "|---|---|---|---|---|---|"]
+    for opamp, table in tables.items():
+        for row in rows:
+            corner, value = worst(table, row["name"], sense_of(row))
+            status = "met" if met(value, row) else "missed"
+            lines.append(f"| {opamp} | {row['name']} | {_limit(row)} | {value:.2f} | {corner} | {status} |")
+
+    supplies = []
+    for opamp, table in tables.items():
+        drawn = [figures[supply_row(opamp)] for figures in table.values()]
+        supplies.append(f"the {ROLES.get(opamp, opamp)} {min(drawn):.1f} to {max(drawn):.1f} uA "
+                        f"({supply_row(opamp)})")
+    lines += ["", "With its bias, " + " and ".join(supplies) + ". These rows have no limit."]
+
+    lines += ["", "## Every crossing"]
+    for opamp, table in tables.items():
+        names = [row["name"] for row in rows] + [supply_row(opamp)]
+        lines += ["", f"### {opamp}", "", "| Crossing | " + " | ".join(names) + " |",
+                  "|---" * (len(names) + 1) + "|"]
+        for corner, figures in table.items():
+            lines.append(f"| {corner} | " + " | ".join(f"{figures[row]:.2f}" for row in names) + " |")
     return "\n".join(lines) + "\n"
 
 
-def worst_set(table, rows):
-    """The crossings that CI keeps: the worst of each row and the first miss."""
+def worst_set(tables, rows):
+    """The crossings that CI keeps: the first miss and the worst of each row for each op-amp,
+    which includes the worst over both."""
     chosen = [name(*FIRST_MISS)]
     for row in rows:
-        sense = "min" if "min" in row else "max"
-        corner, _ = worst(table, row["name"], sense)
-        if corner not in chosen:
-            chosen.append(corner)
+        for table in tables.values():
+            corner, _ = worst(table, row["name"], sense_of(row))
+            if corner not in chosen:
+                chosen.append(corner)
     return chosen
 
 
@@ -205,15 +278,16 @@ def _commit():
     return head.stdout.strip() + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
-def run(out, ci_limits):
+def run(out, ci_limits, jobs=None):
     rows = opamp_rows()
-    supply = {"name": SUPPLY_ROW, "figure": f"{BENCH}.opamp_idd_ua", "unit": "uA", "stretch": True,
-              "about": "supply current of the op-amp with its bias, for reference"}
+    supplies = [{"name": supply_row(opamp), "figure": f"{BENCH}.{opamp}_idd_ua", "unit": "uA",
+                 "stretch": True, "about": f"supply current of the {ROLES[opamp]} with its bias, for reference"}
+                for opamp in OPAMPS]
     folder = Path(SWEEP).parent
     folder.mkdir(parents=True, exist_ok=True)
     limits = folder / "opamp_sweep.limits.toml"
     text = limits_text(crossings(), rows, "every crossing of the specification's ranges")
-    limits.write_text(text + "\n" + _table("[[spec]]", supply))
+    limits.write_text(text + "".join("\n" + _table("[[spec]]", supply) for supply in supplies))
     Path(SWEEP).write_text(sweep_config(PROJECT, limits.as_posix()))
 
     # a stale table from an earlier sweep must not pass for this one
@@ -221,7 +295,7 @@ def run(out, ci_limits):
     values.unlink(missing_ok=True)
 
     # signoff sim exits non-zero when a row misses; the table still records it
-    command = f"signoff sim {SWEEP} {BENCH} --samples 0"
+    command = f"signoff sim {SWEEP} {BENCH} --samples 0" + (f" -j {jobs}" if jobs else "")
     start = time.monotonic()
     result = subprocess.run(command.split(), stdin=subprocess.DEVNULL, capture_output=True, text=True)
     seconds = time.monotonic() - start
@@ -229,26 +303,29 @@ def run(out, ci_limits):
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise CrossingError(f"signoff sim wrote no {values} (exit {result.returncode})")
 
-    names = [row["name"] for row in rows] + [SUPPLY_ROW]
     corners = [name(*crossing) for crossing in crossings()]
-    table = read_values(values.read_text(), names, corners)
-    Path(out).write_text(report(table, rows, command, seconds, _commit()))
+    own = {supply_row(opamp): opamp for opamp in OPAMPS}
+    tables = read_values(values.read_text(), [row["name"] for row in rows], corners, OPAMPS, own)
+    Path(out).write_text(report(tables, rows, command, seconds, _commit()))
 
-    keep = worst_set(table, rows)
+    keep = worst_set(tables, rows)
     lookup = {name(*crossing): crossing for crossing in crossings()}
     title = ("generated by loopsizer.crossings from the sweep in " + Path(out).as_posix()
-             + "; the worst crossing of each op-amp row and the first miss")
+             + "; the worst crossing of each row for each op-amp, and the first miss")
     Path(ci_limits).write_text(limits_text([lookup[corner] for corner in keep], rows, title))
-    return table
+    return tables
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="loopsizer-crossings", description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="runs/opamp_crossings.md")
     parser.add_argument("--ci-limits", default="signoff/opamp_crossings.limits.toml")
+    parser.add_argument("--jobs", type=int, help="cores for signoff sim (its -j)")
     args = parser.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     try:
-        run(args.out, args.ci_limits)
+        run(args.out, args.ci_limits, args.jobs)
     except CrossingError as error:
         print(f"loopsizer: {error}", file=sys.stderr)
         return 1

@@ -74,6 +74,9 @@ def read_design(path):
         for key in keys:
             if key not in table:
                 raise MeasureError(f"{path}: {group}.{key}: missing")
+            # a load with no separate wiring capacitance is written as zero
+            if (group, key) == ("load", "cwire_f") and table[key] == 0 and not isinstance(table[key], bool):
+                continue
             render.number(f"{path}: {group}.{key}", table[key], float, error)
     return design
 
@@ -149,6 +152,25 @@ def figures(text, names):
     return found
 
 
+def figures_each(text, names, count):
+    """Every value printed as `name = number`, in order, for a bench that prints each name `count` times."""
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in found:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)}: {match.group(2)!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{match.group(1)}: {value} is not finite")
+            found[match.group(1)].append(value)
+    for name, values in found.items():
+        if len(values) != count:
+            raise MeasureError(f"{name} printed {len(values)} times, expected {count}")
+    return [{name: found[name][index] for name in names} for index in range(count)]
+
+
 def agree(expected, measured, tolerance):
     """True when measured lies within a relative tolerance of expected."""
     if not expected or not math.isfinite(expected) or not math.isfinite(measured):
@@ -206,15 +228,18 @@ def overshoot(start, final, peak):
     return max(peak - final, 0.0) / step
 
 
-def break_cmfb(netlist):
-    """The op-amp subcircuit with the CMFB pair's gate on a port of its own, as `opamp_broken`."""
+def break_cmfb(netlist, cell="opamp"):
+    """The subcircuit `cell` with the CMFB pair's gate on a port of its own, as `opamp_broken`,
+    the name that opamp_cmloop instantiates."""
     lines = netlist.splitlines()
-    headers = [index for index, line in enumerate(lines) if line.startswith(".subckt opamp ")]
-    gates = [index for index, line in enumerate(lines) if line.startswith("XM9 cmfb sense ")]
-    ends = [index for index, line in enumerate(lines) if line.strip() == ".ends opamp"]
-    if len(headers) != 1 or len(gates) != 1 or len(ends) != 1:
-        raise MeasureError("the netlist has no single opamp subcircuit with XM9 on sense")
-    lines[headers[0]] = lines[headers[0]].replace(".subckt opamp ", ".subckt opamp_broken ") + " sense sense_loop"
+    headers = [index for index, line in enumerate(lines) if line.startswith(f".subckt {cell} ")]
+    ends = [index for index, line in enumerate(lines) if line.strip() == f".ends {cell}"]
+    if len(headers) != 1 or len(ends) != 1 or ends[0] < headers[0]:
+        raise MeasureError(f"the netlist has no single {cell} subcircuit")
+    gates = [index for index in range(headers[0] + 1, ends[0]) if lines[index].startswith("XM9 cmfb sense ")]
+    if len(gates) != 1:
+        raise MeasureError(f"the {cell} subcircuit has no single XM9 on sense")
+    lines[headers[0]] = lines[headers[0]].replace(f".subckt {cell} ", ".subckt opamp_broken ") + " sense sense_loop"
     lines[gates[0]] = lines[gates[0]].replace("XM9 cmfb sense ", "XM9 cmfb sense_loop ")
     lines[ends[0]] = ".ends opamp_broken"
     return "\n".join(lines) + "\n"

@@ -10,6 +10,7 @@ import argparse
 import math
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
@@ -17,25 +18,46 @@ from jinja2 import meta
 
 from loopsizer.errors import KeyedError
 
-KITS = {"sky130"}
 TEMPLATES = Path(__file__).parent / "templates"
 
-FET_MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
-RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
-CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
-FIELDS = {
-    "nfet": {"w": float, "l": float, "m": int},
-    "pfet": {"w": float, "l": float, "m": int},
-    "res_high_po": {"w": float, "l": float, "segments": int},
-    "cap_mim_m3_1": {"w": float, "l": float},
+@dataclass(frozen=True)
+class Kit:
+    """The device names a sizing file may use on one kit, with their fields and minimum sizes in um.
+
+    A resistor is given in segments of one width, and a kit with `resistor_widths` allows only
+    those widths, each with its own model.
+    """
+    fets: dict
+    resistor: str
+    capacitor: str
+    min_fet_l: float
+    min_fet_w: float
+    min_res_l: float
+    min_res_w: float
+    min_cap_side: float
+    resistor_widths: dict = None
+
+    @property
+    def fields(self):
+        transistor = {"w": float, "l": float, "m": int}
+        return {**{device: transistor for device in self.fets},
+                self.resistor: {"w": float, "l": float, "segments": int},
+                self.capacitor: {"w": float, "l": float}}
+
+
+# On SG13G2 a sizing file names nfet and pfet (sg13_lv_nmos and sg13_lv_pmos), rhigh (the
+# high-resistance poly) and cap_cmim (the MIM capacitor), after the kit's own subcircuits.
+# The SKY130 models read sizes in um under their .option scale, and the SG13G2 ones read metres.
+KITS = {
+    "sky130": Kit(fets={"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"},
+                  resistor="res_high_po", capacitor="cap_mim_m3_1",
+                  min_fet_l=0.15, min_fet_w=0.42, min_res_l=0.5, min_res_w=0.35, min_cap_side=2.0,
+                  resistor_widths={0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}),
+    "sg13g2": Kit(fets={"nfet": "sg13_lv_nmos", "pfet": "sg13_lv_pmos"},
+                  resistor="rhigh", capacitor="cap_cmim",
+                  min_fet_l=0.13, min_fet_w=0.15, min_res_l=0.96, min_res_w=0.5, min_cap_side=1.14),
 }
-
-# kit limits
-MIN_FET_L = 0.15
-MIN_FET_W = 0.42
-MIN_RES_L = 0.5
-MIN_CAP_SIDE = 2.0
 
 
 class SizingError(KeyedError):
@@ -81,8 +103,9 @@ def with_file(path, error):
     return f"{path}: {error}"
 
 
-def validate(data, groups):
+def validate(data, groups, kit="sky130"):
     """Check the device groups of a parsed sizing file and return them with typed values."""
+    fields = KITS[kit].fields
     sizes = {}
     for group in groups:
         if group not in data:
@@ -93,18 +116,18 @@ def validate(data, groups):
         device = table.get("device")
         if device is None:
             raise SizingError(f"{group}.device", "missing")
-        if device not in FIELDS:
+        if device not in fields:
             raise SizingError(f"{group}.device", f"unknown device {device!r}")
         entry = {"device": device}
-        for field, kind in FIELDS[device].items():
+        for field, kind in fields[device].items():
             key = f"{group}.{field}"
             if field not in table:
                 raise SizingError(key, "missing")
             entry[field] = number(key, table[field], kind)
-        unknown = set(table) - set(FIELDS[device]) - {"device"}
+        unknown = set(table) - set(fields[device]) - {"device"}
         if unknown:
             raise SizingError(f"{group}.{sorted(unknown)[0]}", "unknown key")
-        _check_limits(group, entry)
+        _check_limits(KITS[kit], group, entry)
         sizes[group] = entry
 
     unknown = set(data) - set(groups) - {"kit", "cell"}
@@ -113,22 +136,24 @@ def validate(data, groups):
     return sizes
 
 
-def _check_limits(group, entry):
+def _check_limits(kit, group, entry):
     device = entry["device"]
-    if device in FET_MODELS:
-        if entry["l"] < MIN_FET_L:
-            raise SizingError(f"{group}.l", f"{entry['l']} um is under the kit's {MIN_FET_L} um")
-        if entry["w"] < MIN_FET_W:
-            raise SizingError(f"{group}.w", f"{entry['w']} um is under the kit's {MIN_FET_W} um")
-    elif device == "res_high_po":
-        if entry["w"] not in RESISTOR_WIDTHS:
-            raise SizingError(f"{group}.w", f"{entry['w']} um is not a res_high_po width {sorted(RESISTOR_WIDTHS)}")
-        if entry["l"] < MIN_RES_L:
-            raise SizingError(f"{group}.l", f"{entry['l']} um is under {MIN_RES_L} um")
+    if device in kit.fets:
+        if entry["l"] < kit.min_fet_l:
+            raise SizingError(f"{group}.l", f"{entry['l']} um is under the kit's {kit.min_fet_l} um")
+        if entry["w"] < kit.min_fet_w:
+            raise SizingError(f"{group}.w", f"{entry['w']} um is under the kit's {kit.min_fet_w} um")
+    elif device == kit.resistor:
+        if kit.resistor_widths is not None and entry["w"] not in kit.resistor_widths:
+            raise SizingError(f"{group}.w", f"{entry['w']} um is not a {device} width {sorted(kit.resistor_widths)}")
+        if entry["w"] < kit.min_res_w:
+            raise SizingError(f"{group}.w", f"{entry['w']} um is under the kit's {kit.min_res_w} um")
+        if entry["l"] < kit.min_res_l:
+            raise SizingError(f"{group}.l", f"{entry['l']} um is under {kit.min_res_l} um")
     else:
         for field in ("w", "l"):
-            if entry[field] < MIN_CAP_SIDE:
-                raise SizingError(f"{group}.{field}", f"{entry[field]} um is under {MIN_CAP_SIDE} um")
+            if entry[field] < kit.min_cap_side:
+                raise SizingError(f"{group}.{field}", f"{entry[field]} um is under {kit.min_cap_side} um")
 
 
 def template_groups(kit, cell):
@@ -163,23 +188,47 @@ def _fmt(value):
 
 
 def fet(name, nodes, size):
-    model = FET_MODELS[size["device"]]
+    model = KITS["sky130"].fets[size["device"]]
     return f"{name} {nodes} {model} W={_fmt(size['w'])} L={_fmt(size['l'])} m={size['m']}"
 
 
-def resistor(name, start, end, size):
-    model = f"sky130_fd_pr__res_high_po_{RESISTOR_WIDTHS[size['w']]}"
-    count = size["segments"]
+def _chain(name, start, end, count):
+    """Nodes of `count` segments in series from start to end, and the label of each segment."""
     nodes = [start] + [f"{name.lower()}_{index}" for index in range(1, count)] + [end]
-    lines = []
-    for index in range(count):
-        label = name if count == 1 else f"{name}_{index + 1}"
-        lines.append(f"{label} {nodes[index]} {nodes[index + 1]} vss {model} L={_fmt(size['l'])}")
+    labels = [name if count == 1 else f"{name}_{index + 1}" for index in range(count)]
+    return nodes, labels
+
+
+def resistor(name, start, end, size):
+    model = f"sky130_fd_pr__res_high_po_{KITS['sky130'].resistor_widths[size['w']]}"
+    nodes, labels = _chain(name, start, end, size["segments"])
+    lines = [f"{label} {nodes[index]} {nodes[index + 1]} vss {model} L={_fmt(size['l'])}"
+             for index, label in enumerate(labels)]
     return "\n".join(lines)
 
 
 def capacitor(name, nodes, size):
-    return f"{name} {nodes} {CAPACITOR} W={_fmt(size['w'])} L={_fmt(size['l'])}"
+    return f"{name} {nodes} sky130_fd_pr__cap_mim_m3_1 W={_fmt(size['w'])} L={_fmt(size['l'])}"
+
+
+def sg13g2_fet(name, nodes, size):
+    model = KITS["sg13g2"].fets[size["device"]]
+    return f"{name} {nodes} {model} w={_fmt(size['w'])}u l={_fmt(size['l'])}u ng=1 m={size['m']}"
+
+
+# b=0 is an unbent strip, so every segment is one straight rhigh
+def sg13g2_resistor(name, start, end, size):
+    nodes, labels = _chain(name, start, end, size["segments"])
+    lines = [f"{label} {nodes[index]} {nodes[index + 1]} vss rhigh w={_fmt(size['w'])}u l={_fmt(size['l'])}u b=0"
+             for index, label in enumerate(labels)]
+    return "\n".join(lines)
+
+
+def sg13g2_capacitor(name, nodes, size):
+    return f"{name} {nodes} cap_cmim w={_fmt(size['w'])}u l={_fmt(size['l'])}u"
+
+
+LINES = {"sky130": (fet, resistor, capacitor), "sg13g2": (sg13g2_fet, sg13g2_resistor, sg13g2_capacitor)}
 
 
 def load(path):
@@ -194,15 +243,16 @@ def load(path):
     cell = data["cell"]
     if not isinstance(cell, str) or not (TEMPLATES / kit / f"{cell}.spice.j2").is_file():
         raise SizingError("cell", f"no template for cell {cell!r}")
-    sizes = validate(data, template_groups(kit, cell))
+    sizes = validate(data, template_groups(kit, cell), kit)
     return kit, cell, sizes
 
 
 def netlist(path):
     kit, cell, sizes = load(path)
     template = _environment(kit).get_template(f"{cell}.spice.j2")
-    return template.render(source=Path(path).as_posix(), cell=cell, fet=fet, resistor=resistor,
-                           capacitor=capacitor, **sizes)
+    fet_line, resistor_line, capacitor_line = LINES[kit]
+    return template.render(source=Path(path).as_posix(), cell=cell, fet=fet_line, resistor=resistor_line,
+                           capacitor=capacitor_line, **sizes)
 
 
 def params(path):

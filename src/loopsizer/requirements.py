@@ -79,6 +79,9 @@ FIELDS = {
     "integrator{n}.sink_ua_peak": "largest output sink current at -3 dBFS, worst corner",
     "integrator{n}.source_ua_peak_overload": "largest source current at overload_dbfs, worst corner",
     "integrator{n}.sink_ua_peak_overload": "largest sink current at overload_dbfs, worst corner",
+    "integrator{n}.load_ohm": "resistance that the op-amp's output drives a side, the next stage's input",
+    "integrator{n}.load_f": "capacitance on the op-amp's output a side, the integrating capacitor's share",
+    "integrator{n}.wire_f": "wiring capacitance on the op-amp's output a side",
     "integrator{n}.{corner}.source_ua_peak": "largest source current at -3 dBFS at the corner's vdd",
     "integrator{n}.{corner}.sink_ua_peak": "largest sink current at -3 dBFS at the corner's vdd",
     "integrator{n}.{corner}.source_ua_peak_overload": "largest source current at overload_dbfs",
@@ -91,7 +94,13 @@ FIELDS = {
     "summer.noise_gain": "noise gain of the summer that converts the pole to a GBW",
     "summer.gbw_hz_min": "least gain-bandwidth product, wp_t_min fs noise_gain / (2 pi)",
     "summer.dc_gain_db_min": "floor only, since the summer's gain can't change a 1-bit decision",
+    "summer.load_ohm": "the summer's feedback resistor a side, which its output drives",
+    "summer.load_f": "the comparator's input and wiring a side",
 }
+
+# Loads of the op-amps until the passives step sizes them, the same as the op-amp bench's.
+PROVISIONAL_LOADS = {"integrator.load_ohm": 50e3, "integrator.load_f": 0.5e-12, "integrator.wire_f": 0.2e-12,
+                     "summer.load_ohm": 50e3, "summer.load_f": 0.05e-12}
 
 
 class RequirementError(KeyedError):
@@ -397,6 +406,11 @@ def costs_more(below, point, factor=ERROR_FACTOR):
 
 def read_corners(path):
     """(name, vdd) of every [[corner]] of a limits file."""
+    return tuple((name, vdd) for name, _, vdd in read_corner_processes(path))
+
+
+def read_corner_processes(path):
+    """(name, process, vdd) of every [[corner]] of a limits file."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text(encoding="utf-8"))
@@ -413,7 +427,9 @@ def read_corners(path):
 def _corner(item, key):
     if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not item["name"]:
         raise RequirementError(f"{key}.name", "missing")
-    return item["name"], _positive(f"{key}.vdd", item.get("vdd"))
+    if item.get("process") not in ("tt", "ss", "ff", "sf", "fs"):
+        raise RequirementError(f"{key}.process", f"{item.get('process')!r} is not a process corner")
+    return item["name"], item["process"], _positive(f"{key}.vdd", item.get("vdd"))
 
 
 def corner_pairs(corners):
@@ -476,6 +492,8 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
         figures[f"{name}.gbw_hz_alone"] = found[f"{name}.gbw_hz"].value
         figures[f"{name}.dc_gain_db_min"] = found[f"{name}.dc_gain_db"].value + 20 * math.log10(factors["dc_gain"])
         figures[f"{name}.gbw_hz_min"] = found[f"{name}.gbw_hz"].value * factors["gbw"]
+        for key in ("load_ohm", "load_f", "wire_f"):
+            figures[f"{name}.{key}"] = PROVISIONAL_LOADS[f"integrator.{key}"]
         for suffix, by_corner in runs.items():
             every = np.concatenate([run["current"] for run in by_corner.values()])
             source, sink = peaks(every, stage)
@@ -494,6 +512,8 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
     figures["summer.noise_gain"] = SUMMER_NOISE_GAIN
     figures["summer.gbw_hz_min"] = summer_gbw_hz(wp_t_min, fs_hz)
     figures["summer.dc_gain_db_min"] = SUMMER_GAIN_FLOOR_DB
+    figures["summer.load_ohm"] = PROVISIONAL_LOADS["summer.load_ohm"]
+    figures["summer.load_f"] = PROVISIONAL_LOADS["summer.load_f"]
     return figures
 
 

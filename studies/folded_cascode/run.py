@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Folded cascode against the two-stage Miller op-amp, both driving the next integrator.
 
-We size a fully differential folded cascode from the SKY130 gm/ID tables at tt, at the two-stage
-op-amp's 90 uA, and run both op-amps in benches/opamp_ac.sp with and without the next
-integrator's 50 kOhm input resistors. Each deck also measures the output resistance and the
-small-signal values of every transistor, which we compare with hand numbers from the tables.
+We size a fully differential folded cascode from the SKY130 gm/ID tables at tt, at the supply
+current of the sized two-stage op-amp (search.current_ua of its design file), and run both
+op-amps in the integrator part of benches/opamp_ac.sp with and without the next integrator's
+50 kOhm input resistors. Each deck also measures the output resistance and the small-signal
+values of every transistor, which we compare with closed-form numbers from the tables.
 Writes results.txt beside this file.
 """
 
@@ -13,6 +14,7 @@ import subprocess
 import sys
 import tempfile
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,18 +25,48 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from loopsizer import gmid, spice  # noqa: E402
+from loopsizer import gmid, sizer, spice  # noqa: E402
 
 CORNER = "tt"
 VDD = 1.8
 VCM = VDD / 2
 RNEXT = 50e3
 IBIAS = 5e-6
-BUDGET = 90e-6
 FINGER = 5.0
 SENSE = 1e9
 CMFB_GAIN = 10
-WORKERS = 4
+WORKERS = 2
+
+BENCH = ROOT / "benches/opamp_ac.sp"
+SUMMER_MARKER = "* provisional network of the summer"
+DESIGN = ROOT / "sizing/sky130/opamp_design.toml"
+SIZES = ROOT / "sizing/sky130/opamp.toml"
+
+
+class StudyError(Exception):
+    """An input of the study is missing or not in the expected form."""
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StudyError(f"{path}: {error}") from None
+
+
+def budget():
+    search = read_toml(DESIGN).get("search", {})
+    if "current_ua" not in search:
+        raise StudyError(f"{DESIGN}: no search.current_ua")
+    return float(search["current_ua"]) * 1e-6
+
+
+def sense_resistance():
+    entry = read_toml(SIZES).get("sense")
+    if entry is None:
+        raise StudyError(f"{SIZES}: no [sense] entry")
+    return sizer.resistor_ohm(entry, sizer.KITS["sky130"])
 
 
 # one device of the folded cascode, planned at its own VDS and VSB
@@ -65,13 +97,20 @@ def operating_point(table, length, density, vds, vsb):
     return gate, gm / density, gds / density
 
 
-def size(tables):
-    # branch currents
-    tail_current = 45e-6
-    sink_current = 20e-6
+def size(tables, total):
+    # Tail and sinks mirror the 5 uA diode at one finger each, so the current left after the
+    # diode must come in whole fingers. Each sink takes a quarter of them, rounded down, and
+    # the tail the rest.
+    units = (total - IBIAS) / IBIAS
+    if abs(units - round(units)) > 1e-6 or round(units) < 3:
+        raise StudyError(f"{total * 1e6:g} uA leaves no whole number of {IBIAS * 1e6:g} uA mirror "
+                         "fingers after the bias diode")
+    units = round(units)
+    sink_fingers = units // 4
+    tail_fingers = units - 2 * sink_fingers
+    tail_current = tail_fingers * IBIAS
+    sink_current = sink_fingers * IBIAS
     source_current = tail_current / 2 + sink_current
-    assert abs(IBIAS + tail_current + 2 * sink_current - BUDGET) < 1e-12
-    assert abs(IBIAS + 2 * source_current - BUDGET) < 1e-12
 
     # headroom at the planned node voltages
     source_vds, pcascode_vds, sink_vds = 0.35, 0.55, 0.3
@@ -79,8 +118,8 @@ def size(tables):
     tail_node = 0.55
     plans = [
         Plan("diode", "nmos", 1.57, IBIAS, 0.75, 0.0, fingers=1),
-        Plan("tail", "nmos", 1.57, tail_current, tail_node, 0.0, fingers=9),
-        Plan("sink", "nmos", 1.57, sink_current, sink_vds, 0.0, fingers=4),
+        Plan("tail", "nmos", 1.57, tail_current, tail_node, 0.0, fingers=tail_fingers),
+        Plan("sink", "nmos", 1.57, sink_current, sink_vds, 0.0, fingers=sink_fingers),
         Plan("pair", "nmos", 0.61, tail_current / 2, fold - tail_node, tail_node, target=20),
         Plan("source", "pmos", 1.57, source_current, source_vds, 0.0, target=10),
         Plan("pcascode", "pmos", 0.61, sink_current, pcascode_vds, source_vds, target=14),
@@ -192,25 +231,43 @@ print rout_kohm cout_ff
 """
 
 
-def deck(subcircuit, devices, loaded):
-    title, _, body = (ROOT / "benches/opamp_ac.sp").read_text().partition("\n")
-    body = body[:body.index(".control")]
+def integrator_part():
+    """Lines of the bench ahead of the summer's section, which hold the integrator op-amp alone."""
+    if not BENCH.is_file():
+        raise StudyError(f"{BENCH}: no such bench")
+    _, _, body = BENCH.read_text().partition("\n")
+    marker = re.search(r"^" + re.escape(SUMMER_MARKER), body, flags=re.M)
+    if marker is None:
+        raise StudyError(f"{BENCH}: no line starting '{SUMMER_MARKER}', so the integrator "
+                         "op-amp's part can't be told from the rest")
+    part = body[:marker.start()]
+    if re.search(r"^\.control", part, flags=re.M):
+        raise StudyError(f"{BENCH}: .control comes before '{SUMMER_MARKER}'")
+    if len(re.findall(r"^xdut .* 0 opamp$", part, flags=re.M)) != 1:
+        raise StudyError(f"{BENCH}: no single 'xdut ... 0 opamp' line ahead of the summer")
+    if len(re.findall(r"^rn[pn] ", part, flags=re.M)) != 2:
+        raise StudyError(f"{BENCH}: expected the two load resistors rnp and rnn")
+    return part
+
+
+def deck(bench, subcircuit, devices, loaded):
+    body = bench
     if not loaded:
         body = re.sub(r"^rn[pn] .*\n", "", body, flags=re.M)
-    body = body.replace(" 0 opamp\n", f" 0 {subcircuit}\n")
+    body = re.sub(r"^(xdut .* 0) opamp$", rf"\1 {subcircuit}", body, flags=re.M)
 
     # differential test current for the output resistance, off during the gain run
     body += "iout outn outp dc 0 ac 0\n\n"
     return f"* folded_cascode: opamp_ac bench on {subcircuit}\n{body}{CONTROL.format(probes=probes(devices))}"
 
 
-def simulate(case):
+def simulate(bench, case):
     label, subcircuit, netlist, loaded = case
     devices = transistors(netlist)
     with tempfile.TemporaryDirectory(prefix="folded-cascode-") as folder:
         path = Path(folder)
         (path / "opamp.spice").write_text(netlist)
-        (path / "deck.sp").write_text(deck(subcircuit, devices, loaded))
+        (path / "deck.sp").write_text(deck(bench, subcircuit, devices, loaded))
         output, _ = spice.run(path / "deck.sp", CORNER, [path / "opamp.spice"])
     values = {name: float(value) for name, value in
               re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, flags=re.M)}
@@ -232,17 +289,21 @@ def table_values(tables, devices, values):
     return rows
 
 
-def hand_two_stage(table, loaded):
+def hand_two_stage(table, loaded, sense):
     gm1, gds1 = table["xm1"]
     _, gds3 = table["xm3"]
     gm5, gds5 = table["xm5"]
     _, gds7 = table["xm7"]
 
-    sense = 145e3
     first = gm1 / (gds1 + gds3)
     rout = parallel(1 / gds5, 1 / gds7, sense, *([RNEXT] if loaded else []))
     return {"gm1_us": gm1 * 1e6, "gm5_us": gm5 * 1e6, "first_db": db(first),
             "second_db": db(gm5 * rout), "gain_db": db(first * gm5 * rout), "rout_kohm": rout / 1e3}
+
+
+def widths(values):
+    names = [f"{value:g}" for value in values]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
 def revision():
@@ -253,9 +314,16 @@ def revision():
 
 def main():
     start = time.monotonic()
-    tables = {polarity: gmid.open_table("sky130", polarity, CORNER, folder=ROOT / "build/gmid")
-              for polarity in ("nmos", "pmos")}
-    devices, bias = size(tables)
+    try:
+        total = budget()
+        sense = sense_resistance()
+        bench = integrator_part()
+        tables = {polarity: gmid.open_table("sky130", polarity, CORNER, folder=ROOT / "build/gmid")
+                  for polarity in ("nmos", "pmos")}
+        devices, bias = size(tables, total)
+    except (StudyError, gmid.TableError) as error:
+        print(f"folded_cascode: {error}", file=sys.stderr)
+        return 1
     hand = hand_folded(devices)
 
     template = jinja2.Template((HERE / "folded_cascode.spice.j2").read_text(), keep_trailing_newline=True)
@@ -264,20 +332,27 @@ def main():
 
     cases = [("two-stage Miller", "opamp", miller, True), ("two-stage Miller", "opamp", miller, False),
              ("folded cascode", "opamp_fc", folded, True), ("folded cascode", "opamp_fc", folded, False)]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(simulate, cases))
+    try:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = list(pool.map(lambda case: simulate(bench, case), cases))
+    except spice.SimulationError as error:
+        print(f"folded_cascode: {error}", file=sys.stderr)
+        return 1
 
-    lines = report(devices, bias, hand, tables, cases, results)
+    lines = report(devices, bias, hand, tables, cases, results, total, sense)
     lines.append(f"Run time: {time.monotonic() - start:.0f} s of wall time, {len(cases)} ngspice runs, "
                  f"at most {WORKERS} at a time with one thread each.")
     (HERE / "results.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    return 0
 
 
-def report(devices, bias, hand, tables, cases, results):
+def report(devices, bias, hand, tables, cases, results, total, sense):
     lines = ["# generated by studies/folded_cascode/run.py",
              f"Revision: {revision()}",
              f"Corner: {CORNER}, vdd = {VDD} V, ibias = {IBIAS * 1e6:g} uA, gm/ID tables from build/gmid.",
+             f"Budget: {total * 1e6:g} uA, search.current_ua of sizing/sky130/opamp_design.toml.",
+             "Bench: benches/opamp_ac.sp up to its summer section, with the integrator op-amp alone.",
              ""]
 
     # sizes
@@ -294,7 +369,9 @@ def report(devices, bias, hand, tables, cases, results):
               "NMOS cascodes XM7/XM8, sinks XM9/XM10. Pair, sources and cascodes take the finger count",
               "that puts them nearest the target gm/ID (20, 10, 14 and 18). Diode, tail and sinks are",
               "mirrors of the 5 uA reference at one finger per 5 uA. VSB is clamped to the table's 0.4 V.",
-              f"Budget: {IBIAS * 1e6:g} uA diode + 2 x {devices['source'].current * 1e6:.1f} uA sources"
+              f"Current: {IBIAS * 1e6:g} uA diode + {devices['tail'].current * 1e6:g} uA tail"
+              f" + 2 x {devices['sink'].current * 1e6:g} uA sinks"
+              f" = {IBIAS * 1e6:g} uA diode + 2 x {devices['source'].current * 1e6:.1f} uA sources"
               f" = {(IBIAS + 2 * devices['source'].current) * 1e6:.0f} uA.",
               f"Ideal bias sources: vbn = {bias['vbn']:.3f} V, vbp = {bias['vbp']:.3f} V. CMFB: 1 GOhm ideal",
               f"sense resistors and an E-source of gain {CMFB_GAIN} around vcmfb = {bias['vcmfb']:.3f} V"
@@ -311,11 +388,15 @@ def report(devices, bias, hand, tables, cases, results):
               f"{hand['loaded_rout_kohm']:.1f} kOhm, gm1 (Rout || 50 kOhm) = {hand['loaded_gain_db']:.1f} dB",
               ""]
 
-    # hand numbers of both op-amps at the simulated bias
+    # table values of both op-amps at the simulated bias
     lines += ["Tables at the simulated bias against the simulator (gm uS, gds uS)", ""]
+    worst, narrow = [], []
     for (label, subcircuit, netlist, loaded), values in zip(cases, results):
         devices_sim = transistors(netlist)
         table = table_values(tables, devices_sim, values)
+        if subcircuit == "opamp" and loaded:
+            worst = sorted(devices_sim, key=lambda name: -abs(table[name][1] / values[name + "_gds"] - 1))[:2]
+            narrow = sorted({width for _, width, _, _ in devices_sim.values() if width != FINGER})
         lines.append(f"{label}, {'loaded' if loaded else 'unloaded'}: "
                      f"Vx = {values['vx_v']:.3f} V, output common mode = {values['vocm_v']:.3f} V, "
                      f"supply current = {values['opamp_idd_ua']:.1f} uA")
@@ -324,13 +405,14 @@ def report(devices, bias, hand, tables, cases, results):
                          f"  table {gm * 1e6:7.1f} {gds * 1e6:7.3f}  sim {values[name + '_gm'] * 1e6:7.1f}"
                          f" {values[name + '_gds'] * 1e6:7.3f}")
         if subcircuit == "opamp":
-            two = hand_two_stage(table, loaded)
+            two = hand_two_stage(table, loaded, sense)
             lines.append(f"  closed form: A1 = {two['first_db']:.1f} dB, gm5 = {two['gm5_us']:.1f} uS into "
-                         f"{two['rout_kohm']:.1f} kOhm gives A2 = {two['second_db']:.1f} dB, "
-                         f"total {two['gain_db']:.1f} dB")
+                         f"{two['rout_kohm']:.1f} kOhm (sense {sense / 1e3:.1f} kOhm) gives "
+                         f"A2 = {two['second_db']:.1f} dB, total {two['gain_db']:.1f} dB")
         else:
             lines.append(f"  mirrors: tail {abs(values['xm0_id']) * 1e6:.1f} uA and sinks "
-                         f"{abs(values['xm9_id']) * 1e6:.1f} uA against the planned 45 and 20 uA")
+                         f"{abs(values['xm9_id']) * 1e6:.1f} uA against the planned "
+                         f"{devices['tail'].current * 1e6:g} and {devices['sink'].current * 1e6:g} uA")
         lines.append("")
 
     # the comparison
@@ -355,10 +437,11 @@ def report(devices, bias, hand, tables, cases, results):
               "Idd is the op-amp's own supply current with ibias.", "",
               "Simplifications: the folded cascode's cascode gates come from ideal sources, and its",
               "CMFB is two 1 GOhm ideal sense resistors with an E-source amplifier. The tables hold",
-              "5 um fingers, so the hand values of the two-stage op-amp (2, 2.8 and 4 um fingers) carry",
-              "the finger-width error, most visibly in gds of its drivers XM5 and XM6.", ""]
+              f"5 um fingers, so the table values of the two-stage op-amp's {widths(narrow)} um fingers",
+              f"carry the finger-width error, most visibly in gds of {worst[0].upper()} and {worst[1].upper()}.",
+              ""]
     return lines
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,0 +1,93 @@
+Integrator step bench
+=====================
+
+The first integrator takes the main DAC on its virtual grounds. The DAC legs switch between the rails, so at every DAC edge the current into each virtual ground steps by vdd/Rdac (36 uA at 1.8 V with 50 kOhm). The op-amp must take that step through its output stage. A class-A sink that is short of the peak current slews, the virtual ground moves away from the op-amp's input, and the resistors deliver a different charge than the loop expects (R21 in the review table of the design review). The integrator_step bench measures that movement and the charge it costs on the laid-out op-amp at each corner.
+
+The testbench
+-------------
+
+``benches/integrator_step.sp`` holds one fully differential first integrator built around the cell ``opamp``, and beside it an ideal integrator with the same sources. Both see the same input tone and the same DAC legs.
+
+=======================  ==========================================================================================
+Element                  Value
+=======================  ==========================================================================================
+input resistors          50 kOhm a side, from the tone
+DAC resistors            50 kOhm a side, from legs that switch between vdd and 0, cross-connected
+pull-up resistors        100 kOhm a side to vdd, so Vx = 0.6 vdd
+integrating capacitor    C1 = T/(k1 r1) = 3.2368 pF a side, from the design's coefficients
+load                     the next integrator's 50 kOhm input resistors, ending at 0.6 vdd
+op-amp bias              5 uA into ``ibias`` from an ideal source, ``vcm`` at vdd/2
+ideal integrator         the same resistors and C1 around two voltage-controlled sources, a differential gain of 10^6
+=======================  ==========================================================================================
+
+The DAC edges come half a period after each sampling edge, as in the half-delay loop. The decisions are those of the ideal behavioural loop at -3 dBFS on the bench bin (9), run from rest. ``benches/integrator_step_pattern.py`` runs the model and writes them, with the tone's frequency and phase, the record and C1, to ``benches/integrator_step_pattern.inc``. Before the first DAC edge both legs sit at mid-rail, as in the model. The tone's phase puts its positive peak in the middle of the record, where the input adds most to the DAC current.
+
+The model starts at rest with the tone already on, but a real op-amp's operating point with a differential input current would drive its outputs to a rail, because C1 is open at DC. The tone is therefore switched on in 10 ps after the operating point. The bench then runs 16 periods to settle and keeps a record of the next 36.
+
+The loop is open, so a charge error of the real integrator is never corrected and its output drifts away from the ideal one (by about 0.3 V differential over the run at tt). Each period is compared on its own, which keeps that drift out of the figures except through the change it makes to the load current.
+
+Figures
+-------
+
+The deck writes its waveforms to ``integrator_step.dat`` and the timing and scale of the record to ``integrator_step.par``. ``benches/integrator_step.py`` is the bench's post and prints:
+
+======================  =================================================================================================
+Figure                  Meaning
+======================  =================================================================================================
+``vg_excursion_mv``     largest differential virtual-ground voltage, v(xp) - v(xn), over the record
+``vg_cm_excursion_mv``  largest difference between the common mode of the virtual grounds and the ideal integrator's (Vx)
+``charge_error_pct``    largest difference over the record's periods between the charge that one period puts on C1 a side
+                        and the ideal integrator's, in percent of one DAC pulse (vdd/Rdac T)
+======================  =================================================================================================
+
+The charge of a period is read from the differential capacitor voltage at two sampling instants, C1 ((vca - vcb)(n + 1) - (vca - vcb)(n)) / 2. Only the first and the last figure have rows. The common-mode excursion is printed for the record, because the model gives it no limit.
+
+Limits
+------
+
+The limits come from the SNDR budget's allotments for the op-amps, 0.25 dB for the DC gain and 0.25 dB for the GBW. ``studies/integrator_step/run.py`` runs the first integrator of the behavioural model alone, open loop, with the bench's decisions and tone, once with an ideal op-amp and once with a one-pole op-amp at the least DC gain and GBW that ``requirements.json`` gives (45.83 dB and 174.5 MHz, both integrators at their joint figures). The output current is limited to the peak source and sink current of the corner that the same file gives. The study measures with the bench's own functions and writes ``studies/integrator_step/results.txt``.
+
+=========  ======  ===================  ===============  ================  =================
+Corner     vdd     source / sink limit  vg excursion     charge error      lost to the limit
+=========  ======  ===================  ===============  ================  =================
+tt         1.80 V  31.73 / 38.93 uA     19.14 mV         0.651 %           0
+ss_cold    1.62 V  28.55 / 35.03 uA     17.22 mV         0.651 %           0
+ff_hot     1.98 V  34.90 / 42.82 uA     21.05 mV         0.651 %           0
+=========  ======  ===================  ===============  ================  =================
+
+The one-pole op-amp ramps its output current, so the current limits never bind and the figures are those of finite gain and GBW alone. The excursion scales with vdd and the charge error does not. A row holds at every corner, so each limit is the largest over the corners, rounded down: ``vg_excursion`` at most 21.0 mV and ``charge_error`` at most 0.65 %. An op-amp that just meets the requirements then passes at every corner.
+
+Note that the in-band rule behind the GBW figure overstates the need, as the behavioural loop's documentation explains, because most of the GBW's effect is a static gain error that a 1-bit quantiser absorbs. The charge-error limit inherits that margin.
+
+The study's model of the first integrator is the behavioural model's own. Without the resonator, which the bench has not either, the model's first-integrator outputs at the sampling instants agree with the study's within 1e-14 V over 40 periods, with a current limit that binds, and the charge kept by the limit agrees too.
+
+The bench against the model
+---------------------------
+
+With a one-pole op-amp of gain 100 and GBW 80 MHz in place of ``opamp`` (``tests/cases/integrator_step/opamp_one_pole.spice``), the deck at tt gives 40.16 mV and 1.453 %, and the study's model gives 40.16 mV and 1.449 %. The bench and the derivation therefore measure the same thing. The step bound of 0.25 ns moved no figure by more than 0.2 % against 0.05 ns on the schematic.
+
+Results
+-------
+
+``signoff run signoff/integrator_step.toml -j 2`` at revision 21c5b2b with uncommitted changes, on the extracted op-amp (``rc``) of ``build/ctdsm_sky130``, took 2 min 0 s on 2 cores. Each corner's run takes about 45 s at one thread, and the schematic about 12 s.
+
+=========  ===============  ==================  ================
+Corner     vg excursion     vg common mode      charge error
+=========  ===============  ==================  ================
+tt         359.2 mV         212.4 mV            5.91 %
+ss_cold    301.7 mV         208.8 mV            4.89 %
+ff_hot     370.7 mV         180.1 mV            6.78 %
+=========  ===============  ==================  ================
+
+Both rows are missed at every corner, by 14 to 18 times on the excursion and 8 to 10 times on the charge. The op-amp's class-A sink of 30 uA a side is below the 35 to 43 uA that the loop asks for at -3 dBFS. A scratch copy of the schematic netlist with the sinks (XM7, XM8) at twice and three times their width, and nothing else changed, gave 147 mV and 2.14 % and 122 mV and 2.29 % at tt, against 357 mV and 6.60 % as drawn, and the common-mode excursion fell from 231 mV to 32 mV and 21 mV. The sink is therefore the larger part of the miss. What remains with three times the sink, still about 6 times the excursion limit, was not split further. The limits stay as derived, and the op-amp must meet them.
+
+Running it
+----------
+
+From the project root::
+
+    python3 benches/integrator_step_pattern.py   # after a change of the loop or of C1
+    python3 studies/integrator_step/run.py       # after a change of requirements.json
+    signoff run signoff/integrator_step.toml
+
+The limits file must follow ``results.txt``, and ``tests/test_integrator_step.py`` fails when they part or when the pattern file no longer matches the model.

@@ -1,0 +1,802 @@
+"""Two-stage Miller op-amp sizing from the gm/ID tables.
+
+We pick gm/ID and L for every device from a short list, take each width from the
+typical table at that current density, and predict the loaded gain, unity-gain
+frequency, phase margin, noise and input window at every corner from that corner's
+table at the same density. The sink is class A and carries the peak output current
+of the behavioural model with margin. Among the candidates that meet every target
+we keep the least area, and write the winner as a sizing file that the templates
+render, with the design point that the hand calculation in loopsizer.opamp reads.
+"""
+
+import argparse
+import itertools
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from loopsizer import gmid, render, requirements
+from loopsizer.errors import KeyedError
+
+GAMMA = 2 / 3
+
+
+class SizerError(KeyedError):
+    """Requirements or settings that can't be sized; the message names the key."""
+
+
+# kit data: device names of the sizing files, passives and layout granularity
+@dataclass(frozen=True)
+class KitData:
+    name: str
+    resistor: str
+    resistor_width: float
+    sheet_ohm: float
+    end_um: float
+    head_ohm_um: float
+    capacitor: str
+    cap_f_per_um2: float
+    cap_dw_um: float
+    min_w: float
+    choices: dict
+    wiring: dict
+    spread: tuple
+
+
+# The SG13G2 rhigh figures fit a .op of two strips (10.0 and 55.4 kOhm at 0.5 by 3 and 17 um),
+# and the cap_cmim edge term is folded into a side increment. The wiring capacitances a side
+# are those that extraction of the SKY130 op-amp layout put on d1, on the node between the
+# nulling resistor and Cc, and on each output; SG13G2 has no layout yet and takes the same.
+WIRING_F = {"d1": 44e-15, "z": 24e-15, "out": 67e-15}
+
+# Resistance and capacitance scales of the kit's low and high passive corners, from the SKY130
+# parameter files (res_high_po sheet 325 Ohm -48/+45, MIM 2 fF/um2 -0.22/+0.23). SG13G2 has no
+# crossing sweep yet and is sized at typical passives.
+SKY130_SPREAD = ((1.0, 1.0), (277 / 325, 1.78 / 2.0), (370 / 325, 2.23 / 2.0))
+
+# Lengths the search tries, all of them lengths of the tables, and the drivers' gm/ID. The SKY130
+# layout rows are drawn for gates of 0.3 um and longer, and the SG13G2 devices need longer gates
+# and more driver gm for their gain at 1.2 V.
+SKY130_CHOICES = {"pair": (0.38, 0.61, 0.98), "driver": (0.38, 0.61), "long": (0.98, 1.57),
+                  "driver_gm_id": (10.0, 12.0, 14.0)}
+SG13G2_CHOICES = {"pair": (0.92, 1.5, 2.45), "driver": (0.35, 0.56), "long": (1.5, 2.45, 4.0),
+                  "driver_gm_id": (12.0, 14.0, 16.0, 18.0)}
+KITS = {
+    "sky130": KitData("sky130", "res_high_po", 0.69, 325.0, 0.247, 345.8, "cap_mim_m3_1", 2e-15, 0.15, 0.42,
+                      SKY130_CHOICES, WIRING_F, SKY130_SPREAD),
+    "sg13g2": KitData("sg13g2", "rhigh", 0.5, 1621.5, 0.0, 135.5, "cap_cmim", 1.5e-15, 0.05, 0.15,
+                      SG13G2_CHOICES, WIRING_F, ((1.0, 1.0),)),
+}
+
+
+@dataclass(frozen=True)
+class Role:
+    """What one op-amp must do, with the load that the modulator puts on it."""
+    name: str
+    cell: str
+    key: str
+    needed_gain_db: float
+    gain_db: float
+    gbw_hz: float
+    sink_a: float
+    source_a: float
+    rload_ohm: float
+    cload_f: float
+    cwire_f: float
+    vload_v: float
+    budget_a: float
+    noise_ohm: float
+    startup: bool = False
+
+
+@dataclass
+class Device:
+    """A device choice: polarity, length, width per finger and fingers, with its current."""
+    polarity: str
+    length: float
+    width: float
+    fingers: int
+    current: float
+    planned: float = None
+
+    @property
+    def total_width(self):
+        return self.width * self.fingers
+
+    @property
+    def density(self):
+        return self.current / self.total_width
+
+
+@dataclass
+class Candidate:
+    devices: dict
+    cc_f: float
+    rzero_ohm: float
+    figures: dict = field(default_factory=dict)
+    area_um2: float = 0.0
+
+
+# settings of the search, each with its reason in doc/opamp.rst
+IBIAS = 5e-6
+BIAS_FINGERS = 2
+MIRROR_WIDTH = 2.0
+PAIR_GM_ID = (12.0, 14.0, 16.0, 18.0, 20.0)
+LOAD_GM_ID = (8.0, 10.0)
+CM_PAIR_GM_ID = 20.0
+MIRROR_GM_ID = 10.0
+# The CMFB diodes carry 5 uA, which keeps their pole at the load gates well above the
+# common-mode crossover, and the tail is a whole number of CMFB tails, so that the loads
+# are a whole number of CMFB diodes.
+CM_TAIL_FINGERS = 4
+TAIL_FINGERS = tuple(range(4, 25, 4))
+SINK_MARGIN = 1.2
+GAIN_MARGIN_DB = 3.0
+UGF_MARGIN = 1.1
+ROW_UGF_HZ = 32e6
+ROW_GAIN_DB = 50.0
+# The model leaves out about 10 degrees that the extracted layout loses besides its wiring
+# capacitance (model 68 against 57 to 60 degrees at the first sizes), so the target sits that
+# far above the specification's 50 degrees plus a few degrees of margin.
+PM_TARGET_DEG = 66.0
+
+# At the crossings of supply and passives the extraction lost 10 to 14 degrees against the model
+# (model 60 and 59, extracted 50 and 45 at ss, 1.98 V, -40 C, low passives), so each crossing of a
+# table's process with the supplies and passive corners keeps 64 degrees.
+CROSSING_PM_TARGET_DEG = 64.0
+WINDOW_MARGIN_V = 0.05
+SENSE = {"sky130": {"w": 0.35, "l": 30.0, "segments": 5}, "sg13g2": {"w": 0.5, "l": 17.0, "segments": 10}}
+
+# virtual ground as a fraction of the supply, set by the pull-ups, and the current shares
+VX_FRACTION = 0.6
+INTEGRATOR_BUDGET_A = 140e-6
+SUMMER_BUDGET_A = 150e-6
+NOISE_OHM = 10e3
+INPUT_NETWORK_OHM = 1 / (1 / 50e3 + 1 / 50e3 + 1 / 100e3)
+
+
+def table_set(kit, folder):
+    """The tables of both polarities at tt, ss and ff."""
+    tables = {}
+    for polarity in ("nmos", "pmos"):
+        for process in ("tt", "ss", "ff"):
+            try:
+                tables[polarity, process] = gmid.open_table(kit, polarity, process, folder)
+            except gmid.TableError as error:
+                raise SizerError("tables", str(error)) from None
+    return tables
+
+
+class Corner:
+    def __init__(self, name, process, vdd):
+        self.name, self.process, self.vdd = name, process, vdd
+
+
+def read_requirements(path):
+    """requirements.json as a dictionary; a missing or garbled file stops with its path."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SizerError(str(path), "no such file") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizerError(str(path), f"not readable JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise SizerError(str(path), "not a JSON object")
+    return data
+
+
+def read_roles(data, corners, vdd):
+    """The integrator and summer roles from the requirements; every key checked."""
+    def value(key):
+        if key not in data:
+            raise SizerError(key, "missing")
+        return render.number(key, data[key], float, SizerError)
+
+    names = [corner.name for corner in corners]
+    sink = max(value(f"integrator1.{name}.sink_ua_peak") for name in names) * 1e-6
+    overload = max(value(f"integrator1.{name}.sink_ua_peak_overload") for name in names) * 1e-6
+    source = max(value(f"integrator1.{name}.source_ua_peak") for name in names) * 1e-6
+
+    # The summer's output drives its own feedback resistor and the comparator, so its peak
+    # current is the feedback current with the output at a rail.
+    summer_load = value("summer.load_ohm")
+    summer_sink = VX_FRACTION * vdd / summer_load
+    integrator = Role("integrator", "opamp", "integrator1", value("integrator1.dc_gain_db_min"),
+                      max(value("integrator1.dc_gain_db_min"), ROW_GAIN_DB),
+                      value("integrator1.gbw_hz_min"), max(SINK_MARGIN * sink, overload), source,
+                      value("integrator1.load_ohm"), value("integrator1.load_f"), value("integrator1.wire_f"),
+                      VX_FRACTION * vdd, INTEGRATOR_BUDGET_A, NOISE_OHM)
+    summer = Role("summer", "summer", "summer", value("summer.dc_gain_db_min"),
+                  max(value("summer.dc_gain_db_min"), ROW_GAIN_DB),
+                  value("summer.gbw_hz_min"), SINK_MARGIN * summer_sink, summer_sink,
+                  summer_load, value("summer.load_f"), 0.0, VX_FRACTION * vdd, SUMMER_BUDGET_A, math.inf,
+                  startup=True)
+    return [integrator, summer]
+
+
+def operating_curve(table, length, vds, vsb):
+    """ID per um and VGS along the table's VGS axis, for inverting a current density."""
+    vgs = table.axes["VGS"]
+    current = np.atleast_1d(table.look_up("ID", L=length, VGS=vgs, VDS=vds, VSB=vsb))
+    return vgs, current
+
+
+def gate_voltage(table, length, density, vds, vsb):
+    vgs, current = operating_curve(table, length, vds, vsb)
+    rising = np.nonzero(np.diff(current) > 0)[0]
+    if rising.size == 0 or density <= current[rising[0]] or density >= current[-1]:
+        raise SizerError("density", f"{density:.3g} A/um lies outside the table at L = {length}")
+    return float(np.interp(np.log(density), np.log(current[rising[0]:]), vgs[rising[0]:]))
+
+
+def small_signal(table, length, density, vds, vsb):
+    """gm/ID, gds/ID, cgg and cdb per um, and VGS, of a device at a density.
+
+    We find VGS from the ID curve and look every quantity up at that VGS, because
+    pygmid's ratio-against-ratio mode fails where the PMOS current is flat near VGS = 0.
+    """
+    vds = float(np.clip(vds, 0.05, max(table.axes["VDS"])))
+    vsb = float(np.clip(vsb, 0.0, max(table.axes["VSB"])))
+    vgs = gate_voltage(table, length, density, vds, vsb)
+    point = dict(L=length, VGS=vgs, VDS=vds, VSB=vsb)
+    current = float(table.look_up("ID", **point))
+    return {
+        "gm_id": float(table.look_up("GM", **point)) / current,
+        "gds_id": float(table.look_up("GDS", **point)) / current,
+        "cgg_w": float(table.look_up("CGG", **point)),
+        "cdb_w": float(table.look_up("CDB", **point)),
+        "cgd_w": float(table.look_up("CGD", **point)),
+        "vgs": vgs,
+    }
+
+
+def density_for(table, gm_id, length, vds, vsb):
+    try:
+        return float(table.look_up("ID_W", GM_ID=gm_id, L=length, VDS=vds, VSB=vsb))
+    except gmid.TableError as error:
+        raise SizerError("gm_id", f"{gm_id} at L = {length}: {error}") from None
+
+
+def fingers_for(total_width, finger_width, even=False):
+    count = max(1, round(total_width / finger_width))
+    if even and count % 2:
+        count += 1
+    return count
+
+
+def resistor_for(ohms, kit):
+    """Length of one res_high_po strip of the kit's width for a resistance."""
+    body = ohms - kit.head_ohm_um / kit.resistor_width
+    length = body * kit.resistor_width / kit.sheet_ohm - kit.end_um
+    return max(round(length, 2), 0.5)
+
+
+def resistor_ohm(entry, kit):
+    body = kit.sheet_ohm * (entry["l"] + kit.end_um) / entry["w"]
+    return entry["segments"] * (body + kit.head_ohm_um / entry["w"])
+
+
+def capacitor_side(farads, kit):
+    return max(round(math.sqrt(farads / kit.cap_f_per_um2) - kit.cap_dw_um, 2), 2.0)
+
+
+def capacitor_f(side, kit):
+    return kit.cap_f_per_um2 * (side + kit.cap_dw_um) ** 2
+
+
+def planned_bias(vdd):
+    """Node voltages for the search, as fractions of the supply; the winner is re-biased exactly."""
+    return {"pair": (0.25 * vdd, 0.15 * vdd), "tail": (0.15 * vdd, 0.0), "load": (0.45 * vdd, 0.0),
+            "driver": (0.5 * vdd, 0.0), "sink": (0.5 * vdd, 0.0), "bias": (0.4 * vdd, 0.0),
+            "cm_pair": (0.25 * vdd, 0.15 * vdd)}
+
+
+class Sizer:
+    def __init__(self, kit, corners, tables, role):
+        if kit not in KITS:
+            raise SizerError("kit", f"no passives known for kit {kit!r}")
+        self.kit = KITS[kit]
+        self.corners = corners
+        self.tables = tables
+        self.role = role
+        self.cache = {}
+        self.densities = {}
+        typical = [corner for corner in corners if corner.process == "tt"]
+        if len(typical) != 1:
+            raise SizerError("corners", "expected exactly one tt corner")
+        self.typical = typical[0]
+
+    # device figures at a corner, from the table of its process
+    def figures(self, polarity, length, density, corner, vds, vsb):
+        key = (polarity, length, round(density, 15), corner.process, round(vds, 3), round(vsb, 3))
+        if key not in self.cache:
+            table = self.tables[polarity, corner.process]
+            try:
+                self.cache[key] = small_signal(table, length, density, vds, vsb)
+            except gmid.TableError as error:
+                raise SizerError(f"{polarity}.L{length}", str(error)) from None
+        return self.cache[key]
+
+    def device(self, name, polarity, length, current, gm_id=None, density=None, finger=None):
+        if density is None:
+            vds, vsb = planned_bias(self.typical.vdd)[name]
+            key = (name, polarity, length, gm_id)
+            if key not in self.densities:
+                self.densities[key] = density_for(self.tables[polarity, "tt"], gm_id, length, vds, vsb)
+            density = self.densities[key]
+        total = current / density
+        # Fingers stay near the tables' 5 um reference width, because the kit's models are
+        # binned by width and a 1 um finger has a visibly different gds.
+        if finger is None:
+            finger = float(np.clip(round(total / 2 * 2) / 2, 2.0, gmid.REFERENCE_WIDTH))
+        finger = max(finger, self.kit.min_w)
+        return Device(polarity, length, finger, fingers_for(total, finger), current, density)
+
+    # the device set of one choice of gm/ID and L
+    def devices(self, choice):
+        role = self.role
+        unit = IBIAS / BIAS_FINGERS
+        mirror_density = unit / MIRROR_WIDTH
+        tail_current = unit * choice["tail_fingers"]
+        sink_fingers = math.ceil(role.sink_a / unit - 1e-9)
+        cm_tail_fingers = CM_TAIL_FINGERS
+        devices = {
+            "bias": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, BIAS_FINGERS, IBIAS),
+            "tail": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, choice["tail_fingers"], tail_current),
+            "sink": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, sink_fingers, unit * sink_fingers),
+            "cm_tail": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, cm_tail_fingers, unit * cm_tail_fingers),
+            "pair": self.device("pair", "nmos", choice["pair_l"], tail_current / 2, choice["pair_gm_id"],
+                                finger=gmid.REFERENCE_WIDTH),
+            "load": self.device("load", "pmos", choice["load_l"], tail_current / 2, choice["load_gm_id"]),
+            "cm_pair": self.device("cm_pair", "nmos", self.kit.choices["pair"][1], unit * cm_tail_fingers / 2,
+                                   CM_PAIR_GM_ID),
+        }
+        driver_current = devices["sink"].current - self.load_current(self.typical)
+        devices["driver"] = self.device("driver", "pmos", choice["driver_l"], driver_current, choice["driver_gm_id"])
+
+        # The CMFB diode mirrors into the loads at the ratio of the two tails, so the loads take
+        # that many fingers of the diode's own width; unequal finger widths would skew the ratio
+        # and with it the output common mode.
+        load = devices["load"]
+        ratio = choice["tail_fingers"] // cm_tail_fingers
+        per_ratio = math.ceil(load.total_width / ratio / gmid.REFERENCE_WIDTH - 1e-9)
+        width = max(round(load.total_width / (ratio * per_ratio), 2), MIRROR_WIDTH)
+        devices["load"] = Device("pmos", load.length, width, ratio * per_ratio, load.current, load.planned)
+        devices["cm_load"] = Device("pmos", load.length, width, per_ratio, devices["cm_tail"].current / 2)
+        assert abs(devices["bias"].density - mirror_density) < 1e-18
+        return devices
+
+    def load_current(self, corner):
+        """DC current from the load into the output at the output common mode."""
+        return (self.role.vload_v / self.typical.vdd * corner.vdd - corner.vdd / 2) / self.role.rload_ohm
+
+    def bias_point(self, devices, corner, exact):
+        """Node voltages at a corner: planned fractions during the search, solved for the winner."""
+        vdd = corner.vdd
+        vx = self.role.vload_v / self.typical.vdd * vdd
+        planned = planned_bias(vdd)
+        pair, driver = devices["pair"], devices["driver"]
+
+        # the search solves the bias on a 50 mV grid at the planned densities, so that the
+        # lookups repeat between candidates
+        def snap(value):
+            return value if exact else round(value / 0.05) * 0.05
+
+        pair_density = pair.density if exact or not pair.planned else pair.planned
+        driver_density = self.driver_density(devices, corner) if exact or not driver.planned else driver.planned
+        tail = planned["pair"][1]
+        for _ in range(4 if exact else 2):
+            vgs1 = self.figures("nmos", pair.length, pair_density, corner, snap(planned["pair"][0]), snap(tail))["vgs"]
+            tail = max(vx - vgs1, 0.0)
+        vsg5 = self.figures("pmos", driver.length, driver_density, corner, snap(vdd / 2), 0.0)["vgs"]
+        d1 = vdd - abs(vsg5)
+        bias = dict(planned)
+        bias.update({"pair": (snap(d1 - tail), snap(tail)), "tail": (snap(tail), 0.0), "load": (snap(abs(vsg5)), 0.0),
+                     "driver": (snap(vdd / 2), 0.0), "sink": (snap(vdd / 2), 0.0)})
+        return vx, bias
+
+    def mirror_ratio(self, devices, corner, vds):
+        """Current of a mirror output at its drain voltage over the diode's, from the same table."""
+        bias = devices["bias"]
+        table = self.tables["nmos", corner.process]
+        gate = bias_vgs = self.figures("nmos", bias.length, bias.density, corner, 0.4 * corner.vdd, 0.0)["vgs"]
+        for _ in range(3):
+            gate = self.figures("nmos", bias.length, bias.density, corner, bias_vgs, 0.0)["vgs"]
+            bias_vgs = gate
+        limit = float(max(table.axes["VDS"]))
+        diode = float(table.look_up("ID", L=bias.length, VGS=gate, VDS=min(gate, limit), VSB=0.0))
+        output = float(table.look_up("ID", L=bias.length, VGS=gate, VDS=float(np.clip(vds, 0.0, limit)), VSB=0.0))
+        return output / diode
+
+    def driver_density(self, devices, corner):
+        current = devices["sink"].current - self.load_current(corner)
+        return current / devices["driver"].total_width
+
+    def evaluate(self, devices, corner, exact=False):
+        """Small-signal figures at one corner, without the compensation."""
+        vx, bias = self.bias_point(devices, corner, exact)
+        sink, driver = devices["sink"], devices["driver"]
+        tail_current, sink_current = devices["tail"].current, sink.current
+        if exact:
+            tail_current *= self.mirror_ratio(devices, corner, bias["tail"][0])
+            sink_current *= self.mirror_ratio(devices, corner, bias["sink"][0])
+        pair_current = tail_current / 2
+        driver_current = sink_current - self.load_current(corner)
+        if driver_current <= 0:
+            raise SizerError(f"{self.role.key}.load_ohm", "the load takes more than the sink current")
+
+        # the search looks devices up at their planned densities, so that rounding the
+        # finger counts does not multiply the table lookups
+        def look(name, density=None):
+            device = devices[name]
+            vds, vsb = bias[name]
+            if not exact and device.planned:
+                density = device.planned
+            return self.figures(device.polarity, device.length, density or device.density, corner, vds, vsb)
+
+        pair, load, drv, snk, tail = look("pair"), look("load"), look("driver", driver_current / driver.total_width), \
+            look("sink"), look("tail")
+        gm1 = pair["gm_id"] * pair_current
+        gm3 = load["gm_id"] * pair_current
+        gm5 = drv["gm_id"] * driver_current
+        rsense = resistor_ohm(SENSE[self.kit.name], self.kit)
+        gload = 1 / self.role.rload_ohm + 1 / rsense
+        a1 = gm1 / ((pair["gds_id"] + load["gds_id"]) * pair_current)
+        own = drv["gds_id"] * driver_current + snk["gds_id"] * sink_current
+        a2 = gm5 / (own + gload)
+        a2_unloaded = gm5 / (own + 1 / rsense)
+        c1 = ((drv["cgg_w"] - drv["cgd_w"]) * driver.total_width + pair["cdb_w"] * devices["pair"].total_width
+              + load["cdb_w"] * devices["load"].total_width + self.kit.wiring["d1"])
+        cl = (self.role.cload_f + self.role.cwire_f + drv["cdb_w"] * driver.total_width
+              + snk["cdb_w"] * sink.total_width + self.kit.wiring["out"])
+
+        # headroom: tail, input pair, load and driver each keep 2/(gm/ID) plus a margin
+        vtail = vx - pair["vgs"]
+        d1 = corner.vdd - abs(drv["vgs"])
+        window = min(vtail - 2 / tail["gm_id"], d1 - vtail - 2 / pair["gm_id"],
+                     abs(drv["vgs"]) - 2 / load["gm_id"], corner.vdd / 2 - 2 / drv["gm_id"]) - WINDOW_MARGIN_V
+        cm_pair = look("cm_pair")
+        devices_out = {"pair": pair, "load": load, "driver": drv, "sink": snk, "cm_pair": cm_pair,
+                       "c1_f": c1, "cout_f": cl - self.role.cload_f - self.role.cwire_f}
+        return {"devices": devices_out, "g1": (pair["gds_id"] + load["gds_id"]) * pair_current,
+                "g2": drv["gds_id"] * driver_current + snk["gds_id"] * sink_current + gload,
+                "rin": INPUT_NETWORK_OHM, "cin": pair["cgg_w"] * devices["pair"].total_width,
+                "gm1": gm1, "gm3": gm3, "gm5": gm5, "a1": a1, "a2": a2, "gain_db": 20 * math.log10(a1 * a2),
+                "gain_unloaded_db": 20 * math.log10(a1 * a2_unloaded),
+                "c1": c1, "cl": cl, "cz": self.kit.wiring["z"], "cgd": drv["cgd_w"] * driver.total_width,
+                "window_v": window, "vx": vx, "vtail": vtail, "d1": d1,
+                "noise_ohm": 2 * GAMMA / gm1 * (1 + gm3 / gm1)}
+
+    @staticmethod
+    def response(point, cc, rz):
+        """Unity-gain frequency and phase margin of the three-node small-signal model.
+
+        The first-stage output, the node between the nulling resistor and Cc, and the output
+        each have their conductance and capacitance, and the bench's input network adds a pole
+        with the pair's gate capacitance. We solve the node equations at each frequency, which
+        keeps the weak-second-stage case that the pole-splitting formulas get wrong.
+        """
+        frequency = np.geomspace(1e5, 1e10, 201)
+        s = 2j * np.pi * frequency
+        gz = 1 / rz
+        matrix = np.zeros((frequency.size, 3, 3), dtype=complex)
+        bridge = s * point.get("cgd", 0.0)
+        matrix[:, 0, 0] = point["g1"] + s * point["c1"] + gz + bridge
+        matrix[:, 0, 1] = -gz
+        matrix[:, 0, 2] = -bridge
+        matrix[:, 1, 0] = -gz
+        matrix[:, 1, 1] = gz + s * (point.get("cz", 0.0) + cc)
+        matrix[:, 1, 2] = -s * cc
+        matrix[:, 2, 0] = point["gm5"] - bridge
+        matrix[:, 2, 1] = -s * cc
+        matrix[:, 2, 2] = point["g2"] + s * (point["cl"] + cc) + bridge
+        drive = np.zeros((frequency.size, 3), dtype=complex)
+        drive[:, 0] = -point["gm1"]
+        gain = np.linalg.solve(matrix, drive[..., None])[:, 2, 0]
+        gain = gain / (1 + s * point["rin"] * point["cin"])
+        magnitude = np.abs(gain)
+        above = np.nonzero(magnitude < 1)[0]
+        if magnitude[0] < 1 or above.size == 0:
+            return 0.0, -180.0
+        index = above[0]
+        x0, x1 = np.log(frequency[index - 1]), np.log(frequency[index])
+        y0, y1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
+        ugf = float(np.exp(x0 - y0 * (x1 - x0) / (y1 - y0)))
+        phase = np.degrees(np.unwrap(np.angle(gain)))
+        return ugf, float(180 + np.interp(np.log(ugf), np.log(frequency), phase))
+
+    def compensate(self, points, goal):
+        """Cc for the goal at the slowest corner, and the nulling resistor on the second pole at tt."""
+        typical = points[self.typical.name]
+        cc = typical["gm1"] / (2 * math.pi * goal)
+        for _ in range(3):
+            rz = (1 + (typical["cl"] + typical["c1"]) / cc) / typical["gm5"]
+            worst = min(self.response(point, cc, rz)[0] for point in points.values())
+            if worst <= 0:
+                return cc, rz
+            cc *= worst / goal
+        rz = (1 + (typical["cl"] + typical["c1"]) / cc) / typical["gm5"]
+        return cc, rz
+
+    def area(self, devices, cc, rz):
+        mos = sum(d.fingers * (d.width + 0.6) * (d.length + 0.8) for d in devices.values())
+        side = capacitor_side(cc, self.kit)
+        zero_length = resistor_for(rz, self.kit)
+        resistors = 2 * (self.kit.resistor_width + 1.0) * zero_length \
+            + 2 * SENSE[self.kit.name]["segments"] * (SENSE[self.kit.name]["w"] + 1.0) * SENSE[self.kit.name]["l"]
+        return mos + 2 * (side + 2.0) ** 2 + resistors
+
+    def choices(self):
+        lengths = self.kit.choices
+        for axis in ("pair", "driver", "long"):
+            for length in lengths[axis]:
+                if not np.any(np.isclose(self.tables["nmos", "tt"].axes["L"], length)):
+                    raise SizerError(f"choices.{axis}", f"{length} um is not a length of the tables")
+        for values in itertools.product(PAIR_GM_ID, lengths["pair"], LOAD_GM_ID, lengths["long"], lengths["driver_gm_id"],
+                                        lengths["driver"], lengths["long"], TAIL_FINGERS):
+            yield dict(zip(("pair_gm_id", "pair_l", "load_gm_id", "load_l", "driver_gm_id", "driver_l",
+                            "mirror_l", "tail_fingers"), values))
+
+    def current(self, devices):
+        return (devices["bias"].current + devices["tail"].current + 2 * devices["sink"].current
+                + devices["cm_tail"].current)
+
+    def search(self):
+        """Least-area candidate at the highest reachable unity-gain goal within the current budget.
+
+        The gain goals, each at every corner and at tt: the specification's row with a margin,
+        the row alone, the loop's own need from the requirements with the row at tt, and the
+        need alone. The first that any candidate meets is kept.
+        """
+        role = self.role
+        margin = role.gain_db + GAIN_MARGIN_DB
+        goals = [(margin, margin), (role.gain_db, role.gain_db), (role.needed_gain_db, role.gain_db),
+                 (role.needed_gain_db, role.needed_gain_db)]
+        evaluated = []
+        reached_gain = reached_unloaded = -math.inf
+        for choice in self.choices():
+            devices = self.devices(choice)
+            if self.current(devices) > role.budget_a * (1 + 1e-9):
+                continue
+            points = {corner.name: self.evaluate(devices, corner) for corner in self.corners}
+            gain = min(point["gain_db"] for point in points.values())
+            reached_gain = max(reached_gain, gain)
+            reached_unloaded = max(reached_unloaded, min(point["gain_unloaded_db"] for point in points.values()))
+            if min(point["window_v"] for point in points.values()) < 0:
+                continue
+            if points[self.typical.name]["noise_ohm"] > role.noise_ohm:
+                continue
+            evaluated.append((gain, choice, devices, points))
+
+        for goal in goals:
+            static = [(choice, devices, points) for gain, choice, devices, points in evaluated
+                      if gain >= goal[0] and points[self.typical.name]["gain_db"] >= goal[1]]
+            best = self.compensated(static, goal) if static else None
+            if best is not None:
+                return best
+        if not any(gain >= role.needed_gain_db for gain, *_ in evaluated):
+            if reached_unloaded >= role.needed_gain_db:
+                raise SizerError(f"{role.key}.load_ohm",
+                                 f"{role.rload_ohm:g} Ohm leaves at most {reached_gain:.1f} dB against the "
+                                 f"{role.needed_gain_db:.1f} dB needed; without it {reached_unloaded:.1f} dB")
+            raise SizerError(f"{role.key}.dc_gain_db_min",
+                             f"no candidate within {role.budget_a * 1e6:.0f} uA reaches {role.needed_gain_db:.1f} dB "
+                             f"with headroom at every corner (best gain {reached_gain:.1f} dB)")
+        raise SizerError(f"{role.key}.gbw_hz_min",
+                         f"no candidate reaches {ROW_UGF_HZ * UGF_MARGIN / 1e6:.1f} MHz with {PM_TARGET_DEG:.0f} deg "
+                         "at every corner")
+
+    def compensated(self, static, gain_goal):
+        """The least-area candidate at the highest unity-gain goal that any of them reaches, or None."""
+        floor = ROW_UGF_HZ * UGF_MARGIN
+        goal = max(self.role.gbw_hz * UGF_MARGIN, floor)
+        while goal >= floor:
+            passing = []
+            for choice, devices, points in static:
+                cc, rz = self.compensate(points, goal)
+                responses = [self.response(point, cc, rz) for point in points.values()]
+                spread = [self.response(point, cc * cap, rz * res) for point in points.values()
+                          for res, cap in self.kit.spread]
+                if (min(ugf for ugf, _ in responses) < goal * 0.999 or min(pm for _, pm in responses) < PM_TARGET_DEG
+                        or min(pm for _, pm in spread) < CROSSING_PM_TARGET_DEG):
+                    continue
+                passing.append(Candidate(devices, cc, rz, {"choice": choice}, self.area(devices, cc, rz)))
+
+            # the search's figures are approximate, so the winner is the smallest candidate
+            # whose exact figures still meet every target
+            for candidate in in_area_order(passing):
+                rows = self.predict(candidate)
+                if (min(row["gain_db"] for row in rows.values()) >= gain_goal[0]
+                        and rows[self.typical.name]["gain_db"] >= gain_goal[1]
+                        and min(row["ugf_mhz"] for row in rows.values()) * 1e6 >= goal * 0.999
+                        and min(row["pm_deg"] for row in rows.values()) >= PM_TARGET_DEG):
+                    spread = self.crossings(candidate)
+                    if spread["pm_deg"] < CROSSING_PM_TARGET_DEG or spread["ugf_mhz"] * 1e6 < floor:
+                        continue
+                    candidate.figures["goal_hz"] = goal
+                    candidate.figures["gain_goal_db"] = gain_goal
+                    candidate.figures["corners"] = rows
+                    candidate.figures["crossings"] = spread
+                    return candidate
+            goal /= 1.05
+        return None
+
+    def reachable(self):
+        """Refuse a GBW above the output driver's transit frequency, which bounds the second pole."""
+        table = self.tables["pmos", "tt"]
+        shortest = float(min(table.axes["L"]))
+        vds = self.typical.vdd / 2
+        fastest = max(float(table.look_up("GM_CGG", GM_ID=value, L=shortest, VDS=vds, VSB=0.0))
+                      for value in self.kit.choices["driver_gm_id"]) / (2 * math.pi)
+        if self.role.gbw_hz >= fastest:
+            raise SizerError(f"{self.role.key}.gbw_hz_min",
+                             f"{self.role.gbw_hz / 1e6:.4g} MHz is above the driver's transit frequency "
+                             f"{fastest / 1e6:.4g} MHz at every gm/ID of the search")
+
+    def predict(self, candidate):
+        """Figures of the winner at every corner at its solved bias."""
+        rows = {}
+        candidate.figures["exact"] = {}
+        for corner in self.corners:
+            point = self.evaluate(candidate.devices, corner, exact=True)
+            candidate.figures["exact"][corner.name] = point["devices"]
+            ugf, pm = self.response(point, candidate.cc_f, candidate.rzero_ohm)
+            rows[corner.name] = {"gain_db": point["gain_db"], "ugf_mhz": ugf / 1e6, "pm_deg": pm,
+                                 "vx_v": point["vx"], "tail_v": point["vtail"], "d1_v": point["d1"],
+                                 "window_v": point["window_v"] + WINDOW_MARGIN_V,
+                                 "noise_kohm": point["noise_ohm"] / 1e3, "gm1_us": point["gm1"] * 1e6,
+                                 "gm5_us": point["gm5"] * 1e6}
+        return rows
+
+    def crossings(self, candidate):
+        """Least phase margin and UGF over each table's process at every supply and passive corner."""
+        supplies = sorted({corner.vdd for corner in self.corners})
+        worst = {"pm_deg": math.inf, "pm_at": "", "ugf_mhz": math.inf, "ugf_at": ""}
+        for corner in self.corners:
+            for vdd in supplies:
+                crossing = Corner(f"{corner.process}_{vdd:g}", corner.process, vdd)
+                point = self.evaluate(candidate.devices, crossing, exact=True)
+                for (res, cap), passives in zip(self.kit.spread, ("typical", "low", "high")):
+                    ugf, pm = self.response(point, candidate.cc_f * cap, candidate.rzero_ohm * res)
+                    where = f"{crossing.name}_{passives}"
+                    if pm < worst["pm_deg"]:
+                        worst.update(pm_deg=pm, pm_at=where)
+                    if ugf / 1e6 < worst["ugf_mhz"]:
+                        worst.update(ugf_mhz=ugf / 1e6, ugf_at=where)
+        return worst
+
+    def size(self):
+        self.reachable()
+        best = self.search()
+        best.figures["current_ua"] = self.current(best.devices) * 1e6
+        best.figures["sink_ua"] = best.devices["sink"].current * 1e6
+        best.figures["vocm_v"] = self.typical.vdd / 2
+        return best
+
+
+def in_area_order(candidates):
+    """Candidates from the least area up, equals in their given order."""
+    return sorted(candidates, key=lambda candidate: candidate.area_um2)
+
+
+def sizing_text(candidate, role, kit, source):
+    kit_data = KITS[kit]
+    names = {"nmos": "nfet", "pmos": "pfet"}
+    lines = [f"# generated by loopsizer.sizer from {source} and the gm/ID tables; rerun it, do not edit",
+             f'kit = "{kit}"', f'cell = "{role.cell}"', "",
+             "# Widths and lengths in um. A transistor is m parallel fingers of width w."]
+    order = ("bias", "pair", "tail", "load", "driver", "sink", "cm_pair", "cm_tail", "cm_load")
+    for name in order:
+        device = candidate.devices[name]
+        lines += [f"[{name}]", f'device = "{names[device.polarity]}"', f"w = {device.width:g}",
+                  f"l = {device.length:g}", f"m = {device.fingers}", ""]
+    if role.startup:
+        lines += ["[startup]", 'device = "nfet"', f"w = {max(kit_data.min_w, 0.42):g}", "l = 4", "m = 1", ""]
+    lines += ["# Resistors: strips of width w and length l, segments in series",
+              "[zero]", f'device = "{kit_data.resistor}"', f"w = {kit_data.resistor_width:g}",
+              f"l = {resistor_for(candidate.rzero_ohm, kit_data):g}", "segments = 1", "",
+              "[sense]", f'device = "{kit_data.resistor}"', f"w = {SENSE[kit]['w']:g}", f"l = {SENSE[kit]['l']:g}",
+              f"segments = {SENSE[kit]['segments']}", "",
+              "# Capacitors: one plate of w by l", "[miller]", f'device = "{kit_data.capacitor}"',
+              f"w = {capacitor_side(candidate.cc_f, kit_data):g}", f"l = {capacitor_side(candidate.cc_f, kit_data):g}"]
+    return "\n".join(lines) + "\n"
+
+
+def design_text(candidate, role, kit, source):
+    """The design point at tt for loopsizer.opamp.hand, with the predicted figures at every corner."""
+    tt = candidate.figures["exact"]["tt"]
+    data = KITS[kit]
+    lines = [f"# generated by loopsizer.sizer from {source} and the gm/ID tables; rerun it, do not edit",
+             f"ibias_a = {IBIAS:g}", "",
+             "[gm_id]", f"pair = {tt['pair']['gm_id']:.4g}", f"driver = {tt['driver']['gm_id']:.4g}",
+             f"cm_pair = {tt['cm_pair']['gm_id']:.4g}", "",
+             "[gds_id]", f"pair = {tt['pair']['gds_id']:.4g}", f"load = {tt['load']['gds_id']:.4g}",
+             f"driver = {tt['driver']['gds_id']:.4g}", f"sink = {tt['sink']['gds_id']:.4g}", "",
+             "[load]", f"rnext_ohm = {role.rload_ohm:g}", f"vnext_v = {role.vload_v:.4g}",
+             f"vocm_v = {candidate.figures['vocm_v']:.4g}", f"cint_f = {role.cload_f:.4g}", f"cwire_f = {role.cwire_f:.4g}",
+             f"c1_f = {tt['c1_f']:.4g}", f"cout_f = {tt['cout_f']:.4g}", "",
+             "[kit]", f"mim_f_per_um2 = {data.cap_f_per_um2:g}", f"mim_dw_um = {data.cap_dw_um:g}",
+             f"res_high_po_ohm_sq = {data.sheet_ohm:g}", f"res_high_po_dl_um = {data.end_um:g}",
+             f"res_high_po_head_ohm_um = {data.head_ohm_um:g}", "",
+             "[search]"]
+    for key, value in candidate.figures["choice"].items():
+        lines.append(f"{key} = {value:g}")
+    lines += [f"goal_mhz = {candidate.figures['goal_hz'] / 1e6:.4g}",
+              f"required_gbw_mhz = {role.gbw_hz / 1e6:.4g}", f"required_gain_db = {role.needed_gain_db:.4g}",
+              f"row_gain_db = {role.gain_db:.4g}", f"gain_goal_db = {candidate.figures['gain_goal_db'][0]:.4g}",
+              f"gain_goal_tt_db = {candidate.figures['gain_goal_db'][1]:.4g}",
+              f"sink_ua = {candidate.figures['sink_ua']:.4g}", f"required_sink_ua = {role.sink_a * 1e6:.4g}",
+              f"current_ua = {candidate.figures['current_ua']:.4g}", f"budget_ua = {role.budget_a * 1e6:.4g}",
+              f"cc_pf = {candidate.cc_f * 1e12:.4g}", f"rzero_kohm = {candidate.rzero_ohm / 1e3:.4g}",
+              f"area_um2 = {candidate.area_um2:.1f}", "",
+              "[currents]"]
+    for name in ("bias", "tail", "sink", "cm_tail"):
+        lines.append(f"{name}_ua = {candidate.devices[name].current * 1e6:.4g}")
+    for corner, row in candidate.figures["corners"].items():
+        lines += ["", f"[predicted.{corner}]"] + [f"{key} = {value:.4g}" for key, value in row.items()]
+    spread = candidate.figures["crossings"]
+    lines += ["", "# worst over each table's process at every supply and passive corner",
+              "[predicted.crossings]", f"pm_deg = {spread['pm_deg']:.4g}", f'pm_at = "{spread["pm_at"]}"',
+              f"ugf_mhz = {spread['ugf_mhz']:.4g}", f'ugf_at = "{spread["ugf_at"]}"']
+    return "\n".join(lines) + "\n"
+
+
+def size_spec(spec_path, needs, tables_folder="build/gmid", source=None):
+    """Size every op-amp role of a specification from its requirements; returns {cell: (sizing, design)}."""
+    spec = render.read_toml(spec_path, SizerError)
+    kit, vdd = spec.get("kit"), spec.get("vdd")
+    if kit not in KITS:
+        raise SizerError("kit", f"no passives known for kit {kit!r}")
+    render.number("vdd", vdd, float, SizerError)
+    stem = Path(spec_path).stem
+    source = source or f"build/{stem}/requirements.json"
+    limits = Path("signoff") / f"{stem}.limits.toml"
+    try:
+        corners = [Corner(name, process, supply)
+                   for name, process, supply in requirements.read_corner_processes(limits)]
+    except requirements.RequirementError as error:
+        raise SizerError(error.key, error.problem) from None
+
+    roles = [role for role in read_roles(needs, corners, vdd) if role.name == "integrator" or role.cell in spec]
+    tables = table_set(kit, tables_folder)
+    texts = {}
+    for role in roles:
+        best = Sizer(kit, corners, tables, role).size()
+        texts[role.cell] = (sizing_text(best, role, kit, source), design_text(best, role, kit, source))
+    return texts
+
+
+def write(texts, folder):
+    """Write every sizing and design file, after all were made."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, (sizing, design) in texts.items():
+        (folder / f"{cell}.toml").write_text(sizing)
+        (folder / f"{cell}_design.toml").write_text(design)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="loopsizer-sizer", description=__doc__.splitlines()[0])
+    parser.add_argument("spec")
+    parser.add_argument("--out", required=True, help="folder of the sizing files")
+    parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--requirements", help="default: build/<spec>/requirements.json")
+    arguments = parser.parse_args(argv)
+    stem = Path(arguments.spec).stem
+    path = Path(arguments.requirements or Path("build") / stem / "requirements.json")
+    try:
+        needs = read_requirements(path)
+        write(size_spec(arguments.spec, needs, arguments.tables, path.as_posix()), arguments.out)
+    except SizerError as error:
+        print(f"loopsizer-sizer: {error}", file=sys.stderr)
+        return 1
+    print(f"loopsizer-sizer: sizing files in {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

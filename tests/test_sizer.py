@@ -1,0 +1,242 @@
+"""The op-amp sizer's parts: requirements, passives, the small-signal model and the pick."""
+
+import json
+import math
+from pathlib import Path
+
+import pytest
+
+from loopsizer import sizer
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build/gmid"
+CORNERS = [sizer.Corner("tt", "tt", 1.8), sizer.Corner("ss_cold", "ss", 1.62), sizer.Corner("ff_hot", "ff", 1.98)]
+
+
+def requirements(**changes):
+    data = {
+        "integrator1.dc_gain_db_min": 45.8, "integrator1.gbw_hz_min": 174.5e6,
+        "integrator1.load_ohm": 50e3, "integrator1.load_f": 0.5e-12, "integrator1.wire_f": 0.2e-12,
+        "summer.dc_gain_db_min": 50.0, "summer.gbw_hz_min": 71.3e6, "summer.load_ohm": 50e3,
+        "summer.load_f": 0.05e-12,
+    }
+    for corner, sink in (("tt", 38.9), ("ss_cold", 35.0), ("ff_hot", 42.8)):
+        data[f"integrator1.{corner}.sink_ua_peak"] = sink
+        data[f"integrator1.{corner}.sink_ua_peak_overload"] = sink + 3.5
+        data[f"integrator1.{corner}.source_ua_peak"] = sink - 7
+    data.update(changes)
+    return {key: value for key, value in data.items() if value is not None}
+
+
+def tables():
+    if not (TABLES / "sky130_nmos_tt.pkl").is_file():
+        pytest.fail("build/gmid holds no tables; make gmid builds them")
+    return sizer.table_set("sky130", TABLES)
+
+
+# requirements
+
+def test_roles_take_the_worst_corner_and_the_margin():
+    integrator, summer = sizer.read_roles(requirements(), CORNERS, 1.8)
+    assert integrator.sink_a == pytest.approx(sizer.SINK_MARGIN * 42.8e-6)
+    assert integrator.gain_db == sizer.ROW_GAIN_DB
+    assert summer.sink_a == pytest.approx(sizer.SINK_MARGIN * sizer.VX_FRACTION * 1.8 / 50e3)
+    assert summer.startup and not integrator.startup
+
+
+def test_overload_peak_wins_when_it_exceeds_the_margin():
+    data = requirements(**{"integrator1.ff_hot.sink_ua_peak_overload": 60.0})
+    integrator, _ = sizer.read_roles(data, CORNERS, 1.8)
+    assert integrator.sink_a == pytest.approx(60e-6)
+
+
+@pytest.mark.parametrize("key", ["integrator1.gbw_hz_min", "integrator1.ss_cold.sink_ua_peak",
+                                 "integrator1.load_ohm", "summer.gbw_hz_min"])
+def test_missing_requirement_names_its_key(key):
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.read_roles(requirements(**{key: None}), CORNERS, 1.8)
+    assert caught.value.key == key
+
+
+@pytest.mark.parametrize("value", [0, -1.0, "fast", True, math.inf])
+def test_garbled_requirement_names_its_key(value):
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.read_roles(requirements(**{"summer.load_ohm": value}), CORNERS, 1.8)
+    assert caught.value.key == "summer.load_ohm"
+
+
+def test_requirements_file_missing_or_garbled(tmp_path):
+    with pytest.raises(sizer.SizerError, match="no such file"):
+        sizer.read_requirements(tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"integrator1.gbw_hz_min": ')
+    with pytest.raises(sizer.SizerError, match="not readable JSON"):
+        sizer.read_requirements(garbled)
+    listed = tmp_path / "list.json"
+    listed.write_text("[1, 2]")
+    with pytest.raises(sizer.SizerError, match="not a JSON object"):
+        sizer.read_requirements(listed)
+
+
+# passives
+
+def test_resistor_length_gives_the_resistance_back():
+    kit = sizer.KITS["sky130"]
+    for ohms in (3e3, 9.8e3, 40e3):
+        entry = {"w": kit.resistor_width, "l": sizer.resistor_for(ohms, kit), "segments": 1}
+        assert sizer.resistor_ohm(entry, kit) == pytest.approx(ohms, rel=0.002)
+
+
+def test_resistor_against_the_sheet_formula():
+    # 0.69 um by 14.5 um: 325 * 14.747 / 0.69 + 345.8 / 0.69 = 7447 Ohm
+    kit = sizer.KITS["sky130"]
+    assert sizer.resistor_ohm({"w": 0.69, "l": 14.5, "segments": 1}, kit) == pytest.approx(7447, rel=1e-3)
+
+
+def test_capacitor_side_gives_the_capacitance_back():
+    kit = sizer.KITS["sky130"]
+    for farads in (0.1e-12, 0.21e-12, 0.64e-12):
+        assert sizer.capacitor_f(sizer.capacitor_side(farads, kit), kit) == pytest.approx(farads, rel=0.002)
+    # 0.64 pF at 2 fF/um2 is 320 um2, a square of 17.89 um with the 0.15 um side increment
+    assert sizer.capacitor_side(0.64e-12, kit) == pytest.approx(17.89 - 0.15, abs=0.01)
+
+
+# small-signal model against hand calculations
+
+def point(gm5, cl, rz_factor=1.0):
+    return {"gm1": 100e-6, "gm5": gm5, "g1": 1e-8, "g2": 1e-7, "c1": 1e-17, "cl": cl,
+            "rin": 0.0, "cin": 0.0, "rz": rz_factor / gm5}
+
+
+def test_one_pole_crossover_is_gm1_over_cc():
+    # second pole far away: UGF = gm1 / (2 pi Cc) = 15.92 MHz, phase margin 90 degrees
+    values = point(10e-3, 10e-15)
+    ugf, pm = sizer.Sizer.response(values, 1e-12, values["rz"])
+    assert ugf == pytest.approx(100e-6 / (2 * math.pi * 1e-12), rel=0.01)
+    assert pm == pytest.approx(90, abs=1.5)
+
+
+def test_second_pole_at_the_gbw_gives_52_degrees():
+    # p2 = gm5 / (2 pi CL) = GBW: |A| = 1 where x^2 (1 + x^2) = 1, x = 0.786, and PM = 90 - atan(0.786)
+    gbw = 100e-6 / (2 * math.pi * 1e-12)
+    cl = 1e-12
+    gm5 = 2 * math.pi * gbw * cl
+    values = point(gm5, cl)
+    ugf, pm = sizer.Sizer.response(values, 1e-12, values["rz"])
+    assert ugf == pytest.approx(0.786 * gbw, rel=0.02)
+    assert pm == pytest.approx(90 - math.degrees(math.atan(0.786)), abs=1.0)
+
+
+def test_nulling_resistor_above_one_over_gm5_adds_phase():
+    values = point(0.5e-3, 1e-12)
+    _, plain = sizer.Sizer.response(values, 0.3e-12, 1 / 0.5e-3)
+    _, nulled = sizer.Sizer.response(values, 0.3e-12, 2.5 / 0.5e-3)
+    assert nulled > plain + 10
+
+
+def test_no_crossover_is_reported_as_none():
+    values = point(10e-3, 10e-15)
+    values["gm1"] = 1e-12
+    assert sizer.Sizer.response(values, 1e-12, values["rz"]) == (0.0, -180.0)
+
+
+# the pick
+
+def candidate(area):
+    return sizer.Candidate({}, 1e-12, 1e3, {}, area)
+
+
+def test_area_order_in_both_orders():
+    small, large = candidate(500.0), candidate(900.0)
+    assert sizer.in_area_order([small, large]) == [small, large]
+    assert sizer.in_area_order([large, small]) == [small, large]
+    assert sizer.in_area_order([]) == []
+
+
+def test_area_order_keeps_equals_in_their_order():
+    first, second = candidate(700.0), candidate(700.0)
+    ordered = sizer.in_area_order([first, second])
+    assert ordered[0] is first and ordered[1] is second
+
+
+# requirements the kit or the load can't meet
+
+@pytest.fixture
+def narrow(monkeypatch):
+    """One choice per device, so that a search costs a second."""
+    monkeypatch.setattr(sizer, "PAIR_GM_ID", (16.0,))
+    monkeypatch.setattr(sizer, "LOAD_GM_ID", (8.0,))
+    monkeypatch.setitem(sizer.SKY130_CHOICES, "driver_gm_id", (12.0,))
+    monkeypatch.setattr(sizer, "TAIL_FINGERS", (8,))
+
+
+def role(data):
+    return sizer.read_roles(data, CORNERS, 1.8)[0]
+
+
+def test_gbw_above_the_kit_names_its_key():
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.Sizer("sky130", CORNERS, tables(), role(requirements(**{"integrator1.gbw_hz_min": 1e12}))).reachable()
+    assert caught.value.key == "integrator1.gbw_hz_min"
+    assert "transit frequency" in str(caught.value)
+
+
+def test_load_that_leaves_no_gain_names_its_key(narrow):
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.Sizer("sky130", CORNERS, tables(), role(requirements(**{"integrator1.load_ohm": 300.0}))).size()
+    assert caught.value.key == "integrator1.load_ohm"
+
+
+def test_gain_out_of_reach_without_the_load_names_the_gain(narrow):
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.Sizer("sky130", CORNERS, tables(), role(requirements(**{"integrator1.dc_gain_db_min": 95.0}))).size()
+    assert caught.value.key == "integrator1.dc_gain_db_min"
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.Sizer("nokit", CORNERS, {}, role(requirements()))
+    assert caught.value.key == "kit"
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.table_set("sky130", tmp_path)
+    assert caught.value.key == "tables"
+
+
+def test_bad_requirements_write_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    broken = tmp_path / "requirements.json"
+    data = requirements(**{"integrator1.load_ohm": None})
+    broken.write_text(json.dumps(data))
+    out = tmp_path / "sizing"
+    assert sizer.main(["specs/ctdsm_sky130.toml", "--out", str(out), "--requirements", str(broken)]) == 1
+    assert not out.exists()
+
+
+def test_committed_sizing_names_its_generator():
+    for name in ("opamp.toml", "opamp_design.toml", "summer.toml", "summer_design.toml"):
+        first = (ROOT / "sizing/sky130" / name).read_text().splitlines()[0]
+        assert first.startswith("# generated by loopsizer.sizer"), name
+
+
+
+# the input window at ss_cold
+
+def window_at(monkeypatch, fraction):
+    monkeypatch.setattr(sizer, "VX_FRACTION", fraction)
+    sized = sizer.Sizer("sky130", CORNERS, tables(), role(requirements()))
+    choice = {"pair_gm_id": 20.0, "pair_l": 0.38, "load_gm_id": 8.0, "load_l": 0.98, "driver_gm_id": 12.0,
+              "driver_l": 0.38, "mirror_l": 0.98, "tail_fingers": 8}
+    return sized.evaluate(sized.devices(choice), CORNERS[1], exact=True)["window_v"]
+
+
+def test_window_holds_at_the_bench_vx(monkeypatch):
+    assert window_at(monkeypatch, 0.6) > 0
+
+
+@pytest.mark.parametrize("fraction", [0.45, 0.8])
+def test_window_closes_below_and_above(monkeypatch, fraction):
+    # 0.73 V leaves the tail without its saturation voltage, 1.30 V puts the pair in triode
+    assert window_at(monkeypatch, fraction) < 0

@@ -1,0 +1,108 @@
+"""The sizer's predicted gain and unity-gain frequency against ngspice .ac of the sized netlists."""
+
+import tomllib
+from pathlib import Path
+
+import pytest
+import test_sg13g2
+
+from loopsizer import opamp, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+TOLERANCE = 0.2
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# every op-amp of the SKY130 bench, in the order it prints them
+SKY130 = ("opamp", "summer")
+CURRENT_TOLERANCE = 0.1
+BUILT = ROOT / "build/ctdsm_sky130/netlist"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def predicted(kit, cell, corner):
+    design = tomllib.loads((ROOT / f"sizing/{kit}/{cell}_design.toml").read_text())
+    return design["predicted"][corner]
+
+
+def check(expected, simulated):
+    """Gain as a ratio and UGF, each within the tolerance; the misses as text."""
+    misses = []
+    if not opamp.agree(10 ** (expected["gain_db"] / 20), 10 ** (simulated["gain_db"] / 20), TOLERANCE):
+        misses.append(f"gain {simulated['gain_db']:.2f} dB against {expected['gain_db']:.2f} dB")
+    if not opamp.agree(expected["ugf_mhz"], simulated["ugf_mhz"], TOLERANCE):
+        misses.append(f"UGF {simulated['ugf_mhz']:.1f} MHz against {expected['ugf_mhz']:.1f} MHz")
+    return misses
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sky130_prediction_against_ac(corner):
+    netlists = [f"netlist/sky130/{cell}.spice" for cell in SKY130]
+    output, _ = spice.run("benches/opamp_ac.sp", corner, netlists)
+    simulated = opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(SKY130))
+    misses = []
+    for cell, figures in zip(SKY130, simulated):
+        misses += [f"{cell}: {miss}" for miss in check(predicted("sky130", cell, corner), figures)]
+    assert not misses, f"at {corner}: " + "; ".join(misses)
+
+
+def test_check_catches_a_factor_of_two():
+    expected = {"gain_db": 56.0, "ugf_mhz": 130.0}
+    assert check(expected, {"gain_db": 56.0, "ugf_mhz": 130.0}) == []
+    assert check(expected, {"gain_db": 56.0 + 6.02, "ugf_mhz": 130.0})
+    assert check(expected, {"gain_db": 56.0, "ugf_mhz": 65.0})
+    # just inside and just past 20 % on the UGF, in both directions
+    assert check(expected, {"gain_db": 56.0, "ugf_mhz": 130.0 * 1.19}) == []
+    assert check(expected, {"gain_db": 56.0, "ugf_mhz": 130.0 * 1.21})
+    assert check(expected, {"gain_db": 56.0, "ugf_mhz": 130.0 * 0.81}) == []
+    assert check(expected, {"gain_db": 56.0, "ugf_mhz": 130.0 * 0.79})
+
+
+def currents_deck():
+    """The opamp_ac bench with a .op that prints the tail and sink currents of each op-amp."""
+    text = (ROOT / "benches/opamp_ac.sp").read_text()
+    probes = []
+    for instance in ("xdut", "xsummer"):
+        for device, name in (("xm0", "tail"), ("xm7", "sink")):
+            probes.append(f"let {instance}_{name}_ua = @m.{instance}.{device}.msky130_fd_pr__nfet_01v8[id]*1e6")
+    control = ".control\nset num_threads=1\nop\n" + "\n".join(probes) + "\nprint " + " ".join(
+        f"{instance}_{name}_ua" for instance in ("xdut", "xsummer") for name in ("tail", "sink")) + "\n.endc\n.end\n"
+    return text[:text.index(".control")] + control
+
+
+def test_branch_currents_against_the_sizer(tmp_path):
+    deck = tmp_path / "currents.sp"
+    deck.write_text(currents_deck())
+    netlists = [BUILT / f"{cell}.spice" for cell in SKY130]
+    for netlist in netlists:
+        assert netlist.is_file(), f"{netlist} is missing; make design renders it"
+    output, _ = spice.run(deck, "tt", netlists)
+    names = [f"{instance}_{name}_ua" for instance in ("xdut", "xsummer") for name in ("tail", "sink")]
+    simulated = opamp.figures(output, names)
+    misses = []
+    for cell, instance in zip(SKY130, ("xdut", "xsummer")):
+        design = tomllib.loads((ROOT / f"sizing/sky130/{cell}_design.toml").read_text())["currents"]
+        for name in ("tail", "sink"):
+            measured = simulated[f"{instance}_{name}_ua"]
+            if not opamp.agree(design[f"{name}_ua"], measured, CURRENT_TOLERANCE):
+                misses.append(f"{cell} {name} current {measured:.2f} uA against the sizer's {design[name + '_ua']:.2f} uA")
+    assert not misses, "; ".join(misses)
+
+
+# At ss_cold the SG13G2 op-amp's UGF is 26 % above the prediction, a miss listed in signoff/pending.
+SG13G2_MISSES = {"ss_cold": "loopsizer:proof:opamp_sizing_sg13g2"}
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=SG13G2_MISSES[corner]))
+    if corner in SG13G2_MISSES else corner for corner in CORNERS])
+def test_sg13g2_prediction_against_ac(corner):
+    corners = tomllib.loads((ROOT / "signoff/ctdsm_sg13g2.limits.toml").read_text())["corner"]
+    output = test_sg13g2.run_bench(ROOT / "netlist/sg13g2/opamp.spice",
+                                   next(item for item in corners if item["name"] == corner))
+    simulated = opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], 1)[0]
+    misses = check(predicted("sg13g2", "opamp", corner), simulated)
+    assert not misses, f"at {corner}: " + "; ".join(misses)

@@ -1,8 +1,8 @@
 # loopsizer
 
-loopsizer sizes a second-order continuous-time delta-sigma modulator and its integrator op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
+loopsizer sizes a second-order continuous-time delta-sigma modulator and its op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
 
-The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), has a behavioural model of the fully differential loop with its SNDR estimate, which writes a datasheet of the loop (`build/<spec>/datasheet.md`, see `doc/behavioural.rst`), and builds the integrator op-amp on SKY130: its netlist from the sizing data, its Magic layout, and its sign-off at the specification's corners and at the worst crossings of its ranges. The other steps are listed as open items in `signoff/pending`.
+The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), has a behavioural model of the fully differential loop with its SNDR estimate, which writes the op-amps' requirements and a datasheet of the loop (`build/<spec>/datasheet.md`, see `doc/behavioural.rst`), sizes the integrator and summer op-amps from gm/ID tables of the kits' devices (`doc/opamp.rst`), and builds both op-amps on SKY130: netlists from the sizing data, Magic layouts, and their sign-off at the specification's corners and at the worst crossings of its ranges. The SG13G2 integrator op-amp is sized and simulated on its schematic. The other steps are listed as open items in `signoff/pending`.
 
 ## Commands
 
@@ -14,7 +14,16 @@ Run the unit tests, build every netlist and layout from source, and run sign-off
 
     make test
 
-`.ci/run` installs what the tests use and calls `make test`. `make test` signs off two configurations: `signoff/ctdsm_sky130.toml` at the locked corners and `signoff/opamp_crossings.toml` at the worst crossings of the specification's ranges.
+`.ci/run` installs what the tests use and calls `make test`. `make test` builds the gm/ID tables and every view, runs the unit tests and signs off four configurations: `signoff/ctdsm_sky130.toml` at the locked corners, `signoff/opamp_crossings.toml` at the worst crossings of the specification's ranges, and the project's own `signoff/summer_startup.toml` (the summer's power-up) and `signoff/integrator_step.toml` (the first integrator at the DAC edges). It then prints the SG13G2 op-amp's rows with `signoff sim` on its schematic (`make sg13g2`).
+
+Rewrite the op-amps' sizing files in `sizing/<kit>/` from the requirements and the gm/ID tables (about 2 minutes for SKY130, about 6 for SG13G2); `make design` writes the same files into `build/<spec>/sizing/`, and sign-off compares the two:
+
+    make sizing
+    make sizing SPEC=specs/ctdsm_sg13g2.toml
+
+Render the netlists and layouts from the committed sizing alone, without the behavioural runs and the sizer (the `tail_quarter_width` fault builds this way):
+
+    make views
 
 Run the op-amp bench at all 81 crossings of the ranges on the extraction, outside CI (about 3 minutes on 8 cores):
 
@@ -54,9 +63,9 @@ Python 3.11 with numpy, scipy, jinja2, matplotlib, pydsm, pygmid and pytest. pyd
 | Path | Contents |
 |---|---|
 | `specs/` | specifications; `ctdsm_sky130.toml` is the default |
-| `sizing/sky130/` | device sizes of each cell and the design point of its hand calculation |
+| `sizing/<kit>/` | device sizes of each cell, written by the sizer, with its design point and predicted figures |
 | `src/loopsizer/` | the flow, its netlist templates and checks |
-| `netlist/sky130/` | rendered netlists, committed and compared with the ones CI builds |
+| `netlist/<kit>/` | rendered netlists, committed and compared with the ones CI builds |
 | `layout/sky130/` | Magic scripts that draw each cell |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
