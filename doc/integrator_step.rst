@@ -69,17 +69,17 @@ With a one-pole op-amp of gain 100 and GBW 80 MHz in place of ``opamp`` (``tests
 Results
 -------
 
-``signoff run signoff/integrator_step.toml -j 2`` at revision 21c5b2b with uncommitted changes, on the extracted op-amp (``rc``) of ``build/ctdsm_sky130``, took 2 min 0 s on 2 cores. Each corner's run takes about 45 s at one thread, and the schematic about 12 s.
+``signoff run signoff/integrator_step.toml`` on the extracted op-amp (``rc``) of ``build/ctdsm_sky130``, with the sizer's op-amp (20 uA tail, 52.5 uA class-A sinks, Cc = 0.491 pF), took about 1.5 minutes on 8 cores. Each corner's run takes about 45 s at one thread, and the schematic about 12 s.
 
 =========  ===============  ==================  ================
 Corner     vg excursion     vg common mode      charge error
 =========  ===============  ==================  ================
-tt         359.2 mV         212.4 mV            5.91 %
-ss_cold    301.7 mV         208.8 mV            4.89 %
-ff_hot     370.7 mV         180.1 mV            6.78 %
+tt         126.0 mV         31.5 mV             2.37 %
+ss_cold    102.3 mV         19.9 mV             2.00 %
+ff_hot     156.2 mV         47.6 mV             2.99 %
 =========  ===============  ==================  ================
 
-Both rows are missed at every corner, by 14 to 18 times on the excursion and 8 to 10 times on the charge. The op-amp's class-A sink of 30 uA a side is below the 35 to 43 uA that the loop asks for at -3 dBFS. A scratch copy of the schematic netlist with the sinks (XM7, XM8) at twice and three times their width, and nothing else changed, gave 147 mV and 2.14 % and 122 mV and 2.29 % at tt, against 357 mV and 6.60 % as drawn, and the common-mode excursion fell from 231 mV to 32 mV and 21 mV. The sink is therefore the larger part of the miss. What remains with three times the sink, still about 6 times the excursion limit, was not split further. The limits stay as derived, and the op-amp must meet them.
+Both rows are still missed at every corner, by 5 to 7 times on the excursion and 3 to 5 times on the charge, and ``signoff/pending`` lists them. The hand-sized op-amp, with its class-A sink of 30 uA a side below the 35 to 43 uA that the loop asks for at -3 dBFS, gave 302 to 371 mV and 4.9 to 6.8 %, and its common mode moved by 180 to 212 mV. The sized op-amp's 52.5 uA sinks took the common-mode excursion down to 20 to 48 mV. What is left follows the op-amp's GBW of 46 to 63 MHz after extraction, against the 174.5 MHz at which the limits were derived. The limits stay as derived, and the op-amp must meet them.
 
 Running it
 ----------

@@ -87,15 +87,15 @@ The prediction includes the estimated wiring, the schematic does not. ``tests/te
 ============  ========  ============================  ============================  ============================
 Op-amp        Corner    Predicted                     Schematic                     Extracted
 ============  ========  ============================  ============================  ============================
-integrator    tt        59.4 dB, 76.6 MHz, 69.2 deg   59.4 dB, 79.8 MHz, 72.3 deg   59.3 dB, 72.0 MHz, 59.1 deg
-integrator    ss_cold   57.3 dB, 91.5 MHz, 69.1 deg   57.4 dB, 90.6 MHz, 72.4 deg   57.2 dB, 81.5 MHz, 58.5 deg
-integrator    ff_hot    58.9 dB, 61.0 MHz, 68.5 deg   59.1 dB, 65.5 MHz, 73.2 deg   59.1 dB, 59.5 MHz, 61.3 deg
-summer        tt        58.8 dB, 115 MHz, 68.2 deg    58.9 dB, 128 MHz, 82.3 deg    58.8 dB, 108 MHz, 56.4 deg
-summer        ss_cold   55.8 dB, 139 MHz, 66.7 deg    56.0 dB, 144 MHz, 81.8 deg    55.9 dB, 123 MHz, 54.8 deg
-summer        ff_hot    58.4 dB, 92 MHz, 68.6 deg     58.7 dB, 106 MHz, 83.2 deg    58.6 dB, 90 MHz, 59.3 deg
+integrator    tt        59.4 dB, 58.7 MHz, 76.7 deg   59.4 dB, 60.3 MHz, 78.7 deg   59.3 dB, 56.1 MHz, 68.7 deg
+integrator    ss_cold   57.3 dB, 69.0 MHz, 78.7 deg   57.4 dB, 67.8 MHz, 80.0 deg   57.2 dB, 63.2 MHz, 69.4 deg
+integrator    ff_hot    58.9 dB, 47.5 MHz, 74.2 deg   59.1 dB, 49.9 MHz, 78.4 deg   59.1 dB, 46.5 MHz, 69.4 deg
+summer        tt        56.3 dB, 110 MHz, 73.0 deg    56.4 dB, 120 MHz, 85.4 deg    56.3 dB, 104 MHz, 61.5 deg
+summer        ss_cold   55.3 dB, 133 MHz, 73.8 deg    55.4 dB, 137 MHz, 86.6 deg    55.3 dB, 120 MHz, 61.5 deg
+summer        ff_hot    55.3 dB, 87 MHz, 71.9 deg     55.6 dB, 98 MHz, 85.0 deg     55.6 dB, 85 MHz, 63.3 deg
 ============  ========  ============================  ============================  ============================
 
-The integrator op-amp reaches 60 to 82 MHz after extraction, short of the 174.5 MHz that the behavioural study asks with both integrators' GBW finite together. The budget of 140 uA and the 50-degree row bound it, and the gap stays listed in ``signoff/pending`` with its SNDR cost.
+The integrator op-amp reaches 46 to 63 MHz after extraction, short of the 174.5 MHz that the behavioural study asks with both integrators' GBW finite together. The budget of 140 uA and the phase margin at the crossings bound it, and the gap stays listed in ``signoff/pending``.
 
 Hand calculation
 ----------------
@@ -110,35 +110,35 @@ After extraction
 =====================  =============  ======================  =========
 Row                    Worst          Where                   Limit
 =====================  =============  ======================  =========
-loaded gain            55.86 dB       summer, ss_cold         >= 50 dB
-gain over mismatch     58.42 dB       tt, sample 6            >= 50 dB
-UGF                    59.5 MHz       integrator, ff_hot      >= 32 MHz
-phase margin           54.8 deg       summer, ss_cold         >= 50 deg
+loaded gain            55.34 dB       summer, ss_cold         >= 50 dB
+gain over mismatch     56.08 dB       tt, sample 25           >= 50 dB
+UGF                    46.5 MHz       integrator, ff_hot      >= 32 MHz
+phase margin           61.5 deg       summer, tt              >= 50 deg
 =====================  =============  ======================  =========
 
-The layouts are 3517 um² (integrator op-amp) and 2656 um² (summer), as signoff measures their bounding boxes.
+The layouts are 3545 um² (integrator op-amp) and 2637 um² (summer), as signoff measures their bounding boxes. The same run passed DRC, LVS and extraction of both cells, found the sizing files it rebuilt equal to the committed ones, and caught both planted faults.
 
 Crossings of the ranges
 -----------------------
 
-The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction of both op-amps at all 81. The bench prints each row first for the integrator op-amp and then for the summer op-amp, and ``loopsizer.crossings`` keeps the worst crossing of each row over both op-amps and for each. The sweep in the run record "Op-amp rows at every crossing of the specification's ranges" was run as ``python3 -m loopsizer.crossings --jobs 4`` on the views that ``loopsizer design`` built from the sizer's op-amps. It took 883 s on four cores while other simulations shared the machine, and gave:
+The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction of both op-amps at all 81. The bench prints each row first for the integrator op-amp and then for the summer op-amp, and ``loopsizer.crossings`` keeps the worst crossing of each row over both op-amps and for each. The sweep in the run record "Op-amp rows at every crossing of the specification's ranges" was run as ``python3 -m loopsizer.crossings --jobs 8`` on the views that ``loopsizer design`` built from the sizer's op-amps, in 567 s on eight cores:
 
 ==========  ============  ==========  ================================  =========  =======
 Op-amp      Row           Worst       Crossing                          Limit      Status
 ==========  ============  ==========  ================================  =========  =======
 integrator  loaded gain   56.95 dB    ff, 1.62 V, 125 C, low passives   >= 50 dB   met
-integrator  UGF           54.38 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
-integrator  phase margin  49.74 deg   ss, 1.98 V, -40 C, low passives   >= 50 deg  missed
-summer      loaded gain   55.57 dB    ss, 1.62 V, -40 C, low passives   >= 50 dB   met
-summer      UGF           80.39 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
-summer      phase margin  45.44 deg   ss, 1.98 V, -40 C, low passives   >= 50 deg  missed
+integrator  UGF           41.22 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
+integrator  phase margin  59.13 deg   ss, 1.98 V, 27 C, low passives    >= 50 deg  met
+summer      loaded gain   53.86 dB    ff, 1.62 V, 125 C, low passives   >= 50 dB   met
+summer      UGF           75.42 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
+summer      phase margin  51.75 deg   ss, 1.98 V, -40 C, low passives   >= 50 deg  met
 ==========  ============  ==========  ================================  =========  =======
 
-Every miss is in the phase margin and has low passives. The integrator op-amp misses at two crossings, ss and tt at 1.98 V and -40 C (49.74 and 49.90 degrees). The summer op-amp misses at all 18 crossings with low passives at -40 C or 27 C, with 45.44 to 49.37 degrees. At tt the two keep 59.1 and 56.4 degrees. Neither the op-amps nor the row's limit were changed for this record. With its bias the integrator op-amp draws 131.2 to 135.3 uA over the crossings and the summer op-amp 71.9 to 73.8 uA.
+With its bias the integrator op-amp draws 131.2 to 135.3 uA over the crossings and the summer op-amp 71.9 to 73.8 uA.
 
-The same sweep writes the limits of ``signoff/opamp_crossings.toml``. They hold tt, the worst crossing of each row for each op-amp, the crossing where the hand-sized op-amp first missed (ff, 1.98 V, -40 C, high passives) and the row limits of the locked file, six corners in all. CI runs ``signoff run`` on it beside the main configuration. With the limits of this sweep that run ended in SIGNOFF FAIL (138 s on two cores). Of the 12 phase-margin values, three miss: both op-amps at ss, 1.98 V, -40 C with low passives and the summer op-amp at ss, 1.62 V, -40 C with low passives (46.98 degrees). Gain and UGF hold at every corner, and LVS, extraction and DRC pass.
+A first sizing that held 66 degrees at the three locked corners only missed at 20 crossings, all with low passives, down to 49.74 degrees (integrator op-amp) and 45.44 degrees (summer) at ss, 1.98 V, -40 C. The sizer now holds 64 degrees in its model at each table's process at every supply and passive corner, which cost the integrator op-amp about a fifth of its UGF. The summer keeps only 1.75 degrees at its worst crossing.
 
-Earlier sweeps ran on the hand-sized op-amp, which the sizer's op-amps have replaced, and their figures no longer apply.
+The same sweep writes the limits of ``signoff/opamp_crossings.toml``. They hold tt, the worst crossing of each row for each op-amp, the crossing where the hand-sized op-amp first missed (ff, 1.98 V, -40 C, high passives) and the row limits of the locked file. CI runs ``signoff run`` on it beside the main configuration.
 
 Input common-mode window
 ------------------------
@@ -150,48 +150,48 @@ Op-amp      Corner    Lower edge   Upper edge    Vx
 ==========  ========  ===========  ============  ========
 integrator  ss_cold   0.870 V      1.091 V       0.972 V
 integrator  tt        0.826 V      1.379 V       1.080 V
-summer      ss_cold   0.870 V      1.074 V       0.972 V
-summer      tt        0.831 V      1.363 V       1.080 V
+summer      ss_cold   0.870 V      1.129 V       0.972 V
+summer      tt        0.825 V      1.422 V       1.080 V
 ==========  ========  ===========  ============  ========
 
-At ff_hot both pairs stay saturated up to the top of the sweep (1.6 V). At ss_cold Vx has 102 mV to the lower edge in both op-amps, and 119 mV (integrator) and 102 mV (summer) to the upper one. ``tests/test_opamp_sim.py`` checks that the bench's Vx at ss_cold lies inside the integrator op-amp's ss_cold window. No test checks the summer's window yet.
+At ff_hot both pairs stay saturated up to the top of the sweep (1.6 V). At ss_cold Vx has 102 mV to the lower edge in both op-amps, and 119 mV (integrator) and 157 mV (summer) to the upper one. ``tests/test_opamp_sim.py`` checks that the bench's Vx at ss_cold lies inside the integrator op-amp's ss_cold window. No test checks the summer's window yet.
 
-As a hand check at ss_cold, we take the operating point of the same bench with the input common mode held at Vx = 0.972 V. In the integrator op-amp the pair's Vgs is 0.756 V at 9.1 uA a side and the tail's Vdsat is 0.084 V, so the lower edge is 0.756 + 0.084 + 0.05 = 0.890 V. The first-stage outputs sit at 0.417 V and the pair's Vdsat is 0.053 V, so the pair keeps its 50 mV margin up to Vx = 0.417 + 0.756 - 0.053 - 0.05 = 1.070 V. The summer's pair has the same Vgs at 4.6 uA a side, a Vdsat of 0.062 V and outputs at 0.413 V, which gives 0.890 V and 1.057 V. The sweep puts every edge about 20 mV further out, because the pair's Vgs follows its source voltage through the body effect. It falls at the lower edge and rises at the upper one.
+As a hand check at ss_cold, we take the operating point of the same bench with the input common mode held at Vx = 0.972 V. In the integrator op-amp the pair's Vgs is 0.756 V at 9.1 uA a side and the tail's Vdsat is 0.084 V, so the lower edge is 0.756 + 0.084 + 0.05 = 0.890 V. The first-stage outputs sit at 0.417 V and the pair's Vdsat is 0.053 V, so the pair keeps its 50 mV margin up to Vx = 0.417 + 0.756 - 0.053 - 0.05 = 1.070 V. The hand check was not repeated for the summer's present pair. The sweep puts each integrator edge about 20 mV further out, because the pair's Vgs follows its source voltage through the body effect. It falls at the lower edge and rises at the upper one.
 
 Common-mode loop
 ----------------
 
-The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and each load mirrors it by its width over the diode's, which is 2 in the integrator op-amp and 1 in the summer op-amp. With gm9 = 98 uS (5 uA at gm/ID 19.5) each first-stage output sees 98 uS against Cc in the integrator op-amp and 49 uS in the summer. The hand calculation puts the crossover at gm9/(2 pi Cc) = 41.5 MHz for the integrator op-amp (Cc = 0.375 pF) and at gm9/(4 pi Cc) = 72.5 MHz for the summer (Cc = 0.107 pF).
+The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and each load mirrors it by its width over the diode's, which is 2 in the integrator op-amp and 1 in the summer op-amp. With gm9 = 98 uS (5 uA at gm/ID 19.5) each first-stage output sees 98 uS against Cc in the integrator op-amp and 49 uS in the summer. The hand calculation puts the crossover at gm9/(2 pi Cc) = 31.8 MHz for the integrator op-amp (Cc = 0.491 pF) and at gm9/(4 pi Cc) = 63.9 MHz for the summer (Cc = 0.122 pF).
 
-``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in the first integrator's network. ``loopsizer.opamp.break_cmfb`` moves that gate to a port of its own and renames the subcircuit to ``opamp_broken``, the name the bench instantiates. Its cell argument selects ``summer`` for the summer op-amp, which therefore runs in the integrator's network too, not in its own resistive feedback. ``tests/test_opamp_sim.py`` asks the integrator op-amp for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds its crossover at tt to the hand value within 30 %. No test runs the summer's loop yet. We ran the bench on both schematics through ``loopsizer.spice.run``:
+``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in the first integrator's network. ``loopsizer.opamp.break_cmfb`` moves that gate to a port of its own and renames the subcircuit to ``opamp_broken``, the name the bench instantiates. Its cell argument selects ``summer`` for the summer op-amp, which therefore runs in the integrator's network too, not in its own resistive feedback. ``tests/test_opamp_sim.py`` asks both op-amps for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds the integrator op-amp's crossover at tt to the hand value within 30 %. We ran the bench on both schematics through ``loopsizer.spice.run``:
 
 ==========  =========  ==========  ==========  ============
 Op-amp      Corner     Loop gain   Crossover   Phase margin
 ==========  =========  ==========  ==========  ============
-integrator  tt         75.2 dB     32.8 MHz    74.7 deg
-integrator  ss_cold    77.0 dB     36.7 MHz    74.9 deg
-integrator  ff_hot     70.9 dB     27.8 MHz    74.8 deg
-summer      tt         71.6 dB     49.3 MHz    67.1 deg
-summer      ss_cold    73.9 dB     55.8 MHz    66.6 deg
-summer      ff_hot     66.8 dB     41.1 MHz    67.9 deg
+integrator  tt         75.2 dB     25.4 MHz    77.1 deg
+integrator  ss_cold    77.0 dB     28.4 MHz    77.5 deg
+integrator  ff_hot     70.9 dB     21.6 MHz    77.0 deg
+summer      tt         72.0 dB     43.8 MHz    67.5 deg
+summer      ss_cold    74.6 dB     49.8 MHz    67.2 deg
+summer      ff_hot     66.9 dB     36.5 MHz    68.0 deg
 ==========  =========  ==========  ==========  ============
 
-Both op-amps have more than 40 dB and 60 degrees at all three corners. At tt the integrator op-amp's crossover lies 21 % below the hand value and the summer's 32 % below it, which is outside the 30 % that the test allows the integrator op-amp. We have not traced the difference. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (3.5/0.61 um, two fingers).
+Both op-amps have more than 40 dB and 60 degrees at all three corners. At tt the integrator op-amp's crossover lies 20 % below the hand value and the summer's 31 % below it, which is outside the 30 % that the test allows the integrator op-amp. We have not traced the difference. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (3.5/0.61 um, two fingers).
 
 ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires the integrator op-amp's output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. We ran it on both schematics, the summer again renamed to ``opamp``:
 
 ==========  =========  ==============  ===========  ===========
 Op-amp      Corner     Start error     Final error  Overshoot
 ==========  =========  ==============  ===========  ===========
-integrator  tt         4.0 mV          2.7 mV       9.7 %
-integrator  ss_cold    9.2 mV          4.2 mV       11.2 %
-integrator  ff_hot     3.8 mV          2.9 mV       8.0 %
-summer      tt         4.0 mV          2.7 mV       24.7 %
-summer      ss_cold    9.3 mV          4.4 mV       28.2 %
-summer      ff_hot     3.8 mV          2.8 mV       21.3 %
+integrator  tt         4.0 mV          2.7 mV       5 %
+integrator  ss_cold    9.2 mV          4.2 mV       6 %
+integrator  ff_hot     3.8 mV          2.9 mV       4 %
+summer      tt         4.2 mV          2.9 mV       22 %
+summer      ss_cold    9.4 mV          4.4 mV       25 %
+summer      ff_hot     4.2 mV          3.2 mV       19 %
 ==========  =========  ==============  ===========  ===========
 
-The integrator op-amp meets the test's bounds. The summer op-amp overshoots by more than 15 % at every corner in this network, although its loop keeps 67 degrees of margin. The overshoot is larger than a second-order loop with that margin would give in both op-amps, and we have not traced where it comes from. The start error is the offset of the output common mode from vdd/2 before the step. At ss_cold it is 9.2 mV, close to the 10 mV bound.
+The integrator op-amp meets the test's bounds. The summer op-amp overshoots by more than 15 % at every corner in this network, although its loop keeps 67 degrees of margin. The integrator's network is not the summer's, and no bench steps the summer's common mode in its own resistive network yet, so no test judges this, and ``signoff/pending`` lists it. We have not traced where the overshoot comes from. The start error is the offset of the output common mode from vdd/2 before the step. At ss_cold it is 9.2 mV, close to the 10 mV bound.
 
 Why not a folded cascode
 ------------------------

@@ -52,7 +52,7 @@ cm_pair     XM9, XM10   sg13_lv_nmos  5       1.5     2      5 uA each
 cm_tail     XM11        sg13_lv_nmos  2       1.5     4      10 uA
 cm_load     XM12, 13    sg13_lv_pmos  4.5     2.45    2      5 uA each, a fifth of the load
 zero        XRZ1, 2     rhigh         0.5     1.16    1      4.0 kOhm
-sense       XRS1, 2     rhigh         0.5     10 x 17 --     554 kOhm per side
+sense       XRS1, 2     rhigh         0.5     17      10     554 kOhm per side (10 segments)
 miller      XCC1, 2     cap_cmim      21.57   21.57   --     0.70 pF
 ==========  ==========  ============  ======  ======  =====  ======================================
 
@@ -69,13 +69,13 @@ The testbench ``benches/sg13g2/opamp_ac.sp`` makes the same measurement as the S
 
 That command runs tt only, because the rows name tt only. The other corners were run with ``--corner tt,ss_cold,ff_hot`` on the sized netlist, beside the sizer's prediction:
 
-=========  ===========================  ===========================  ======  ======  ============
-Corner     Predicted                    Schematic                    Vx (V)  Vocm    Current (uA)
-=========  ===========================  ===========================  ======  ======  ============
-tt         50.66 dB, 53.6 MHz, 73.8 deg  50.71 dB, 54.9 MHz, 73.8 deg  0.720   0.600   138.2
-ss_cold    51.32 dB, 60.2 MHz, 76.6 deg  51.38 dB, 75.8 MHz, 76.3 deg  0.648   0.540   127.8
-ff_hot     48.50 dB, 42.9 MHz, 71.5 deg  48.60 dB, 40.1 MHz, 66.1 deg  0.792   0.659   147.2
-=========  ===========================  ===========================  ======  ======  ============
+=========  ==============================  ==============================  =======  =========  ============
+Corner     Predicted                       Schematic                       Vx (V)   Vocm (V)   Current (uA)
+=========  ==============================  ==============================  =======  =========  ============
+tt         50.66 dB, 53.6 MHz, 73.8 deg    50.71 dB, 54.9 MHz, 73.8 deg    0.720    0.600      138.2
+ss_cold    51.32 dB, 60.2 MHz, 76.6 deg    51.38 dB, 75.8 MHz, 76.3 deg    0.648    0.540      127.8
+ff_hot     48.50 dB, 42.9 MHz, 71.5 deg    48.60 dB, 40.1 MHz, 66.1 deg    0.792    0.659      147.2
+=========  ==============================  ==============================  =======  =========  ============
 
 The current is the op-amp's own supply current with ibias. ``signoff sim`` exits with an error when a run gives no figure, but not when a figure misses its limit. ``tests/test_sizer_sim.py`` holds the prediction to the schematic within 20 % at every corner. At ss_cold the UGF is 26 % above the prediction, which the test keeps as an expected failure and ``signoff/pending`` lists.
 

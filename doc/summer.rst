@@ -57,21 +57,17 @@ Results
 
 The power-up bench ``benches/summer_startup.sp`` runs three cases on the summer with its network: a supply ramp from 0 V in 1 us with the inputs held at 0 V (case 0), the same with the inputs at vdd/2 (case 1), and a release from the stuck state with the supply up and the inputs at 0 V (case 2). The bias current ramps with the supply. It prints, for each case, ``startup_us`` (the time after which the output common mode and Vx stay within 10 mV of their final values), ``vx_final_v`` and ``vocm_error_mv`` (the final output common mode against vdd/2). The limits in ``signoff/summer_startup.limits.toml`` are 5 us and 400 mV. The first keeps the summer inside the 256 periods (8 us) that every record discards, and the second separates a running summer from a stuck one, whose error is vdd/2.
 
-The figures below come from the sizer's output that was current when they were run (input pair 5/0.61 um, Miller capacitors 7.17 um square, start-up pair 0.42/4 um). Power-up on the extracted summer, from ``signoff run signoff/summer_startup.toml`` (SIGNOFF PASS):
+The figures below are for the sizer's present summer (input pair 5/0.38 um, Miller capacitors 7.66 um square, start-up pair 0.42/4 um). Power-up on the extracted summer, from ``signoff run signoff/summer_startup.toml`` (SIGNOFF PASS):
 
-=======  ====  ==========  ===========  ====================
-Corner   Case  startup_us  vx_final_v   vocm_error_mv
-=======  ====  ==========  ===========  ====================
-tt       0     0.98        0.709        28.3
-tt       1     0.98        1.082        4.2
-tt       2     1.21        0.709        28.3
-ss_cold  0     1.04        0.601        117.5
-ss_cold  1     0.98        0.976        9.8
-ss_cold  2     1.67        0.601        117.5
-ff_hot   0     0.98        0.789        6.6
-ff_hot   1     0.98        1.190        3.9
-ff_hot   2     0.44        0.789        6.6
-=======  ====  ==========  ===========  ====================
+=======  ==================  ====================
+Corner   startup_us          vocm_error_mv
+=======  ==================  ====================
+tt       0.98, 1.28          25.5, 4.4, 25.5
+ss_cold  1.05, 0.98, 1.85    119.9, 9.8, 119.9
+ff_hot   0.98, 0.99, 0.44    5.4, 4.3, 5.4
+=======  ==================  ====================
+
+Each cell lists the cases in the order that signoff's values.csv gives them (cases 0, 1 and 2). At tt two cases gave the same start-up time, and values.csv lists it once.
 
 The power-up cases settle at the end of the 1 us supply ramp. Only the release from the stuck state (case 2) shows the start-up pair at work, and it takes longest at ss_cold, where the pair's current is lowest.
 

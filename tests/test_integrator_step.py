@@ -33,9 +33,10 @@ def _load(name, path):
     return module
 
 
-measure = _load("integrator_step_measure", ROOT / "benches/integrator_step.py")
-pattern = _load("integrator_step_pattern", ROOT / "benches/integrator_step_pattern.py")
+# the study loads the bench's measurement and pattern modules, so the tests take them from it
 study = _load("integrator_step_study", ROOT / "studies/integrator_step/run.py")
+measure = study.measure
+pattern = study.pattern
 
 
 def limits():
