@@ -20,7 +20,8 @@ def _folder(path):
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     (tmp_path / "sizing/sky130").mkdir(parents=True)
-    (tmp_path / "sizing/sky130/opamp.toml").write_text((ROOT / "sizing/sky130/opamp.toml").read_text())
+    for sizing in (ROOT / "sizing/sky130").glob("*.toml"):
+        (tmp_path / "sizing/sky130" / sizing.name).write_text(sizing.read_text())
     (tmp_path / "specs").mkdir()
     monkeypatch.chdir(tmp_path)
     return tmp_path

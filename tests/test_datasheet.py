@@ -14,6 +14,13 @@ def specified(project):
     (project / "specs/ctdsm_sky130.toml").write_text((ROOT / "specs/ctdsm_sky130.toml").read_text())
     (project / "signoff").mkdir()
     shutil.copy(ROOT / LIMITS, project / LIMITS)
+
+    # the design command sizes the op-amps from the project's gm/ID tables, which make gmid builds
+    tables = ROOT / "build/gmid"
+    if not (tables / "sky130_nmos_tt.pkl").is_file():
+        pytest.fail("build/gmid holds no tables; make gmid builds them")
+    (project / "build").mkdir()
+    (project / "build/gmid").symlink_to(tables)
     return project
 
 
@@ -47,7 +54,7 @@ def test_a_negative_corner_supply_stops_the_design(specified, capsys):
     (specified / LIMITS).write_text(limits)
     assert cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"]) == 1
     assert "vdd" in capsys.readouterr().err
-    assert not (specified / "build").exists()
+    assert not (specified / "build/ctdsm_sky130").exists()
 
 
 def test_a_supply_below_the_clip_levels_stops_the_design_unwritten(specified, capsys):
@@ -55,4 +62,4 @@ def test_a_supply_below_the_clip_levels_stops_the_design_unwritten(specified, ca
     (specified / LIMITS).write_text(limits)
     assert cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"]) == 1
     assert "leaves no room between the clip levels" in capsys.readouterr().err
-    assert not (specified / "build").exists()
+    assert not (specified / "build/ctdsm_sky130").exists()

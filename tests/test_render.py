@@ -7,7 +7,7 @@ import pytest
 from loopsizer import render
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZING = ROOT / "sizing/sky130/opamp.toml"
+SIZING = ROOT / "tests/cases/opamp/hand_sizing.toml"
 
 
 def sizing_text():

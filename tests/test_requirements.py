@@ -373,3 +373,18 @@ def test_joint_figures_hold_the_limit_together():
     for stage in (1, 2):
         slower = requirements.with_opamp(slower, stage, gbw_hz=found[f"integrator{stage}.gbw_hz"].value * 0.9 * factors["gbw"])
     assert abs(requirements.penalty_db(slower, reference, 64, points=257)) > requirements.LIMIT_DB
+
+
+@pytest.mark.parametrize("process", [None, "slow", 3])
+def test_corner_without_a_process_fails(tmp_path, process):
+    limits = tmp_path / "limits.toml"
+    entry = "" if process is None else f"process = {process!r}\n".replace("'", '"')
+    limits.write_text(f'[[corner]]\nname = "tt"\n{entry}vdd = 1.8\n')
+    with pytest.raises(RequirementError) as caught:
+        requirements.read_corner_processes(limits)
+    assert caught.value.key == "corner[0].process"
+
+
+def test_corner_processes_in_order():
+    assert requirements.read_corner_processes(ROOT / "signoff/ctdsm_sky130.limits.toml") == (
+        ("tt", "tt", 1.8), ("ss_cold", "ss", 1.62), ("ff_hot", "ff", 1.98))

@@ -427,9 +427,10 @@ def read_corner_processes(path):
 def _corner(item, key):
     if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not item["name"]:
         raise RequirementError(f"{key}.name", "missing")
+    vdd = _positive(f"{key}.vdd", item.get("vdd"))
     if item.get("process") not in ("tt", "ss", "ff", "sf", "fs"):
         raise RequirementError(f"{key}.process", f"{item.get('process')!r} is not a process corner")
-    return item["name"], item["process"], _positive(f"{key}.vdd", item.get("vdd"))
+    return item["name"], item["process"], vdd
 
 
 def corner_pairs(corners):
