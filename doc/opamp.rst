@@ -46,6 +46,8 @@ headroom                   tail, pair, load and driver each keep 2/(gm/ID) plus 
 noise                      2 gamma (1 + gm3/gm1)/gm1 at most 10 kOhm, the hand-sized op-amp's figure
 current                    140 uA for the integrator op-amp, 150 uA for the summer
 sink                       1.2 times the worst peak sink current at -3 dBFS and at least the overload peak
+source                     1.2 times the worst peak source current, the drivers' current with their gates at
+                           vss and their drains at vdd/2 less the sinks', checked on the winner
 =========================  ===============================================================================
 
 Cc follows from gm1 and the unity-gain goal at the slowest corner, and Rz puts the zero on the second pole at tt. Among the candidates that pass, the least area wins (gate areas with their spacing, both Miller plates and the resistor strips). The search's figures use the planned densities and a 50 mV bias grid to keep the table lookups few, so the winner is the smallest candidate whose exact figures still meet every target. The model carries the wiring capacitance that extraction put on the first layout (44 fF on d1, 24 fF between Rz and Cc, 67 fF on each output). Even so it gave 68 degrees where the extracted layout gave 57 to 60 at the locked corners, and 60 and 59 degrees where the extraction gave 50 and 45 at ss, 1.98 V, -40 C with low passives, so the phase-margin targets sit 14 to 16 degrees above the row. The crossings of the model use each table at its own temperature (tt at 27 C, ss at -40 C, ff at 125 C), because the tables hold no other.

@@ -128,7 +128,6 @@ MIRROR_WIDTH = 2.0
 PAIR_GM_ID = (12.0, 14.0, 16.0, 18.0, 20.0)
 LOAD_GM_ID = (8.0, 10.0)
 CM_PAIR_GM_ID = 20.0
-MIRROR_GM_ID = 10.0
 # The CMFB diodes carry 5 uA, which keeps their pole at the load gates well above the
 # common-mode crossover, and the tail is a whole number of CMFB tails, so that the loads
 # are a whole number of CMFB diodes.
@@ -227,10 +226,13 @@ def operating_curve(table, length, vds, vsb):
 
 def gate_voltage(table, length, density, vds, vsb):
     vgs, current = operating_curve(table, length, vds, vsb)
-    rising = np.nonzero(np.diff(current) > 0)[0]
-    if rising.size == 0 or density <= current[rising[0]] or density >= current[-1]:
+
+    # invert on the last stretch where the current is positive and rises at every step
+    flat = np.nonzero((current[:-1] <= 0) | (np.diff(current) <= 0))[0]
+    start = flat[-1] + 1 if flat.size else 0
+    if current.size - start < 2 or not current[start] < density < current[-1]:
         raise SizerError("density", f"{density:.3g} A/um lies outside the table at L = {length}")
-    return float(np.interp(np.log(density), np.log(current[rising[0]:]), vgs[rising[0]:]))
+    return float(np.interp(np.log(density), np.log(current[start:]), vgs[start:]))
 
 
 def small_signal(table, length, density, vds, vsb):
@@ -613,7 +615,8 @@ class Sizer:
                 if (min(row["gain_db"] for row in rows.values()) >= gain_goal[0]
                         and rows[self.typical.name]["gain_db"] >= gain_goal[1]
                         and min(row["ugf_mhz"] for row in rows.values()) * 1e6 >= goal * 0.999
-                        and min(row["pm_deg"] for row in rows.values()) >= PM_TARGET_DEG):
+                        and min(row["pm_deg"] for row in rows.values()) >= PM_TARGET_DEG
+                        and min(row["source_ua"] for row in rows.values()) * 1e-6 >= SINK_MARGIN * self.role.source_a):
                     spread = self.crossings(candidate)
                     if spread["pm_deg"] < CROSSING_PM_TARGET_DEG or spread["ugf_mhz"] * 1e6 < floor:
                         continue
@@ -646,11 +649,21 @@ class Sizer:
             candidate.figures["exact"][corner.name] = point["devices"]
             ugf, pm = self.response(point, candidate.cc_f, candidate.rzero_ohm)
             rows[corner.name] = {"gain_db": point["gain_db"], "ugf_mhz": ugf / 1e6, "pm_deg": pm,
+                                 "source_ua": self.source_current(candidate.devices, corner) * 1e6,
                                  "vx_v": point["vx"], "tail_v": point["vtail"], "d1_v": point["d1"],
                                  "window_v": point["window_v"] + WINDOW_MARGIN_V,
                                  "noise_kohm": point["noise_ohm"] / 1e3, "gm1_us": point["gm1"] * 1e6,
                                  "gm5_us": point["gm5"] * 1e6}
         return rows
+
+    def source_current(self, devices, corner):
+        """Largest current a driver can source, with its gate pulled to vss and its drain at vdd/2, less its sink."""
+        driver = devices["driver"]
+        table = self.tables["pmos", corner.process]
+        limit = float(max(table.axes["VGS"]))
+        per_width = float(table.look_up("ID", L=driver.length, VGS=min(corner.vdd, limit),
+                                        VDS=min(corner.vdd / 2, limit), VSB=0.0))
+        return abs(per_width) * driver.total_width - devices["sink"].current
 
     def crossings(self, candidate):
         """Least phase margin and UGF over each table's process at every supply and passive corner."""
