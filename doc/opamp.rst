@@ -198,13 +198,13 @@ The integrator op-amp meets the test's bounds. The summer op-amp overshoots by m
 Why not a folded cascode
 ------------------------
 
-The thesis "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" (chapter 4) gives up the folded cascode because the resistive input of the next integrator takes away its gain, and SKY130 shows the same. We sized a fully differential folded cascode with an NMOS pair from the gm/ID tables at tt, within the two-stage op-amp's 140 uA (5 uA bias diode, 75 uA tail and two 30 uA sinks), and ran both op-amps in the integrator part of ``benches/opamp_ac.sp`` with and without the 50 kOhm load. On its own the folded cascode has 13.9 MOhm of output resistance and 80.0 dB of gain, but the 50 kOhm input resistor in parallel leaves 49.8 kOhm, so the gain falls to about gm1 (731 uS) times that, which is 31.1 dB in the bench. The two-stage op-amp starts from only 51.1 kOhm and loses 6.2 dB, because its first stage gives about 34 dB ahead of the load and the drivers' 480 uS still give 22 dB into 25.5 kOhm. With the load it also reaches 133.7 MHz of UGF, against 73.5 MHz for the folded cascode. In this study the folded cascode's cascode gates come from ideal sources, and its CMFB is a 1 GOhm ideal resistive sense with an ideal amplifier (an ngspice E-source), which flatters only its unloaded gain. Its phase margin was not tuned (19 degrees in the bench). The numbers are from ``studies/folded_cascode/results.txt``, written by ``python3 studies/folded_cascode/run.py`` on revision 21c5b2b with the re-sized op-amp not yet committed (the file records 21c5b2b-dirty).
+The thesis "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" (chapter 4) gives up the folded cascode because the resistive input of the next integrator takes away its gain, and SKY130 shows the same. We sized a fully differential folded cascode with an NMOS pair from the gm/ID tables at tt, within the two-stage op-amp's 140 uA (5 uA bias diode, 75 uA tail and two 30 uA sinks), and ran both op-amps in the integrator part of ``benches/opamp_ac.sp`` with and without the 50 kOhm load. On its own the folded cascode has 13.9 MOhm of output resistance and 80.0 dB of gain, but the 50 kOhm input resistor in parallel leaves 49.8 kOhm, so the gain falls to about gm1 (731 uS) times that, which is 31.1 dB in the bench. The two-stage op-amp starts from only 48.5 kOhm and loses 6.1 dB, because its first stage gives about 36 dB ahead of the load and the drivers' 606 uS still give 23.6 dB into 24.9 kOhm. With the load it reaches 60.3 MHz of UGF at 79 degrees, against 73.5 MHz at 19 degrees for the folded cascode, because the sizer spends its Cc on phase margin over the supply and passive corners. In this study the folded cascode's cascode gates come from ideal sources, and its CMFB is a 1 GOhm ideal resistive sense with an ideal amplifier (an ngspice E-source), which flatters only its unloaded gain. Its phase margin was not tuned (19 degrees in the bench). The numbers are from ``studies/folded_cascode/results.txt``, written by ``python3 studies/folded_cascode/run.py`` on the committed sizing of revision 92f4663.
 
 ================  ================  ==========  =========  ==============
 Op-amp            Load              DC gain     UGF        Output res.
 ================  ================  ==========  =========  ==============
-two-stage Miller  50 kOhm + 0.7 pF  56.1 dB     133.7 MHz  25.5 kOhm
-two-stage Miller  0.7 pF only       62.3 dB     139.3 MHz  51.1 kOhm
+two-stage Miller  50 kOhm + 0.7 pF  59.4 dB     60.3 MHz   24.9 kOhm
+two-stage Miller  0.7 pF only       65.5 dB     63.4 MHz   48.5 kOhm
 folded cascode    50 kOhm + 0.7 pF  31.1 dB     73.5 MHz   49.8 kOhm
 folded cascode    0.7 pF only       80.0 dB     74.0 MHz   13.9 MOhm
 ================  ================  ==========  =========  ==============

@@ -16,7 +16,7 @@ Run the unit tests, build every netlist and layout from source, and run sign-off
 
 `.ci/run` installs what the tests use and calls `make test`. `make test` builds the gm/ID tables and every view, runs the unit tests and signs off four configurations: `signoff/ctdsm_sky130.toml` at the locked corners, `signoff/opamp_crossings.toml` at the worst crossings of the specification's ranges, and the project's own `signoff/summer_startup.toml` (the summer's power-up) and `signoff/integrator_step.toml` (the first integrator at the DAC edges). It then prints the SG13G2 op-amp's rows with `signoff sim` on its schematic (`make sg13g2`).
 
-Rewrite the op-amps' sizing files in `sizing/<kit>/` from the requirements and the gm/ID tables (about 2 minutes for SKY130, about 6 for SG13G2); `make design` writes the same files into `build/<spec>/sizing/`, and sign-off compares the two:
+Rewrite the op-amps' sizing files in `sizing/<kit>/` from the requirements and the gm/ID tables. It runs `make design` first, then the sizer (about 75 s for SKY130 on one core, several minutes for SG13G2). `make design` writes the same files into `build/<spec>/sizing/`, and sign-off compares the two for SKY130:
 
     make sizing
     make sizing SPEC=specs/ctdsm_sg13g2.toml

@@ -8,6 +8,6 @@ Each study ran on this machine (8 cores) from the default specification at revis
 | op-amp requirements | `python3 studies/requirements/run.py` | 3 | 85 s | five searches, SNDR confirmations, sink-limit runs |
 | Monte Carlo, jitter, power-up, overload | `python3 studies/robustness/run.py` | 2 | 309 s | 584 s of processor time |
 | behavioural proofs | `python3 studies/behavioural_proofs/run.py` | 1 | about 150 s | at 8e0e5bf |
-| folded cascode against the two-stage op-amp | `python3 studies/folded_cascode/run.py` | 2 | 23 s | four ngspice runs at tt, 40 s of processor time, at 21c5b2b with the re-sized op-amp uncommitted |
+| folded cascode against the two-stage op-amp | `python3 studies/folded_cascode/run.py` | 2 | 23 s | four ngspice runs at tt, 40 s of processor time, at 21c5b2b with an earlier sizing; rerun at 92f4663 on the committed sizing |
 
 `loopsizer design` runs `loopsizer.requirements.compute` and the datasheet's batch on every build, about 40 s together (`make netlist` at 40d96c0).
