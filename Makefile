@@ -41,15 +41,16 @@ netlist: $(DEPS) $(TABLES)
 	$(PYTHON) -m loopsizer design $(SPEC) --no-layout
 
 # committed netlist, regenerated from the sizing data
-netlist/sky130/opamp.spice: sizing/sky130/opamp.toml src/loopsizer/templates/sky130/opamp.spice.j2
+netlist/sky130/opamp.spice: sizing/sky130/opamp.toml src/loopsizer/templates/sky130/opamp.spice.j2 \
+		src/loopsizer/templates/common/two_stage.j2
 	$(PYTHON) -m loopsizer.render $< --netlist $@
 
 netlist/sky130/summer.spice: sizing/sky130/summer.toml src/loopsizer/templates/sky130/summer.spice.j2 \
-		src/loopsizer/templates/sky130/two_stage.j2
+		src/loopsizer/templates/common/two_stage.j2
 	$(PYTHON) -m loopsizer.render $< --netlist $@
 
 netlist/sg13g2/opamp.spice: sizing/sg13g2/opamp.toml src/loopsizer/templates/sg13g2/opamp.spice.j2 \
-		src/loopsizer/templates/sg13g2/two_stage.j2
+		src/loopsizer/templates/common/two_stage.j2
 	$(PYTHON) -m loopsizer.render $< --netlist $@
 
 layout: design

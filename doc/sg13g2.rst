@@ -1,7 +1,7 @@
 Integrator op-amp on SG13G2
 ===========================
 
-The SG13G2 op-amp is the SKY130 integrator op-amp moved to 1.2 V. It keeps the topology, the instance and node names and the sizing groups of the document "Integrator op-amp": a fully differential two-stage Miller amplifier with an NMOS pair, PMOS loads driven by a continuous-time CMFB, PMOS drivers with NMOS sinks, and a MIM capacitor in series with a nulling resistor on each side. The SG13G2 template includes its own copy of the same body, so only the device lines differ.
+The SG13G2 op-amp is the SKY130 integrator op-amp moved to 1.2 V. It keeps the topology, the instance and node names and the sizing groups of the document "Integrator op-amp": a fully differential two-stage Miller amplifier with an NMOS pair, PMOS loads driven by a continuous-time CMFB, PMOS drivers with NMOS sinks, and a MIM capacitor in series with a nulling resistor on each side. Both kits' templates include the same body, ``templates/common/two_stage.j2``, so only the device lines differ.
 
 The sizes live in ``sizing/sg13g2/opamp.toml``, which the op-amp sizer writes from the gm/ID tables (``make sizing SPEC=specs/ctdsm_sg13g2.toml``, see the document "Integrator op-amp", section "Sizing from the gm/ID tables"). ``netlist/sg13g2/opamp.spice`` is rendered from it (``make netlist/sg13g2/opamp.spice``), and ``loopsizer design specs/ctdsm_sg13g2.toml --no-layout --no-behavioural`` writes the same netlist under ``build/ctdsm_sg13g2/netlist``.
 

@@ -177,7 +177,8 @@ def _environment(kit):
     if kit not in KITS:
         raise SizingError("kit", f"unknown kit {kit!r}, expected one of {sorted(KITS)}")
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES / kit),
+        # a kit's own templates first, then the bodies that every kit shares
+        loader=jinja2.FileSystemLoader([TEMPLATES / kit, TEMPLATES / "common"]),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
