@@ -14,6 +14,11 @@ def run(project, text=None):
     return cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout", "--no-behavioural"])
 
 
+@pytest.mark.parametrize("vdd", ["1.62", "1.98"])
+def test_supply_at_the_core_devices_range_ends_renders(project, vdd):
+    assert run(project, SPEC.replace("vdd = 1.8", f"vdd = {vdd}")) == 0
+
+
 def test_default_specification_renders(project):
     assert run(project, SPEC) == 0
     assert (project / "build/ctdsm_sky130/netlist/opamp.spice").is_file()
@@ -24,6 +29,9 @@ def test_default_specification_renders(project):
     (SPEC.replace("fs_hz = 32e6\n", ""), "fs_hz"),
     (SPEC.replace("vdd = 1.8", 'vdd = "high"'), "vdd"),
     (SPEC.replace("vdd = 1.8", "vdd = -1.8"), "vdd"),
+    (SPEC.replace("vdd = 1.8", "vdd = 5.0"), "vdd"),
+    (SPEC.replace("vdd = 1.8", "vdd = 1.99"), "vdd"),
+    (SPEC.replace("vdd = 1.8", "vdd = 1.61"), "vdd"),
     (SPEC.replace('kit = "sky130"', 'kit = "nokit"'), "kit"),
     (SPEC.replace("bandwidth_hz = 250e3", "bandwidth_hz = 16e6"), "bandwidth_hz"),
     (SPEC.replace('sizing = "sizing/sky130/opamp.toml"', 'sizing = "sizing/none.toml"'), "opamp.sizing"),
@@ -66,4 +74,12 @@ def test_unreadable_sizing_behind_a_good_specification(project, capsys, unreadab
     assert run(project, SPEC) == 1
     message = "loopsizer: specs/ctdsm_sky130.toml: opamp.sizing: sizing/sky130/opamp.toml"
     assert capsys.readouterr().err.splitlines() == [f"{message}: {problem}"]
+    assert not (project / "build").exists()
+
+
+def test_sg13g2_supply_above_its_core_devices_is_refused(project, capsys):
+    text = (ROOT / "specs/ctdsm_sg13g2.toml").read_text().replace("vdd = 1.2", "vdd = 1.8")
+    (project / "specs/ctdsm_sg13g2.toml").write_text(text)
+    assert cli.main(["design", "specs/ctdsm_sg13g2.toml", "--no-layout", "--no-behavioural"]) == 1
+    assert ": vdd: 1.8 V lies outside the sg13g2 core devices' 1.08 to 1.32 V" in capsys.readouterr().err
     assert not (project / "build").exists()

@@ -46,7 +46,7 @@ def test_missing_limits_stop_the_datasheet(specified, capsys):
 def test_limits_without_corners_stop_the_datasheet(specified, capsys):
     (specified / LIMITS).write_text('kind = "analog"\n')
     assert cli.main(["design", "specs/ctdsm_sky130.toml", "--no-layout"]) == 1
-    assert "holds no [[corner]] table" in capsys.readouterr().err
+    assert "ctdsm_sky130.limits.toml: corner: no [[corner]] tables" in capsys.readouterr().err
 
 
 def test_a_negative_corner_supply_stops_the_design(specified, capsys):

@@ -7,7 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from loopsizer import corners as corner_table
 from loopsizer import gmid
+from loopsizer.corners import CornerError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/gmid"
@@ -123,9 +125,9 @@ def test_truncated_raw_file(tmp_path):
 # largest and smallest picks
 def write_limits(root, corners):
     (root / "signoff").mkdir(exist_ok=True)
-    text = "".join(f'[[corner]]\nname = "{process}"\nprocess = "{process}"\ntemp = {temp}\n\n'
+    text = "".join(f'[[corner]]\nname = "{process}"\nprocess = "{process}"\nvdd = 1.8\ntemp = {temp}\n\n'
                    for process, temp in corners)
-    (root / gmid.LIMITS["sky130"]).write_text(text)
+    corner_table.limits_path("sky130", root).write_text(text)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
@@ -137,14 +139,14 @@ def test_coldest_and_hottest_corners_in_either_order(tmp_path, order):
 @pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
 def test_extremes_that_are_not_ss_and_ff(tmp_path, order):
     write_limits(tmp_path, [("ff", -40), ("tt", 27), ("ss", 125)][::order])
-    with pytest.raises(gmid.TableError, match="expected ss coldest and ff hottest"):
+    with pytest.raises(CornerError, match="expected ss coldest and ff hottest"):
         gmid.corners("sky130", tmp_path)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["ascending", "descending"])
 def test_tied_extremes(tmp_path, order):
     write_limits(tmp_path, [("ss", -40), ("sf", -40), ("tt", 27), ("ff", 125)][::order])
-    with pytest.raises(gmid.TableError, match="not unique"):
+    with pytest.raises(CornerError, match="not unique"):
         gmid.corners("sky130", tmp_path)
 
 

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from loopsizer import behavioural, conversion, ntf
+from loopsizer.corners import CornerError
 from loopsizer.ntf import Limits, StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -170,21 +171,22 @@ def test_limits_of_the_specification():
     assert limits == LIMITS
 
 
-@pytest.mark.parametrize("text, message", [
-    ("corner = [", "is not TOML"),
-    ('kind = "analog"', "corner: no"),
-    ('[[corner]]\nname = "tt"\nvdd = "1.8"', r"corner\[0\].vdd: '1.8' is not a finite number"),
-    ('[[corner]]\nname = "tt"\nvdd = 1.8\n[[spec]]\nname = "peak_sndr"\nmin = 68', "spec.rc_spread.at.rc_scale"),
+@pytest.mark.parametrize("text, error, message", [
+    ("corner = [", CornerError, "is not TOML"),
+    ('kind = "analog"', CornerError, "corner: no"),
+    ('[[corner]]\nname = "tt"\nvdd = "1.8"', CornerError, r"corner\[0\].vdd: '1.8' is not a finite number"),
+    ('[[corner]]\nname = "tt"\nvdd = 1.8\nprocess = "tt"\ntemp = 27\n[[spec]]\nname = "peak_sndr"\nmin = 68',
+     StudyError, "spec.rc_spread.at.rc_scale"),
 ])
-def test_garbled_limits_fail_with_a_message(tmp_path, text, message):
+def test_garbled_limits_fail_with_a_message(tmp_path, text, error, message):
     path = tmp_path / "limits.toml"
     path.write_text(text)
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(error, match=message):
         ntf.read_limits(path)
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(StudyError, match="no such file"):
+    with pytest.raises(CornerError, match="no such file"):
         ntf.read_limits(tmp_path / "none.toml")
 
 

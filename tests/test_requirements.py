@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 
 from loopsizer import conversion, requirements
+from loopsizer import corners as corner_table
+from loopsizer.corners import CornerError
 from loopsizer.behavioural import Model, ModelError, OpAmp
 from loopsizer.requirements import LIMIT_DB, RequirementError
 
@@ -212,17 +214,17 @@ def test_garbled_sndr_fails(point, reference):
 # corners and the requirements file
 
 def test_corners_of_the_limits_file():
-    assert requirements.read_corners(ROOT / "signoff/ctdsm_sky130.limits.toml") == (
-        ("tt", 1.8), ("ss_cold", 1.62), ("ff_hot", 1.98))
+    found = corner_table.read(ROOT / "signoff/ctdsm_sky130.limits.toml")
+    assert requirements.corner_pairs(found) == (("tt", 1.8), ("ss_cold", 1.62), ("ff_hot", 1.98))
 
 
 def test_missing_or_garbled_limits_fail(tmp_path):
-    with pytest.raises(RequirementError, match="no such file"):
-        requirements.read_corners(tmp_path / "absent.toml")
+    with pytest.raises(CornerError, match="no such file"):
+        corner_table.read(tmp_path / "absent.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text('[[corner]]\nname = "tt"\nvdd = "high"\n')
-    with pytest.raises(RequirementError, match="vdd"):
-        requirements.read_corners(garbled)
+    with pytest.raises(CornerError, match="vdd"):
+        corner_table.read(garbled)
 
 
 @pytest.mark.parametrize("key", ["conversion", "fs_hz"])
@@ -233,8 +235,9 @@ def test_compute_refuses_an_incomplete_spec(key):
 
 
 def test_corners_as_the_design_command_gives_them():
-    from loopsizer.datasheet import Corner
-    assert requirements.corner_pairs([Corner("tt", 1.8), Corner("ff_hot", 1.98)]) == CORNERS
+    from loopsizer.corners import Corner
+    given = [Corner("tt", "tt", 1.8, 27.0), Corner("ff_hot", "ff", 1.98, 125.0)]
+    assert requirements.corner_pairs(given) == CORNERS
 
 
 def test_compute_refuses_a_negative_vdd():
@@ -380,11 +383,12 @@ def test_corner_without_a_process_fails(tmp_path, process):
     limits = tmp_path / "limits.toml"
     entry = "" if process is None else f"process = {process!r}\n".replace("'", '"')
     limits.write_text(f'[[corner]]\nname = "tt"\n{entry}vdd = 1.8\n')
-    with pytest.raises(RequirementError) as caught:
-        requirements.read_corner_processes(limits)
+    with pytest.raises(CornerError) as caught:
+        corner_table.read(limits)
     assert caught.value.key == "corner[0].process"
 
 
 def test_corner_processes_in_order():
-    assert requirements.read_corner_processes(ROOT / "signoff/ctdsm_sky130.limits.toml") == (
-        ("tt", "tt", 1.8), ("ss_cold", "ss", 1.62), ("ff_hot", "ff", 1.98))
+    found = corner_table.read(ROOT / "signoff/ctdsm_sky130.limits.toml")
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in found] == [
+        ("tt", "tt", 1.8, 27.0), ("ss_cold", "ss", 1.62, -40.0), ("ff_hot", "ff", 1.98, 125.0)]

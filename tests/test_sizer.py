@@ -10,7 +10,8 @@ from loopsizer import sizer
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
-CORNERS = [sizer.Corner("tt", "tt", 1.8), sizer.Corner("ss_cold", "ss", 1.62), sizer.Corner("ff_hot", "ff", 1.98)]
+CORNERS = [sizer.Corner("tt", "tt", 1.8, 27.0), sizer.Corner("ss_cold", "ss", 1.62, -40.0),
+           sizer.Corner("ff_hot", "ff", 1.98, 125.0)]
 
 
 def requirements(**changes):

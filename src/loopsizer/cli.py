@@ -7,12 +7,17 @@ import sys
 from pathlib import Path
 
 from loopsizer import conversion, datasheet, render, requirements, sizer, spice
+from loopsizer import corners as corner_table
 from loopsizer.errors import KeyedError
 
 SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
 # cells that a specification may name besides the integrator op-amp, each a table with its sizing file
 OPTIONAL_CELLS = ("summer",)
 TABLES = "build/gmid"
+
+# Supply range of each kit's core devices (nfet_01v8 and pfet_01v8, sg13_lv_nmos and sg13_lv_pmos):
+# their nominal voltage within the usual +-10 %, which the locked corners also span.
+CORE_VDD = {"sky130": (1.62, 1.98), "sg13g2": (1.08, 1.32)}
 LAYOUT_SCRIPTS = {("sky130", "opamp"): Path("layout/sky130/opamp.tcl"),
                   ("sky130", "summer"): Path("layout/sky130/summer.tcl")}
 
@@ -37,6 +42,9 @@ def read_spec(path):
         raise SpecError(sorted(unknown)[0], "unknown key")
     if data["kit"] not in render.KITS:
         raise SpecError("kit", f"unknown kit {data['kit']!r}, expected one of {sorted(render.KITS)}")
+    low, high = CORE_VDD[data["kit"]]
+    if not low <= data["vdd"] <= high:
+        raise SpecError("vdd", f"{data['vdd']:g} V lies outside the {data['kit']} core devices' {low:g} to {high:g} V")
     if data["bandwidth_hz"] * 2 >= data["fs_hz"]:
         raise SpecError("bandwidth_hz", "must be below fs_hz/2")
     for cell in ("opamp", *OPTIONAL_CELLS):
@@ -62,10 +70,9 @@ def corners(spec_path):
     """The corners of the specification's sign-off limits."""
     path = Path("signoff") / f"{Path(spec_path).stem}.limits.toml"
     try:
-        pairs = requirements.read_corners(path)
-    except requirements.RequirementError as error:
-        raise SpecError(error.key, error.problem) from None
-    return [datasheet.Corner(name, vdd) for name, vdd in pairs]
+        return list(corner_table.read(path))
+    except corner_table.CornerError as error:
+        raise SpecError(str(path), error.problem if error.key == str(path) else str(error)) from None
 
 
 def cells(spec):

@@ -7,7 +7,6 @@ which the circuit's sign-off replaces once the modulator exists.
 """
 
 import math
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,12 +16,6 @@ from loopsizer import behavioural, conversion, spectrum
 AMPLITUDES_DBFS = tuple(range(-20, 1, 2))
 RC_SCALES = (0.8, 1.0, 1.2)
 FULL_SCALE_STEP = -3
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
 
 
 def _cases(corners):

@@ -16,17 +16,17 @@ import subprocess
 import sys
 import tempfile
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from loopsizer import corners as corner_table
+
 BOLTZMANN = 1.380649e-23
 REFERENCE_WIDTH = 5.0
 MAX_PROCESSES = 6
-LIMITS = {"sky130": "signoff/ctdsm_sky130.limits.toml", "sg13g2": "signoff/ctdsm_sg13g2.limits.toml"}
 POLARITIES = ("nmos", "pmos")
 QUANTITIES = ("ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD", "CDB", "FT", "STH", "SFL")
 AXES = ("L", "VGS", "VDS", "VSB")
@@ -161,24 +161,9 @@ def kit_of(name):
 
 def corners(kit, root=Path(".")):
     """tt and the coldest and hottest corners of the kit's limits file, as {process: (process, temp)}."""
-    path = Path(root) / LIMITS[kit]
-    try:
-        listed = tomllib.loads(path.read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: {error}") from error
-    typical = [corner for corner in listed if corner["process"] == "tt"]
-    if len(typical) != 1:
-        raise TableError(f"{path}: expected one tt corner, found {len(typical)}")
-
-    temperatures = sorted(corner["temp"] for corner in listed)
-    if len(temperatures) < 3 or temperatures[0] == temperatures[1] or temperatures[-1] == temperatures[-2]:
-        raise TableError(f"{path}: the coldest and hottest corners are not unique")
-    cold = min(listed, key=lambda corner: corner["temp"])
-    hot = max(listed, key=lambda corner: corner["temp"])
-    if (cold["process"], hot["process"]) != ("ss", "ff"):
-        raise TableError(f"{path}: expected ss coldest and ff hottest, found "
-                         f"{cold['process']} and {hot['process']}")
-    return {corner["process"]: (corner["process"], corner["temp"]) for corner in (typical[0], cold, hot)}
+    kit_of(kit)
+    found = corner_table.extremes(corner_table.read(corner_table.limits_path(kit, root)))
+    return {process: (corner.process, corner.temp) for process, corner in found.items()}
 
 
 # deck for one device and corner
@@ -471,7 +456,7 @@ def main(argv=None):
         paths = build(arguments.out, tuple(arguments.kit or KITS), arguments.small, arguments.raw,
                       polarities=tuple(arguments.polarity or POLARITIES),
                       processes=tuple(arguments.corner or ("tt", "ss", "ff")))
-    except TableError as error:
+    except (TableError, corner_table.CornerError) as error:
         print(f"loopsizer-gmid: {error}", file=sys.stderr)
         return 1
     for path in paths:

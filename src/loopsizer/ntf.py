@@ -9,14 +9,13 @@ RC scale, corner and summer pole. The pick is a pure function of the table of th
 
 import math
 import time
-import tomllib
 from dataclasses import dataclass, replace
 from functools import lru_cache
-from pathlib import Path
 
 import numpy as np
 
 from loopsizer import behavioural, conversion, spectrum
+from loopsizer import corners as corner_table
 from loopsizer.errors import KeyedError
 
 OSR = 64
@@ -74,27 +73,8 @@ def _number(value, key):
 
 def read_limits(path):
     """Corners, SNDR rows, swing window and area row of a locked limits file."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise StudyError(str(path), "no such file") from None
-    except (UnicodeDecodeError, IsADirectoryError):
-        raise StudyError(str(path), "is not a UTF-8 text file") from None
-    except tomllib.TOMLDecodeError as problem:
-        raise StudyError(str(path), f"is not TOML ({problem})") from None
-
-    corners = data.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise StudyError("corner", "no [[corner]] tables")
-    named = []
-    for index, corner in enumerate(corners):
-        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str):
-            raise StudyError(f"corner[{index}].name", "missing")
-        vdd = _number(corner.get("vdd"), f"corner[{index}].vdd")
-        if vdd <= 0:
-            raise StudyError(f"corner[{index}].vdd", f"{vdd} is not positive")
-        named.append((corner["name"], vdd))
+    data = corner_table.load(path)
+    named = [(corner.name, corner.vdd) for corner in corner_table.from_limits(data)]
 
     rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
 

@@ -11,13 +11,13 @@ the highest input amplitude that keeps the 1-bit loop stable.
 
 import json
 import math
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from loopsizer import behavioural, spectrum
+from loopsizer import corners as corner_table
 from loopsizer.errors import KeyedError
 
 LIMIT_DB = 0.25
@@ -404,35 +404,6 @@ def costs_more(below, point, factor=ERROR_FACTOR):
 
 # the requirements file
 
-def read_corners(path):
-    """(name, vdd) of every [[corner]] of a limits file."""
-    return tuple((name, vdd) for name, _, vdd in read_corner_processes(path))
-
-
-def read_corner_processes(path):
-    """(name, process, vdd) of every [[corner]] of a limits file."""
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise RequirementError("corners", f"{path}: no such file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RequirementError("corners", f"{path}: {error}") from None
-    corners = data.get("corner")
-    if not isinstance(corners, list) or not corners:
-        raise RequirementError("corner", f"{path} holds no [[corner]] table")
-    return tuple(_corner(item, f"corner[{index}]") for index, item in enumerate(corners))
-
-
-def _corner(item, key):
-    if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not item["name"]:
-        raise RequirementError(f"{key}.name", "missing")
-    vdd = _positive(f"{key}.vdd", item.get("vdd"))
-    if item.get("process") not in ("tt", "ss", "ff", "sf", "fs"):
-        raise RequirementError(f"{key}.process", f"{item.get('process')!r} is not a process corner")
-    return item["name"], item["process"], vdd
-
-
 def corner_pairs(corners):
     """(name, vdd) pairs from pairs or from objects with a name and a vdd, such as cli.corners gives."""
     corners = tuple((item.name, item.vdd) if hasattr(item, "name") else tuple(item) for item in corners)
@@ -463,7 +434,7 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
     if corners is None:
         if "kit" not in spec:
             raise RequirementError("kit", "missing, and no corners given")
-        corners = read_corners(Path("signoff") / f"ctdsm_{spec['kit']}.limits.toml")
+        corners = corner_table.read(corner_table.limits_path(spec["kit"]))
     corners = corner_pairs(corners)
     loop = spec["conversion"].loop
     model = behavioural.Model(loop, fs_hz=fs_hz)

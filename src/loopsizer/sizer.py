@@ -19,7 +19,9 @@ from pathlib import Path
 
 import numpy as np
 
-from loopsizer import gmid, render, requirements
+from loopsizer import gmid, render
+from loopsizer import corners as corner_table
+from loopsizer.corners import Corner
 from loopsizer.errors import KeyedError
 
 GAMMA = 2 / 3
@@ -168,11 +170,6 @@ def table_set(kit, folder):
             except gmid.TableError as error:
                 raise SizerError("tables", str(error)) from None
     return tables
-
-
-class Corner:
-    def __init__(self, name, process, vdd):
-        self.name, self.process, self.vdd = name, process, vdd
 
 
 def read_requirements(path):
@@ -671,7 +668,7 @@ class Sizer:
         worst = {"pm_deg": math.inf, "pm_at": "", "ugf_mhz": math.inf, "ugf_at": ""}
         for corner in self.corners:
             for vdd in supplies:
-                crossing = Corner(f"{corner.process}_{vdd:g}", corner.process, vdd)
+                crossing = Corner(f"{corner.process}_{vdd:g}", corner.process, vdd, corner.temp)
                 point = self.evaluate(candidate.devices, crossing, exact=True)
                 for (res, cap), passives in zip(self.kit.spread, ("typical", "low", "high")):
                     ugf, pm = self.response(point, candidate.cc_f * cap, candidate.rzero_ohm * res)
@@ -769,9 +766,8 @@ def size_spec(spec_path, needs, tables_folder="build/gmid", source=None):
     source = source or f"build/{stem}/requirements.json"
     limits = Path("signoff") / f"{stem}.limits.toml"
     try:
-        corners = [Corner(name, process, supply)
-                   for name, process, supply in requirements.read_corner_processes(limits)]
-    except requirements.RequirementError as error:
+        corners = list(corner_table.read(limits))
+    except corner_table.CornerError as error:
         raise SizerError(error.key, error.problem) from None
 
     roles = [role for role in read_roles(needs, corners, vdd) if role.name == "integrator" or role.cell in spec]

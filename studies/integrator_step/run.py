@@ -25,6 +25,7 @@ from scipy.linalg import expm  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from loopsizer import behavioural, cli, requirements, spectrum  # noqa: E402
+from loopsizer import corners as corner_table  # noqa: E402
 
 SPEC = ROOT / "specs/ctdsm_sky130.toml"
 LIMITS = ROOT / "signoff/ctdsm_sky130.limits.toml"
@@ -250,7 +251,7 @@ def main():
     spec = cli.read_spec(SPEC)
     loop = spec["conversion"].loop
     fs_hz = spec["fs_hz"]
-    corners = requirements.read_corners(LIMITS)
+    corners = requirements.corner_pairs(corner_table.read(LIMITS))
     needs = read_requirements(REQUIREMENTS, corners)
     c1 = pattern.first_capacitor(pattern.COEFFICIENTS, behavioural.Passives().r1)
     bits = tuple(pattern.decisions(loop, fs_hz, pattern.SETTLE_PERIODS + pattern.RECORD_PERIODS))

@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
 from loopsizer import behavioural, cli, requirements, spectrum  # noqa: E402
+from loopsizer import corners as corner_table  # noqa: E402
 from loopsizer.requirements import with_opamp, with_summer  # noqa: E402
 
 SPEC = ROOT / "specs/ctdsm_sky130.toml"
@@ -156,7 +157,7 @@ def main():
     spec = cli.read_spec(SPEC)
     loop = spec["conversion"].loop
     osr = spec["fs_hz"] / (2 * spec["bandwidth_hz"])
-    corners = requirements.read_corners(LIMITS)
+    corners = requirements.corner_pairs(corner_table.read(LIMITS))
     highest_vdd = max(corners, key=lambda corner: corner[1])
     gain_db, gain_where = signed_off_worst(SIGNOFF_RECORD, GAIN_ROW)
     ugf_mhz, ugf_where = signed_off_worst(SIGNOFF_RECORD, UGF_ROW)
