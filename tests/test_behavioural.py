@@ -437,3 +437,57 @@ def test_unknown_batch_column():
     with pytest.raises(ModelError) as error:
         behavioural.batch(tone_bin=[5], level=[0.5])
     assert error.value.key == "level"
+
+
+# resonator as a T-network
+
+def tee_passives(shunt, loop=LOOP, passives=PASSIVES):
+    """Arms that give the plain resonator's resistance with this shunt: 2 arm + 2 arm^2 / shunt = k1 r1 / g."""
+    total = loop.k1 * passives.r1 / loop.g
+    arm = (-2 * shunt + math.sqrt(4 * shunt ** 2 + 8 * shunt * total)) / 4
+    return replace(passives, resonator_arm=arm, resonator_shunt=shunt)
+
+
+def test_tee_network_keeps_the_differential_loop():
+    plain = Model(LOOP, clip=True)
+    tee = replace(plain, passives=tee_passives(10e3))
+    cases = behavioural.batch(tone_bin=[9, 13], amplitude=MINUS_3_DBFS)
+    first = behavioural.simulate(plain, cases, samples=SHORT_POINTS)
+    second = behavioural.simulate(tee, cases, samples=SHORT_POINTS)
+    assert np.array_equal(first.bits, second.bits)
+    assert np.max(np.abs(first.quantiser - second.quantiser)) < 1e-9
+
+
+def test_tee_network_passes_the_common_mode_through_both_arms():
+    # With the CM loops off, Vx1 is what the pull-up sets against the resonator's common-mode
+    # path: 1 / (2 arm) for the T, g C1 / T for the plain resistor.
+    for passives in (PASSIVES, tee_passives(10e3)):
+        model = Model(LOOP, passives=passives, cmfb_hz=None)
+        system = behavioural._System(model, [dc_case(0.0)], behavioural._draws(model, [dc_case(0.0)], 1)[0])
+        path = 1 / (2 * passives.resonator_arm) if passives.resonator_shunt else 1 / (LOOP.k1 * passives.r1 / LOOP.g)
+        expected = (VCM * (2 / passives.r1 + path) + VDD / passives.pullup1) / (2 / passives.r1 + path
+                                                                                + 1 / passives.pullup1)
+        assert system.vx1[0] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("settings, key", [
+    ({"resonator_arm": 1e5}, "passives.resonator_shunt"),
+    ({"resonator_arm": -1e5, "resonator_shunt": 1e4}, "passives.resonator_arm"),
+    ({"resonator_arm": 1e12, "resonator_shunt": 1e4}, "passives.resonator_arm"),
+    ({"summer_first": 0.0}, "passives.summer_first"),
+    ({"summer_ground": 1.0}, "passives.summer_ground"),
+])
+def test_garbled_tee_or_summer_passives_fail(settings, key):
+    model = Model(LOOP, passives=replace(PASSIVES, **settings))
+    with pytest.raises(ModelError) as caught:
+        behavioural.check(model, [dc_case(0.0)])
+    assert caught.value.key == key
+
+
+def test_summer_input_on_the_first_integrator_loads_it():
+    cases = behavioural.batch(tone_bin=[9], amplitude=MINUS_3_DBFS)
+    alone = behavioural.simulate(Model(LOOP), cases, samples=SHORT_POINTS)
+    loaded = behavioural.simulate(Model(LOOP, passives=replace(PASSIVES, summer_first=25e3)), cases,
+                                  samples=SHORT_POINTS)
+    assert np.array_equal(alone.bits, loaded.bits)
+    assert loaded.current[0, :2].max() > alone.current[0, :2].max() + 5e-6

@@ -43,13 +43,22 @@ class OpAmp:
 
 @dataclass(frozen=True)
 class Passives:
-    """Nominal resistors of each half circuit; the capacitors follow from k1, k2 and g."""
+    """Nominal resistors of each half circuit; the capacitors follow from k1, k2 and g.
+
+    With both T-network values given, the resonator is two arms a half and a shunt that
+    joins the halves' middle nodes, which gives the differential mode k1 r1 / g and the
+    common mode only the two arms. Without them it is one resistor a half.
+    """
 
     r1: float = 50e3            # input and main DAC resistors of the first integrator
     r2: float = 50e3            # input resistor of the second integrator
     pullup1: float = 100e3
     pullup2: float = 200e3
     summer_load: float = 50e3   # summer input resistor on each output of the second integrator
+    summer_first: float = math.inf  # summer input resistor on each output of the first integrator
+    summer_ground: float = 0.5  # the summer's virtual ground, a fraction of vdd
+    resonator_arm: float = None
+    resonator_shunt: float = None
 
 
 @dataclass(frozen=True)
@@ -134,6 +143,18 @@ def check(model, cases):
     _positive("fs_hz", model.fs_hz)
     for name in ("r1", "r2", "pullup1", "pullup2", "summer_load"):
         _positive(f"passives.{name}", getattr(model.passives, name))
+    _positive("passives.summer_first", model.passives.summer_first, allow_infinite=True)
+    _positive("passives.summer_ground", model.passives.summer_ground)
+    if model.passives.summer_ground >= 1:
+        raise ModelError("passives.summer_ground", f"{model.passives.summer_ground!r} is not below 1")
+    tee = (model.passives.resonator_arm, model.passives.resonator_shunt)
+    if tee != (None, None):
+        for name, value in zip(("resonator_arm", "resonator_shunt"), tee):
+            _positive(f"passives.{name}", value)
+        if not model.loop.g:
+            raise ModelError("passives.resonator_arm", "the loop has no resonator")
+        if 2 * tee[0] >= model.loop.k1 * model.passives.r1 / model.loop.g:
+            raise ModelError("passives.resonator_arm", "two arms alone exceed the resonator's resistance")
     if len(model.opamps) != 2:
         raise ModelError("opamps", "one op-amp for each of the two integrators")
     for index, opamp in enumerate(model.opamps, 1):
@@ -214,7 +235,13 @@ class _System:
         for name, nominal in (("in", p.r1), ("dac", p.r1), ("pu1", p.pullup1), ("r2", p.r2), ("pu2", p.pullup2)):
             for half in "ab":
                 self.r[name + half] = nominal * (1 + model.r_mismatch * draws[f"r_{name}{half}"])
-        if loop.g:
+        self.tee = loop.g and p.resonator_shunt is not None
+        if self.tee:
+            for half in "ab":
+                for end in ("out", "in"):
+                    self.r[f"t{end}{half}"] = p.resonator_arm * (1 + model.r_mismatch * draws[f"r_t{end}{half}"])
+            self.r["shunt"] = p.resonator_shunt * (1 + model.r_mismatch * draws["r_shunt"])
+        elif loop.g:
             for half in "ab":
                 self.r["g" + half] = period / (loop.g * c1) * (1 + model.r_mismatch * draws[f"r_g{half}"])
         self.c = {}
@@ -222,6 +249,7 @@ class _System:
             for half in "ab":
                 self.c[name + half] = nominal * scale * (1 + model.c_mismatch * draws[f"c_{name}{half}"])
         self.summer_load = p.summer_load
+        self.summer_first = p.summer_first
         self.source = np.array([op.source_a for op in model.opamps for _ in "ab"])
         self.sink = np.array([op.sink_a for op in model.opamps for _ in "ab"])
         self.limited = bool(np.any(np.isfinite(self.source)) or np.any(np.isfinite(self.sink)))
@@ -233,9 +261,14 @@ class _System:
                                       axis=1)
         self.checked = model.clip or self.limited
 
-        # virtual grounds that the pull-ups set, used when there is no CM loop
-        self.vx1 = (vcm / p.r1 + vcm / p.r1 + vdd / p.pullup1 + (vcm * loop.g * c1 / period if loop.g else 0)) \
-            / (2 / p.r1 + 1 / p.pullup1 + (loop.g * c1 / period if loop.g else 0))
+        # virtual grounds that the pull-ups set, used when there is no CM loop; the resonator's
+        # common mode passes both T arms, which the shunt does not load
+        if self.tee:
+            resonator = 1 / (2 * p.resonator_arm)
+        else:
+            resonator = loop.g * c1 / period if loop.g else 0
+        self.vx1 = (vcm / p.r1 + vcm / p.r1 + vdd / p.pullup1 + vcm * resonator) \
+            / (2 / p.r1 + 1 / p.pullup1 + resonator)
         self.vx2 = (vcm / p.r2 + vdd / p.pullup2) / (1 / p.r2 + 1 / p.pullup2)
 
         self._rows()
@@ -289,7 +322,7 @@ class _System:
             "2a": [(self.o["1a"], self.r["r2a"]), (rail, self.r["pu2a"])],
             "2b": [(self.o["1b"], self.r["r2b"]), (rail, self.r["pu2b"])],
         }
-        if loop.g:
+        if loop.g and not self.tee:
             self.sources["1a"].append((self.o["2b"], self.r["ga"]))
             self.sources["1b"].append((self.o["2a"], self.r["gb"]))
 
@@ -298,15 +331,23 @@ class _System:
             total = sum(source / resistance[:, None] for source, resistance in sources)
             conductance = sum(1 / resistance for _, resistance in sources)
             self.current[half] = total - self.g[half] * conductance[:, None]
+        if self.tee:
+            middle = self._tee_middles()
+            self.current["1a"] = self.current["1a"] + (middle["a"] - self.g["1a"]) / self.r["tina"][:, None]
+            self.current["1b"] = self.current["1b"] + (middle["b"] - self.g["1b"]) / self.r["tinb"][:, None]
 
-        # load on each op-amp output: the next stage's input resistors
+        # load on each op-amp output: the next stage's and the summer's input resistors
+        summer = self.constant(vdd * model.passives.summer_ground)
         self.load = {
-            "1a": (self.o["1a"] - self.g["2a"]) / self.r["r2a"][:, None],
-            "1b": (self.o["1b"] - self.g["2b"]) / self.r["r2b"][:, None],
-            "2a": (self.o["2a"] - mid) / self.summer_load,
-            "2b": (self.o["2b"] - mid) / self.summer_load,
+            "1a": (self.o["1a"] - self.g["2a"]) / self.r["r2a"][:, None] + (self.o["1a"] - summer) / self.summer_first,
+            "1b": (self.o["1b"] - self.g["2b"]) / self.r["r2b"][:, None] + (self.o["1b"] - summer) / self.summer_first,
+            "2a": (self.o["2a"] - summer) / self.summer_load,
+            "2b": (self.o["2b"] - summer) / self.summer_load,
         }
-        if loop.g:
+        if self.tee:
+            self.load["2a"] = self.load["2a"] + (self.o["2a"] - middle["b"]) / self.r["toutb"][:, None]
+            self.load["2b"] = self.load["2b"] + (self.o["2b"] - middle["a"]) / self.r["touta"][:, None]
+        elif loop.g:
             self.load["2a"] = self.load["2a"] + (self.o["2a"] - self.g["1b"]) / self.r["gb"][:, None]
             self.load["2b"] = self.load["2b"] + (self.o["2b"] - self.g["1a"]) / self.r["ga"][:, None]
 
@@ -315,6 +356,21 @@ class _System:
         x2 = (self.o["2a"] - self.o["2b"]) / vdd[:, None]
         self.summer_input = loop.a0 * self.unit("sin") + loop.a1 * x1 + loop.a2 * x2 - loop.kb * self.unit("kb")
         self.quantiser = self.unit("summer") if "summer" in self.index else self.summer_input
+
+    def _tee_middles(self):
+        """Rows of the T-network's middle nodes, from KCL with the shunt between the halves.
+
+        The a half's T runs from the second integrator's b output to the first integrator's a
+        virtual ground, as the plain resistor would.
+        """
+        r = self.r
+        shunt = 1 / r["shunt"]
+        own = {half: 1 / r[f"tout{half}"] + 1 / r[f"tin{half}"] + shunt for half in "ab"}
+        feed = {"a": self.o["2b"] / r["touta"][:, None] + self.g["1a"] / r["tina"][:, None],
+                "b": self.o["2a"] / r["toutb"][:, None] + self.g["1b"] / r["tinb"][:, None]}
+        determinant = own["a"] * own["b"] - shunt ** 2
+        return {"a": (own["b"][:, None] * feed["a"] + shunt[:, None] * feed["b"]) / determinant[:, None],
+                "b": (shunt[:, None] * feed["a"] + own["a"][:, None] * feed["b"]) / determinant[:, None]}
 
     def _matrices(self, cases):
         model, loop = self.model, self.model.loop
@@ -460,6 +516,9 @@ def _draws(model, cases, samples):
     """Every random number of each case, from its own seed, in a fixed order."""
     names = [f"r_{n}{h}" for n in ("in", "dac", "pu1", "r2", "pu2", "g") for h in "ab"]
     names += [f"c_{n}{h}" for n in ("1", "2") for h in "ab"]
+    # the T-network's draws follow the others, so a loop without it keeps its sequence
+    if model.loop.g and model.passives.resonator_shunt is not None:
+        names += [f"r_t{end}{h}" for end in ("out", "in") for h in "ab"] + ["r_shunt"]
     draws = {name: np.empty(len(cases)) for name in names}
     jitter = np.empty((len(cases), samples, 2))
     noise = np.empty((len(cases), samples, 2))
