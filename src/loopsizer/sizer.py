@@ -157,6 +157,11 @@ VX_FRACTION = 0.6
 INTEGRATOR_BUDGET_A = 140e-6
 SUMMER_BUDGET_A = 150e-6
 NOISE_OHM = 10e3
+
+# frequencies of the small-signal model's response
+RESPONSE_F = np.geomspace(1e5, 1e10, 201)
+RESPONSE_S = 2j * np.pi * RESPONSE_F
+RESPONSE_LOG_F = np.log(RESPONSE_F)
 INPUT_NETWORK_OHM = 1 / (1 / 50e3 + 1 / 50e3 + 1 / 100e3)
 
 
@@ -479,34 +484,33 @@ class Sizer:
         with the pair's gate capacitance. We solve the node equations at each frequency, which
         keeps the weak-second-stage case that the pole-splitting formulas get wrong.
         """
-        frequency = np.geomspace(1e5, 1e10, 201)
-        s = 2j * np.pi * frequency
+        s = RESPONSE_S
         gz = 1 / rz
-        matrix = np.zeros((frequency.size, 3, 3), dtype=complex)
         bridge = s * point.get("cgd", 0.0)
-        matrix[:, 0, 0] = point["g1"] + s * point["c1"] + gz + bridge
-        matrix[:, 0, 1] = -gz
-        matrix[:, 0, 2] = -bridge
-        matrix[:, 1, 0] = -gz
-        matrix[:, 1, 1] = gz + s * (point.get("cz", 0.0) + cc)
-        matrix[:, 1, 2] = -s * cc
-        matrix[:, 2, 0] = point["gm5"] - bridge
-        matrix[:, 2, 1] = -s * cc
-        matrix[:, 2, 2] = point["g2"] + s * (point["cl"] + cc) + bridge
-        drive = np.zeros((frequency.size, 3), dtype=complex)
-        drive[:, 0] = -point["gm1"]
-        gain = np.linalg.solve(matrix, drive[..., None])[:, 2, 0]
+
+        # Cramer's rule on the 3 x 3 node matrix, driven at the first node only
+        m00 = point["g1"] + s * point["c1"] + gz + bridge
+        m01, m02 = -gz, -bridge
+        m10, m11, m12 = -gz, gz + s * (point.get("cz", 0.0) + cc), -s * cc
+        m20, m21, m22 = point["gm5"] - bridge, -s * cc, point["g2"] + s * (point["cl"] + cc) + bridge
+        determinant = (m00 * (m11 * m22 - m12 * m21) - m01 * (m10 * m22 - m12 * m20)
+                       + m02 * (m10 * m21 - m11 * m20))
+        gain = -point["gm1"] * (m10 * m21 - m11 * m20) / determinant
         gain = gain / (1 + s * point["rin"] * point["cin"])
         magnitude = np.abs(gain)
         above = np.nonzero(magnitude < 1)[0]
         if magnitude[0] < 1 or above.size == 0:
             return 0.0, -180.0
         index = above[0]
-        x0, x1 = np.log(frequency[index - 1]), np.log(frequency[index])
+        x0, x1 = RESPONSE_LOG_F[index - 1], RESPONSE_LOG_F[index]
         y0, y1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
-        ugf = float(np.exp(x0 - y0 * (x1 - x0) / (y1 - y0)))
-        phase = np.degrees(np.unwrap(np.angle(gain)))
-        return ugf, float(180 + np.interp(np.log(ugf), np.log(frequency), phase))
+        log_ugf = x0 - y0 * (x1 - x0) / (y1 - y0)
+
+        # phase unwrapped up to the crossing, from the steps between neighbouring points
+        steps = np.angle(gain[1:index + 1] / gain[:index])
+        phase = np.degrees(np.angle(gain[0]) + np.concatenate(([0.0], np.cumsum(steps))))
+        fraction = (log_ugf - x0) / (x1 - x0)
+        return float(np.exp(log_ugf)), float(180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1]))
 
     def compensate(self, points, goal):
         """Cc for the goal at the slowest corner, and the nulling resistor on the second pole at tt."""
