@@ -432,3 +432,35 @@ def test_without_pdk_root(monkeypatch):
     with pytest.raises(devices.DeviceError) as caught:
         devices.rules("sky130")
     assert caught.value.key == "PDK_ROOT"
+
+
+# strips' capacitance to the substrate
+
+def test_poly_capacitance_of_a_strip():
+    # 0.69 um by 100 um at 106.13 aF/um2 and 55.27 aF/um: 69 * 0.10613 + 201.38 * 0.05527 = 18.453 fF
+    poly = devices.poly_capacitance("sky130")
+    strip = devices.Resistor("res_high_po", 0.69, 100.0, 1, 0.0, 0.0, 0.0, 0.0)
+    assert poly.strip(strip) == pytest.approx(18.453e-15, rel=1e-4)
+    assert poly.strip(devices.Resistor("res_high_po", 0.69, 100.0, 3, 0.0, 0.0, 0.0, 0.0)) == pytest.approx(
+        3 * 18.453e-15, rel=1e-4)
+    sg13g2 = devices.poly_capacitance("sg13g2")
+    assert (sg13g2.f_per_um2, sg13g2.f_per_um) == pytest.approx((87.433e-18, 44.537e-18))
+
+
+@pytest.mark.parametrize("kit, relative, change", [
+    ("sky130", devices.SKY130_MAGIC_TECH, replaced(" defaultareacap     *poly active 106.13",
+                                                   " defaultareacap     *poly active 1o6.13")),
+    ("sky130", devices.SKY130_MAGIC_TECH, replaced(" defaultperimeter   *poly active 55.27", "")),
+    ("sg13g2", devices.SG13G2_MAGIC_EXTRACT, None),
+], ids=["sky130-garbled", "sky130-missing-line", "sg13g2-missing-file"])
+def test_broken_poly_capacitance(tmp_path, monkeypatch, kit, relative, change):
+    trees = SKY130_TREES if kit == "sky130" else SG13G2_TREES + ("ihp-sg13g2/libs.tech/magic",)
+    monkeypatch.setenv("PDK_ROOT", str(kit_copy(tmp_path, trees, {relative: change})))
+    with pytest.raises(devices.DeviceError):
+        devices.poly_capacitance(kit)
+
+
+def test_poly_capacitance_of_nokit():
+    with pytest.raises(devices.DeviceError) as caught:
+        devices.poly_capacitance("nokit")
+    assert caught.value.key == "kit"

@@ -31,6 +31,10 @@ SG13G2_R3_CMC = "ihp-sg13g2/libs.tech/verilog-a/r3_cmc/r3_cmc.va"
 SG13G2_R3_CMC_MACROS = "ihp-sg13g2/libs.tech/verilog-a/r3_cmc/r3_cmc_macros.include"
 SG13G2_DRC_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 SG13G2_PCELL_RULES = "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+SG13G2_MAGIC_EXTRACT = "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+
+# poly layer names of the extraction rules' default capacitances to the substrate
+POLY_EXTRACT = {"sky130": (SKY130_MAGIC_TECH, "*poly"), "sg13g2": (SG13G2_MAGIC_EXTRACT, "allpoly")}
 
 SKY130_RESISTOR = "sky130_fd_pr__res_high_po"
 SKY130_CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -978,3 +982,56 @@ def draw_capacitor(kit, farads, unit_side=None, count=1):
     units_each = math.ceil(farads / capacitor_plate(capacitor, capacitor.max_side) - 1e-9)
     side = min(on_grid(_side_for(capacitor, farads / units_each), capacitor.grid_um), capacitor.max_side)
     return _array(capacitor, max(side, capacitor.min_side), units_each, count)
+
+
+@dataclass(frozen=True)
+class PolyCapacitance:
+    """Capacitance of a poly strip to the substrate, per area and per edge length."""
+    f_per_um2: float
+    f_per_um: float
+    source: str
+
+    def strip(self, resistor):
+        """The whole capacitance of a drawn resistor's strips."""
+        body = resistor.l * resistor.w
+        edge = 2 * (resistor.l + resistor.w)
+        return resistor.segments * (body * self.f_per_um2 + edge * self.f_per_um)
+
+
+@functools.lru_cache(maxsize=None)
+def _poly_capacitance(kit, root):
+    relative, layer = POLY_EXTRACT[kit]
+    lines = read_text(relative).splitlines()
+    start = next((index for index, line in enumerate(lines) if line.strip() == "extract"), None)
+    if start is None:
+        raise DeviceError(relative, "has no extract section")
+
+    # The first extraction style's nominal variant "()" counts (the others are its high and
+    # low corners), in aF/um2 and aF/um. Magic leaves the resistor bodies out of its
+    # extraction, so these serve as the strips' estimate.
+    found, styles, nominal = {}, 0, True
+    for line in lines[start + 1:]:
+        words = line.split("#")[0].split()
+        if words[:1] == ["style"]:
+            styles += 1
+            if styles > 1:
+                break
+        if line.strip() == "end":
+            break
+        if words[:1] == ["variants"]:
+            listed = "".join(words[1:]).split(",")
+            nominal = "()" in listed or "*" in listed
+        if nominal and len(words) == 4 and words[0] in ("defaultareacap", "defaultperimeter") and words[1] == layer:
+            found.setdefault(words[0], _float(words[3], f"{words[0]} {layer}", relative))
+    for key in ("defaultareacap", "defaultperimeter"):
+        if key not in found:
+            raise DeviceError(relative, f"has no {key} for {layer} in its extract section")
+    return PolyCapacitance(found["defaultareacap"] * 1e-18, found["defaultperimeter"] * 1e-18,
+                           f"{relative} defaultareacap and defaultperimeter {layer}")
+
+
+def poly_capacitance(kit):
+    """The strips' capacitance to the substrate, from the kit's Magic extraction rules."""
+    if kit not in KITS:
+        raise DeviceError("kit", f"unknown kit {kit!r}, expected one of {list(KITS)}")
+    return _poly_capacitance(kit, str(pdk_root()))
