@@ -70,8 +70,100 @@ def test_derived_quantities_follow_from_the_table():
     assert np.allclose(data["STH"], 4 * gmid.BOLTZMANN * data["TEMP"] * data["GAMMA"] * data["GM"])
     lengths = data["L"][:, None, None, None]
     assert np.allclose(data["SFL"], data["KFLICKER"] * data["GM"] ** 2 / lengths)
+    assert 0.5 < data["AFLICKER"] < 1.5
     strong = data["CGG"] > 0
     assert np.allclose(data["FT"][strong], data["GM"][strong] / (2 * math.pi * data["CGG"][strong]))
+
+
+# The BSIM4 cards of SKY130 give the NMOS flicker an exponent of 0.84 and the PMOS one of 1.
+@pytest.mark.parametrize("polarity, exponent", [("nmos", 0.84), ("pmos", 1.0)])
+def test_flicker_exponent_of_the_sky130_devices(polarity, exponent):
+    assert table("sky130", polarity).data["AFLICKER"] == pytest.approx(exponent, abs=0.005)
+
+
+# flicker law of the reference spectrum
+SWEEP = np.logspace(3, 8, 51)
+WHITE = 2e-15
+
+
+def spectrum(exponent=0.84, coefficient=1e-8, white=WHITE):
+    return white + coefficient * SWEEP ** -exponent
+
+
+@pytest.mark.parametrize("exponent", [0.84, 1.0, 1.2])
+def test_flicker_law_recovers_the_law_and_the_floor(exponent):
+    coefficient, fitted, white = gmid.flicker_law(SWEEP, spectrum(exponent))
+    assert coefficient == pytest.approx(1e-8, rel=1e-9)
+    assert fitted == pytest.approx(exponent, rel=1e-9)
+    assert white == pytest.approx(WHITE, rel=1e-9)
+
+
+# A ripple of +d and -d on alternate points leaves about d between the law and the density.
+@pytest.mark.parametrize("scale, fails", [(0.9, False), (1.1, True)])
+def test_ripple_just_inside_and_past_the_fit_tolerance(scale, fails):
+    ripple = np.where(np.arange(SWEEP.size) % 2, -1.0, 1.0) * scale * gmid.FIT_TOLERANCE
+    density = spectrum() * (1 + ripple)
+    if fails:
+        with pytest.raises(gmid.TableError, match="misses the noise density"):
+            gmid.flicker_law(SWEEP, density)
+    else:
+        assert gmid.flicker_law(SWEEP, density)[1] == pytest.approx(0.84, abs=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["larger first", "larger last"])
+def test_fit_names_the_worst_frequency_in_either_order(order):
+    density = spectrum()
+    first, second = 13, 17
+    bumps = [0.06, 0.04][::order]
+    density[first] *= 1 + bumps[0]
+    density[second] *= 1 + bumps[1]
+    worst = SWEEP[first if order == 1 else second]
+    with pytest.raises(gmid.TableError, match=f"at {worst:g} Hz"):
+        gmid.flicker_law(SWEEP, density)
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    (SWEEP, spectrum()[:-1], "frequencies and"),
+    (SWEEP, np.where(SWEEP == SWEEP[20], np.nan, spectrum()), "not positive and rising"),
+    (SWEEP[::-1], spectrum()[::-1], "not positive and rising"),
+    (SWEEP[:18], spectrum()[:18], "does not cover"),
+    (SWEEP, np.full(SWEEP.size, WHITE), "does not rise above"),
+])
+def test_spectrum_the_fit_cant_use(frequency, density, message):
+    with pytest.raises(gmid.TableError, match=message):
+        gmid.flicker_law(frequency, density)
+
+
+def write_reference(folder, frequency, density, gm):
+    np.savetxt(folder / "noise.txt", np.column_stack([frequency, np.sqrt(density)]))
+    np.savetxt(folder / "reference.txt", [[0.0, gm]])
+
+
+def test_noise_factors_of_a_reference_run(tmp_path):
+    gm, kelvin = 2e-4, 300.0
+    write_reference(tmp_path, SWEEP, spectrum() * gm ** 2, gm)
+    coefficient, exponent, gamma = gmid.noise_factors(tmp_path, kelvin)
+    assert coefficient == pytest.approx(1e-8 * gmid.REFERENCE_WIDTH * gmid.NOISE_LENGTH, rel=1e-9)
+    assert exponent == pytest.approx(0.84, rel=1e-9)
+    assert gamma == pytest.approx(WHITE * gm / (4 * gmid.BOLTZMANN * kelvin), rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "old sweep", "no gm"])
+def test_reference_run_that_cant_be_used(tmp_path, case):
+    gm = 2e-4
+    if case == "old sweep":
+        old = np.logspace(0, 8, 9)
+        write_reference(tmp_path, old, (WHITE + 1e-8 / old) * gm ** 2, gm)
+    else:
+        write_reference(tmp_path, SWEEP, spectrum() * gm ** 2, gm)
+    if case == "missing":
+        (tmp_path / "noise.txt").unlink()
+    elif case == "garbled":
+        (tmp_path / "noise.txt").write_text("1e3 2e-9\nnan-ish line\n")
+    elif case == "no gm":
+        np.savetxt(tmp_path / "reference.txt", [[0.0, 0.0]])
+    with pytest.raises(gmid.TableError, match="reference .noise run"):
+        gmid.noise_factors(tmp_path, 300.0)
 
 
 # a separate .op of both devices

@@ -2,6 +2,7 @@
 
 import json
 import math
+import pickle
 import re
 import time
 from dataclasses import replace
@@ -15,6 +16,7 @@ from loopsizer import noise, ntf, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
+SMALL_TABLES = ROOT / "tests/cases/gmid"
 COEFFICIENTS = ROOT / "build/ctdsm_sky130/coefficients.json"
 DECK = ROOT / "tests/cases/noise/integrator.sp"
 NETLIST = ROOT / "netlist/sky130/opamp.spice"
@@ -101,14 +103,102 @@ def test_first_integrator_shares_grow_as_c1_halves_at_the_same_rc():
         assert after.sources[name] == pytest.approx(factor * before.sources[name], rel=1e-9), name
 
 
+def band_integral(exponent, band):
+    """The integral of 1 / f^exponent over the band, by the trapezoidal rule on a fine grid."""
+    frequency = np.geomspace(*band, 200001)
+    values = frequency ** -exponent
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(frequency)))
+
+
+def test_band_is_bins_3_to_32_of_the_record():
+    assert noise.BAND_HZ == (3 * 32e6 / 4096, 32 * 32e6 / 4096)
+
+
 def test_opamp_noise_follows_the_tables_factors():
     pair, load, gm1, gm3 = (10.0, 0.38), (5.0, 0.98), 160e-6, 70e-6
     result = noise.opamp_noise("sky130", "ff", HOT_C, pair, load, gm1, gm3, TABLES)
-    pair_k, pair_gamma = noise.noise_factors("sky130", "nmos", "ff", HOT_C, TABLES)
-    load_k, load_gamma = noise.noise_factors("sky130", "pmos", "ff", HOT_C, TABLES)
+    pair_k, pair_af, pair_gamma = noise.noise_factors("sky130", "nmos", "ff", HOT_C, TABLES)
+    load_k, load_af, load_gamma = noise.noise_factors("sky130", "pmos", "ff", HOT_C, TABLES)
     four_kt = 4 * BOLTZMANN * (HOT_C + 273.15)
     assert result.white_v2_hz == pytest.approx(2 * four_kt * (pair_gamma / gm1 + load_gamma * gm3 / gm1 ** 2))
-    assert result.flicker_v2 == pytest.approx(2 * (pair_k / 3.8 + load_k / 4.9 * (gm3 / gm1) ** 2))
+
+    # the 1 / f coefficient carries the devices' own flicker power over the band
+    band = noise.BAND_HZ
+    power = 2 * (pair_k / 3.8 * band_integral(pair_af, band) + load_k / 4.9 * (gm3 / gm1) ** 2
+                 * band_integral(load_af, band))
+    assert result.flicker_v2 * band_integral(1.0, band) == pytest.approx(power, rel=1e-6)
+
+
+# (250000^0.16 - 23437.5^0.16) / 0.16 against ln(32 / 3) is 6.08, and a load of tiny gm drops out
+def test_nmos_flicker_in_band_is_six_times_its_1hz_law():
+    pair_k, pair_af, _ = noise.noise_factors("sky130", "nmos", "tt", 27, TABLES)
+    result = noise.opamp_noise("sky130", "tt", 27, (1.0, 1.0), (1.0, 1.0), 1e-4, 1e-12, TABLES)
+    assert pair_af == pytest.approx(0.84, abs=0.005)
+    assert result.flicker_v2 / (2 * pair_k) == pytest.approx(6.08, rel=0.01)
+
+
+def tables_with(tmp_path, changes):
+    """Copies of the small sky130 tt tables with some entries changed, None to drop one."""
+    for polarity in ("nmos", "pmos"):
+        data = pickle.loads((SMALL_TABLES / f"sky130_{polarity}_tt.pkl").read_bytes())
+        for key, value in changes.get(polarity, {}).items():
+            if value is None:
+                del data[key]
+            else:
+                data[key] = value
+        (tmp_path / f"sky130_{polarity}_tt.pkl").write_bytes(pickle.dumps(data))
+    return tmp_path
+
+
+def test_exponent_of_one_keeps_the_1hz_coefficient(tmp_path):
+    folder = tables_with(tmp_path, {"nmos": {"AFLICKER": 1.0}, "pmos": {"AFLICKER": 1.0}})
+    pair, load, gm1, gm3 = (10.0, 0.38), (5.0, 0.98), 160e-6, 70e-6
+    pair_k, _, _ = noise.noise_factors("sky130", "nmos", "tt", 27, folder)
+    load_k, _, _ = noise.noise_factors("sky130", "pmos", "tt", 27, folder)
+    for band in (noise.BAND_HZ, (10.0, 1e6)):
+        result = noise.opamp_noise("sky130", "tt", 27, pair, load, gm1, gm3, folder, band)
+        assert result.flicker_v2 == pytest.approx(2 * (pair_k / 3.8 + load_k / 4.9 * (gm3 / gm1) ** 2), rel=1e-12)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"nmos": {"AFLICKER": None}}, "nmos tt table holds no AFLICKER"),
+    ({"pmos": {"KFLICKER": None}}, "pmos tt table holds no KFLICKER"),
+    ({"nmos": {"AFLICKER": float("nan")}}, "AFLICKER = nan"),
+    ({"pmos": {"GAMMA": -1.0}}, "GAMMA = -1.0"),
+])
+def test_table_without_usable_noise_factors_names_it(tmp_path, changes, message):
+    folder = tables_with(tmp_path, changes)
+    with pytest.raises(noise.NoiseError) as error:
+        noise.opamp_noise("sky130", "tt", 27, (10, 0.38), (5, 0.98), 160e-6, 70e-6, folder)
+    assert error.value.key == "tables"
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("band, fails", [
+    ((100e3, 100e3 * (1 + 1e-9)), False),
+    ((100e3, 100e3), True),
+    ((250e3, 23.4e3), True),
+    ((0.0, 250e3), True),
+    ((23.4e3, float("inf")), True),
+    ((23.4e3,), True),
+    ("23.4e3 250e3", True),
+])
+def test_band_just_inside_and_past_its_limits(band, fails):
+    arguments = ("sky130", "ff", HOT_C, (10, 0.38), (5, 0.98), 160e-6, 70e-6, TABLES, band)
+    if fails:
+        with pytest.raises(noise.NoiseError) as error:
+            noise.opamp_noise(*arguments)
+        assert error.value.key == "band_hz"
+    else:
+        assert noise.opamp_noise(*arguments).flicker_v2 > 0
+
+
+def test_sizing_passes_the_band_on():
+    narrow = (100e3, 110e3)
+    whole = noise.opamp_noise_from_sizing(SIZING, DESIGN, "sky130", "tt", 27, TABLES)
+    part = noise.opamp_noise_from_sizing(SIZING, DESIGN, "sky130", "tt", 27, TABLES, narrow)
+    assert part.white_v2_hz == whole.white_v2_hz
+    assert part.flicker_v2 > whole.flicker_v2
 
 
 # Row R27 of the design review of the plan measured nfet_01v8 at W = 20 um, L = 0.5 um and 20 uA
@@ -117,14 +207,15 @@ REVIEW_DEVICE_UV = 18.2
 REVIEW_WHITE_NV = 10.0
 
 
-@pytest.mark.xfail(strict=True, reason="the tables' KFLICKER is the 1 Hz density, and the nfet_01v8 flicker falls "
-                                       "as f^-0.84, so K / (W L f) gives 9.0 uV in band against the review's 17.5")
+@pytest.mark.xfail(strict=True, reason="the tables' K is fitted at L = 1 um near gm/ID = 10, and nfet_01v8 at "
+                                       "L = 0.5 um and 20 uA has 0.75 times that K in a .noise run, so the model "
+                                       "gives 22.0 uV in band against the review's 17.5")
 def test_flicker_figure_against_the_review_measurement():
     _, fs = design_loop()
     width = fs / 4096
     frequency = width * np.arange(3, 33)
-    coefficient, _ = noise.noise_factors("sky130", "nmos", "tt", 27, TABLES)
-    model = math.sqrt(coefficient / (20 * 0.5) * np.sum(width / frequency))
+    coefficient, exponent, _ = noise.noise_factors("sky130", "nmos", "tt", 27, TABLES)
+    model = math.sqrt(coefficient / (20 * 0.5) * np.sum(width / frequency ** exponent))
     measured = math.sqrt((REVIEW_DEVICE_UV * 1e-6) ** 2 - (REVIEW_WHITE_NV * 1e-9) ** 2 * 30 * width)
     assert model == pytest.approx(measured, rel=0.1)
 
@@ -350,11 +441,13 @@ def simulated(corner):
 
 @pytest.mark.parametrize("corner", [
     pytest.param("tt", marks=pytest.mark.xfail(
-        strict=True, reason="the tables' flicker coefficient, taken at 1 Hz as K / f, gives half the pair's "
-                            "in-band flicker rms (model 66.7 uV against 113.3 uV)")),
+        strict=True, reason="the tables' K is fitted at L = 1 um near gm/ID = 10, and the pair at L = 0.38 um and "
+                            "gm/ID = 20 has 0.70 times that K, so the model gives 134.2 uV against 113.3 uV "
+                            "(flicker 128.1 uV against 106.6 uV)")),
     pytest.param("ff_hot", marks=pytest.mark.xfail(
-        strict=True, reason="the tables' flicker coefficient, taken at 1 Hz as K / f, gives half the pair's "
-                            "in-band flicker rms (model 75.4 uV against 122.6 uV)")),
+        strict=True, reason="the tables' K is fitted at L = 1 um near gm/ID = 10 and overstates the pair's own at "
+                            "L = 0.38 um, so the model gives 144.6 uV against 122.6 uV (flicker 136.1 uV against "
+                            "113.6 uV)")),
 ])
 def test_integrator_against_noise(corner):
     model, simulation = integrator_alone(corner), simulated(corner)

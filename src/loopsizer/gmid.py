@@ -193,38 +193,106 @@ def deck(kit, polarity, process, temp, grid, folder):
 
 
 # Noise is taken from one .noise run per device and corner at L = 1 um, VDS at half the supply,
-# VSB = 0 and the VGS of Kit.noise_vgs. The drain current density at 1 Hz, referred to the gate
-# and times the gate area, gives the flicker coefficient K of K gm^2 / (W L). The density at
-# 100 MHz, less its flicker part, gives the thermal factor gamma of 4 k T gamma gm. Note that
-# 100 MHz is kept low on purpose, because the gate resistance's noise lifts the SG13G2 PMOS
-# density by a third at 1 GHz.
+# VSB = 0 and the VGS of Kit.noise_vgs. The drain current density, referred to the gate, is
+# fitted as white + K / f^AF. We fit the flicker law from 10 kHz to 1 MHz, which holds the
+# modulator's band (23.4 kHz to 250 kHz) with room on either side, because the law must be right
+# in the band and not at 1 Hz. The SKY130 NMOS density falls as f^-0.84, so its 1 Hz value read
+# as K / f gives about a sixth of the in-band flicker power. The white floor is read at 100 MHz
+# with the fitted flicker taken off, and 100 MHz is kept low on purpose, because the gate
+# resistance's noise lifts the SG13G2 PMOS density by a third at 1 GHz.
 NOISE_LENGTH = 1.0
+NOISE_START = 1e3
 NOISE_TOP = 1e8
+NOISE_POINTS_PER_DECADE = 10
+FLICKER_FIT_HZ = (1e4, 1e6)
+FIT_TOLERANCE = 0.02
+FIT_ITERATIONS = 100
 
 
 def noise_control(kit, polarity, folder):
     sign = 1 if polarity == "nmos" else -1
     return [f"alterparam len={NOISE_LENGTH}", "reset", "alter vb dc=0",
             f"alter vg dc={sign * kit.noise_vgs[polarity]}", f"alter vd dc={sign * kit.supply / 2}",
-            f"noise v(out) vg dec 1 1 {NOISE_TOP:g}",
+            f"noise v(out) vg dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_TOP:g}",
             "setplot noise1", f"wrdata {folder}/noise.txt onoise_spectrum",
             "op", f"let gm_reference = @{kit.path(polarity)}[gm]",
             f"wrdata {folder}/reference.txt gm_reference"]
 
 
+def flicker_law(frequency, density):
+    """(K, AF, white) of a density fitted as white + K / f^AF, with K its flicker value at 1 Hz.
+
+    The flicker law is fitted over FLICKER_FIT_HZ and the white floor is read at the highest
+    frequency, each with the other taken off, until the floor settles.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape:
+        raise TableError(f"the noise spectrum has {frequency.shape} frequencies and {density.shape} densities")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))
+            and np.all(frequency > 0) and np.all(density > 0) and np.all(np.diff(frequency) > 0)):
+        raise TableError("the noise spectrum holds a frequency or density that is not positive and rising")
+    low, high = FLICKER_FIT_HZ
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 5 or frequency[-1] <= high:
+        raise TableError(f"the noise spectrum from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover "
+                         f"the flicker fit from {low:g} Hz to {high:g} Hz and a white floor above it")
+
+    # fixed point of the floor
+    top = frequency[-1]
+    white = density[-1]
+    for _ in range(FIT_ITERATIONS):
+        flicker = density[inside] - white
+        if np.any(flicker <= 0):
+            raise TableError(f"the noise density from {low:g} Hz to {high:g} Hz does not rise above its "
+                             f"white floor {white:.4g}")
+        slope, intercept = np.polyfit(np.log(frequency[inside]), np.log(flicker), 1)
+        exponent, coefficient = -float(slope), math.exp(intercept)
+        floor = float(density[-1] - coefficient * top ** -exponent)
+        if floor <= 0:
+            raise TableError(f"the fitted flicker law exceeds the noise density at {top:g} Hz")
+        settled = abs(floor - white) <= 1e-12 * floor
+        white = floor
+        if settled:
+            break
+    else:
+        raise TableError(f"the white floor did not settle in {FIT_ITERATIONS} steps")
+
+    # The fit must hold the density in its range, or the table would carry a law the model
+    # does not follow.
+    fitted = white + coefficient * frequency[inside] ** -exponent
+    error = np.abs(fitted / density[inside] - 1)
+    if np.max(error) > FIT_TOLERANCE:
+        worst = frequency[inside][np.argmax(error)]
+        raise TableError(f"white + K / f^AF misses the noise density by {100 * np.max(error):.1f} % at "
+                         f"{worst:g} Hz, more than {100 * FIT_TOLERANCE:g} %")
+    return coefficient, exponent, white
+
+
 def noise_factors(folder, kelvin):
-    """(K in V^2 um^2 / Hz, gamma) from the reference .noise run."""
-    spectrum = np.loadtxt(Path(folder) / "noise.txt", ndmin=2)
-    gm = np.loadtxt(Path(folder) / "reference.txt", ndmin=2)[0, -1]
-    if spectrum.shape[0] < 3 or spectrum[0, 0] != 1.0 or spectrum[-1, 0] != NOISE_TOP:
-        raise TableError(f"the reference .noise run gave frequencies {spectrum[:, 0]}")
+    """(K in V^2 um^2 at 1 Hz, AF, gamma) from the reference .noise run.
+
+    A device of width W and length L in um then has a gate-referred flicker density of
+    K / (W L f^AF) and a white drain current density of 4 k T gamma gm.
+    """
+    try:
+        spectrum = np.loadtxt(Path(folder) / "noise.txt", ndmin=2)
+        gm = float(np.loadtxt(Path(folder) / "reference.txt", ndmin=2)[0, -1])
+    except (OSError, ValueError, IndexError) as error:
+        raise TableError(f"the reference .noise run left no readable spectrum and gm in {folder} ({error})") from None
+    if spectrum.shape[1] < 2 or not math.isfinite(gm) or gm <= 0:
+        raise TableError(f"the reference .noise run gave a spectrum of shape {spectrum.shape} and gm = {gm!r}")
+    frequency = spectrum[:, 0]
+    if not (math.isclose(frequency[0], NOISE_START, rel_tol=1e-9)
+            and math.isclose(frequency[-1], NOISE_TOP, rel_tol=1e-9)):
+        raise TableError(f"the reference .noise run swept {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
+                         f"not {NOISE_START:g} Hz to {NOISE_TOP:g} Hz")
 
     # ngspice gives noise spectra per root hertz, and hsense makes the output one volt per
-    # ampere, so the squares are drain current densities
-    density = spectrum[:, 1] ** 2
-    exponent = math.log10(density[0] / density[1])
-    thermal = density[-1] - density[0] / NOISE_TOP ** exponent
-    return density[0] / gm ** 2 * REFERENCE_WIDTH * NOISE_LENGTH, thermal / (4 * BOLTZMANN * kelvin * gm)
+    # ampere, so the squares over gm^2 are gate-referred densities
+    coefficient, exponent, white = flicker_law(frequency, spectrum[:, 1] ** 2 / gm ** 2)
+    return (coefficient * REFERENCE_WIDTH * NOISE_LENGTH, exponent,
+            white * gm / (4 * BOLTZMANN * kelvin))
 
 
 def read_raw(path):
@@ -308,7 +376,7 @@ def sweep(kit_name, polarity, corner, grid, out, raw=None, root=Path(".")):
                 values = plane(Path(folder) / f"plane_{i}_{j}.raw", kit, polarity, vgs, vds)
                 for key, value in values.items():
                     table[key][i, :, :, j] = value
-        coefficient, gamma = noise_factors(folder, temp + 273.15)
+        coefficient, exponent, gamma = noise_factors(folder, temp + 273.15)
         if raw is not None:
             keep_planes(folder, raw, f"{kit_name}_{polarity}_{corner}", grid)
 
@@ -317,13 +385,15 @@ def sweep(kit_name, polarity, corner, grid, out, raw=None, root=Path(".")):
     with np.errstate(divide="ignore", invalid="ignore"):
         table["FT"] = np.nan_to_num(table["GM"] / (2 * math.pi * table["CGG"]))
     table["STH"] = 4 * BOLTZMANN * kelvin * gamma * table["GM"]
+
+    # SFL is the flicker density at 1 Hz, which falls as 1 / f^AFLICKER
     table["SFL"] = coefficient * table["GM"] ** 2 / np.array(grid.lengths)[:, None, None, None]
 
     table.update({
         "INFO": f"{kit_name} {kit.devices[polarity]} {corner}, per um of width at W = {REFERENCE_WIDTH} um",
         "KIT": kit_name, "DEVICE": kit.devices[polarity], "POLARITY": polarity,
         "CORNER": process, "TEMP": kelvin, "W": 1.0, "WREF": REFERENCE_WIDTH, "NFING": 1,
-        "KFLICKER": coefficient, "GAMMA": gamma,
+        "KFLICKER": coefficient, "AFLICKER": exponent, "GAMMA": gamma,
         "L": np.array(grid.lengths), "VGS": vgs, "VDS": vds, "VSB": np.array(grid.vsb),
     })
     Path(out).mkdir(parents=True, exist_ok=True)

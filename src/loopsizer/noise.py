@@ -26,6 +26,15 @@ SIGNAL_DBFS = -3.0
 REQUIRED_DB = 78.0
 BINS = (3, 32)
 POINTS = 4096
+SAMPLING_RATE_HZ = 32e6
+
+
+def record_band(fs_hz, bins=BINS, points=POINTS):
+    """(lowest, highest) frequency in Hz of the in-band bins of a record of points samples at fs_hz."""
+    return bins[0] * fs_hz / points, bins[1] * fs_hz / points
+
+
+BAND_HZ = record_band(SAMPLING_RATE_HZ)
 
 # A network must realise the loop it is judged with, within 1 % to leave room for sizes
 # rounded to the drawing grid.
@@ -61,7 +70,11 @@ class NoiseError(KeyedError):
 
 @dataclass(frozen=True)
 class OpampNoise:
-    """Differential input-referred density of an op-amp, S(f) = white + flicker / f."""
+    """Differential input-referred density of an op-amp, S(f) = white + flicker / f.
+
+    flicker is the coefficient of a 1 / f law that carries the devices' own flicker power over
+    the band it was made for.
+    """
     white_v2_hz: float
     flicker_v2: float
 
@@ -349,16 +362,22 @@ def table_of(kit, polarity, process, tables):
 
 
 def noise_factors(kit, polarity, process, temp_c, tables="build/gmid"):
-    """(K in V^2 um^2, gamma) of one polarity, after checking the table's temperature."""
+    """(K in V^2 um^2, AF, gamma) of one polarity, after checking the table's temperature.
+
+    A device of W by L um has the gate-referred flicker density K / (W L f^AF).
+    """
     kelvin = _temperature(temp_c) + ZERO_CELSIUS
     data = table_of(kit, polarity, process, tables).data
-    for key in ("KFLICKER", "GAMMA", "TEMP"):
+    for key in ("KFLICKER", "AFLICKER", "GAMMA", "TEMP"):
         if key not in data:
             raise NoiseError("tables", f"the {kit} {polarity} {process} table holds no {key}")
+        value = data[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise NoiseError("tables", f"the {kit} {polarity} {process} table holds {key} = {value!r}")
     if abs(data["TEMP"] - kelvin) > TEMPERATURE_TOLERANCE_K:
         raise NoiseError("temp_c", f"{temp_c:g} C, but the {kit} {polarity} {process} table was built at "
                                    f"{data['TEMP'] - ZERO_CELSIUS:g} C")
-    return float(data["KFLICKER"]), float(data["GAMMA"])
+    return float(data["KFLICKER"]), float(data["AFLICKER"]), float(data["GAMMA"])
 
 
 def _device(key, device):
@@ -367,24 +386,47 @@ def _device(key, device):
     return _positive(f"{key}.w_um", device[0]), _positive(f"{key}.l_um", device[1])
 
 
-def opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables="build/gmid"):
+def _band(band_hz):
+    if not isinstance(band_hz, (tuple, list)) or len(band_hz) != 2:
+        raise NoiseError("band_hz", f"{band_hz!r} is not (lowest, highest) in Hz")
+    low, high = _positive("band_hz", band_hz[0]), _positive("band_hz", band_hz[1])
+    if not low < high:
+        raise NoiseError("band_hz", f"{band_hz!r} does not rise")
+    return low, high
+
+
+def power_law_integral(exponent, band_hz):
+    """The integral of 1 / f^exponent over the band, in Hz^(1 - exponent)."""
+    low, high = _band(band_hz)
+    if abs(1 - exponent) < 1e-9:
+        return math.log(high / low)
+    return (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
+
+
+def opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables="build/gmid", band_hz=BAND_HZ):
     """Differential input-referred noise of a two-stage op-amp with an NMOS pair and PMOS loads.
 
     pair and load are (total width, length) in um of one device, and the gm in S of one device.
     Each side adds its pair device's gate noise and its load's drain noise referred through
-    the pair, white as 4 k T gamma / gm and flicker as K / (W L f).
+    the pair, white as 4 k T gamma / gm and flicker as K / (W L f^AF). The flicker part is
+    returned as the coefficient of a 1 / f law with the same integral over band_hz, because the
+    budget sums flicker_v2 / f over the band.
     """
     pair_w, pair_l = _device("pair", pair)
     load_w, load_l = _device("load", load)
     gm1, gm3 = _positive("pair_gm", pair_gm), _positive("load_gm", load_gm)
-    pair_k, pair_gamma = noise_factors(kit, "nmos", process, temp_c, tables)
-    load_k, load_gamma = noise_factors(kit, "pmos", process, temp_c, tables)
+    band = _band(band_hz)
+    pair_k, pair_af, pair_gamma = noise_factors(kit, "nmos", process, temp_c, tables)
+    load_k, load_af, load_gamma = noise_factors(kit, "pmos", process, temp_c, tables)
 
     four_kt = 4 * gmid.BOLTZMANN * (temp_c + ZERO_CELSIUS)
     ratio = gm3 / gm1
     white = 2 * four_kt * (pair_gamma / gm1 + load_gamma * gm3 / gm1 ** 2)
-    flicker = 2 * (pair_k / (pair_w * pair_l) + load_k / (load_w * load_l) * ratio ** 2)
-    return OpampNoise(white, flicker)
+
+    # flicker power in the band
+    power = 2 * (pair_k / (pair_w * pair_l) * power_law_integral(pair_af, band)
+                 + load_k / (load_w * load_l) * ratio ** 2 * power_law_integral(load_af, band))
+    return OpampNoise(white, power / power_law_integral(1.0, band))
 
 
 def device_gm(kit, polarity, process, device, current, tables="build/gmid"):
@@ -400,7 +442,8 @@ def device_gm(kit, polarity, process, device, current, tables="build/gmid"):
     return point["gm_id"] * current
 
 
-def opamp_noise_from_sizing(sizing_toml, design_toml, kit, process, temp_c, tables="build/gmid"):
+def opamp_noise_from_sizing(sizing_toml, design_toml, kit, process, temp_c, tables="build/gmid",
+                            band_hz=BAND_HZ):
     """OpampNoise of a committed sizing and its design file.
 
     The pair's current follows from the design's bias current and the mirror ratios, and each
@@ -423,7 +466,7 @@ def opamp_noise_from_sizing(sizing_toml, design_toml, kit, process, temp_c, tabl
     load = (sizes["load"]["w"] * sizes["load"]["m"], sizes["load"]["l"])
     pair_gm = device_gm(kit, "nmos", process, pair, current, tables)
     load_gm = device_gm(kit, "pmos", process, load, current, tables)
-    return opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables)
+    return opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables, band_hz)
 
 
 # command line
@@ -463,10 +506,11 @@ def main(argv=None):
             raise NoiseError(arguments.coefficients, f"not readable JSON ({error})") from None
         if not isinstance(data, dict) or not isinstance(data.get("coefficients"), dict) or "fs_hz" not in data:
             raise NoiseError(arguments.coefficients, "holds no coefficients and fs_hz")
+        band = record_band(_positive("fs_hz", data["fs_hz"]))
         integrator = opamp_noise_from_sizing(folder / "opamp.toml", folder / "opamp_design.toml", arguments.kit,
-                                             arguments.process, arguments.temp, arguments.tables)
+                                             arguments.process, arguments.temp, arguments.tables, band)
         summer = opamp_noise_from_sizing(folder / "summer.toml", folder / "summer_design.toml", arguments.kit,
-                                         arguments.process, arguments.temp, arguments.tables)
+                                         arguments.process, arguments.temp, arguments.tables, band)
         result = budget(_network(arguments.network), (integrator, integrator, summer), data["coefficients"],
                         data["fs_hz"], arguments.temp, arguments.vdd)
     except NoiseError as error:
@@ -477,7 +521,7 @@ def main(argv=None):
           f"bins {BINS[0]} to {BINS[1]} of {POINTS}")
     for name, item in (("integrator op-amp", integrator), ("summer op-amp", summer)):
         print(f"{name}: white {math.sqrt(item.white_v2_hz) * 1e9:.2f} nV/sqrt(Hz), "
-              f"flicker {item.flicker_v2:.4g} V^2 (differential)")
+              f"flicker {item.flicker_v2:.4g} V^2 as 1 / f over the band (differential)")
     print()
     print(result.table())
     return 0

@@ -41,24 +41,28 @@ Every device is simulated as one finger 5 um wide, and every quantity is divided
 | CDB | F/um | drain junction plus the intrinsic drain-bulk part |
 | FT | Hz | GM / (2 pi CGG) |
 | STH | A²/Hz/um | 4 k T γ GM, with γ in `GAMMA` |
-| SFL | A²/Hz/um at 1 Hz | K GM² / L, with K in `KFLICKER` (V² um²/Hz) and L in um |
+| SFL | A²/Hz/um at 1 Hz | K GM² / L, with K in `KFLICKER` (V² um²) and L in um, falling as 1 / f^AF with AF in `AFLICKER` |
 
 The two kits report their capacitances differently. BSIM4 (SKY130) gives intrinsic capacitances as signed derivatives, so an off-diagonal term such as cgs is negative, and gives the overlaps (cgso, cgdo, cgbo) and junctions (capbd) apart. PSP (SG13G2) gives the off-diagonal terms as positive values, with the overlaps in cgsol and cgdol and the drain junction in cjd. We checked the sum for PSP against its own `fug`, which matches GM / (2 pi CGG) only with the overlaps included.
 
-The noise densities come from one `.noise` run per device and corner, in the same ngspice process, at L = 1 um, VDS at half the supply and VSB = 0. Its VGS puts the device near gm/ID = 10 in tt (0.77 V and 1.17 V for the SKY130 NMOS and PMOS, 0.41 V and 0.53 V for SG13G2). A current-controlled source turns the drain current into the output voltage, so the output spectrum is the drain current noise. From that spectrum we take two numbers.
+The noise densities come from one `.noise` run per device and corner, in the same ngspice process, at L = 1 um, VDS at half the supply and VSB = 0. Its VGS puts the device near gm/ID = 10 in tt (0.77 V and 1.17 V for the SKY130 NMOS and PMOS, 0.41 V and 0.53 V for SG13G2). A current-controlled source turns the drain current into the output voltage, so the output spectrum is the drain current noise. The run sweeps 1 kHz to 100 MHz at ten points a decade, and we fit the gate-referred density (the drain density over gm²) as white + K / f^AF.
 
-- The flicker coefficient K is the 1 Hz density divided by gm² and multiplied by the gate area. We take the gate-referred density as independent of bias and inversely proportional to the gate area, so a device of width W and length L has a flicker density of K GM² W / L at 1 Hz, with GM per micrometre.
-- The thermal factor γ is the 100 MHz density, less the flicker part extrapolated with the slope between 1 Hz and 10 Hz, divided by 4 k T gm. We stop at 100 MHz because the gate resistance's noise lifts the SG13G2 PMOS spectrum by a third at 1 GHz.
+- The flicker law K / f^AF is fitted by least squares on a log scale from 10 kHz to 1 MHz, with the white floor taken off. That range holds the modulator's band (bins 3 to 32 of 4096 at 32 MHz, 23.4 kHz to 250 kHz), so the law is right where the noise budget uses it. The table's K is the law's value at 1 Hz times the gate area, and a device of width W and length L then has a gate-referred flicker density of K / (W L f^AF).
+- The thermal factor γ is the 100 MHz density, less the fitted flicker law, times gm / (4 k T). The floor and the law are refitted in turn until the floor settles. We stop at 100 MHz because the gate resistance's noise lifts the SG13G2 PMOS spectrum by a third at 1 GHz.
 
-Note that ngspice writes noise spectra in V/√Hz, so the values are squared before use.
+The build fails if the fitted density misses the simulated one by more than 2 % anywhere from 10 kHz to 1 MHz. Note that ngspice writes noise spectra in V/√Hz, so the values are squared before use.
 
-| Corner | SKY130 NMOS K, γ | SKY130 PMOS K, γ | SG13G2 NMOS K, γ | SG13G2 PMOS K, γ |
+The exponent matters for SKY130. Its NMOS flicker density falls as f^-0.84, so over the band the law carries about 6.1 times the power of the 1 Hz value read as K / f. A table holding only the 1 Hz value would understate the NMOS flicker in the band by that factor. The factors of the twelve tables from `make gmid` are these (K in V² um²).
+
+| Corner | SKY130 NMOS K, AF, γ | SKY130 PMOS K, AF, γ | SG13G2 NMOS K, AF, γ | SG13G2 PMOS K, AF, γ |
 |---|---|---|---|---|
-| tt | 3.2e-10, 2.10 | 1.9e-10, 1.06 | 2.4e-10, 0.80 | 6.9e-10, 1.45 |
-| ss | 2.8e-10, 1.94 | 1.4e-10, 0.86 | 1.7e-10, 0.78 | 4.9e-10, 1.40 |
-| ff | 3.6e-10, 2.26 | 2.6e-10, 1.27 | 3.4e-10, 0.82 | 1.1e-9, 1.50 |
+| tt | 3.16e-10, 0.840, 2.10 | 1.88e-10, 1.000, 1.06 | 2.44e-10, 1.000, 0.80 | 6.99e-10, 1.001, 1.45 |
+| ss | 2.75e-10, 0.840, 1.94 | 1.41e-10, 1.000, 0.86 | 1.74e-10, 1.000, 0.78 | 5.05e-10, 1.003, 1.40 |
+| ff | 3.56e-10, 0.840, 2.26 | 2.56e-10, 1.000, 1.27 | 3.44e-10, 1.000, 0.82 | 1.11e-9, 1.001, 1.50 |
 
-The high γ of the SKY130 NMOS is the BSIM4 model's own answer (it uses tnoimod = 1 and a body resistor network). PSP reports its own densities (`sid`, `sfl`), so we checked the estimates against them on SG13G2 tt at VDS = 0.6 V. STH is within 12 % of `sid` for gm/ID from 2.8 to 15 and 28 % high at gm/ID = 26. SFL lies between 0.79 and 1.22 times `sfl` for gm/ID from 5 to 15 and L of 0.56 um or more. It is 2 times `sfl` for the minimum-length NMOS at gm/ID = 10 and 5.6 times at gm/ID = 26, and 0.39 times for the PMOS at L = 0.92 um and gm/ID = 3.4. A sizer that leans on flicker noise should therefore check its result with a `.noise` run.
+K and γ belong to the reference bias, and the SKY130 NMOS moves away from them at other lengths and currents, because its flicker model depends on bias and its model cards are binned by geometry. Single-device `.noise` runs in tt, fitted the same way, gave K = 2.2e-10 at L = 0.38 um and 10 uA in 10 um (gm/ID = 20, the integrator op-amp's pair), 2.4e-10 at L = 0.5 um and 20 uA in 20 um, and 2.6e-10 at L = 1 um and 10 uA in 10 um (gm/ID = 17). That is 0.70, 0.75 and 0.83 times the table's K, and γ was 1.60, 1.64 and 2.01 against 2.10. A run of the first integrator's `.noise` comparison in `tests/test_noise.py` with the pair's and the load's own K and γ put into the model gave 114.0 uV against 113.3 uV in tt. With the tables' factors the model gives 134.2 uV, 18 % high, so the test keeps that comparison as an expected failure.
+
+The high γ of the SKY130 NMOS is the BSIM4 model's own answer (it uses tnoimod = 1 and a body resistor network). PSP reports its own densities (`sid`, `sfl`), so we checked the estimates of the earlier tables, which read K at 1 Hz, against them on SG13G2 tt at VDS = 0.6 V. These checks were not repeated with the fit, which moved the SG13G2 K by at most 3.5 % with AF between 1.000 and 1.003. STH is within 12 % of `sid` for gm/ID from 2.8 to 15 and 28 % high at gm/ID = 26. SFL lies between 0.79 and 1.22 times `sfl` for gm/ID from 5 to 15 and L of 0.56 um or more. It is 2 times `sfl` for the minimum-length NMOS at gm/ID = 10 and 5.6 times at gm/ID = 26, and 0.39 times for the PMOS at L = 0.92 um and gm/ID = 3.4. A sizer that leans on flicker noise should therefore check its result with a `.noise` run.
 
 ## Lookups
 
