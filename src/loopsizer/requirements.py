@@ -5,8 +5,8 @@ the summer, hold the in-band noise power gain of the loop's exact DT equivalent 
 0.25 dB of the ideal loop's (R16). Each is found on a log scale: a grid over the whole
 range shows where the figure passes, and bisection then closes in on the one cell above
 the highest failing grid point. The peak output currents and the swing of each
-integrator come from ideal runs with clipping at each corner's vdd, at -3 dBFS and at
-the highest input amplitude that keeps the 1-bit loop stable.
+integrator come from ideal runs with the chosen passives and clipping at each corner's
+vdd, at -3 dBFS and at the highest input amplitude that keeps the 1-bit loop stable.
 """
 
 import json
@@ -79,9 +79,6 @@ FIELDS = {
     "integrator{n}.sink_ua_peak": "largest output sink current at -3 dBFS, worst corner",
     "integrator{n}.source_ua_peak_overload": "largest source current at overload_dbfs, worst corner",
     "integrator{n}.sink_ua_peak_overload": "largest sink current at overload_dbfs, worst corner",
-    "integrator{n}.load_ohm": "resistance that the op-amp's output drives a side, the next stage's input",
-    "integrator{n}.load_f": "capacitance on the op-amp's output a side, the integrating capacitor's share",
-    "integrator{n}.wire_f": "wiring capacitance on the op-amp's output a side",
     "integrator{n}.{corner}.source_ua_peak": "largest source current at -3 dBFS at the corner's vdd",
     "integrator{n}.{corner}.sink_ua_peak": "largest sink current at -3 dBFS at the corner's vdd",
     "integrator{n}.{corner}.source_ua_peak_overload": "largest source current at overload_dbfs",
@@ -94,14 +91,7 @@ FIELDS = {
     "summer.noise_gain": "noise gain of the summer that converts the pole to a GBW",
     "summer.gbw_hz_min": "least gain-bandwidth product, wp_t_min fs noise_gain / (2 pi)",
     "summer.dc_gain_db_min": "floor only, since the summer's gain can't change a 1-bit decision",
-    "summer.load_ohm": "the summer's feedback resistor a side, which its output drives",
-    "summer.load_f": "the comparator's input and wiring a side",
 }
-
-# Loads of the op-amps until the passives step sizes them, the same as the op-amp bench's.
-PROVISIONAL_LOADS = {"integrator.load_ohm": 50e3, "integrator.load_f": 0.5e-12, "integrator.wire_f": 0.2e-12,
-                     "summer.load_ohm": 50e3, "summer.load_f": 0.05e-12}
-
 
 class RequirementError(KeyedError):
     """Input that can't give a requirement; the message names the key."""
@@ -419,11 +409,9 @@ def corner_pairs(corners):
     return corners
 
 
-def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRID_POINTS):
-    """Every figure of requirements.json for a specification that cli.read_spec has read.
-
-    corners defaults to the [[corner]] tables of signoff/ctdsm_<kit>.limits.toml.
-    """
+def loop_part(spec, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRID_POINTS):
+    """The figures that depend on the loop alone: the op-amps' least gains and GBWs, the summer
+    pole and the overload amplitude. They hold for any passives, which only scale the currents."""
     for key in ("conversion", "fs_hz", "bandwidth_hz", "vdd"):
         if key not in spec:
             raise RequirementError(key, "missing")
@@ -431,11 +419,6 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
     bandwidth_hz = _positive("bandwidth_hz", spec["bandwidth_hz"])
     vdd = _positive("vdd", spec["vdd"])
     osr = fs_hz / (2 * bandwidth_hz)
-    if corners is None:
-        if "kit" not in spec:
-            raise RequirementError("kit", "missing, and no corners given")
-        corners = corner_table.read(corner_table.limits_path(spec["kit"]))
-    corners = corner_pairs(corners)
     loop = spec["conversion"].loop
     model = behavioural.Model(loop, fs_hz=fs_hz)
 
@@ -443,9 +426,7 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
     nominal = loop.summer_wt
     wp_t_min = summer_wp_t_min(found["summer.wp_t"].value, nominal)
     overload, _ = overload_dbfs(model, bins, vdd)
-    runs = {"": corner_runs(model, corners, MINUS_3_DBFS, bins),
-            "_overload": corner_runs(model, corners, overload, bins)}
-
+    factors = joint(model, reference, found, osr, points, grid_points)
     figures = {
         "generator": "loopsizer.requirements",
         "limit_db": LIMIT_DB,
@@ -457,15 +438,41 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
         "inband_noise_gain_ideal": reference,
         "overload_dbfs": overload,
     }
-    factors = joint(model, reference, found, osr, points, grid_points)
     for stage in STAGES:
         name = f"integrator{stage}"
         figures[f"{name}.dc_gain_db_alone"] = found[f"{name}.dc_gain_db"].value
         figures[f"{name}.gbw_hz_alone"] = found[f"{name}.gbw_hz"].value
         figures[f"{name}.dc_gain_db_min"] = found[f"{name}.dc_gain_db"].value + 20 * math.log10(factors["dc_gain"])
         figures[f"{name}.gbw_hz_min"] = found[f"{name}.gbw_hz"].value * factors["gbw"]
-        for key in ("load_ohm", "load_f", "wire_f"):
-            figures[f"{name}.{key}"] = PROVISIONAL_LOADS[f"integrator.{key}"]
+    figures["summer.wp_t_min_inband"] = found["summer.wp_t"].value
+    figures["summer.wp_t_min"] = wp_t_min
+    figures["summer.noise_gain"] = SUMMER_NOISE_GAIN
+    figures["summer.gbw_hz_min"] = summer_gbw_hz(wp_t_min, fs_hz)
+    figures["summer.dc_gain_db_min"] = SUMMER_GAIN_FLOOR_DB
+    return figures
+
+
+def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRID_POINTS,
+            passives=None, loop_figures=None):
+    """Every figure of requirements.json for a specification that cli.read_spec has read.
+
+    corners defaults to the [[corner]] tables of signoff/ctdsm_<kit>.limits.toml, passives
+    (a behavioural.Passives) to the model's own, and loop_figures to loop_part(spec), which
+    the passives step computes once for all its rounds.
+    """
+    figures = dict(loop_figures or loop_part(spec, bins, points, grid_points))
+    if corners is None:
+        if "kit" not in spec:
+            raise RequirementError("kit", "missing, and no corners given")
+        corners = corner_table.read(corner_table.limits_path(spec["kit"]))
+    corners = corner_pairs(corners)
+    loop = spec["conversion"].loop
+    model = behavioural.Model(loop, fs_hz=figures["fs_hz"], passives=passives or behavioural.Passives())
+    runs = {"": corner_runs(model, corners, MINUS_3_DBFS, bins),
+            "_overload": corner_runs(model, corners, figures["overload_dbfs"], bins)}
+
+    for stage in STAGES:
+        name = f"integrator{stage}"
         for suffix, by_corner in runs.items():
             every = np.concatenate([run["current"] for run in by_corner.values()])
             source, sink = peaks(every, stage)
@@ -479,13 +486,6 @@ def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, gri
             low, high = swing(runs[""][corner]["swing"], stage)
             figures[f"{name}.{corner}.swing_v_low"] = low
             figures[f"{name}.{corner}.swing_v_high"] = high
-    figures["summer.wp_t_min_inband"] = found["summer.wp_t"].value
-    figures["summer.wp_t_min"] = wp_t_min
-    figures["summer.noise_gain"] = SUMMER_NOISE_GAIN
-    figures["summer.gbw_hz_min"] = summer_gbw_hz(wp_t_min, fs_hz)
-    figures["summer.dc_gain_db_min"] = SUMMER_GAIN_FLOOR_DB
-    figures["summer.load_ohm"] = PROVISIONAL_LOADS["summer.load_ohm"]
-    figures["summer.load_f"] = PROVISIONAL_LOADS["summer.load_f"]
     return figures
 
 
