@@ -64,13 +64,23 @@ def test_ratio_against_ratio_passes_through_grid_points():
     assert lookup.look_up("GM_CGG", GM_ID=gm_id[index], **point) == pytest.approx(expected, rel=1e-9)
 
 
-def test_derived_quantities_follow_from_the_table():
-    data = table().data
-    assert 0.5 < data["GAMMA"] < 1.5
-    assert np.allclose(data["STH"], 4 * gmid.BOLTZMANN * data["TEMP"] * data["GAMMA"] * data["GM"])
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("polarity", ["nmos", "pmos"])
+def test_derived_quantities_follow_from_the_table(kit, polarity):
+    data = table(kit, polarity).data
+    shape = (len(data["L"]), len(gmid.NOISE_DENSITIES))
+    assert list(data["NOISE_DENSITY"]) == list(gmid.NOISE_DENSITIES)
+    for key in ("KFLICKER", "AFLICKER", "GAMMA", "NOISE_GM_ID"):
+        assert np.shape(data[key]) == shape
+    assert np.all((0.5 < data["GAMMA"]) & (data["GAMMA"] < 2.5))
+    assert np.all((0.5 < data["AFLICKER"]) & (data["AFLICKER"] < 1.5))
+
+    # each point takes the factors of its own length and ID L / W
     lengths = data["L"][:, None, None, None]
-    assert np.allclose(data["SFL"], data["KFLICKER"] * data["GM"] ** 2 / lengths)
-    assert 0.5 < data["AFLICKER"] < 1.5
+    density = data["ID"] * lengths
+    gamma = gmid.along_density(data["GAMMA"], density)
+    assert np.allclose(data["STH"], 4 * gmid.BOLTZMANN * data["TEMP"] * gamma * data["GM"])
+    assert np.allclose(data["SFL"], gmid.along_density(data["KFLICKER"], density) * data["GM"] ** 2 / lengths)
     strong = data["CGG"] > 0
     assert np.allclose(data["FT"][strong], data["GM"][strong] / (2 * math.pi * data["CGG"][strong]))
 
@@ -78,92 +88,160 @@ def test_derived_quantities_follow_from_the_table():
 # The BSIM4 cards of SKY130 give the NMOS flicker an exponent of 0.84 and the PMOS one of 1.
 @pytest.mark.parametrize("polarity, exponent", [("nmos", 0.84), ("pmos", 1.0)])
 def test_flicker_exponent_of_the_sky130_devices(polarity, exponent):
-    assert table("sky130", polarity).data["AFLICKER"] == pytest.approx(exponent, abs=0.005)
+    assert np.allclose(table("sky130", polarity).data["AFLICKER"], exponent, atol=0.005)
 
 
-# flicker law of the reference spectrum
-SWEEP = np.logspace(3, 8, 51)
+# The three densities put the SKY130 NMOS at gm/ID of about 20, 14 and 8 at L = 1 um in tt.
+def test_noise_runs_span_the_gm_id_of_the_op_amps():
+    data = table("sky130", "nmos").data
+    gm_id = data["NOISE_GM_ID"][list(data["L"]).index(1.0)]
+    assert gm_id[0] > 19 and gm_id[-1] < 9 and np.all(np.diff(gm_id) < 0)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_along_density_between_and_outside_the_runs(order):
+    values = np.array([[1.0, 2.0, 4.0][::order]])
+    densities = np.array(gmid.NOISE_DENSITIES)
+    middle = math.sqrt(densities[0] * densities[1])
+    points = np.array([[densities[0], middle, densities[2], densities[0] / 10, densities[2] * 10, 0.0]])
+    found = gmid.along_density(values, points)[0]
+    assert found[0] == pytest.approx(values[0, 0]) and found[2] == pytest.approx(values[0, 2])
+    assert found[1] == pytest.approx(math.sqrt(values[0, 0] * values[0, 1]))
+    assert found[3] == pytest.approx(values[0, 0]) and found[5] == pytest.approx(values[0, 0])
+    assert found[4] == pytest.approx(values[0, 2])
+
+
+# flicker law of the noise runs
+SWEEP = np.logspace(4, 6, 21)
 WHITE = 2e-15
+COEFFICIENT = 1e-11
 
 
-def spectrum(exponent=0.84, coefficient=1e-8, white=WHITE):
-    return white + coefficient * SWEEP ** -exponent
+def law(exponent=0.84, coefficient=COEFFICIENT):
+    return coefficient * SWEEP ** -exponent
+
+
+def spectrum(exponent=0.84, coefficient=COEFFICIENT, white=WHITE):
+    return white + law(exponent, coefficient)
 
 
 @pytest.mark.parametrize("exponent", [0.84, 1.0, 1.2])
 def test_flicker_law_recovers_the_law_and_the_floor(exponent):
-    coefficient, fitted, white = gmid.flicker_law(SWEEP, spectrum(exponent))
-    assert coefficient == pytest.approx(1e-8, rel=1e-9)
+    coefficient, fitted, white = gmid.flicker_law(SWEEP, spectrum(exponent), law(exponent))
+    assert coefficient == pytest.approx(COEFFICIENT, rel=1e-9)
     assert fitted == pytest.approx(exponent, rel=1e-9)
     assert white == pytest.approx(WHITE, rel=1e-9)
 
 
-# A ripple of +d and -d on alternate points leaves about d between the law and the density.
-@pytest.mark.parametrize("scale, fails", [(0.9, False), (1.1, True)])
+# A ripple of +d and -d on alternate points of the density leaves 1.12 d between it and the law
+# (1.90 % and 2.02 % here), because the ripple also moves the mean white floor a little.
+@pytest.mark.parametrize("scale, fails", [(0.85, False), (0.9, True)])
 def test_ripple_just_inside_and_past_the_fit_tolerance(scale, fails):
     ripple = np.where(np.arange(SWEEP.size) % 2, -1.0, 1.0) * scale * gmid.FIT_TOLERANCE
     density = spectrum() * (1 + ripple)
     if fails:
         with pytest.raises(gmid.TableError, match="misses the noise density"):
-            gmid.flicker_law(SWEEP, density)
+            gmid.flicker_law(SWEEP, density, law())
     else:
-        assert gmid.flicker_law(SWEEP, density)[1] == pytest.approx(0.84, abs=0.01)
+        assert gmid.flicker_law(SWEEP, density, law())[1] == pytest.approx(0.84, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["larger first", "larger last"])
 def test_fit_names_the_worst_frequency_in_either_order(order):
     density = spectrum()
-    first, second = 13, 17
+    first, second = 5, 15
     bumps = [0.06, 0.04][::order]
     density[first] *= 1 + bumps[0]
     density[second] *= 1 + bumps[1]
     worst = SWEEP[first if order == 1 else second]
     with pytest.raises(gmid.TableError, match=f"at {worst:g} Hz"):
-        gmid.flicker_law(SWEEP, density)
+        gmid.flicker_law(SWEEP, density, law())
 
 
-@pytest.mark.parametrize("frequency, density, message", [
-    (SWEEP, spectrum()[:-1], "frequencies and"),
-    (SWEEP, np.where(SWEEP == SWEEP[20], np.nan, spectrum()), "not positive and rising"),
-    (SWEEP[::-1], spectrum()[::-1], "not positive and rising"),
-    (SWEEP[:18], spectrum()[:18], "does not cover"),
-    (SWEEP, np.full(SWEEP.size, WHITE), "does not rise above"),
+@pytest.mark.parametrize("frequency, density, flicker, message", [
+    (SWEEP, spectrum()[:-1], law()[:-1], "frequencies,"),
+    (SWEEP, spectrum(), law()[:-1], "flicker values"),
+    (SWEEP, np.where(SWEEP == SWEEP[10], np.nan, spectrum()), law(), "not positive and rising"),
+    (SWEEP, spectrum(), np.where(SWEEP == SWEEP[10], 0.0, law()), "not positive and rising"),
+    (SWEEP[::-1], spectrum()[::-1], law()[::-1], "not positive and rising"),
+    (SWEEP[:18], spectrum()[:18], law()[:18], "does not cover"),
+    (SWEEP[3:], spectrum()[3:], law()[3:], "does not cover"),
+    (SWEEP, spectrum(), 2 * spectrum(), "flicker part exceeds"),
 ])
-def test_spectrum_the_fit_cant_use(frequency, density, message):
+def test_spectrum_the_fit_cant_use(frequency, density, flicker, message):
     with pytest.raises(gmid.TableError, match=message):
-        gmid.flicker_law(frequency, density)
+        gmid.flicker_law(frequency, density, flicker)
 
 
-def write_reference(folder, frequency, density, gm):
-    np.savetxt(folder / "noise.txt", np.column_stack([frequency, np.sqrt(density)]))
-    np.savetxt(folder / "reference.txt", [[0.0, gm]])
+def write_raw(path, names, columns):
+    header = (f"Title: x\nNo. Variables: {len(names)}\nNo. Points: {len(columns[0])}\nVariables:\n"
+              + "".join(f"\t{k}\t{name}\tvoltage\n" for k, name in enumerate(names)))
+    path.write_bytes(header.encode() + b"Binary:\n" + np.column_stack(columns).astype("<f8").tobytes())
 
 
-def test_noise_factors_of_a_reference_run(tmp_path):
-    gm, kelvin = 2e-4, 300.0
-    write_reference(tmp_path, SWEEP, spectrum() * gm ** 2, gm)
-    coefficient, exponent, gamma = gmid.noise_factors(tmp_path, kelvin)
-    assert coefficient == pytest.approx(1e-8 * gmid.REFERENCE_WIDTH * gmid.NOISE_LENGTH, rel=1e-9)
+# A noise run of an NMOS as ngspice writes it, onoise in V/sqrt(Hz) of one volt per ampere.
+GM, LENGTH, DENSITY = 2e-4, 0.5, 1.5e-6
+CURRENT = DENSITY * gmid.REFERENCE_WIDTH / LENGTH
+SKY130_FLICKER = ["onoise.m.xm1.msky130_fd_pr__nfet_01v8.1overf"]
+SG13G2_FLICKER = ["onoise_n.xm1.nsg13_lv_nmos_flicker"] * 2
+
+
+def write_run(folder, flicker_names=SKY130_FLICKER, frequency=SWEEP, current=CURRENT, gm=GM):
+    total = np.sqrt(WHITE + COEFFICIENT * frequency ** -0.84) * gm
+    flicker = np.sqrt(COEFFICIENT * frequency ** -0.84) * gm
+    parts = [flicker, *[np.zeros(frequency.size)] * len(flicker_names)][:len(flicker_names)]
+    write_raw(folder / "noise_1_2.raw", ["frequency", *flicker_names, "onoise_spectrum"], [frequency, *parts, total])
+    np.savetxt(folder / "reference_1_2.txt", [[0.9, gm, 0.9, -current]])
+
+
+@pytest.mark.parametrize("kit, names", [("sky130", SKY130_FLICKER), ("sg13g2", SG13G2_FLICKER)])
+def test_noise_factors_of_a_run(tmp_path, kit, names):
+    kelvin = 300.0
+    write_run(tmp_path, names)
+    coefficient, exponent, gamma, gm_id = gmid.noise_factors(tmp_path, gmid.KITS[kit], "nmos", (1, 2), LENGTH,
+                                                             DENSITY, kelvin)
+    assert coefficient == pytest.approx(COEFFICIENT * gmid.REFERENCE_WIDTH * LENGTH, rel=1e-9)
     assert exponent == pytest.approx(0.84, rel=1e-9)
-    assert gamma == pytest.approx(WHITE * gm / (4 * gmid.BOLTZMANN * kelvin), rel=1e-9)
+    assert gamma == pytest.approx(WHITE * GM / (4 * gmid.BOLTZMANN * kelvin), rel=1e-9)
+    assert gm_id == pytest.approx(GM / CURRENT)
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "old sweep", "no gm"])
-def test_reference_run_that_cant_be_used(tmp_path, case):
-    gm = 2e-4
-    if case == "old sweep":
-        old = np.logspace(0, 8, 9)
-        write_reference(tmp_path, old, (WHITE + 1e-8 / old) * gm ** 2, gm)
+@pytest.mark.parametrize("offset, fails", [(0.009, False), (0.011, True), (-0.011, True)])
+def test_run_current_just_inside_and_past_its_density(tmp_path, offset, fails):
+    write_run(tmp_path, current=CURRENT * (1 + offset))
+    arguments = (tmp_path, gmid.KITS["sky130"], "nmos", (1, 2), LENGTH, DENSITY, 300.0)
+    if fails:
+        with pytest.raises(gmid.TableError, match="ran at ID = "):
+            gmid.noise_factors(*arguments)
     else:
-        write_reference(tmp_path, SWEEP, spectrum() * gm ** 2, gm)
-    if case == "missing":
-        (tmp_path / "noise.txt").unlink()
-    elif case == "garbled":
-        (tmp_path / "noise.txt").write_text("1e3 2e-9\nnan-ish line\n")
+        gmid.noise_factors(*arguments)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "left no readable spectrum"),
+    ("garbled", "left no readable spectrum"),
+    ("old sweep", "swept 1000 Hz to 1e\\+08 Hz"),
+    ("no gm", "gave gm = 0.0"),
+    ("no flicker", "lists no flicker source ending in .1overf"),
+    ("other kit", "lists no flicker source ending in .1overf"),
+])
+def test_noise_run_that_cant_be_used(tmp_path, case, message):
+    if case == "old sweep":
+        write_run(tmp_path, frequency=np.logspace(3, 8, 51))
     elif case == "no gm":
-        np.savetxt(tmp_path / "reference.txt", [[0.0, 0.0]])
-    with pytest.raises(gmid.TableError, match="reference .noise run"):
-        gmid.noise_factors(tmp_path, 300.0)
+        write_run(tmp_path, gm=0.0)
+    elif case == "no flicker":
+        write_run(tmp_path, [])
+    elif case == "other kit":
+        write_run(tmp_path, SG13G2_FLICKER)
+    else:
+        write_run(tmp_path)
+    if case == "missing":
+        (tmp_path / "noise_1_2.raw").unlink()
+    elif case == "garbled":
+        (tmp_path / "noise_1_2.raw").write_bytes(b"Title: x\nNo. Points: many\nBinary:\n")
+    with pytest.raises(gmid.TableError, match=f"the .noise run at L = 0.5 um and ID L / W = 1.5e-06 A .*{message}"):
+        gmid.noise_factors(tmp_path, gmid.KITS["sky130"], "nmos", (1, 2), LENGTH, DENSITY, 300.0)
 
 
 # a separate .op of both devices
@@ -200,7 +278,20 @@ def test_pmos_deck_sweeps_negative_with_the_bulk_above():
     assert text.startswith("* gm/ID sweep of sg13_lv_pmos, tt at 27 C\n")
     assert "dc vg 0 -1.2 -0.05 vd 0 -1.2 -0.2" in text
     assert "alter vb dc=0.4" in text and "alter vb dc=-0.4" not in text
-    assert text.count("\nreset\n") == len(grid.lengths) + 1
+    assert text.count("\nreset\n") == len(grid.lengths)
+
+
+# Every length gets one noise run at each density, after the gate voltage is found for it.
+def test_deck_runs_noise_at_every_length_and_density():
+    grid = gmid.small_grid("sky130")
+    text = gmid.deck("sky130", "nmos", "tt", 27, grid, "/folder")
+    for i, length in enumerate(grid.lengths):
+        block = text.split(f"alterparam len={length}\n")[1].split("alterparam")[0]
+        for k, density in enumerate(gmid.NOISE_DENSITIES):
+            current = density * gmid.REFERENCE_WIDTH / length
+            assert f"when logid={math.log(current):.9g} cross=last" in block
+            assert f"write /folder/noise_{i}_{k}.raw" in block
+    assert text.count("noise v(out) vg dec 10 10000 1e+06 1\n") == len(grid.lengths) * len(gmid.NOISE_DENSITIES)
 
 
 def test_truncated_raw_file(tmp_path):

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from loopsizer import noise, ntf, spice
+from loopsizer import noise, ntf, opamp, render, sizer, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
@@ -115,10 +115,11 @@ def test_band_is_bins_3_to_32_of_the_record():
 
 
 def test_opamp_noise_follows_the_tables_factors():
-    pair, load, gm1, gm3 = (10.0, 0.38), (5.0, 0.98), 160e-6, 70e-6
-    result = noise.opamp_noise("sky130", "ff", HOT_C, pair, load, gm1, gm3, TABLES)
-    pair_k, pair_af, pair_gamma = noise.noise_factors("sky130", "nmos", "ff", HOT_C, TABLES)
-    load_k, load_af, load_gamma = noise.noise_factors("sky130", "pmos", "ff", HOT_C, TABLES)
+    pair, load, gm1, gm3, current = (10.0, 0.38), (5.0, 0.98), 160e-6, 70e-6, 10e-6
+    result = noise.opamp_noise("sky130", "ff", HOT_C, pair, load, gm1, gm3, TABLES, pair_current=current,
+                               load_current=current)
+    pair_k, pair_af, pair_gamma = noise.noise_factors("sky130", "nmos", "ff", HOT_C, pair, current, TABLES)
+    load_k, load_af, load_gamma = noise.noise_factors("sky130", "pmos", "ff", HOT_C, load, current, TABLES)
     four_kt = 4 * BOLTZMANN * (HOT_C + 273.15)
     assert result.white_v2_hz == pytest.approx(2 * four_kt * (pair_gamma / gm1 + load_gamma * gm3 / gm1 ** 2))
 
@@ -131,47 +132,207 @@ def test_opamp_noise_follows_the_tables_factors():
 
 # (250000^0.16 - 23437.5^0.16) / 0.16 against ln(32 / 3) is 6.08, and a load of tiny gm drops out
 def test_nmos_flicker_in_band_is_six_times_its_1hz_law():
-    pair_k, pair_af, _ = noise.noise_factors("sky130", "nmos", "tt", 27, TABLES)
-    result = noise.opamp_noise("sky130", "tt", 27, (1.0, 1.0), (1.0, 1.0), 1e-4, 1e-12, TABLES)
+    pair_k, pair_af, _ = noise.noise_factors("sky130", "nmos", "tt", 27, (1.0, 1.0), 1.5e-6, TABLES)
+    result = noise.opamp_noise("sky130", "tt", 27, (1.0, 1.0), (1.0, 1.0), 1e-4, 1e-12, TABLES,
+                               pair_current=1.5e-6, load_current=1.5e-6)
     assert pair_af == pytest.approx(0.84, abs=0.005)
     assert result.flicker_v2 / (2 * pair_k) == pytest.approx(6.08, rel=0.01)
 
 
 def tables_with(tmp_path, changes):
-    """Copies of the small sky130 tt tables with some entries changed, None to drop one."""
+    """Copies of the small sky130 tt tables with some entries changed, None to drop one.
+
+    A callable change is given the table's entry and returns the new one.
+    """
     for polarity in ("nmos", "pmos"):
         data = pickle.loads((SMALL_TABLES / f"sky130_{polarity}_tt.pkl").read_bytes())
         for key, value in changes.get(polarity, {}).items():
             if value is None:
                 del data[key]
+            elif callable(value):
+                data[key] = value(data[key])
             else:
                 data[key] = value
         (tmp_path / f"sky130_{polarity}_tt.pkl").write_bytes(pickle.dumps(data))
     return tmp_path
 
 
+def ones(values):
+    return np.ones_like(values)
+
+
 def test_exponent_of_one_keeps_the_1hz_coefficient(tmp_path):
-    folder = tables_with(tmp_path, {"nmos": {"AFLICKER": 1.0}, "pmos": {"AFLICKER": 1.0}})
-    pair, load, gm1, gm3 = (10.0, 0.38), (5.0, 0.98), 160e-6, 70e-6
-    pair_k, _, _ = noise.noise_factors("sky130", "nmos", "tt", 27, folder)
-    load_k, _, _ = noise.noise_factors("sky130", "pmos", "tt", 27, folder)
+    folder = tables_with(tmp_path, {"nmos": {"AFLICKER": ones}, "pmos": {"AFLICKER": ones}})
+    pair, load, gm1, gm3, current = (10.0, 0.38), (5.0, 0.98), 160e-6, 70e-6, 10e-6
+    pair_k, _, _ = noise.noise_factors("sky130", "nmos", "tt", 27, pair, current, folder)
+    load_k, _, _ = noise.noise_factors("sky130", "pmos", "tt", 27, load, current, folder)
     for band in (noise.BAND_HZ, (10.0, 1e6)):
-        result = noise.opamp_noise("sky130", "tt", 27, pair, load, gm1, gm3, folder, band)
+        result = noise.opamp_noise("sky130", "tt", 27, pair, load, gm1, gm3, folder, band, pair_current=current,
+                                   load_current=current)
         assert result.flicker_v2 == pytest.approx(2 * (pair_k / 3.8 + load_k / 4.9 * (gm3 / gm1) ** 2), rel=1e-12)
+
+
+def with_entry(row, column, value):
+    def change(values):
+        values = np.array(values, dtype=float)
+        values[row, column] = value
+        return values
+    return change
 
 
 @pytest.mark.parametrize("changes, message", [
     ({"nmos": {"AFLICKER": None}}, "nmos tt table holds no AFLICKER"),
     ({"pmos": {"KFLICKER": None}}, "pmos tt table holds no KFLICKER"),
-    ({"nmos": {"AFLICKER": float("nan")}}, "AFLICKER = nan"),
-    ({"pmos": {"GAMMA": -1.0}}, "GAMMA = -1.0"),
+    ({"nmos": {"NOISE_DENSITY": None}}, "nmos tt table holds no NOISE_DENSITY"),
+    ({"nmos": {"AFLICKER": with_entry(1, 0, float("nan"))}}, "AFLICKER = nan at L = 1 um"),
+    ({"pmos": {"GAMMA": with_entry(0, 2, -1.0)}}, "GAMMA = -1 at L = 0.15 um and ID L / W = 7.5e-06 A"),
+    ({"nmos": {"KFLICKER": 2.8e-10}}, "KFLICKER has shape (), expected (2, 3)"),
+    ({"pmos": {"GAMMA": lambda values: values[:, :2]}}, "GAMMA has shape (2, 2), expected (2, 3)"),
+    ({"nmos": {"KFLICKER": lambda values: values.T}}, "KFLICKER has shape (3, 2), expected (2, 3)"),
+    ({"nmos": {"NOISE_DENSITY": lambda values: values[::-1]}}, "NOISE_DENSITY is not a rising row"),
+    ({"pmos": {"NOISE_DENSITY": "3e-7 1.5e-6 7.5e-6"}}, "NOISE_DENSITY is not a rising row"),
 ])
 def test_table_without_usable_noise_factors_names_it(tmp_path, changes, message):
     folder = tables_with(tmp_path, changes)
     with pytest.raises(noise.NoiseError) as error:
-        noise.opamp_noise("sky130", "tt", 27, (10, 0.38), (5, 0.98), 160e-6, 70e-6, folder)
+        noise.opamp_noise("sky130", "tt", 27, (10, 0.38), (5, 0.98), 160e-6, 70e-6, folder, pair_current=10e-6,
+                          load_current=10e-6)
     assert error.value.key == "tables"
     assert message in str(error.value)
+
+
+# interpolation between the noise runs
+
+def small_table(polarity="nmos"):
+    return pickle.loads((SMALL_TABLES / f"sky130_{polarity}_tt.pkl").read_bytes())
+
+
+def factors_at(folder, length, density, polarity="nmos", width=10.0):
+    return noise.noise_factors("sky130", polarity, "tt", 27, (width, length), density * width / length, folder)
+
+
+@pytest.mark.parametrize("polarity", ["nmos", "pmos"])
+def test_factors_on_the_grid_are_the_stored_ones(polarity):
+    data = small_table(polarity)
+    for i, length in enumerate(data["L"]):
+        for k, density in enumerate(data["NOISE_DENSITY"]):
+            found = factors_at(SMALL_TABLES, length, density, polarity)
+            stored = [data[key][i, k] for key in noise.NOISE_FACTORS]
+            assert found == pytest.approx(stored, rel=1e-12)
+
+
+# At the geometric mean of two lengths each factor is the geometric mean of the two runs.
+@pytest.mark.parametrize("order", [1, -1], ids=["larger at the shorter", "larger at the longer"])
+def test_factor_between_two_lengths_lies_between_them(tmp_path, order):
+    rows = np.array([[2e-10, 3e-10, 4e-10], [1e-10, 1.5e-10, 2e-10]])[::order]
+    folder = tables_with(tmp_path, {"nmos": {"KFLICKER": rows}})
+    lengths = small_table()["L"]
+    middle = math.sqrt(lengths[0] * lengths[1])
+    for k, density in enumerate(small_table()["NOISE_DENSITY"]):
+        low, high = sorted(rows[:, k])
+        found = factors_at(folder, middle, density)[0]
+        assert low < found < high
+        assert found == pytest.approx(math.sqrt(low * high), rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["larger at the lower", "larger at the higher"])
+def test_factor_between_two_densities_lies_between_them(tmp_path, order):
+    rows = np.array([[1.2, 1.6, 2.0], [1.4, 1.8, 2.2]])[:, ::order]
+    folder = tables_with(tmp_path, {"nmos": {"GAMMA": rows}})
+    densities = small_table()["NOISE_DENSITY"]
+    middle = math.sqrt(densities[1] * densities[2])
+    for i, length in enumerate(small_table()["L"]):
+        low, high = sorted(rows[i, 1:])
+        found = factors_at(folder, length, middle)[2]
+        assert low < found < high
+
+
+@pytest.mark.parametrize("scale, fails", [(1 + 1e-10, False), (1 + 1e-8, True)])
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_length_just_at_and_past_the_noise_runs(side, scale, fails):
+    lengths = small_table()["L"]
+    length = lengths[0] / scale if side == "below" else lengths[-1] * scale
+    density = small_table()["NOISE_DENSITY"][1]
+    if fails:
+        with pytest.raises(noise.NoiseError) as error:
+            factors_at(SMALL_TABLES, length, density)
+        assert error.value.key == "device.l_um"
+        assert "outside the noise runs' L range 0.15 to 1 um" in str(error.value)
+    else:
+        edge = 0 if side == "below" else -1
+        assert factors_at(SMALL_TABLES, length, density)[0] == pytest.approx(small_table()["KFLICKER"][edge, 1],
+                                                                             rel=1e-6)
+
+
+@pytest.mark.parametrize("scale, fails", [(1 + 1e-10, False), (1 + 1e-8, True)])
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_density_just_at_and_past_the_noise_runs(side, scale, fails):
+    densities = small_table()["NOISE_DENSITY"]
+    density = densities[0] / scale if side == "below" else densities[-1] * scale
+    if fails:
+        with pytest.raises(noise.NoiseError) as error:
+            factors_at(SMALL_TABLES, 1.0, density)
+        assert error.value.key == "current"
+    else:
+        factors_at(SMALL_TABLES, 1.0, density)
+
+
+def test_opamp_names_the_device_outside_the_noise_runs():
+    with pytest.raises(noise.NoiseError) as error:
+        noise.opamp_noise("sky130", "tt", 27, (10, 0.38), (5, 1.2), 160e-6, 70e-6, SMALL_TABLES, pair_current=10e-6,
+                          load_current=10e-6)
+    assert error.value.key == "load.l_um"
+    with pytest.raises(noise.NoiseError) as error:
+        noise.opamp_noise("sky130", "tt", 27, (10, 0.38), (5, 0.98), 160e-6, 70e-6, SMALL_TABLES, pair_current=1e-6,
+                          load_current=10e-6)
+    assert error.value.key == "pair_current"
+
+
+def test_sizing_takes_each_device_at_its_own_length_and_current(monkeypatch):
+    calls = []
+    factors = noise._noise_factors
+
+    def record(kit, polarity, process, temp_c, device, current, *rest):
+        calls.append((polarity, tuple(device), current))
+        return factors(kit, polarity, process, temp_c, device, current, *rest)
+
+    monkeypatch.setattr(noise, "_noise_factors", record)
+    noise.opamp_noise_from_sizing(SIZING, DESIGN, "sky130", "tt", 27, TABLES)
+    _, _, sizes = render.load(SIZING)
+    current = opamp.currents(sizes, render.read_toml(DESIGN)["ibias_a"])["pair"]
+    assert calls == [(polarity, (sizes[group]["w"] * sizes[group]["m"], sizes[group]["l"]), current)
+                     for polarity, group in (("nmos", "pair"), ("pmos", "load"))]
+
+
+@pytest.mark.parametrize("polarity, device", [("nmos", (10.0, 0.38)), ("pmos", (5.0, 0.98))])
+def test_current_from_gm_inverts_device_gm(polarity, device):
+    gm = noise.device_gm("sky130", polarity, "ff", device, 10e-6, TABLES)
+    assert noise.device_current("sky130", polarity, "ff", device, gm, TABLES) == pytest.approx(10e-6, rel=0.01)
+
+
+def test_opamp_noise_without_currents_finds_them_from_gm():
+    pair, load, current = (10.0, 0.38), (5.0, 0.98), 10e-6
+    pair_gm = noise.device_gm("sky130", "nmos", "ff", pair, current, TABLES)
+    load_gm = noise.device_gm("sky130", "pmos", "ff", load, current, TABLES)
+    given = noise.opamp_noise("sky130", "ff", HOT_C, pair, load, pair_gm, load_gm, TABLES, pair_current=current,
+                              load_current=current)
+    found = noise.opamp_noise("sky130", "ff", HOT_C, pair, load, pair_gm, load_gm, TABLES)
+    assert found.white_v2_hz == pytest.approx(given.white_v2_hz, rel=0.01)
+    assert found.flicker_v2 == pytest.approx(given.flicker_v2, rel=0.01)
+
+
+@pytest.mark.parametrize("scale, fails", [(1 - 1e-6, False), (1 + 1e-6, True)])
+def test_gm_just_inside_and_past_the_devices_reach(scale, fails):
+    table = noise.table_of("sky130", "nmos", "ff", TABLES)
+    vds, vsb = sizer.planned_bias(1.8)["pair"]
+    largest = 10 * float(np.max(table.look_up("GM", L=0.38, VGS=table.axes["VGS"], VDS=vds, VSB=vsb)))
+    arguments = ("sky130", "ff", HOT_C, (10, 0.38), (5, 0.98), scale * largest, 70e-6, TABLES)
+    if fails:
+        with pytest.raises(noise.NoiseError) as error:
+            noise.opamp_noise(*arguments)
+        assert error.value.key == "pair_gm"
+    else:
+        assert noise.device_current("sky130", "nmos", "ff", (10, 0.38), scale * largest, TABLES) > 0
 
 
 @pytest.mark.parametrize("band, fails", [
@@ -207,14 +368,15 @@ REVIEW_DEVICE_UV = 18.2
 REVIEW_WHITE_NV = 10.0
 
 
-@pytest.mark.xfail(strict=True, reason="the tables' K is fitted at L = 1 um near gm/ID = 10, and nfet_01v8 at "
-                                       "L = 0.5 um and 20 uA has 0.75 times that K in a .noise run, so the model "
-                                       "gives 22.0 uV in band against the review's 17.5")
+@pytest.mark.xfail(strict=True, reason="the model's K of 2.47e-10 at L = 0.5 um and 20 uA gives 73, 28 and "
+                                       "10.2 nV/sqrt(Hz) at 23.4 kHz, 250 kHz and 10 MHz against the review's 72, 28 "
+                                       "and 10, but 19.5 uV of flicker over the bins against the 17.5 uV that the "
+                                       "review's 18.2 uV leaves, and the review's own densities integrate to 19.2 uV")
 def test_flicker_figure_against_the_review_measurement():
     _, fs = design_loop()
     width = fs / 4096
     frequency = width * np.arange(3, 33)
-    coefficient, exponent, _ = noise.noise_factors("sky130", "nmos", "tt", 27, TABLES)
+    coefficient, exponent, _ = noise.noise_factors("sky130", "nmos", "tt", 27, (20.0, 0.5), 20e-6, TABLES)
     model = math.sqrt(coefficient / (20 * 0.5) * np.sum(width / frequency ** exponent))
     measured = math.sqrt((REVIEW_DEVICE_UV * 1e-6) ** 2 - (REVIEW_WHITE_NV * 1e-9) ** 2 * 30 * width)
     assert model == pytest.approx(measured, rel=0.1)
@@ -439,16 +601,7 @@ def simulated(corner):
             "flicker": part([f"{device}.1overf" for device in devices])}
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt", marks=pytest.mark.xfail(
-        strict=True, reason="the tables' K is fitted at L = 1 um near gm/ID = 10, and the pair at L = 0.38 um and "
-                            "gm/ID = 20 has 0.70 times that K, so the model gives 134.2 uV against 113.3 uV "
-                            "(flicker 128.1 uV against 106.6 uV)")),
-    pytest.param("ff_hot", marks=pytest.mark.xfail(
-        strict=True, reason="the tables' K is fitted at L = 1 um near gm/ID = 10 and overstates the pair's own at "
-                            "L = 0.38 um, so the model gives 144.6 uV against 122.6 uV (flicker 136.1 uV against "
-                            "113.6 uV)")),
-])
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_integrator_against_noise(corner):
     model, simulation = integrator_alone(corner), simulated(corner)
     print(f"{corner}: " + ", ".join(f"{name} model {model[name] * 1e6:.2f} uV, .noise {simulation[name] * 1e6:.2f} uV"

@@ -1,10 +1,11 @@
 """gm/ID tables of single devices on SKY130 and SG13G2, swept with ngspice and read with pygmid.
 
 Every device and corner is one batch ngspice process, which runs a nested .dc
-sweep of VGS and VDS for each length and source-bulk voltage, then one .noise
-run for the noise factors. We convert the planes into the dictionary that
-pygmid.Lookup reads, per micrometre of width, and pickle it. Every lookup goes
-through pygmid, after a guard that refuses any point outside the swept grid.
+sweep of VGS and VDS for each length and source-bulk voltage, and .noise runs at
+three drain current densities for each length, for the noise factors. We convert
+the planes into the dictionary that pygmid.Lookup reads, per micrometre of width,
+and pickle it. Every lookup goes through pygmid, after a guard that refuses any
+point outside the swept grid.
 """
 
 import argparse
@@ -74,7 +75,6 @@ class Kit:
     devices: dict
     lmin: float
     supply: float
-    noise_vgs: dict
 
     def root(self):
         if not os.environ.get("PDK_ROOT"):
@@ -83,6 +83,8 @@ class Kit:
 
 
 class Sky130(Kit):
+    flicker_suffix = ".1overf"
+
     def header(self, process):
         library = self.root() / "sky130A/libs.tech/combined/sky130.lib.spice"
         if not library.is_file():
@@ -110,6 +112,8 @@ class Sky130(Kit):
 
 
 class Sg13g2(Kit):
+    flicker_suffix = "_flicker"
+
     def header(self, process):
         ngspice = self.root() / "ihp-sg13g2/libs.tech/ngspice"
         library = ngspice / "models/cornerMOSlv.lib"
@@ -144,12 +148,9 @@ class Sg13g2(Kit):
         }
 
 
-# The noise reference VGS puts each device near gm/ID = 10 at L = 1 um in tt.
 KITS = {
-    "sky130": Sky130("sky130", {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"},
-                     0.15, 1.8, {"nmos": 0.77, "pmos": 1.17}),
-    "sg13g2": Sg13g2("sg13g2", {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
-                     0.13, 1.2, {"nmos": 0.41, "pmos": 0.53}),
+    "sky130": Sky130("sky130", {"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"}, 0.15, 1.8),
+    "sg13g2": Sg13g2("sg13g2", {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}, 0.13, 1.2),
 }
 
 
@@ -181,7 +182,7 @@ def deck(kit, polarity, process, temp, grid, folder):
         for j, vsb in enumerate(grid.vsb):
             control += [f"alter vb dc={-sign * vsb}", f"save {vectors}", sweep,
                         f"write {folder}/plane_{i}_{j}.raw", "destroy all"]
-    control += noise_control(kit, polarity, folder)
+        control += noise_control(kit, polarity, folder, i, length)
 
     lines = [f"* gm/ID sweep of {kit.devices[polarity]}, {process} at {temp} C",
              *library, f".temp {temp}", f".param len={grid.lengths[0]}",
@@ -192,71 +193,73 @@ def deck(kit, polarity, process, temp, grid, folder):
     return "\n".join(lines) + "\n"
 
 
-# Noise is taken from one .noise run per device and corner at L = 1 um, VDS at half the supply,
-# VSB = 0 and the VGS of Kit.noise_vgs. The drain current density, referred to the gate, is
-# fitted as white + K / f^AF. We fit the flicker law from 10 kHz to 1 MHz, which holds the
-# modulator's band (23.4 kHz to 250 kHz) with room on either side, because the law must be right
-# in the band and not at 1 Hz. The SKY130 NMOS density falls as f^-0.84, so its 1 Hz value read
-# as K / f gives about a sixth of the in-band flicker power. The white floor is read at 100 MHz
-# with the fitted flicker taken off, and 100 MHz is kept low on purpose, because the gate
-# resistance's noise lifts the SG13G2 PMOS density by a third at 1 GHz.
-NOISE_LENGTH = 1.0
-NOISE_START = 1e3
-NOISE_TOP = 1e8
+# Noise is taken from .noise runs at every length of the grid, each at VDS of half the supply,
+# VSB = 0 and one of three drain current densities. A density here is ID L / W in A, which puts
+# a device at nearly the same gm/ID at every length, and the three give the SKY130 NMOS gm/ID of
+# about 20, 15 and 8 in tt. The gate voltage of each run is read off a fine VGS sweep on log ID.
+# The gate-referred density is fitted as white + K / f^AF from 10 kHz to 1 MHz, which holds the
+# modulator's band (23.4 kHz to 250 kHz) with room on either side.
+NOISE_DENSITIES = (0.3e-6, 1.5e-6, 7.5e-6)
+NOISE_HZ = (1e4, 1e6)
 NOISE_POINTS_PER_DECADE = 10
-FLICKER_FIT_HZ = (1e4, 1e6)
+NOISE_VGS_STEP = 0.005
+DENSITY_TOLERANCE = 0.01
 FIT_TOLERANCE = 0.02
-FIT_ITERATIONS = 100
 
 
-def noise_control(kit, polarity, folder):
+def noise_control(kit, polarity, folder, index, length):
     sign = 1 if polarity == "nmos" else -1
-    return [f"alterparam len={NOISE_LENGTH}", "reset", "alter vb dc=0",
-            f"alter vg dc={sign * kit.noise_vgs[polarity]}", f"alter vd dc={sign * kit.supply / 2}",
-            f"noise v(out) vg dec {NOISE_POINTS_PER_DECADE} {NOISE_START:g} {NOISE_TOP:g}",
-            "setplot noise1", f"wrdata {folder}/noise.txt onoise_spectrum",
-            "op", f"let gm_reference = @{kit.path(polarity)}[gm]",
-            f"wrdata {folder}/reference.txt gm_reference"]
+    low, high = NOISE_HZ
+
+    # delete all drops the planes' save list, which would also keep the noise spectra out
+    control = ["delete all", "alter vb dc=0", f"alter vd dc={sign * kit.supply / 2}",
+               f"dc vg 0 {sign * kit.supply} {sign * NOISE_VGS_STEP}", "let logid = ln(abs(i(vd)))"]
+
+    # The gate voltages are kept as variables, because destroy all takes the vectors with it.
+    for k, density in enumerate(NOISE_DENSITIES):
+        current = density * REFERENCE_WIDTH / length
+        control += [f"meas dc crossing{k} find v-sweep when logid={math.log(current):.9g} cross=last",
+                    f'set gate{k} = "$&crossing{k}"']
+    control.append("destroy all")
+
+    # The last argument of noise makes ngspice list each noise source of the device apart.
+    for k in range(len(NOISE_DENSITIES)):
+        control += [f"alter vg dc=$gate{k}",
+                    f"noise v(out) vg dec {NOISE_POINTS_PER_DECADE} {low:g} {high:g} 1",
+                    "setplot noise1", f"write {folder}/noise_{index}_{k}.raw",
+                    "op", f"let gm_reference = @{kit.path(polarity)}[gm]", "let id_reference = i(vd)",
+                    f"wrdata {folder}/reference_{index}_{k}.txt gm_reference id_reference", "destroy all"]
+    return control
 
 
-def flicker_law(frequency, density):
-    """(K, AF, white) of a density fitted as white + K / f^AF, with K its flicker value at 1 Hz.
+# We fit the law to the model's own flicker part, which ngspice lists beside the other sources,
+# and take the rest as the white floor. A floor read above the band would hold the PSP induced
+# gate noise, which rises above 10 MHz and at the long SG13G2 gates exceeds the density at 1 MHz.
+def flicker_law(frequency, density, flicker):
+    """(K, AF, white) of a density that is white + K / f^AF, with K its flicker value at 1 Hz.
 
-    The flicker law is fitted over FLICKER_FIT_HZ and the white floor is read at the highest
-    frequency, each with the other taken off, until the floor settles.
+    flicker is the flicker part of the density. The law is fitted to it over NOISE_HZ on a log
+    scale, and white is the mean of the rest over the same range.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape:
-        raise TableError(f"the noise spectrum has {frequency.shape} frequencies and {density.shape} densities")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))
-            and np.all(frequency > 0) and np.all(density > 0) and np.all(np.diff(frequency) > 0)):
+    frequency, density, flicker = (np.asarray(item, dtype=float) for item in (frequency, density, flicker))
+    if frequency.ndim != 1 or density.shape != frequency.shape or flicker.shape != frequency.shape:
+        raise TableError(f"the noise spectrum has {frequency.shape} frequencies, {density.shape} densities "
+                         f"and {flicker.shape} flicker values")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density)) and np.all(np.isfinite(flicker))
+            and np.all(frequency > 0) and np.all(density > 0) and np.all(flicker > 0)
+            and np.all(np.diff(frequency) > 0)):
         raise TableError("the noise spectrum holds a frequency or density that is not positive and rising")
-    low, high = FLICKER_FIT_HZ
+    low, high = NOISE_HZ
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if np.count_nonzero(inside) < 5 or frequency[-1] <= high:
+    if np.count_nonzero(inside) < 5 or frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
         raise TableError(f"the noise spectrum from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover "
-                         f"the flicker fit from {low:g} Hz to {high:g} Hz and a white floor above it")
+                         f"the flicker fit from {low:g} Hz to {high:g} Hz")
 
-    # fixed point of the floor
-    top = frequency[-1]
-    white = density[-1]
-    for _ in range(FIT_ITERATIONS):
-        flicker = density[inside] - white
-        if np.any(flicker <= 0):
-            raise TableError(f"the noise density from {low:g} Hz to {high:g} Hz does not rise above its "
-                             f"white floor {white:.4g}")
-        slope, intercept = np.polyfit(np.log(frequency[inside]), np.log(flicker), 1)
-        exponent, coefficient = -float(slope), math.exp(intercept)
-        floor = float(density[-1] - coefficient * top ** -exponent)
-        if floor <= 0:
-            raise TableError(f"the fitted flicker law exceeds the noise density at {top:g} Hz")
-        settled = abs(floor - white) <= 1e-12 * floor
-        white = floor
-        if settled:
-            break
-    else:
-        raise TableError(f"the white floor did not settle in {FIT_ITERATIONS} steps")
+    slope, intercept = np.polyfit(np.log(frequency[inside]), np.log(flicker[inside]), 1)
+    exponent, coefficient = -float(slope), math.exp(intercept)
+    white = float(np.mean(density[inside] - flicker[inside]))
+    if white <= 0:
+        raise TableError(f"the flicker part exceeds the noise density from {low:g} Hz to {high:g} Hz")
 
     # The fit must hold the density in its range, or the table would carry a law the model
     # does not follow.
@@ -269,46 +272,87 @@ def flicker_law(frequency, density):
     return coefficient, exponent, white
 
 
-def noise_factors(folder, kelvin):
-    """(K in V^2 um^2 at 1 Hz, AF, gamma) from the reference .noise run.
+def noise_factors(folder, kit, polarity, index, length, density, kelvin):
+    """(K in V^2 um^2 at 1 Hz, AF, gamma, gm/ID) of the .noise run of one length and density.
 
-    A device of width W and length L in um then has a gate-referred flicker density of
-    K / (W L f^AF) and a white drain current density of 4 k T gamma gm.
+    index is the run's (length, density) position. A device of width W and length L in um at
+    that bias has a gate-referred flicker density of K / (W L f^AF) and a white drain current
+    density of 4 k T gamma gm.
     """
+    stem = f"{index[0]}_{index[1]}"
+    run = f"the .noise run at L = {length:g} um and ID L / W = {density:g} A"
+    sign = 1 if polarity == "nmos" else -1
     try:
-        spectrum = np.loadtxt(Path(folder) / "noise.txt", ndmin=2)
-        gm = float(np.loadtxt(Path(folder) / "reference.txt", ndmin=2)[0, -1])
-    except (OSError, ValueError, IndexError) as error:
-        raise TableError(f"the reference .noise run left no readable spectrum and gm in {folder} ({error})") from None
-    if spectrum.shape[1] < 2 or not math.isfinite(gm) or gm <= 0:
-        raise TableError(f"the reference .noise run gave a spectrum of shape {spectrum.shape} and gm = {gm!r}")
-    frequency = spectrum[:, 0]
-    if not (math.isclose(frequency[0], NOISE_START, rel_tol=1e-9)
-            and math.isclose(frequency[-1], NOISE_TOP, rel_tol=1e-9)):
-        raise TableError(f"the reference .noise run swept {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
-                         f"not {NOISE_START:g} Hz to {NOISE_TOP:g} Hz")
+        names, values = raw_columns(Path(folder) / f"noise_{stem}.raw")
+        reference = np.loadtxt(Path(folder) / f"reference_{stem}.txt", ndmin=2)
+        gm, current = float(reference[0, 1]), -sign * float(reference[0, 3])
+    except (OSError, ValueError, IndexError, TableError) as error:
+        raise TableError(f"{run} left no readable spectrum, gm and current in {folder} ({error})") from None
+    expected = density * REFERENCE_WIDTH / length
+    if not (math.isfinite(gm) and gm > 0 and math.isfinite(current)):
+        raise TableError(f"{run} gave gm = {gm!r} and ID = {current!r}")
+    if abs(current / expected - 1) > DENSITY_TOLERANCE:
+        raise TableError(f"{run} ran at ID = {current:.4g} A, not {expected:.4g} A")
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise TableError(f"{run} wrote no frequency and onoise_spectrum")
+    frequency = values[:, names.index("frequency")]
+    if not (math.isclose(frequency[0], NOISE_HZ[0], rel_tol=1e-9)
+            and math.isclose(frequency[-1], NOISE_HZ[1], rel_tol=1e-9)):
+        raise TableError(f"{run} swept {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
+                         f"not {NOISE_HZ[0]:g} Hz to {NOISE_HZ[1]:g} Hz")
+    parts = [k for k, name in enumerate(names) if name.startswith("onoise") and name.endswith(kit.flicker_suffix)]
+    if not parts:
+        raise TableError(f"{run} lists no flicker source ending in {kit.flicker_suffix}")
 
     # ngspice gives noise spectra per root hertz, and hsense makes the output one volt per
-    # ampere, so the squares over gm^2 are gate-referred densities
-    coefficient, exponent, white = flicker_law(frequency, spectrum[:, 1] ** 2 / gm ** 2)
-    return (coefficient * REFERENCE_WIDTH * NOISE_LENGTH, exponent,
-            white * gm / (4 * BOLTZMANN * kelvin))
+    # ampere, so the squares over gm^2 are gate-referred densities. A PSP device lists two
+    # flicker sources of the same name, so we sum every one.
+    total = values[:, names.index("onoise_spectrum")] ** 2 / gm ** 2
+    flicker = np.sum(values[:, parts] ** 2, axis=1) / gm ** 2
+    try:
+        coefficient, exponent, white = flicker_law(frequency, total, flicker)
+    except TableError as error:
+        raise TableError(f"{run}: {error}") from None
+    return (coefficient * REFERENCE_WIDTH * length, exponent, white * gm / (4 * BOLTZMANN * kelvin),
+            gm / current)
 
 
-def read_raw(path):
-    """Vectors of an ngspice binary raw file with real data, as {name: array}."""
+def along_density(values, density):
+    """Factors of the noise runs, length by density, at every point of a table's ID L / W.
+
+    Their logarithms are interpolated in log density, and a point outside the runs' densities
+    takes the nearest run's factor.
+    """
+    logs = np.log(NOISE_DENSITIES)
+    points = np.log(np.maximum(density, 1e-30))
+    result = np.empty_like(points)
+    for i in range(points.shape[0]):
+        result[i] = np.exp(np.interp(points[i], logs, np.log(values[i])))
+    return result
+
+
+def raw_columns(path):
+    """Names and values (point by name) of an ngspice binary raw file with real data; a name may repeat."""
     data = Path(path).read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
         raise TableError(f"{path} is not a binary raw file")
-    header = data[:marker].decode().splitlines()
-    count = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-    start = header.index("Variables:") + 1
-    names = [line.split()[1] for line in header[start:]]
+    try:
+        header = data[:marker].decode().splitlines()
+        count = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:") + 1
+        names = [line.split()[1] for line in header[start:]]
+    except (UnicodeDecodeError, StopIteration, ValueError, IndexError):
+        raise TableError(f"{path} has no readable header") from None
     values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
     if values.size != count * len(names):
         raise TableError(f"{path} holds {values.size} values, expected {count * len(names)}")
-    values = values.reshape(count, len(names))
+    return names, values.reshape(count, len(names))
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file with real data, as {name: array}."""
+    names, values = raw_columns(path)
     return {name: values[:, k].copy() for k, name in enumerate(names)}
 
 
@@ -367,6 +411,8 @@ def sweep(kit_name, polarity, corner, grid, out, raw=None, root=Path(".")):
     process, temp = corners(kit_name, root)[corner]
     vgs, vds = grid.vgs(kit.supply), grid.vds(kit.supply)
     shape = (len(grid.lengths), len(vgs), len(vds), len(grid.vsb))
+    noise_shape = (len(grid.lengths), len(NOISE_DENSITIES))
+    kelvin = temp + 273.15
 
     with tempfile.TemporaryDirectory(prefix="loopsizer-gmid-") as folder:
         run_deck(deck(kit_name, polarity, process, temp, grid, folder), folder)
@@ -376,24 +422,31 @@ def sweep(kit_name, polarity, corner, grid, out, raw=None, root=Path(".")):
                 values = plane(Path(folder) / f"plane_{i}_{j}.raw", kit, polarity, vgs, vds)
                 for key, value in values.items():
                     table[key][i, :, :, j] = value
-        coefficient, exponent, gamma = noise_factors(folder, temp + 273.15)
+        coefficient, exponent, gamma, gm_id = (np.zeros(noise_shape) for _ in range(4))
+        for i, length in enumerate(grid.lengths):
+            for k, density in enumerate(NOISE_DENSITIES):
+                (coefficient[i, k], exponent[i, k], gamma[i, k],
+                 gm_id[i, k]) = noise_factors(folder, kit, polarity, (i, k), length, density, kelvin)
         if raw is not None:
             keep_planes(folder, raw, f"{kit_name}_{polarity}_{corner}", grid)
 
     # derived quantities
-    kelvin = temp + 273.15
     with np.errstate(divide="ignore", invalid="ignore"):
         table["FT"] = np.nan_to_num(table["GM"] / (2 * math.pi * table["CGG"]))
-    table["STH"] = 4 * BOLTZMANN * kelvin * gamma * table["GM"]
+    lengths = np.array(grid.lengths)[:, None, None, None]
+    density = table["ID"] * lengths
+    table["STH"] = 4 * BOLTZMANN * kelvin * along_density(gamma, density) * table["GM"]
 
-    # SFL is the flicker density at 1 Hz, which falls as 1 / f^AFLICKER
-    table["SFL"] = coefficient * table["GM"] ** 2 / np.array(grid.lengths)[:, None, None, None]
+    # SFL is the flicker density at 1 Hz, which falls as 1 / f^AF with AF taken from AFLICKER
+    # in the same way
+    table["SFL"] = along_density(coefficient, density) * table["GM"] ** 2 / lengths
 
     table.update({
         "INFO": f"{kit_name} {kit.devices[polarity]} {corner}, per um of width at W = {REFERENCE_WIDTH} um",
         "KIT": kit_name, "DEVICE": kit.devices[polarity], "POLARITY": polarity,
         "CORNER": process, "TEMP": kelvin, "W": 1.0, "WREF": REFERENCE_WIDTH, "NFING": 1,
         "KFLICKER": coefficient, "AFLICKER": exponent, "GAMMA": gamma,
+        "NOISE_DENSITY": np.array(NOISE_DENSITIES), "NOISE_GM_ID": gm_id,
         "L": np.array(grid.lengths), "VGS": vgs, "VDS": vds, "VSB": np.array(grid.vsb),
     })
     Path(out).mkdir(parents=True, exist_ok=True)

@@ -5,7 +5,7 @@ summer output through the differential half circuit of the loop filter with idea
 and divided by the input's own transfer to that point. The quantiser and the NTF act on both
 alike, so the ratio refers each source to the input exactly for a linear loop. The densities
 are summed over the record's in-band bins, and the op-amps' densities come from the noise
-factors of the gm/ID tables.
+factors of the gm/ID tables at each device's own length and current.
 """
 
 import argparse
@@ -361,23 +361,95 @@ def table_of(kit, polarity, process, tables):
         raise NoiseError("tables", str(error)) from None
 
 
-def noise_factors(kit, polarity, process, temp_c, tables="build/gmid"):
-    """(K in V^2 um^2, AF, gamma) of one polarity, after checking the table's temperature.
+NOISE_FACTORS = ("KFLICKER", "AFLICKER", "GAMMA")
 
-    A device of W by L um has the gate-referred flicker density K / (W L f^AF).
-    """
-    kelvin = _temperature(temp_c) + ZERO_CELSIUS
-    data = table_of(kit, polarity, process, tables).data
-    for key in ("KFLICKER", "AFLICKER", "GAMMA", "TEMP"):
+# A point this close to the edge of the noise runs, in log scale, is taken on the edge.
+GRID_TOLERANCE = 1e-9
+
+
+def _noise_grid(data, name):
+    """Lengths in um, densities ID L / W in A and the three factors (length by density) of a table."""
+    for key in ("L", "NOISE_DENSITY", *NOISE_FACTORS, "TEMP"):
         if key not in data:
-            raise NoiseError("tables", f"the {kit} {polarity} {process} table holds no {key}")
-        value = data[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise NoiseError("tables", f"the {kit} {polarity} {process} table holds {key} = {value!r}")
-    if abs(data["TEMP"] - kelvin) > TEMPERATURE_TOLERANCE_K:
-        raise NoiseError("temp_c", f"{temp_c:g} C, but the {kit} {polarity} {process} table was built at "
-                                   f"{data['TEMP'] - ZERO_CELSIUS:g} C")
-    return float(data["KFLICKER"]), float(data["AFLICKER"]), float(data["GAMMA"])
+            raise NoiseError("tables", f"the {name} table holds no {key}")
+    axes = []
+    for key in ("L", "NOISE_DENSITY"):
+        axis = _array(data[key])
+        if axis is None or axis.ndim != 1 or axis.size < 2 or not np.all(np.isfinite(axis)) \
+                or not np.all(axis > 0) or not np.all(np.diff(axis) > 0):
+            raise NoiseError("tables", f"the {name} table's {key} is not a rising row of positive numbers")
+        axes.append(axis)
+    lengths, densities = axes
+    shape = (lengths.size, densities.size)
+    factors = []
+    for key in NOISE_FACTORS:
+        values = _array(data[key])
+        if values is None or values.shape != shape:
+            raise NoiseError("tables", f"the {name} table's {key} has shape {np.shape(data[key])}, expected {shape}")
+        bad = np.argwhere(~(np.isfinite(values) & (values > 0)))
+        if bad.size:
+            i, k = bad[0]
+            raise NoiseError("tables", f"the {name} table holds {key} = {values[i, k]:g} at L = {lengths[i]:g} um "
+                                       f"and ID L / W = {densities[k]:g} A")
+        factors.append(values)
+    return lengths, densities, factors
+
+
+@lru_cache(maxsize=None)
+def _grid(folder, kit, polarity, process):
+    return _noise_grid(_table(folder, kit, polarity, process).data, f"{kit} {polarity} {process}")
+
+
+def _array(value):
+    if isinstance(value, (bool, str, bytes)):
+        return None
+    try:
+        return np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        return None
+
+
+def _position(key, what, value, axis, unit):
+    """(index, fraction) of value between axis[index] and axis[index + 1], in log scale."""
+    point, logs = math.log(value), np.log(axis)
+    if point < logs[0] - GRID_TOLERANCE or point > logs[-1] + GRID_TOLERANCE:
+        raise NoiseError(key, f"{what} = {value:g} {unit} is outside the noise runs' {what} range "
+                              f"{axis[0]:g} to {axis[-1]:g} {unit}")
+    point = min(max(point, logs[0]), logs[-1])
+    index = min(int(np.searchsorted(logs, point, side="right")) - 1, axis.size - 2)
+    return index, (point - logs[index]) / (logs[index + 1] - logs[index])
+
+
+def _noise_factors(kit, polarity, process, temp_c, device, current, tables, keys):
+    width, length = _device(keys[0], device)
+    current = _positive(keys[1], current)
+    kelvin = _temperature(temp_c) + ZERO_CELSIUS
+    name = f"{kit} {polarity} {process}"
+    data = table_of(kit, polarity, process, tables).data
+    lengths, densities, factors = _grid(str(Path(tables).resolve()), kit, polarity, process)
+    temperature = data["TEMP"]
+    if isinstance(temperature, bool) or not isinstance(temperature, (int, float)) or not math.isfinite(temperature):
+        raise NoiseError("tables", f"the {name} table holds TEMP = {temperature!r}")
+    if abs(temperature - kelvin) > TEMPERATURE_TOLERANCE_K:
+        raise NoiseError("temp_c", f"{temp_c:g} C, but the {name} table was built at "
+                                   f"{temperature - ZERO_CELSIUS:g} C")
+
+    # bilinear in the logarithms
+    i, x = _position(f"{keys[0]}.l_um", "L", length, lengths, "um")
+    k, y = _position(keys[1], "ID L / W", current * length / width, densities, "A")
+    weights = ((i, k, (1 - x) * (1 - y)), (i + 1, k, x * (1 - y)), (i, k + 1, (1 - x) * y), (i + 1, k + 1, x * y))
+    return tuple(math.exp(sum(weight * math.log(values[a, b]) for a, b, weight in weights)) for values in factors)
+
+
+def noise_factors(kit, polarity, process, temp_c, device, current, tables="build/gmid"):
+    """(K in V^2 um^2, AF, gamma) of one device of (total width, length) in um at a drain current in A.
+
+    The device has the gate-referred flicker density K / (W L f^AF) and the white drain current
+    density 4 k T gamma gm. The factors are interpolated between the table's .noise runs,
+    linearly in log L and log (ID L / W) for their logarithms. A device outside the runs'
+    lengths or densities fails, because the factors move too much with both to extrapolate.
+    """
+    return _noise_factors(kit, polarity, process, temp_c, device, current, tables, ("device", "current"))
 
 
 def _device(key, device):
@@ -403,21 +475,30 @@ def power_law_integral(exponent, band_hz):
     return (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
 
 
-def opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables="build/gmid", band_hz=BAND_HZ):
+def opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables="build/gmid", band_hz=BAND_HZ,
+                pair_current=None, load_current=None):
     """Differential input-referred noise of a two-stage op-amp with an NMOS pair and PMOS loads.
 
     pair and load are (total width, length) in um of one device, and the gm in S of one device.
     Each side adds its pair device's gate noise and its load's drain noise referred through
-    the pair, white as 4 k T gamma / gm and flicker as K / (W L f^AF). The flicker part is
-    returned as the coefficient of a 1 / f law with the same integral over band_hz, because the
-    budget sums flicker_v2 / f over the band.
+    the pair, white as 4 k T gamma / gm and flicker as K / (W L f^AF), with the factors of each
+    device's own length and drain current. A current left out is found from the device's gm in
+    the tables, at the bias the sizer plans for it. The flicker part is returned as the
+    coefficient of a 1 / f law with the same integral over band_hz, because the budget sums
+    flicker_v2 / f over the band.
     """
     pair_w, pair_l = _device("pair", pair)
     load_w, load_l = _device("load", load)
     gm1, gm3 = _positive("pair_gm", pair_gm), _positive("load_gm", load_gm)
     band = _band(band_hz)
-    pair_k, pair_af, pair_gamma = noise_factors(kit, "nmos", process, temp_c, tables)
-    load_k, load_af, load_gamma = noise_factors(kit, "pmos", process, temp_c, tables)
+    if pair_current is None:
+        pair_current = _device_current(kit, "nmos", process, pair, gm1, tables, ("pair", "pair_gm"))
+    if load_current is None:
+        load_current = _device_current(kit, "pmos", process, load, gm3, tables, ("load", "load_gm"))
+    pair_k, pair_af, pair_gamma = _noise_factors(kit, "nmos", process, temp_c, pair, pair_current, tables,
+                                                 ("pair", "pair_current"))
+    load_k, load_af, load_gamma = _noise_factors(kit, "pmos", process, temp_c, load, load_current, tables,
+                                                 ("load", "load_current"))
 
     four_kt = 4 * gmid.BOLTZMANN * (temp_c + ZERO_CELSIUS)
     ratio = gm3 / gm1
@@ -442,12 +523,48 @@ def device_gm(kit, polarity, process, device, current, tables="build/gmid"):
     return point["gm_id"] * current
 
 
+@lru_cache(maxsize=None)
+def _curves(folder, kit, polarity, process, length, vds, vsb):
+    """gm and ID per um against the table's VGS, kept because the sizer asks for the same few lengths."""
+    table = _table(folder, kit, polarity, process)
+    point = dict(L=length, VGS=table.axes["VGS"], VDS=vds, VSB=vsb)
+    return np.atleast_1d(table.look_up("GM", **point)), np.atleast_1d(table.look_up("ID", **point))
+
+
+def _device_current(kit, polarity, process, device, gm, tables, keys):
+    width, length = _device(keys[0], device)
+    gm = _positive(keys[1], gm)
+    table = table_of(kit, polarity, process, tables)
+    vds, vsb = sizer.planned_bias(gmid.KITS[kit].supply)["pair" if polarity == "nmos" else "load"]
+    vds = float(np.clip(vds, 0.05, max(table.axes["VDS"])))
+    vsb = float(np.clip(vsb, 0.0, max(table.axes["VSB"])))
+    try:
+        gm_w, id_w = _curves(str(Path(tables).resolve()), kit, polarity, process, length, vds, vsb)
+    except gmid.TableError as error:
+        raise NoiseError(f"{polarity}.L{length:g}", str(error)) from None
+
+    # the rising part of gm against VGS, up to its peak
+    rising = np.maximum.accumulate(gm_w[:int(np.argmax(gm_w)) + 1])
+    wanted = gm / width
+    if not rising[0] < wanted <= rising[-1]:
+        raise NoiseError(keys[1], f"{gm:g} S is outside the {polarity}'s reach of {rising[0] * width:g} to "
+                                  f"{rising[-1] * width:g} S at W = {width:g} um and L = {length:g} um")
+    index = int(np.searchsorted(rising, wanted))
+    fraction = (wanted - rising[index - 1]) / (rising[index] - rising[index - 1])
+    return float((id_w[index - 1] + fraction * (id_w[index] - id_w[index - 1])) * width)
+
+
+def device_current(kit, polarity, process, device, gm, tables="build/gmid"):
+    """Drain current in A of one device of (total width, length) at a gm in S, the inverse of device_gm."""
+    return _device_current(kit, polarity, process, device, gm, tables, ("device", "gm"))
+
+
 def opamp_noise_from_sizing(sizing_toml, design_toml, kit, process, temp_c, tables="build/gmid",
                             band_hz=BAND_HZ):
     """OpampNoise of a committed sizing and its design file.
 
     The pair's current follows from the design's bias current and the mirror ratios, and each
-    gm from the tables at that current.
+    gm and each device's noise factors from the tables at that current, which the load carries too.
     """
     try:
         file_kit, _, sizes = render.load(sizing_toml)
@@ -466,7 +583,8 @@ def opamp_noise_from_sizing(sizing_toml, design_toml, kit, process, temp_c, tabl
     load = (sizes["load"]["w"] * sizes["load"]["m"], sizes["load"]["l"])
     pair_gm = device_gm(kit, "nmos", process, pair, current, tables)
     load_gm = device_gm(kit, "pmos", process, load, current, tables)
-    return opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables, band_hz)
+    return opamp_noise(kit, process, temp_c, pair, load, pair_gm, load_gm, tables, band_hz,
+                       pair_current=current, load_current=current)
 
 
 # command line
