@@ -33,23 +33,32 @@ design: $(DEPS) $(TABLES)
 views: $(DEPS)
 	$(PYTHON) -m loopsizer design $(SPEC) --no-behavioural
 
-# the sizer's files, rewritten in sizing/ from the requirements and the tables
-sizing: design
-	$(PYTHON) -m loopsizer.sizer $(SPEC) --out sizing/$(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('$(SPEC)', 'rb'))['kit'])")
+# the flow's passives and sizing files copied into sizing/<kit>/, and the committed netlists
+# rendered again from them
+KIT = $(shell $(PYTHON) -c "import tomllib; print(tomllib.load(open('$(SPEC)', 'rb'))['kit'])")
+# (SG13G2 has no layout yet)
+sizing: $(DEPS) $(TABLES)
+	$(PYTHON) -m loopsizer design $(SPEC) $(if $(filter sg13g2,$(KIT)),--no-layout)
+	cp $(BUILD)/sizing/*.toml sizing/$(KIT)/
+	$(MAKE) committed-netlists
 
 netlist: $(DEPS) $(TABLES)
 	$(PYTHON) -m loopsizer design $(SPEC) --no-layout
 
-# committed netlist, regenerated from the sizing data
-netlist/sky130/opamp.spice: sizing/sky130/opamp.toml src/loopsizer/templates/sky130/opamp.spice.j2 \
+# committed netlists and bench includes, rendered from the committed sizing files
+COMMITTED := $(foreach kit,sky130 sg13g2,$(foreach cell,opamp opamp2,netlist/$(kit)/$(cell).spice) \
+	netlist/$(kit)/passives.spice) netlist/sky130/summer.spice
+.PHONY: committed-netlists
+committed-netlists: $(COMMITTED)
+
+netlist/%/passives.spice: sizing/%/passives.toml src/loopsizer/passives.py
+	$(PYTHON) -m loopsizer.passives include $< --out $@
+
+netlist/sky130/%.spice: sizing/sky130/%.toml src/loopsizer/templates/sky130/%.spice.j2 \
 		src/loopsizer/templates/common/two_stage.j2
 	$(PYTHON) -m loopsizer.render $< --netlist $@
 
-netlist/sky130/summer.spice: sizing/sky130/summer.toml src/loopsizer/templates/sky130/summer.spice.j2 \
-		src/loopsizer/templates/common/two_stage.j2
-	$(PYTHON) -m loopsizer.render $< --netlist $@
-
-netlist/sg13g2/opamp.spice: sizing/sg13g2/opamp.toml src/loopsizer/templates/sg13g2/opamp.spice.j2 \
+netlist/sg13g2/%.spice: sizing/sg13g2/%.toml src/loopsizer/templates/sg13g2/%.spice.j2 \
 		src/loopsizer/templates/common/two_stage.j2
 	$(PYTHON) -m loopsizer.render $< --netlist $@
 

@@ -17,9 +17,7 @@ CORNERS = [sizer.Corner("tt", "tt", 1.8, 27.0), sizer.Corner("ss_cold", "ss", 1.
 def requirements(**changes):
     data = {
         "integrator1.dc_gain_db_min": 45.8, "integrator1.gbw_hz_min": 174.5e6,
-        "integrator1.load_ohm": 50e3, "integrator1.load_f": 0.5e-12, "integrator1.wire_f": 0.2e-12,
-        "summer.dc_gain_db_min": 50.0, "summer.gbw_hz_min": 71.3e6, "summer.load_ohm": 50e3,
-        "summer.load_f": 0.05e-12,
+        "summer.dc_gain_db_min": 50.0, "summer.gbw_hz_min": 71.3e6,
     }
     for corner, sink in (("tt", 38.9), ("ss_cold", 35.0), ("ff_hot", 42.8)):
         data[f"integrator1.{corner}.sink_ua_peak"] = sink
@@ -27,6 +25,28 @@ def requirements(**changes):
         data[f"integrator1.{corner}.source_ua_peak"] = sink - 7
     data.update(changes)
     return {key: value for key, value in data.items() if value is not None}
+
+
+def surroundings(**changes):
+    """The op-amps' surroundings as a passives file gives them, with a key set to None left out."""
+    tables = {
+        "integrator1": {"load_ohm": 50e3, "input_ohm": 20e3, "feedback_f": 1.2e-12, "ground_f": 80e-15,
+                        "wire_f": 50e-15, "noise_white_gain": 3e6, "noise_flicker_gain": 32.0,
+                        "noise_allowed_v": 1.0},
+        "summer": {"load_ohm": 50e3, "input_ohm": 20e3, "ground_f": 40e-15, "wire_f": 20e-15,
+                   "noise_white_gain": 2e3, "noise_flicker_gain": 0.02, "noise_allowed_v": 1.0},
+    }
+    for key, value in changes.items():
+        opamp, name = key.split(".")
+        if value is None:
+            del tables[opamp][name]
+        else:
+            tables[opamp][name] = value
+    return tables
+
+
+def read_roles(data, around=None):
+    return sizer.read_roles(data, around or surroundings(), CORNERS, 1.8, ("integrator1", "summer"))
 
 
 def tables():
@@ -38,7 +58,7 @@ def tables():
 # requirements
 
 def test_roles_take_the_worst_corner_and_the_margin():
-    integrator, summer = sizer.read_roles(requirements(), CORNERS, 1.8)
+    integrator, summer = read_roles(requirements())
     assert integrator.sink_a == pytest.approx(sizer.SINK_MARGIN * 42.8e-6)
     assert integrator.gain_db == sizer.ROW_GAIN_DB
     assert summer.sink_a == pytest.approx(sizer.SINK_MARGIN * sizer.VX_FRACTION * 1.8 / 50e3)
@@ -47,23 +67,43 @@ def test_roles_take_the_worst_corner_and_the_margin():
 
 def test_overload_peak_wins_when_it_exceeds_the_margin():
     data = requirements(**{"integrator1.ff_hot.sink_ua_peak_overload": 60.0})
-    integrator, _ = sizer.read_roles(data, CORNERS, 1.8)
+    integrator, _ = read_roles(data)
     assert integrator.sink_a == pytest.approx(60e-6)
 
 
-@pytest.mark.parametrize("key", ["integrator1.gbw_hz_min", "integrator1.ss_cold.sink_ua_peak",
-                                 "integrator1.load_ohm", "summer.gbw_hz_min"])
+@pytest.mark.parametrize("key", ["integrator1.gbw_hz_min", "integrator1.ss_cold.sink_ua_peak", "summer.gbw_hz_min"])
 def test_missing_requirement_names_its_key(key):
     with pytest.raises(sizer.SizerError) as caught:
-        sizer.read_roles(requirements(**{key: None}), CORNERS, 1.8)
+        read_roles(requirements(**{key: None}))
     assert caught.value.key == key
 
 
-@pytest.mark.parametrize("value", [0, -1.0, "fast", True, math.inf])
-def test_garbled_requirement_names_its_key(value):
+@pytest.mark.parametrize("key", ["integrator1.load_ohm", "integrator1.feedback_f", "summer.noise_allowed_v"])
+def test_missing_surrounding_names_its_key(key):
     with pytest.raises(sizer.SizerError) as caught:
-        sizer.read_roles(requirements(**{"summer.load_ohm": value}), CORNERS, 1.8)
-    assert caught.value.key == "summer.load_ohm"
+        read_roles(requirements(), surroundings(**{key: None}))
+    assert caught.value.key == f"opamp.{key}"
+
+
+def test_missing_opamp_table_names_it():
+    around = surroundings()
+    del around["summer"]
+    with pytest.raises(sizer.SizerError) as caught:
+        read_roles(requirements(), around)
+    assert caught.value.key == "opamp.summer"
+
+
+@pytest.mark.parametrize("value", [0, -1.0, "fast", True])
+def test_garbled_surrounding_names_its_key(value):
+    with pytest.raises(sizer.SizerError) as caught:
+        read_roles(requirements(), surroundings(**{"summer.load_ohm": value}))
+    assert caught.value.key == "opamp.summer.load_ohm"
+
+
+def test_unknown_role_is_refused():
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.read_roles(requirements(), surroundings(), CORNERS, 1.8, ("integrator3",))
+    assert caught.value.key == "roles"
 
 
 def test_requirements_file_missing_or_garbled(tmp_path):
@@ -89,9 +129,10 @@ def test_resistor_length_gives_the_resistance_back():
 
 
 def test_resistor_against_the_sheet_formula():
-    # 0.69 um by 14.5 um: 325 * 14.747 / 0.69 + 345.8 / 0.69 = 7447 Ohm
+    # 0.69 um by 14.5 um with the kit model's 324.97 Ohm/sq and 525.70 Ohm of heads at that width:
+    # 324.97 * 14.5 / 0.69 + 525.70 = 7354.8 Ohm
     kit = sizer.KITS["sky130"]
-    assert sizer.resistor_ohm({"w": 0.69, "l": 14.5, "segments": 1}, kit) == pytest.approx(7447, rel=1e-3)
+    assert sizer.resistor_ohm({"w": 0.69, "l": 14.5, "segments": 1}, kit) == pytest.approx(7354.8, rel=1e-3)
 
 
 def test_capacitor_side_gives_the_capacitance_back():
@@ -171,8 +212,8 @@ def narrow(monkeypatch):
     monkeypatch.setattr(sizer, "TAIL_FINGERS", (8,))
 
 
-def role(data):
-    return sizer.read_roles(data, CORNERS, 1.8)[0]
+def role(data, around=None):
+    return read_roles(data, around)[0]
 
 
 def test_gbw_above_the_kit_names_its_key():
@@ -184,7 +225,8 @@ def test_gbw_above_the_kit_names_its_key():
 
 def test_load_that_leaves_no_gain_names_its_key(narrow):
     with pytest.raises(sizer.SizerError) as caught:
-        sizer.Sizer("sky130", CORNERS, tables(), role(requirements(**{"integrator1.load_ohm": 300.0}))).size()
+        sizer.Sizer("sky130", CORNERS, tables(), role(requirements(),
+                                                      surroundings(**{"integrator1.load_ohm": 300.0}))).size()
     assert caught.value.key == "integrator1.load_ohm"
 
 
@@ -209,15 +251,27 @@ def test_missing_tables_fail(tmp_path):
 def test_bad_requirements_write_nothing(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     broken = tmp_path / "requirements.json"
-    data = requirements(**{"integrator1.load_ohm": None})
+    data = requirements(**{"integrator1.gbw_hz_min": None})
     broken.write_text(json.dumps(data))
     out = tmp_path / "sizing"
-    assert sizer.main(["specs/ctdsm_sky130.toml", "--out", str(out), "--requirements", str(broken)]) == 1
+    assert sizer.main(["specs/ctdsm_sky130.toml", "--out", str(out), "--requirements", str(broken),
+                       "--passives", "sizing/sky130/passives.toml"]) == 1
+    assert not out.exists()
+
+
+def test_missing_passives_write_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    given = tmp_path / "requirements.json"
+    given.write_text(json.dumps(requirements()))
+    out = tmp_path / "sizing"
+    assert sizer.main(["specs/ctdsm_sky130.toml", "--out", str(out), "--requirements", str(given),
+                       "--passives", str(tmp_path / "absent.toml")]) == 1
     assert not out.exists()
 
 
 def test_committed_sizing_names_its_generator():
-    for name in ("opamp.toml", "opamp_design.toml", "summer.toml", "summer_design.toml"):
+    for name in ("opamp.toml", "opamp_design.toml", "opamp2.toml", "opamp2_design.toml", "summer.toml",
+                 "summer_design.toml"):
         first = (ROOT / "sizing/sky130" / name).read_text().splitlines()[0]
         assert first.startswith("# generated by loopsizer.sizer"), name
 
@@ -229,7 +283,7 @@ def window_at(monkeypatch, fraction):
     monkeypatch.setattr(sizer, "VX_FRACTION", fraction)
     sized = sizer.Sizer("sky130", CORNERS, tables(), role(requirements()))
     choice = {"pair_gm_id": 20.0, "pair_l": 0.38, "load_gm_id": 8.0, "load_l": 0.98, "driver_gm_id": 12.0,
-              "driver_l": 0.38, "mirror_l": 0.98, "tail_fingers": 8}
+              "driver_l": 0.38, "mirror_l": 0.98, "tail_fingers": 8, "sink_a": 0.0}
     return sized.evaluate(sized.devices(choice), CORNERS[1], exact=True)["window_v"]
 
 
@@ -241,3 +295,39 @@ def test_window_holds_at_the_bench_vx(monkeypatch):
 def test_window_closes_below_and_above(monkeypatch, fraction):
     # 0.73 V leaves the tail without its saturation voltage, 1.30 V puts the pair in triode
     assert window_at(monkeypatch, fraction) < 0
+
+
+# the surroundings in the small-signal model
+
+def test_input_network_divides_by_the_capacitors():
+    # one pole: with the gate capacitance equal to the capacitors on the input network, the
+    # input is halved well above 1/(rin cfb), and so is the unity-gain frequency
+    values = point(10e-3, 10e-15)
+    plain, _ = sizer.Sizer.response(values, 1e-12, values["rz"])
+    values.update({"rin": 1e6, "cin": 1e-12, "cfb": 1e-12})
+    divided, _ = sizer.Sizer.response(values, 1e-12, values["rz"])
+    assert divided == pytest.approx(plain / 2, rel=0.02)
+
+
+def test_integrator_load_is_its_capacitor_in_series_with_the_virtual_ground():
+    sized = sizer.Sizer("sky130", CORNERS, tables(), role(requirements()))
+    # 1.2 pF in series with 80 fF: 1.2 * 0.08 / 1.28 = 75 fF, whatever the op-amp's own input
+    assert sized.load_capacitance(100e-15) == pytest.approx(75e-15, rel=1e-12)
+    assert sized.load_capacitance(0.0) == pytest.approx(75e-15, rel=1e-12)
+
+
+def test_noise_limit_just_past_a_winner_moves_the_pick(narrow):
+    first = sizer.Sizer("sky130", CORNERS, tables(), role(requirements()))
+    best = first.size()
+    hot = first.hottest
+    referred = first.referred_noise_v(best.devices, first.evaluate(best.devices, hot), hot)
+    inside = role(requirements(), surroundings(**{"integrator1.noise_allowed_v": referred * 1.001}))
+    assert sizer.Sizer("sky130", CORNERS, tables(), inside).size().devices == best.devices
+    outside = role(requirements(), surroundings(**{"integrator1.noise_allowed_v": referred * 0.999}))
+    try:
+        other = sizer.Sizer("sky130", CORNERS, tables(), outside)
+        picked = other.size()
+    except sizer.SizerError:
+        return
+    assert picked.devices != best.devices
+    assert other.referred_noise_v(picked.devices, other.evaluate(picked.devices, hot), hot) <= referred * 0.999

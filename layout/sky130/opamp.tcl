@@ -1,4 +1,4 @@
-# Layout of the integrator op-amp; sizes come from build/ctdsm_sky130/params_opamp.tcl.
+# Layout of the first integrator's op-amp; sizes come from build/ctdsm_sky130/params_opamp.tcl.
 
 source [file join [file dirname [info script]] two_stage.tcl]
 

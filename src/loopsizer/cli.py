@@ -6,19 +6,21 @@ import subprocess
 import sys
 from pathlib import Path
 
-from loopsizer import conversion, datasheet, render, requirements, sizer, spice
+from loopsizer import conversion, datasheet, passives, render, requirements, sizer, spice
 from loopsizer import corners as corner_table
 from loopsizer.errors import KeyedError
 
-SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "loop": dict}
-# cells that a specification may name besides the integrator op-amp, each a table with its sizing file
-OPTIONAL_CELLS = ("summer",)
+SPEC_KEYS = {"kit": str, "fs_hz": float, "bandwidth_hz": float, "vdd": float, "opamp": dict, "passives": dict,
+             "loop": dict}
+# cells that a specification may name besides the first integrator's op-amp, each a table with its sizing file
+OPTIONAL_CELLS = ("opamp2", "summer")
 TABLES = "build/gmid"
 
 # Supply range of each kit's core devices (nfet_01v8 and pfet_01v8, sg13_lv_nmos and sg13_lv_pmos):
 # their nominal voltage within the usual +-10 %, which the locked corners also span.
 CORE_VDD = {"sky130": (1.62, 1.98), "sg13g2": (1.08, 1.32)}
 LAYOUT_SCRIPTS = {("sky130", "opamp"): Path("layout/sky130/opamp.tcl"),
+                  ("sky130", "opamp2"): Path("layout/sky130/opamp2.tcl"),
                   ("sky130", "summer"): Path("layout/sky130/summer.tcl")}
 
 
@@ -47,7 +49,7 @@ def read_spec(path):
         raise SpecError("vdd", f"{data['vdd']:g} V lies outside the {data['kit']} core devices' {low:g} to {high:g} V")
     if data["bandwidth_hz"] * 2 >= data["fs_hz"]:
         raise SpecError("bandwidth_hz", "must be below fs_hz/2")
-    for cell in ("opamp", *OPTIONAL_CELLS):
+    for cell in ("opamp", "passives", *OPTIONAL_CELLS):
         if cell not in data:
             continue
         table = data[cell]
@@ -103,21 +105,46 @@ def design(spec_path, layout=True, behavioural=True):
 
     # everything that can fail on the specification runs before the first file is written
     out = Path("build") / Path(spec_path).stem
+    include = passives_include(spec)
     found = corners(spec_path) if behavioural else None
-    needs = requirements.compute(spec, corners=found) if behavioural else None
-    sizes = sizer.size_spec(spec_path, needs, TABLES) if behavioural else None
+    made = None
+    if behavioural:
+        try:
+            made = passives.design(spec, found, TABLES, source=(out / "requirements.json").as_posix(),
+                                   report=lambda line: print(f"loopsizer: {line}", file=sys.stderr, flush=True))
+        except passives.PassivesError as error:
+            raise SpecError(error.key, error.problem) from None
+        record = passives.file_text(made.choice, made.surroundings, made.rounds,
+                                    f"{(out / 'coefficients.json').as_posix()}, {(out / 'requirements.json').as_posix()}"
+                                    " and the sized op-amps")
 
     conversion.write(spec["conversion"], spec["fs_hz"], out / "coefficients.json")
     if behavioural:
-        requirements.write(needs, out / "requirements.json")
-        sizer.write(sizes, out / "sizing")
-        datasheet.write(spec_path, spec, out, found, needs)
+        requirements.write(made.needs, out / "requirements.json")
+        sizer.write(made.texts, out / "sizing")
+        (out / "sizing" / "passives.toml").write_text(record)
+        datasheet.write(spec_path, spec, out, found, made.needs, passives.behavioural_passives(made.choice.values))
+    (out / "netlist").mkdir(parents=True, exist_ok=True)
+    (out / "netlist" / "passives.spice").write_text(include)
     for _, sizing, cell in listed:
         render.write(sizing, out / "netlist" / f"{cell}.spice", out / f"params_{cell}.tcl")
     if layout:
         for _, _, cell in listed:
             _magic(spec["kit"], LAYOUT_SCRIPTS[(spec["kit"], cell)])
     return out
+
+
+def passives_include(spec):
+    """The benches' include of the committed passives file that the specification names."""
+    path = spec["passives"]["sizing"]
+    try:
+        kit, *_ = passives.read(path)
+        text = passives.include_text(path)
+    except passives.PassivesError as error:
+        raise SpecError("passives.sizing", render.with_file(path, error)) from None
+    if kit != spec["kit"]:
+        raise SpecError("passives.sizing", f"{path} is for kit {kit!r}, the specification for {spec['kit']!r}")
+    return text
 
 
 def _magic(kit, script):

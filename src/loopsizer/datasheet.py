@@ -31,10 +31,10 @@ def _cases(corners):
     return rows, cases
 
 
-def figures(conversion_result, corners, fs_hz):
+def figures(conversion_result, corners, fs_hz, passives=None):
     """Run the behavioural batch and return every figure of the datasheet."""
     loop = conversion_result.loop
-    model = behavioural.Model(loop, fs_hz=fs_hz, clip=True)
+    model = behavioural.Model(loop, fs_hz=fs_hz, clip=True, passives=passives or behavioural.Passives())
     rows, cases = _cases(corners)
     result = behavioural.simulate(model, cases)
 
@@ -116,12 +116,12 @@ def _save(figure, path, pyplot):
     return path.name
 
 
-def write(spec_path, spec, out, corners, requirements=None):
-    """Write datasheet.md and its plots into the build folder `out`."""
+def write(spec_path, spec, out, corners, requirements=None, passives=None):
+    """Write datasheet.md and its plots into the build folder `out`, the model with the given passives."""
     converted = spec["conversion"]
     loop = converted.loop
     fs_hz = spec["fs_hz"]
-    data = figures(converted, corners, fs_hz)
+    data = figures(converted, corners, fs_hz, passives)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     plots = _plots(data, out, fs_hz)
@@ -145,6 +145,18 @@ def write(spec_path, spec, out, corners, requirements=None):
         lines.append(f"| {name} | {getattr(loop, name):.6g} |")
     for name, value in products.items():
         lines.append(f"| RC of {name} | {'none' if value is None else f'{value * 1e9:.4g} ns'} |")
+    if passives is not None:
+        lines += ["", "## Passives of one half", "", "| Element | Value |", "|---|---|",
+                  f"| R1, input and main DAC | {passives.r1 / 1e3:.4g} kOhm |",
+                  f"| C1 | {converted.rc_products(fs_hz)['integrator1'] / passives.r1 * 1e12:.4g} pF |",
+                  f"| R2 | {passives.r2 / 1e3:.4g} kOhm |",
+                  f"| C2 | {converted.rc_products(fs_hz)['integrator2'] / passives.r2 * 1e12:.4g} pF |",
+                  f"| pull-ups | {passives.pullup1 / 1e3:.4g} and {passives.pullup2 / 1e3:.4g} kOhm |",
+                  f"| summer inputs from the integrators | {passives.summer_first / 1e3:.4g} and "
+                  f"{passives.summer_load / 1e3:.4g} kOhm |"]
+        if passives.resonator_shunt is not None:
+            lines.append(f"| resonator T-network | arms {passives.resonator_arm / 1e3:.4g} kOhm, shunt "
+                         f"{passives.resonator_shunt / 1e3:.4g} kOhm |")
     lines += ["", "## SNDR against amplitude (typical supply)", "",
               "| Input (dBFS) | " + " | ".join(f"RC x {rc}" for rc in RC_SCALES) + " |",
               "|---|" + "---|" * len(RC_SCALES)]

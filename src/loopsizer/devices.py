@@ -926,6 +926,16 @@ def _side_for(capacitor, farads):
     return (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
 
 
+def square_side(kit, farads):
+    """Side on the layout grid of the square plate nearest `farads`, refused outside the kit's side limits."""
+    capacitor = rules(kit)[1]
+    side = on_grid(_side_for(capacitor, _positive("farads", farads)), capacitor.grid_um)
+    if side < capacitor.min_side - 1e-9 or side > capacitor.max_side + 1e-9:
+        raise DeviceError("farads", f"{farads:.4g} F needs a side of {side:g} um, outside the kit's "
+                                    f"{capacitor.min_side:g} to {capacitor.max_side:g} um")
+    return side
+
+
 def _array(capacitor, side, units_each, count):
     """The least-area core of rows by columns that holds every unit, inside a ring of dummies."""
     units = units_each * count

@@ -6,3 +6,7 @@ class KeyedError(Exception):
         super().__init__(f"{key}: {problem}")
         self.key = key
         self.problem = problem
+
+    # keeps the key and the problem when the error crosses a process boundary
+    def __reduce__(self):
+        return self.__class__, (self.key, self.problem)

@@ -14,18 +14,19 @@ import itertools
 import json
 import math
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from loopsizer import area as area_model
+from loopsizer import devices as kit_devices
 from loopsizer import gmid, render
+from loopsizer import noise as noise_model
 from loopsizer import corners as corner_table
 from loopsizer.corners import Corner
 from loopsizer.errors import KeyedError
-
-GAMMA = 2 / 3
-
 
 class SizerError(KeyedError):
     """Requirements or settings that can't be sized; the message names the key."""
@@ -77,7 +78,13 @@ KITS = {
 
 @dataclass(frozen=True)
 class Role:
-    """What one op-amp must do, with the load that the modulator puts on it."""
+    """What one op-amp must do, with the surroundings that the passives give it.
+
+    An integrator's output drives its capacitor into a virtual ground that holds the
+    passives' own capacitance and the op-amp's input device, so the load is that series pair.
+    Its noise reaches the modulator's input as white Gw + flicker Gf and must stay under
+    noise_allowed_v there.
+    """
     name: str
     cell: str
     key: str
@@ -91,7 +98,11 @@ class Role:
     cwire_f: float
     vload_v: float
     budget_a: float
-    noise_ohm: float
+    input_ohm: float
+    feedback_f: float = 0.0
+    ground_f: float = 0.0
+    noise_gains: tuple = (0.0, 0.0)
+    noise_allowed_v: float = math.inf
     startup: bool = False
 
 
@@ -154,15 +165,16 @@ SENSE = {"sky130": {"w": 0.35, "l": 30.0, "segments": 5}, "sg13g2": {"w": 0.5, "
 
 # virtual ground as a fraction of the supply, set by the pull-ups, and the current shares
 VX_FRACTION = 0.6
-INTEGRATOR_BUDGET_A = 140e-6
-SUMMER_BUDGET_A = 150e-6
-NOISE_OHM = 10e3
+BUDGETS_A = {"integrator1": 220e-6, "integrator2": 140e-6, "summer": 150e-6}
+
+# Class-A sinks beyond the peak current the loop asks, which buy the driver's gm; the
+# search tries the peak and each of these that lies above it.
+SINK_CHOICES_A = (20e-6, 30e-6, 40e-6, 60e-6, 80e-6)
 
 # frequencies of the small-signal model's response
 RESPONSE_F = np.geomspace(1e5, 1e10, 201)
 RESPONSE_S = 2j * np.pi * RESPONSE_F
 RESPONSE_LOG_F = np.log(RESPONSE_F)
-INPUT_NETWORK_OHM = 1 / (1 / 50e3 + 1 / 50e3 + 1 / 100e3)
 
 
 def table_set(kit, folder):
@@ -190,33 +202,52 @@ def read_requirements(path):
     return data
 
 
-def read_roles(data, corners, vdd):
-    """The integrator and summer roles from the requirements; every key checked."""
-    def value(key):
-        if key not in data:
-            raise SizerError(key, "missing")
-        return render.number(key, data[key], float, SizerError)
+ROLES = {"integrator1": ("integrator", "opamp"), "integrator2": ("integrator", "opamp2"),
+         "summer": ("summer", "summer")}
+SURROUNDINGS = {"integrator": ("load_ohm", "input_ohm", "feedback_f", "ground_f", "wire_f", "noise_white_gain",
+                               "noise_flicker_gain", "noise_allowed_v"),
+                "summer": ("load_ohm", "input_ohm", "ground_f", "wire_f", "noise_white_gain", "noise_flicker_gain",
+                           "noise_allowed_v")}
+
+
+def read_roles(data, surroundings, corners, vdd, keys=tuple(ROLES)):
+    """The op-amp roles from the requirements and the passives' surroundings; every key checked."""
+    def value(key, source=data, name=None):
+        if key not in source:
+            raise SizerError(name or key, "missing")
+        return render.number(name or key, source[key], float, SizerError)
 
     names = [corner.name for corner in corners]
-    sink = max(value(f"integrator1.{name}.sink_ua_peak") for name in names) * 1e-6
-    overload = max(value(f"integrator1.{name}.sink_ua_peak_overload") for name in names) * 1e-6
-    source = max(value(f"integrator1.{name}.source_ua_peak") for name in names) * 1e-6
-
-    # The summer's output drives its own feedback resistor and the comparator, so its peak
-    # current is the feedback current with the output at a rail.
-    summer_load = value("summer.load_ohm")
-    summer_sink = VX_FRACTION * vdd / summer_load
-    integrator = Role("integrator", "opamp", "integrator1", value("integrator1.dc_gain_db_min"),
-                      max(value("integrator1.dc_gain_db_min"), ROW_GAIN_DB),
-                      value("integrator1.gbw_hz_min"), max(SINK_MARGIN * sink, overload), source,
-                      value("integrator1.load_ohm"), value("integrator1.load_f"), value("integrator1.wire_f"),
-                      VX_FRACTION * vdd, INTEGRATOR_BUDGET_A, NOISE_OHM)
-    summer = Role("summer", "summer", "summer", value("summer.dc_gain_db_min"),
-                  max(value("summer.dc_gain_db_min"), ROW_GAIN_DB),
-                  value("summer.gbw_hz_min"), SINK_MARGIN * summer_sink, summer_sink,
-                  summer_load, value("summer.load_f"), 0.0, VX_FRACTION * vdd, SUMMER_BUDGET_A, math.inf,
-                  startup=True)
-    return [integrator, summer]
+    roles = []
+    for key in keys:
+        if key not in ROLES:
+            raise SizerError("roles", f"unknown op-amp {key!r}, expected one of {list(ROLES)}")
+        kind, cell = ROLES[key]
+        around = surroundings.get(key) if isinstance(surroundings, dict) else None
+        if not isinstance(around, dict):
+            raise SizerError(f"opamp.{key}", "missing")
+        given = {name: value(name, around, f"opamp.{key}.{name}") for name in SURROUNDINGS[kind]}
+        load = given["load_ohm"]
+        gains = (given["noise_white_gain"], given["noise_flicker_gain"])
+        if kind == "integrator":
+            sink = max(value(f"{key}.{name}.sink_ua_peak") for name in names) * 1e-6
+            overload = max(value(f"{key}.{name}.sink_ua_peak_overload") for name in names) * 1e-6
+            source = max(value(f"{key}.{name}.source_ua_peak") for name in names) * 1e-6
+            roles.append(Role(key, cell, key, value(f"{key}.dc_gain_db_min"),
+                              max(value(f"{key}.dc_gain_db_min"), ROW_GAIN_DB), value(f"{key}.gbw_hz_min"),
+                              max(SINK_MARGIN * sink, overload), source, load, 0.0, given["wire_f"],
+                              VX_FRACTION * vdd, BUDGETS_A[key], given["input_ohm"], given["feedback_f"],
+                              given["ground_f"], gains, given["noise_allowed_v"]))
+        else:
+            # The summer's output drives its own feedback resistor and the comparator, so its
+            # peak current is the feedback current with the output at a rail.
+            sink = VX_FRACTION * vdd / load
+            roles.append(Role(key, cell, key, value("summer.dc_gain_db_min"),
+                              max(value("summer.dc_gain_db_min"), ROW_GAIN_DB), value("summer.gbw_hz_min"),
+                              SINK_MARGIN * sink, sink, load, 0.0, given["wire_f"], VX_FRACTION * vdd,
+                              BUDGETS_A[key], given["input_ohm"], 0.0, 0.0, gains, given["noise_allowed_v"],
+                              startup=True))
+    return roles
 
 
 def operating_curve(table, length, vds, vsb):
@@ -273,23 +304,21 @@ def fingers_for(total_width, finger_width, even=False):
 
 
 def resistor_for(ohms, kit):
-    """Length of one res_high_po strip of the kit's width for a resistance."""
-    body = ohms - kit.head_ohm_um / kit.resistor_width
-    length = body * kit.resistor_width / kit.sheet_ohm - kit.end_um
-    return max(round(length, 2), 0.5)
+    """Length of one strip of the kit's width for a resistance, from the kit's model."""
+    return kit_devices.draw_resistor(kit.name, ohms, kit.resistor_width, 1).l
 
 
 def resistor_ohm(entry, kit):
-    body = kit.sheet_ohm * (entry["l"] + kit.end_um) / entry["w"]
-    return entry["segments"] * (body + kit.head_ohm_um / entry["w"])
+    return kit_devices.resistor_ohm(kit.name, entry["w"], entry["l"], entry["segments"])
 
 
 def capacitor_side(farads, kit):
-    return max(round(math.sqrt(farads / kit.cap_f_per_um2) - kit.cap_dw_um, 2), 2.0)
+    """Side of a square plate for a capacitance, on the layout grid."""
+    return kit_devices.square_side(kit.name, farads)
 
 
 def capacitor_f(side, kit):
-    return kit.cap_f_per_um2 * (side + kit.cap_dw_um) ** 2
+    return kit_devices.capacitor_f(kit.name, side, side)
 
 
 def planned_bias(vdd):
@@ -300,19 +329,23 @@ def planned_bias(vdd):
 
 
 class Sizer:
-    def __init__(self, kit, corners, tables, role):
+    def __init__(self, kit, corners, tables, role, folder="build/gmid", band_hz=None):
         if kit not in KITS:
             raise SizerError("kit", f"no passives known for kit {kit!r}")
         self.kit = KITS[kit]
         self.corners = corners
         self.tables = tables
         self.role = role
+        self.folder = folder
+        self.band_hz = band_hz or noise_model.BAND_HZ
+        self.rsense = resistor_ohm(SENSE[kit], self.kit)
         self.cache = {}
         self.densities = {}
-        typical = [corner for corner in corners if corner.process == "tt"]
-        if len(typical) != 1:
-            raise SizerError("corners", "expected exactly one tt corner")
-        self.typical = typical[0]
+        try:
+            self.typical = corner_table.typical(corners)
+            self.hottest = corner_table.hottest(corners)
+        except corner_table.CornerError as error:
+            raise SizerError("corners", error.problem) from None
 
     # device figures at a corner, from the table of its process
     def figures(self, polarity, length, density, corner, vds, vsb):
@@ -346,7 +379,7 @@ class Sizer:
         unit = IBIAS / BIAS_FINGERS
         mirror_density = unit / MIRROR_WIDTH
         tail_current = unit * choice["tail_fingers"]
-        sink_fingers = math.ceil(role.sink_a / unit - 1e-9)
+        sink_fingers = math.ceil(max(role.sink_a, choice["sink_a"]) / unit - 1e-9)
         cm_tail_fingers = CM_TAIL_FINGERS
         devices = {
             "bias": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, BIAS_FINGERS, IBIAS),
@@ -447,15 +480,16 @@ class Sizer:
         gm1 = pair["gm_id"] * pair_current
         gm3 = load["gm_id"] * pair_current
         gm5 = drv["gm_id"] * driver_current
-        rsense = resistor_ohm(SENSE[self.kit.name], self.kit)
+        rsense = self.rsense
         gload = 1 / self.role.rload_ohm + 1 / rsense
+        cin = pair["cgg_w"] * devices["pair"].total_width
         a1 = gm1 / ((pair["gds_id"] + load["gds_id"]) * pair_current)
         own = drv["gds_id"] * driver_current + snk["gds_id"] * sink_current
         a2 = gm5 / (own + gload)
         a2_unloaded = gm5 / (own + 1 / rsense)
         c1 = ((drv["cgg_w"] - drv["cgd_w"]) * driver.total_width + pair["cdb_w"] * devices["pair"].total_width
               + load["cdb_w"] * devices["load"].total_width + self.kit.wiring["d1"])
-        cl = (self.role.cload_f + self.role.cwire_f + drv["cdb_w"] * driver.total_width
+        cl = (self.load_capacitance(cin) + self.role.cwire_f + drv["cdb_w"] * driver.total_width
               + snk["cdb_w"] * sink.total_width + self.kit.wiring["out"])
 
         # headroom: tail, input pair, load and driver each keep 2/(gm/ID) plus a margin
@@ -465,60 +499,113 @@ class Sizer:
                      abs(drv["vgs"]) - 2 / load["gm_id"], corner.vdd / 2 - 2 / drv["gm_id"]) - WINDOW_MARGIN_V
         cm_pair = look("cm_pair")
         devices_out = {"pair": pair, "load": load, "driver": drv, "sink": snk, "cm_pair": cm_pair,
-                       "c1_f": c1, "cout_f": cl - self.role.cload_f - self.role.cwire_f}
+                       "c1_f": c1, "cout_f": cl - self.load_capacitance(cin) - self.role.cwire_f,
+                       "cload_f": self.load_capacitance(cin)}
+        scale = (tail_current / devices["tail"].current, sink_current / sink.current)
+        supply = (devices["bias"].current + devices["tail"].current * scale[0] + 2 * sink_current
+                  + devices["cm_tail"].current * scale[0])
         return {"devices": devices_out, "g1": (pair["gds_id"] + load["gds_id"]) * pair_current,
                 "g2": drv["gds_id"] * driver_current + snk["gds_id"] * sink_current + gload,
-                "rin": INPUT_NETWORK_OHM, "cin": pair["cgg_w"] * devices["pair"].total_width,
+                "rin": self.role.input_ohm, "cin": cin, "own": own + 1 / rsense,
+                "cfb": self.role.feedback_f + self.role.ground_f,
                 "gm1": gm1, "gm3": gm3, "gm5": gm5, "a1": a1, "a2": a2, "gain_db": 20 * math.log10(a1 * a2),
                 "gain_unloaded_db": 20 * math.log10(a1 * a2_unloaded),
                 "c1": c1, "cl": cl, "cz": self.kit.wiring["z"], "cgd": drv["cgd_w"] * driver.total_width,
-                "window_v": window, "vx": vx, "vtail": vtail, "d1": d1,
-                "noise_ohm": 2 * GAMMA / gm1 * (1 + gm3 / gm1)}
+                "window_v": window, "vx": vx, "vtail": vtail, "d1": d1, "sink_current": sink_current,
+                "pair_current": pair_current,
+                "supply_current": supply}
+
+    def load_capacitance(self, cin):
+        """What the feedback network puts on the output with the op-amp's input left open.
+
+        For an integrator that is its capacitor in series with the virtual ground's own
+        capacitance outside the op-amp; the op-amp's input device loads the input side, where
+        the capacitor shunts the input network. The summer's load is its own.
+        """
+        role = self.role
+        if role.feedback_f > 0:
+            return role.feedback_f * role.ground_f / (role.feedback_f + role.ground_f)
+        return role.cload_f
+
+    def noise(self, devices, point, corner):
+        """The op-amp's own input noise at a corner, white and flicker, from the tables' factors."""
+        pair, load = devices["pair"], devices["load"]
+        try:
+            return noise_model.opamp_noise(self.kit.name, corner.process, corner.temp,
+                                           (pair.total_width, pair.length), (load.total_width, load.length),
+                                           point["gm1"], point["gm3"], self.folder, self.band_hz,
+                                           pair_current=point["pair_current"], load_current=point["pair_current"])
+        except noise_model.NoiseError as error:
+            raise SizerError(f"{self.role.key}.noise", str(error)) from None
+
+    def referred_noise_v(self, devices, point, corner):
+        """The op-amp's noise at the modulator's input, through the gains the passives give."""
+        density = self.noise(devices, point, corner)
+        white, flicker = self.role.noise_gains
+        return math.sqrt(density.white_v2_hz * white + density.flicker_v2 * flicker)
 
     @staticmethod
     def response(point, cc, rz):
         """Unity-gain frequency and phase margin of the three-node small-signal model.
 
         The first-stage output, the node between the nulling resistor and Cc, and the output
-        each have their conductance and capacitance, and the bench's input network adds a pole
-        with the pair's gate capacitance. We solve the node equations at each frequency, which
-        keeps the weak-second-stage case that the pole-splitting formulas get wrong.
+        each have their conductance and capacitance, and the bench's input network divides the
+        input with the pair's gate capacitance. We solve the node equations at each frequency,
+        which keeps the weak-second-stage case that the pole-splitting formulas get wrong.
         """
-        s = RESPONSE_S
-        gz = 1 / rz
-        bridge = s * point.get("cgd", 0.0)
+        ugf, pm = Sizer.responses([point], np.array([cc]), np.array([rz]))
+        return float(ugf[0]), float(pm[0])
+
+    @staticmethod
+    def responses(points, cc, rz):
+        """response() of several points at once, each with its own Cc and Rz; arrays of UGF and PM."""
+        def column(name, default=None):
+            return np.array([[point.get(name, default) if default is not None else point[name]]
+                             for point in points])
+
+        s = RESPONSE_S[None, :]
+        gz = 1 / np.asarray(rz, float)[:, None]
+        cc = np.asarray(cc, float)[:, None]
+        bridge = s * column("cgd", 0.0)
 
         # Cramer's rule on the 3 x 3 node matrix, driven at the first node only
-        m00 = point["g1"] + s * point["c1"] + gz + bridge
+        m00 = column("g1") + s * column("c1") + gz + bridge
         m01, m02 = -gz, -bridge
-        m10, m11, m12 = -gz, gz + s * (point.get("cz", 0.0) + cc), -s * cc
-        m20, m21, m22 = point["gm5"] - bridge, -s * cc, point["g2"] + s * (point["cl"] + cc) + bridge
+        m10, m11, m12 = -gz, gz + s * (column("cz", 0.0) + cc), -s * cc
+        m20, m21, m22 = column("gm5") - bridge, -s * cc, column("g2") + s * (column("cl") + cc) + bridge
         determinant = (m00 * (m11 * m22 - m12 * m21) - m01 * (m10 * m22 - m12 * m20)
                        + m02 * (m10 * m21 - m11 * m20))
-        gain = -point["gm1"] * (m10 * m21 - m11 * m20) / determinant
-        gain = gain / (1 + s * point["rin"] * point["cin"])
+        gain = -column("gm1") * (m10 * m21 - m11 * m20) / determinant
+
+        # the input network, which the integrating capacitor shunts at high frequencies
+        network = column("rin") / (1 + s * column("rin") * column("cfb", 0.0))
+        gain = gain / (1 + s * column("cin") * network)
+
         magnitude = np.abs(gain)
-        above = np.nonzero(magnitude < 1)[0]
-        if magnitude[0] < 1 or above.size == 0:
-            return 0.0, -180.0
-        index = above[0]
+        below = magnitude < 1
+        found = below.any(axis=1) & ~below[:, 0]
+        index = np.where(found, np.argmax(below, axis=1), 1)
+        rows = np.arange(len(points))
         x0, x1 = RESPONSE_LOG_F[index - 1], RESPONSE_LOG_F[index]
-        y0, y1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
+        y0, y1 = np.log(magnitude[rows, index - 1]), np.log(magnitude[rows, index])
         log_ugf = x0 - y0 * (x1 - x0) / (y1 - y0)
 
-        # phase unwrapped up to the crossing, from the steps between neighbouring points
-        steps = np.angle(gain[1:index + 1] / gain[:index])
-        phase = np.degrees(np.angle(gain[0]) + np.concatenate(([0.0], np.cumsum(steps))))
+        # phase unwrapped from the steps between neighbouring points
+        steps = np.angle(gain[:, 1:] / gain[:, :-1])
+        phase = np.degrees(np.angle(gain[:, :1]) + np.concatenate([np.zeros((len(points), 1)),
+                                                                    np.cumsum(steps, axis=1)], axis=1))
         fraction = (log_ugf - x0) / (x1 - x0)
-        return float(np.exp(log_ugf)), float(180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1]))
+        margin = 180 + phase[rows, index - 1] + fraction * (phase[rows, index] - phase[rows, index - 1])
+        return np.where(found, np.exp(log_ugf), 0.0), np.where(found, margin, -180.0)
 
     def compensate(self, points, goal):
         """Cc for the goal at the slowest corner, and the nulling resistor on the second pole at tt."""
         typical = points[self.typical.name]
+        listed = list(points.values())
         cc = typical["gm1"] / (2 * math.pi * goal)
         for _ in range(3):
             rz = (1 + (typical["cl"] + typical["c1"]) / cc) / typical["gm5"]
-            worst = min(self.response(point, cc, rz)[0] for point in points.values())
+            worst = self.responses(listed, np.full(len(listed), cc), np.full(len(listed), rz))[0].min()
             if worst <= 0:
                 return cc, rz
             cc *= worst / goal
@@ -526,11 +613,22 @@ class Sizer:
         return cc, rz
 
     def area(self, devices, cc, rz):
+        """The drawn area of a candidate, from the layout's floorplan on SKY130.
+
+        SG13G2 has no layout yet, so there we sum the devices' footprints and the capacitors'
+        squares, which the SKY130 layouts showed to be about a third of the drawn area.
+        """
+        sizes = sizes_of(devices, cc, rz, self.role, self.kit.name)
+        if self.kit.name == "sky130":
+            try:
+                return area_model.opamp_um2(sizes, "sky130", area_model.EXTRA_ROWS[
+                    "summer" if self.role.startup else "opamp"])
+            except area_model.AreaError as error:
+                raise SizerError(f"{self.role.key}.area", str(error)) from None
         mos = sum(d.fingers * (d.width + 0.6) * (d.length + 0.8) for d in devices.values())
-        side = capacitor_side(cc, self.kit)
-        zero_length = resistor_for(rz, self.kit)
-        resistors = 2 * (self.kit.resistor_width + 1.0) * zero_length \
-            + 2 * SENSE[self.kit.name]["segments"] * (SENSE[self.kit.name]["w"] + 1.0) * SENSE[self.kit.name]["l"]
+        side = sizes["miller"]["w"]
+        resistors = sum(2 * entry["segments"] * (entry["w"] + 1.0) * entry["l"]
+                        for entry in (sizes["zero"], sizes["sense"]))
         return mos + 2 * (side + 2.0) ** 2 + resistors
 
     def choices(self):
@@ -539,10 +637,11 @@ class Sizer:
             for length in lengths[axis]:
                 if not np.any(np.isclose(self.tables["nmos", "tt"].axes["L"], length)):
                     raise SizerError(f"choices.{axis}", f"{length} um is not a length of the tables")
+        sinks = (self.role.sink_a,) + tuple(value for value in SINK_CHOICES_A if value > self.role.sink_a)
         for values in itertools.product(PAIR_GM_ID, lengths["pair"], LOAD_GM_ID, lengths["long"], lengths["driver_gm_id"],
-                                        lengths["driver"], lengths["long"], TAIL_FINGERS):
+                                        lengths["driver"], lengths["long"], TAIL_FINGERS, sinks):
             yield dict(zip(("pair_gm_id", "pair_l", "load_gm_id", "load_l", "driver_gm_id", "driver_l",
-                            "mirror_l", "tail_fingers"), values))
+                            "mirror_l", "tail_fingers", "sink_a"), values))
 
     def current(self, devices):
         return (devices["bias"].current + devices["tail"].current + 2 * devices["sink"].current
@@ -571,7 +670,7 @@ class Sizer:
             reached_unloaded = max(reached_unloaded, min(point["gain_unloaded_db"] for point in points.values()))
             if min(point["window_v"] for point in points.values()) < 0:
                 continue
-            if points[self.typical.name]["noise_ohm"] > role.noise_ohm:
+            if self.referred_noise_v(devices, points[self.hottest.name], self.hottest) > role.noise_allowed_v:
                 continue
             evaluated.append((gain, choice, devices, points))
 
@@ -593,21 +692,67 @@ class Sizer:
                          f"no candidate reaches {ROW_UGF_HZ * UGF_MARGIN / 1e6:.1f} MHz with {PM_TARGET_DEG:.0f} deg "
                          "at every corner")
 
-    def compensated(self, static, gain_goal):
-        """The least-area candidate at the highest unity-gain goal that any of them reaches, or None."""
+    def levels(self):
+        """Unity-gain goals from the requirement with its margin down to the row's, in 5 % steps."""
         floor = ROW_UGF_HZ * UGF_MARGIN
         goal = max(self.role.gbw_hz * UGF_MARGIN, floor)
+        levels = []
         while goal >= floor:
+            levels.append(goal)
+            goal /= 1.05
+        return levels
+
+    def meets_goal(self, points, goal):
+        """(Cc, Rz) that meet the goal with the phase margins at every corner and passive spread, or None."""
+        cc, rz = self.compensate(points, goal)
+        listed = list(points.values())
+        count = len(listed)
+        ugf, pm = self.responses(listed, np.full(count, cc), np.full(count, rz))
+        if ugf.min() < goal * 0.999 or pm.min() < PM_TARGET_DEG:
+            return None
+        spread = [(point, res, cap) for point in listed for res, cap in self.kit.spread]
+        _, pm = self.responses([point for point, _, _ in spread], np.array([cc * cap for _, _, cap in spread]),
+                               np.array([rz * res for _, res, _ in spread]))
+        if pm.min() < CROSSING_PM_TARGET_DEG:
+            return None
+        return cc, rz
+
+    def highest_level(self, points, levels):
+        """Index of the highest goal a candidate meets, or None.
+
+        A lower goal takes a larger Cc and so more phase margin, so the goals a candidate
+        meets are the lower end of the list, and bisection finds where they begin.
+        """
+        if self.meets_goal(points, levels[-1]) is None:
+            return None
+        if self.meets_goal(points, levels[0]) is not None:
+            return 0
+        failing, passing = 0, len(levels) - 1
+        while passing - failing > 1:
+            middle = (failing + passing) // 2
+            if self.meets_goal(points, levels[middle]) is None:
+                failing = middle
+            else:
+                passing = middle
+        return passing
+
+    def compensated(self, static, gain_goal):
+        """The least-area candidate at the highest unity-gain goal that any of them reaches, or None."""
+        levels = self.levels()
+        floor = ROW_UGF_HZ * UGF_MARGIN
+        reached = []
+        for choice, devices, points in static:
+            index = self.highest_level(points, levels)
+            if index is not None:
+                reached.append((index, choice, devices, points))
+
+        for index in sorted({index for index, *_ in reached}):
+            goal = levels[index]
             passing = []
-            for choice, devices, points in static:
-                cc, rz = self.compensate(points, goal)
-                responses = [self.response(point, cc, rz) for point in points.values()]
-                spread = [self.response(point, cc * cap, rz * res) for point in points.values()
-                          for res, cap in self.kit.spread]
-                if (min(ugf for ugf, _ in responses) < goal * 0.999 or min(pm for _, pm in responses) < PM_TARGET_DEG
-                        or min(pm for _, pm in spread) < CROSSING_PM_TARGET_DEG):
-                    continue
-                passing.append(Candidate(devices, cc, rz, {"choice": choice}, self.area(devices, cc, rz)))
+            for highest, choice, devices, points in reached:
+                if highest <= index:
+                    cc, rz = self.compensate(points, goal)
+                    passing.append(Candidate(devices, cc, rz, {"choice": choice}, self.area(devices, cc, rz)))
 
             # the search's figures are approximate, so the winner is the smallest candidate
             # whose exact figures still meet every target
@@ -626,7 +771,6 @@ class Sizer:
                     candidate.figures["corners"] = rows
                     candidate.figures["crossings"] = spread
                     return candidate
-            goal /= 1.05
         return None
 
     def reachable(self):
@@ -649,12 +793,18 @@ class Sizer:
             point = self.evaluate(candidate.devices, corner, exact=True)
             candidate.figures["exact"][corner.name] = point["devices"]
             ugf, pm = self.response(point, candidate.cc_f, candidate.rzero_ohm)
+            density = self.noise(candidate.devices, point, corner)
             rows[corner.name] = {"gain_db": point["gain_db"], "ugf_mhz": ugf / 1e6, "pm_deg": pm,
                                  "source_ua": self.source_current(candidate.devices, corner) * 1e6,
                                  "vx_v": point["vx"], "tail_v": point["vtail"], "d1_v": point["d1"],
                                  "window_v": point["window_v"] + WINDOW_MARGIN_V,
-                                 "noise_kohm": point["noise_ohm"] / 1e3, "gm1_us": point["gm1"] * 1e6,
-                                 "gm5_us": point["gm5"] * 1e6}
+                                 "noise_white_nv2_hz": density.white_v2_hz * 1e18,
+                                 "noise_flicker_nv2": density.flicker_v2 * 1e18,
+                                 "noise_at_input_uv": self.referred_noise_v(candidate.devices, point, corner) * 1e6,
+                                 "gm1_us": point["gm1"] * 1e6, "gm5_us": point["gm5"] * 1e6,
+                                 "first_stage_gain": point["a1"], "own_us": point["own"] * 1e6,
+                                 "input_ff": point["cin"] * 1e15, "load_ff": point["devices"]["cload_f"] * 1e15,
+                                 "sink_ua": point["sink_current"] * 1e6, "current_ua": point["supply_current"] * 1e6}
         return rows
 
     def source_current(self, devices, corner):
@@ -689,6 +839,7 @@ class Sizer:
         best.figures["current_ua"] = self.current(best.devices) * 1e6
         best.figures["sink_ua"] = best.devices["sink"].current * 1e6
         best.figures["vocm_v"] = self.typical.vdd / 2
+        best.figures["hottest"] = self.hottest.name
         return best
 
 
@@ -697,33 +848,66 @@ def in_area_order(candidates):
     return sorted(candidates, key=lambda candidate: candidate.area_um2)
 
 
-def sizing_text(candidate, role, kit, source):
+DEVICE_ORDER = ("bias", "pair", "tail", "load", "driver", "sink", "cm_pair", "cm_tail", "cm_load")
+STARTUP = {"w": 0.42, "l": 4.0, "m": 1}
+
+
+def sizes_of(devices, cc, rz, role, kit):
+    """The sizing groups of a candidate, as render.load gives them from its sizing file."""
     kit_data = KITS[kit]
     names = {"nmos": "nfet", "pmos": "pfet"}
+    sizes = {}
+    for name in DEVICE_ORDER:
+        device = devices[name]
+        sizes[name] = {"device": names[device.polarity], "w": device.width, "l": device.length, "m": device.fingers}
+    if role.startup:
+        sizes["startup"] = {"device": "nfet", "w": max(kit_data.min_w, STARTUP["w"]), "l": STARTUP["l"],
+                            "m": STARTUP["m"]}
+    sizes["zero"] = {"device": kit_data.resistor, "w": kit_data.resistor_width, "l": resistor_for(rz, kit_data),
+                     "segments": 1}
+    sizes["sense"] = {"device": kit_data.resistor, **SENSE[kit]}
+    side = capacitor_side(cc, kit_data)
+    sizes["miller"] = {"device": kit_data.capacitor, "w": side, "l": side}
+    return sizes
+
+
+def sizing_text(candidate, role, kit, source):
+    sizes = sizes_of(candidate.devices, candidate.cc_f, candidate.rzero_ohm, role, kit)
     lines = [f"# generated by loopsizer.sizer from {source} and the gm/ID tables; rerun it, do not edit",
              f'kit = "{kit}"', f'cell = "{role.cell}"', "",
              "# Widths and lengths in um. A transistor is m parallel fingers of width w."]
-    order = ("bias", "pair", "tail", "load", "driver", "sink", "cm_pair", "cm_tail", "cm_load")
-    for name in order:
-        device = candidate.devices[name]
-        lines += [f"[{name}]", f'device = "{names[device.polarity]}"', f"w = {device.width:g}",
-                  f"l = {device.length:g}", f"m = {device.fingers}", ""]
-    if role.startup:
-        lines += ["[startup]", 'device = "nfet"', f"w = {max(kit_data.min_w, 0.42):g}", "l = 4", "m = 1", ""]
-    lines += ["# Resistors: strips of width w and length l, segments in series",
-              "[zero]", f'device = "{kit_data.resistor}"', f"w = {kit_data.resistor_width:g}",
-              f"l = {resistor_for(candidate.rzero_ohm, kit_data):g}", "segments = 1", "",
-              "[sense]", f'device = "{kit_data.resistor}"', f"w = {SENSE[kit]['w']:g}", f"l = {SENSE[kit]['l']:g}",
-              f"segments = {SENSE[kit]['segments']}", "",
-              "# Capacitors: one plate of w by l", "[miller]", f'device = "{kit_data.capacitor}"',
-              f"w = {capacitor_side(candidate.cc_f, kit_data):g}", f"l = {capacitor_side(candidate.cc_f, kit_data):g}"]
+    for name in (*DEVICE_ORDER, *(("startup",) if role.startup else ())):
+        entry = sizes[name]
+        lines += [f"[{name}]", f'device = "{entry["device"]}"', f"w = {entry['w']:g}", f"l = {entry['l']:g}",
+                  f"m = {entry['m']}", ""]
+    lines += ["# Resistors: strips of width w and length l, segments in series"]
+    for name in ("zero", "sense"):
+        entry = sizes[name]
+        lines += [f"[{name}]", f'device = "{entry["device"]}"', f"w = {entry['w']:g}", f"l = {entry['l']:g}",
+                  f"segments = {entry['segments']}", ""]
+    entry = sizes["miller"]
+    lines += ["# Capacitors: one plate of w by l", "[miller]", f'device = "{entry["device"]}"',
+              f"w = {entry['w']:g}", f"l = {entry['l']:g}"]
     return "\n".join(lines) + "\n"
+
+
+def kit_lines(kit):
+    """The kit's passive figures in the form of loopsizer.opamp's hand calculation, at the zero resistor's width.
+
+    The model's end resistance is written as the head term, and the MIM perimeter as a
+    side increment dw with f (w + dw)^2 = f w^2 + 2 f dw w + f dw^2.
+    """
+    resistor, capacitor = kit_devices.rules(kit)
+    width = KITS[kit].resistor_width
+    return ["[kit]", f"mim_f_per_um2 = {capacitor.f_per_um2:.6g}",
+            f"mim_dw_um = {2 * capacitor.f_per_um / capacitor.f_per_um2:.6g}",
+            f"res_high_po_ohm_sq = {resistor.sheet_ohm[width]:.6g}", "res_high_po_dl_um = 0",
+            f"res_high_po_head_ohm_um = {resistor.end_ohm[width] * width:.6g}"]
 
 
 def design_text(candidate, role, kit, source):
     """The design point at tt for loopsizer.opamp.hand, with the predicted figures at every corner."""
     tt = candidate.figures["exact"]["tt"]
-    data = KITS[kit]
     lines = [f"# generated by loopsizer.sizer from {source} and the gm/ID tables; rerun it, do not edit",
              f"ibias_a = {IBIAS:g}", "",
              "[gm_id]", f"pair = {tt['pair']['gm_id']:.4g}", f"driver = {tt['driver']['gm_id']:.4g}",
@@ -731,11 +915,9 @@ def design_text(candidate, role, kit, source):
              "[gds_id]", f"pair = {tt['pair']['gds_id']:.4g}", f"load = {tt['load']['gds_id']:.4g}",
              f"driver = {tt['driver']['gds_id']:.4g}", f"sink = {tt['sink']['gds_id']:.4g}", "",
              "[load]", f"rnext_ohm = {role.rload_ohm:g}", f"vnext_v = {role.vload_v:.4g}",
-             f"vocm_v = {candidate.figures['vocm_v']:.4g}", f"cint_f = {role.cload_f:.4g}", f"cwire_f = {role.cwire_f:.4g}",
-             f"c1_f = {tt['c1_f']:.4g}", f"cout_f = {tt['cout_f']:.4g}", "",
-             "[kit]", f"mim_f_per_um2 = {data.cap_f_per_um2:g}", f"mim_dw_um = {data.cap_dw_um:g}",
-             f"res_high_po_ohm_sq = {data.sheet_ohm:g}", f"res_high_po_dl_um = {data.end_um:g}",
-             f"res_high_po_head_ohm_um = {data.head_ohm_um:g}", "",
+             f"vocm_v = {candidate.figures['vocm_v']:.4g}", f"cint_f = {tt['cload_f']:.4g}",
+             f"cwire_f = {role.cwire_f:.4g}", f"c1_f = {tt['c1_f']:.4g}", f"cout_f = {tt['cout_f']:.4g}", "",
+             *kit_lines(kit), "",
              "[search]"]
     for key, value in candidate.figures["choice"].items():
         lines.append(f"{key} = {value:g}")
@@ -759,13 +941,54 @@ def design_text(candidate, role, kit, source):
     return "\n".join(lines) + "\n"
 
 
-def size_spec(spec_path, needs, tables_folder="build/gmid", source=None):
-    """Size every op-amp role of a specification from its requirements; returns {cell: (sizing, design)}."""
+def figures_of(candidate):
+    """What the passives step reads of a sized op-amp, from its predicted rows."""
+    rows = candidate.figures["corners"]
+    hottest = candidate.figures["hottest"]
+    return {"noise": (rows[hottest]["noise_white_nv2_hz"] * 1e-18, rows[hottest]["noise_flicker_nv2"] * 1e-18),
+            "input_f": max(row["input_ff"] for row in rows.values()) * 1e-15,
+            "sink_a": {name: row["sink_ua"] * 1e-6 for name, row in rows.items()},
+            "gain": {name: (row["first_stage_gain"], row["gm5_us"] * 1e-6, row["own_us"] * 1e-6)
+                     for name, row in rows.items()},
+            "area_um2": candidate.area_um2,
+            "current_a": {name: row["current_ua"] * 1e-6 for name, row in rows.items()}}
+
+
+def _size_role(kit, corners, tables_folder, role, band_hz):
+    tables = table_set(kit, tables_folder)
+    best = Sizer(kit, corners, tables, role, tables_folder, band_hz).size()
+    return best
+
+
+def size_roles(kit, corners, roles, tables_folder="build/gmid", band_hz=None, workers=3):
+    """Size every role, each in its own process; returns {role key: candidate} in the roles' order."""
+    if workers <= 1 or len(roles) == 1:
+        return {role.key: _size_role(kit, corners, tables_folder, role, band_hz) for role in roles}
+    with ProcessPoolExecutor(max_workers=min(workers, len(roles))) as pool:
+        futures = {role.key: pool.submit(_size_role, kit, corners, tables_folder, role, band_hz) for role in roles}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def spec_roles(spec, needs, surroundings, corners):
+    """The roles a specification names: every integrator op-amp it lists and the summer if it lists one."""
+    keys = [key for key, (_, cell) in ROLES.items() if cell in spec]
+    return read_roles(needs, surroundings, corners, spec["vdd"], keys)
+
+
+def texts_of(best, roles, kit, source):
+    """{cell: (sizing file, design file)} of the sized roles."""
+    return {role.cell: (sizing_text(best[role.key], role, kit, source), design_text(best[role.key], role, kit, source))
+            for role in roles}
+
+
+def size_spec(spec_path, needs, surroundings, tables_folder="build/gmid", source=None, workers=3):
+    """Size every op-amp role of a specification; returns ({cell: (sizing, design)}, {key: candidate})."""
     spec = render.read_toml(spec_path, SizerError)
     kit, vdd = spec.get("kit"), spec.get("vdd")
     if kit not in KITS:
         raise SizerError("kit", f"no passives known for kit {kit!r}")
     render.number("vdd", vdd, float, SizerError)
+    fs_hz = render.number("fs_hz", spec.get("fs_hz"), float, SizerError)
     stem = Path(spec_path).stem
     source = source or f"build/{stem}/requirements.json"
     limits = Path("signoff") / f"{stem}.limits.toml"
@@ -774,13 +997,9 @@ def size_spec(spec_path, needs, tables_folder="build/gmid", source=None):
     except corner_table.CornerError as error:
         raise SizerError(error.key, error.problem) from None
 
-    roles = [role for role in read_roles(needs, corners, vdd) if role.name == "integrator" or role.cell in spec]
-    tables = table_set(kit, tables_folder)
-    texts = {}
-    for role in roles:
-        best = Sizer(kit, corners, tables, role).size()
-        texts[role.cell] = (sizing_text(best, role, kit, source), design_text(best, role, kit, source))
-    return texts
+    roles = spec_roles(spec, needs, surroundings, corners)
+    best = size_roles(kit, corners, roles, tables_folder, noise_model.record_band(fs_hz), workers)
+    return texts_of(best, roles, kit, source), best
 
 
 def write(texts, folder):
@@ -798,17 +1017,30 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder of the sizing files")
     parser.add_argument("--tables", default="build/gmid")
     parser.add_argument("--requirements", help="default: build/<spec>/requirements.json")
+    parser.add_argument("--passives", help="default: build/<spec>/sizing/passives.toml")
     arguments = parser.parse_args(argv)
     stem = Path(arguments.spec).stem
     path = Path(arguments.requirements or Path("build") / stem / "requirements.json")
+    passives_path = Path(arguments.passives or Path("build") / stem / "sizing" / "passives.toml")
     try:
         needs = read_requirements(path)
-        write(size_spec(arguments.spec, needs, arguments.tables, path.as_posix()), arguments.out)
+        surroundings = read_surroundings(passives_path)
+        texts, _ = size_spec(arguments.spec, needs, surroundings, arguments.tables, path.as_posix())
+        write(texts, arguments.out)
     except SizerError as error:
         print(f"loopsizer-sizer: {error}", file=sys.stderr)
         return 1
     print(f"loopsizer-sizer: sizing files in {arguments.out}")
     return 0
+
+
+def read_surroundings(path):
+    """The [opamp.*] tables of a passives file, which the roles read; a missing or garbled file stops."""
+    data = render.read_toml(path, SizerError)
+    tables = data.get("opamp")
+    if not isinstance(tables, dict):
+        raise SizerError(f"{path}: opamp", "missing")
+    return tables
 
 
 if __name__ == "__main__":
