@@ -1,12 +1,14 @@
 * integrator_step: first integrator with its resistors, C1 and rail-to-rail DAC edges, beside an ideal integrator
 
-* decisions of the behavioural loop, tone, record and C1 of the design
+* decisions of the behavioural loop, tone and record
 .include integrator_step_pattern.inc
 
-.param rin=50k rdac=50k rpu=100k rnext=50k ibias=5u
+* resistors and capacitors of one half, and the virtual grounds' share of vdd
+.include ../netlist/sky130/passives.spice
+
+.param ibias=5u
 .param period={1/fs} tone_hz={tone_bin/points*fs} amplitude={pwr(10, dbfs/20)}
-.param gsum={1/rin + 1/rdac + 1/rpu}
-.param vx={(vdd/2*(1/rin + 1/rdac) + vdd/rpu)/gsum}
+.param vx={vx_fraction*vdd}
 .param ideal_gain=1e6
 
 vdd vdd 0 {vdd}
@@ -25,30 +27,36 @@ etonen tonen mid tonep mid -1
 edacp dacp mid bit 0 {-vdd/2}
 edacn dacn mid bit 0 {vdd/2}
 
-* first integrator
-rinp xp tonep {rin}
+* first integrator; in place of the resonator's T-network its common-mode path of two arms to vdd/2
+rinp xp tonep {r1}
 rdacp xp dacp {rdac}
-rpup xp vdd {rpu}
-rinn xn tonen {rin}
+rpup xp vdd {rpu1}
+rtp xp mid {2*rt}
+rinn xn tonen {r1}
 rdacn xn dacn {rdac}
-rpun xn vdd {rpu}
+rpun xn vdd {rpu1}
+rtn xn mid {2*rt}
 c1p xp outn {c1}
 c1n xn outp {c1}
-rnextp outp next {rnext}
-rnextn outn next {rnext}
+r2p outp next {r2}
+r2n outn next {r2}
+ra1p outp next {ra1}
+ra1n outn next {ra1}
+cwp outp 0 {wire1}
+cwn outn 0 {wire1}
 xdut xp xn outp outn mid ibias vdd 0 opamp
 
 * ideal integrator with the same sources
-ridealinp xip tonep {rin}
+ridealinp xip tonep {r1}
 ridealdacp xip dacp {rdac}
-ridealpup xip vdd {rpu}
-ridealinn xin tonen {rin}
+ridealpup xip vdd {rpu1}
+ridealtp xip mid {2*rt}
+ridealinn xin tonen {r1}
 ridealdacn xin dacn {rdac}
-ridealpun xin vdd {rpu}
+ridealpun xin vdd {rpu1}
+ridealtn xin mid {2*rt}
 cidealp xip oin {c1}
 cidealn xin oip {c1}
-ridealnextp oip next {rnext}
-ridealnextn oin next {rnext}
 eidealp oip mid xip xin {ideal_gain/2}
 eidealn oin mid xin xip {ideal_gain/2}
 

@@ -1,24 +1,40 @@
-* opamp_ac: open-loop response of the integrator op-amp and of the summer op-amp, each with its modulator load
+* opamp_ac: open-loop response of both integrator op-amps and the summer op-amp, each with its modulator surroundings
 
-* provisional passives of the first integrator
-.param rin=50k rdac=50k rpu=100k rnext=50k cint=0.5p cwire=0.2p ibias=5u
+* resistors and capacitors of one half, and the virtual grounds' share of vdd
+.include ../netlist/sky130/passives.spice
 
-* virtual ground from the input, DAC and pull-up resistors; the DAC averages to vdd/2
-.param gsum={1/rin + 1/rdac + 1/rpu}
-.param vx={(vdd/2*(1/rin + 1/rdac) + vdd/rpu)/gsum}
+.param ibias=5u
+.param vx={vx_fraction*vdd}
+
+* The resonator's T-network and the summer's a0 and kb T-networks seen from one end with the
+* other end at AC ground, in the differential mode, where the shunt's middle stays still.
+.param rtee={rt + rsh*rt/(rsh + 2*rt)}
+.param ra0_tee={ra0_arm + ra0_shunt*ra0_arm/(ra0_shunt + 2*ra0_arm)}
+.param rkb_tee={rkb_arm + rkb_shunt*rkb_arm/(rkb_shunt + 2*rkb_arm)}
+
+* Each op-amp's feedback element ends in a replica of its virtual ground: the virtual ground's
+* capacitance from the include and the input network's resistance to AC ground.
+.param rvg1={1/(1/r1 + 1/rdac + 1/rpu1 + 1/rtee)}
+.param rvg2={1/(1/r2 + 1/rpu2)}
+.param rvgs={1/(1/ra0_tee + 1/ra1 + 1/ra2 + 1/rkb_tee + 1/rspu)}
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-vnext next 0 {vx}
+vvx vxref 0 {vx}
+
+* first integrator's op-amp
 iib vdd ibias {ibias}
 
-* input networks
-rinp xp mid {rin}
+* virtual grounds: input and DAC from vdd/2 (the DAC's mean), pull-up, and in place of the
+* resonator's T-network its common-mode path of two arms to vdd/2
+rinp xp mid {r1}
 rdacp xp mid {rdac}
-rpup xp vdd {rpu}
-rinn xn mid {rin}
+rpup xp vdd {rpu1}
+rtp xp mid {2*rt}
+rinn xn mid {r1}
 rdacn xn mid {rdac}
-rpun xn vdd {rpu}
+rpun xn vdd {rpu1}
+rtn xn mid {2*rt}
 
 * differential test signal
 vacp inp xp dc 0 ac 0.5
@@ -31,53 +47,107 @@ cfb fbf 0 1e12
 gfbp xp 0 fbf 0 1m
 gfbn xn 0 fbf 0 -1m
 
-* load: next integrator's input resistors, integrating capacitor, wiring
-rnp outp next {rnext}
-rnn outn next {rnext}
-cip outp 0 {cint}
-cin outn 0 {cint}
-cwp outp 0 {cwire}
-cwn outn 0 {cwire}
+* load: second integrator's and summer's input resistors, C1 into the replica, wiring
+r2p outp vxref {r2}
+r2n outn vxref {r2}
+ra1p outp vxref {ra1}
+ra1n outn vxref {ra1}
+c1p outp vg1p {c1}
+c1n outn vg1n {c1}
+cvg1p vg1p 0 {cvg1}
+cvg1n vg1n 0 {cvg1}
+rvg1p vg1p vxref {rvg1}
+rvg1n vg1n vxref {rvg1}
+cwp outp 0 {wire1}
+cwn outn 0 {wire1}
 
 * supply of the op-amp alone, for its current
 vsupply vdd vdd_opamp 0
 
 xdut inp inn outp outn mid ibias vdd_opamp 0 opamp
 
-* provisional network of the summer until the passives step: inputs, feedback, pull-ups, comparator load
-.param rsin=50k rsfb=50k rspu=100k csload=0.05p
+* second integrator's op-amp
+iib2 vdd ibias2 {ibias}
 
-* Vx of the summer, its inputs and feedback resistors returning to the common mode vdd/2
-.param gsum_summer={1/rsin + 1/rsfb + 1/rspu}
-.param vx_summer={(vdd/2*(1/rsin + 1/rsfb) + vdd/rspu)/gsum_summer}
+* virtual grounds: input from the first integrator's output at vdd/2, pull-up
+r2inp x2p mid {r2}
+rpu2p x2p vdd {rpu2}
+r2inn x2n mid {r2}
+rpu2n x2n vdd {rpu2}
 
-vnext_summer next_summer 0 {vx_summer}
+vac2p in2p x2p dc 0 ac 0.5
+vac2n in2n x2n dc 0 ac -0.5
+
+efb2 fb2 0 out2p out2n 1
+rfb2 fb2 fbf2 1
+cfb2 fbf2 0 1e12
+gfb2p x2p 0 fbf2 0 1m
+gfb2n x2n 0 fbf2 0 -1m
+
+* load: summer's input resistor, the resonator's T-network to the first virtual ground, C2 into
+* the replica, wiring
+ra2p out2p vxref {ra2}
+ra2n out2n vxref {ra2}
+rt2ap out2p tee2p {rt}
+rt2bp tee2p vxref {rt}
+rt2an out2n tee2n {rt}
+rt2bn tee2n vxref {rt}
+rsh2 tee2p tee2n {rsh}
+c2p out2p vg2p {c2}
+c2n out2n vg2n {c2}
+cvg2p vg2p 0 {cvg2}
+cvg2n vg2n 0 {cvg2}
+rvg2p vg2p vxref {rvg2}
+rvg2n vg2n vxref {rvg2}
+cw2p out2p 0 {wire2}
+cw2n out2n 0 {wire2}
+
+vsupply2 vdd vdd_opamp2 0
+
+xdut2 in2p in2n out2p out2n mid ibias2 vdd_opamp2 0 opamp2
+
+* summer op-amp
 iib_summer vdd ibias_summer {ibias}
 
-* summer input networks, the feedback resistors' input ends at the output common mode
-rsinp xsp mid {rsin}
-rsfbp xsp mid {rsfb}
+* virtual grounds: the a0 and kb T-networks, the a1 and a2 paths, all from vdd/2, the pull-up,
+* and the feedback resistor's input end at the output common mode
+ra0ap mid a0p {ra0_arm}
+ra0bp a0p xsp {ra0_arm}
+ra0an mid a0n {ra0_arm}
+ra0bn a0n xsn {ra0_arm}
+ra0sh a0p a0n {ra0_shunt}
+rkbap mid kbp {rkb_arm}
+rkbbp kbp xsp {rkb_arm}
+rkban mid kbn {rkb_arm}
+rkbbn kbn xsn {rkb_arm}
+rkbsh kbp kbn {rkb_shunt}
+ra1sp xsp mid {ra1}
+ra1sn xsn mid {ra1}
+ra2sp xsp mid {ra2}
+ra2sn xsn mid {ra2}
 rspup xsp vdd {rspu}
-rsinn xsn mid {rsin}
-rsfbn xsn mid {rsfb}
 rspun xsn vdd {rspu}
+rsfinp xsp mid {rsf}
+rsfinn xsn mid {rsf}
 
-* summer test signal
 vacsp insp xsp dc 0 ac 0.5
 vacsn insn xsn dc 0 ac -0.5
 
-* summer DC feedback, differential mode only
 efbs fbs 0 outsp outsn 1
 rfbs fbs fbsf 1
 cfbs fbsf 0 1e12
 gfbsp xsp 0 fbsf 0 1m
 gfbsn xsn 0 fbsf 0 -1m
 
-* summer load: feedback resistors' output ends at the virtual ground, comparator input and wiring
-rsfbop outsp next_summer {rsfb}
-rsfbon outsn next_summer {rsfb}
-csp outsp 0 {csload}
-csn outsn 0 {csload}
+* load: the feedback resistor into the replica, comparator input and wiring
+rsfp outsp vgsp {rsf}
+rsfn outsn vgsn {rsf}
+cvgsp vgsp 0 {cvgs}
+cvgsn vgsn 0 {cvgs}
+rvgsp vgsp vxref {rvgs}
+rvgsn vgsn vxref {rvgs}
+cwsp outsp 0 {wires}
+cwsn outsn 0 {wires}
 
 vsupply_summer vdd vdd_summer 0
 
@@ -90,11 +160,17 @@ let vx_v = v(inp)
 let vocm_v = (v(outp) + v(outn))/2
 let opamp_idd_ua = (i(vsupply) + @iib[dc])*1e6
 print vx_v vocm_v opamp_idd_ua
+let opamp2_vx_v = v(in2p)
+let opamp2_vocm_v = (v(out2p) + v(out2n))/2
+let opamp2_idd_ua = (i(vsupply2) + @iib2[dc])*1e6
+print opamp2_vx_v opamp2_vocm_v opamp2_idd_ua
 let summer_vx_v = v(insp)
 let summer_vocm_v = (v(outsp) + v(outsn))/2
 let summer_idd_ua = (i(vsupply_summer) + @iib_summer[dc])*1e6
 print summer_vx_v summer_vocm_v summer_idd_ua
 ac dec 50 1 1g
+
+* first integrator's op-amp
 let gain = v(outp) - v(outn)
 meas ac gain_db find vdb(gain) at=10
 meas ac ugf when vdb(gain)=0
@@ -104,7 +180,17 @@ let ugf_mhz = ugf/1e6
 let pm_deg = 180 + phase_ugf
 print ugf_mhz pm_deg
 
-* summer, printed under the same names after the integrator op-amp
+* second integrator's op-amp, then the summer, printed under the same names
+let gain2 = v(out2p) - v(out2n)
+meas ac opamp2_gain_db find vdb(gain2) at=10
+meas ac opamp2_ugf when vdb(gain2)=0
+let phase2 = 180/pi*cph(gain2)
+meas ac opamp2_phase_ugf find phase2 at=opamp2_ugf
+let gain_db = opamp2_gain_db
+let ugf_mhz = opamp2_ugf/1e6
+let pm_deg = 180 + opamp2_phase_ugf
+print gain_db ugf_mhz pm_deg
+
 let gain_summer = v(outsp) - v(outsn)
 meas ac summer_gain_db find vdb(gain_summer) at=10
 meas ac summer_ugf when vdb(gain_summer)=0

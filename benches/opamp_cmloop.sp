@@ -1,22 +1,33 @@
 * opamp_cmloop: common-mode loop gain of the op-amp in its integrator, broken at the CMFB pair's gate
-.param rin=50k rdac=50k rpu=100k rnext=50k cint=0.5p ibias=5u
+
+* resistors and capacitors of one half, and the virtual grounds' share of vdd
+.include ../netlist/sky130/passives.spice
+
+.param ibias=5u
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
-vnext next 0 {vdd*0.6}
+vnext next 0 {vx_fraction*vdd}
 iib vdd ibias {ibias}
 
-* integrator: input networks and integrating capacitors
-rinp xp mid {rin}
+* integrator: input networks with the resonator's common-mode path in place of its T-network,
+* integrating capacitors, and the second integrator's and summer's input resistors as its load
+rinp xp mid {r1}
 rdacp xp mid {rdac}
-rpup xp vdd {rpu}
-rinn xn mid {rin}
+rpup xp vdd {rpu1}
+rtp xp mid {2*rt}
+rinn xn mid {r1}
 rdacn xn mid {rdac}
-rpun xn vdd {rpu}
-cip outp xn {cint}
-cin outn xp {cint}
-rnp outp next {rnext}
-rnn outn next {rnext}
+rpun xn vdd {rpu1}
+rtn xn mid {2*rt}
+cip outp xn {c1}
+cin outn xp {c1}
+r2p outp next {r2}
+r2n outn next {r2}
+ra1p outp next {ra1}
+ra1n outn next {ra1}
+cwp outp 0 {wire1}
+cwn outn 0 {wire1}
 
 * The gate of the CMFB pair draws no current, so a voltage injected there breaks the loop exactly.
 lbreak sense sense_loop 1e9

@@ -1,8 +1,13 @@
 * opamp_vx: input common-mode sweep of the integrator op-amp, outputs held balanced
-.param ibias=5u rnext=50k
+
+* resistors of one half, and the virtual grounds' share of vdd
+.include ../netlist/sky130/passives.spice
+
+.param ibias=5u
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
+vnext next 0 {vx_fraction*vdd}
 iib vdd ibias {ibias}
 vx x 0 {vdd/2}
 
@@ -12,8 +17,12 @@ rfb fb fbf 1
 cfb fbf 0 1e12
 ep inp x fbf 0 -0.5m
 en inn x fbf 0 0.5m
-rnp outp mid {rnext}
-rnn outn mid {rnext}
+
+* load: the second integrator's and summer's input resistors
+r2p outp next {r2}
+r2n outn next {r2}
+ra1p outp next {ra1}
+ra1n outn next {ra1}
 
 xdut inp inn outp outn mid ibias vdd 0 opamp
 

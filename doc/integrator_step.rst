@@ -1,26 +1,30 @@
 Integrator step bench
 =====================
 
-The first integrator takes the main DAC on its virtual grounds. The DAC legs switch between the rails, so at every DAC edge the current into each virtual ground steps by vdd/Rdac (36 uA at 1.8 V with 50 kOhm). The op-amp must take that step through its output stage. A class-A sink that is short of the peak current slews, the virtual ground moves away from the op-amp's input, and the resistors deliver a different charge than the loop expects (R21 in the review table of the design review). The integrator_step bench measures that movement and the charge it costs on the laid-out op-amp at each corner.
+The first integrator takes the main DAC on its virtual grounds. The DAC legs switch between the rails, so at every DAC edge the current into each virtual ground steps by vdd/Rdac. The op-amp must take that step through its output stage. A class-A sink that is short of the peak current slews, the virtual ground moves away from the op-amp's input, and the resistors deliver a different charge than the loop expects (R21 in the review table of the design review). The integrator_step bench measures that movement and the charge it costs on the laid-out op-amp at each corner.
 
 The testbench
 -------------
 
-``benches/integrator_step.sp`` holds one fully differential first integrator built around the cell ``opamp``, and beside it an ideal integrator with the same sources. Both see the same input tone and the same DAC legs.
+``benches/integrator_step.sp`` holds one fully differential first integrator built around the cell ``opamp``, and beside it an ideal integrator with the same sources. Both see the same input tone and the same DAC legs. Every resistor and capacitor comes from the passives include ``netlist/sky130/passives.spice``, which the passives step writes from ``sizing/sky130/passives.toml``, so the table names its parameters rather than values.
 
-=======================  ==========================================================================================
-Element                  Value
-=======================  ==========================================================================================
-input resistors          50 kOhm a side, from the tone
-DAC resistors            50 kOhm a side, from legs that switch between vdd and 0, cross-connected
-pull-up resistors        100 kOhm a side to vdd, so Vx = 0.6 vdd
-integrating capacitor    C1 = T/(k1 r1) = 3.2368 pF a side, from the design's coefficients
-load                     the next integrator's 50 kOhm input resistors, ending at 0.6 vdd
-op-amp bias              5 uA into ``ibias`` from an ideal source, ``vcm`` at vdd/2
-ideal integrator         the same resistors and C1 around two voltage-controlled sources, a differential gain of 10^6
-=======================  ==========================================================================================
+==========================  ==========================================================================================
+Element                     Parameter and connection
+==========================  ==========================================================================================
+input resistors             ``r1`` a side, from the tone
+DAC resistors               ``rdac`` a side, from legs that switch between vdd and 0, cross-connected
+pull-up resistors           ``rpu1`` a side to vdd
+resonator common mode       ``2*rt`` a side to vdd/2, in place of the resonator's T-network
+integrating capacitor       ``c1`` a side
+load                        ``r2`` and ``ra1`` a side, the second integrator's and the summer's input resistors,
+                            ending at ``vx_fraction*vdd``, and ``wire1`` a side to ground
+op-amp bias                 5 uA into ``ibias`` from an ideal source, ``vcm`` at vdd/2
+ideal integrator            the same resistors and ``c1`` around two voltage-controlled sources, a differential gain of 10^6
+==========================  ==========================================================================================
 
-The DAC edges come half a period after each sampling edge, as in the half-delay loop. The decisions are those of the ideal behavioural loop at -3 dBFS on the bench bin (9), run from rest. ``benches/integrator_step_pattern.py`` runs the model and writes them, with the tone's frequency and phase, the record and C1, to ``benches/integrator_step_pattern.inc``. Before the first DAC edge both legs sit at mid-rail, as in the model. The tone's phase puts its positive peak in the middle of the record, where the input adds most to the DAC current.
+The bench leaves out the resonator's T-network, which would carry the second integrator's output. Its two arms are the virtual ground's common-mode path to vdd/2, and the pull-up was chosen with that path in, so the bench puts ``2*rt`` in its place to keep Vx at ``vx_fraction*vdd``.
+
+The DAC edges come half a period after each sampling edge, as in the half-delay loop. The decisions are those of the ideal behavioural loop at -3 dBFS on the bench bin (9), run from rest. ``benches/integrator_step_pattern.py`` runs the model with the passives of ``sizing/sky130/passives.toml`` and writes the decisions, with the tone's frequency and phase and the record, to ``benches/integrator_step_pattern.inc``. The ideal loop's decisions depend on the RC products alone, so they stay when the passives step moves the resistors. Before the first DAC edge both legs sit at mid-rail, as in the model. The tone's phase puts its positive peak in the middle of the record, where the input adds most to the DAC current.
 
 The model starts at rest with the tone already on, but a real op-amp's operating point with a differential input current would drive its outputs to a rail, because C1 is open at DC. The tone is therefore switched on in 10 ps after the operating point. The bench then runs 16 periods to settle and keeps a record of the next 36.
 
@@ -59,17 +63,21 @@ The one-pole op-amp ramps its output current, so the current limits never bind a
 
 Note that the in-band rule behind the GBW figure overstates the need, as the behavioural loop's documentation explains, because most of the GBW's effect is a static gain error that a 1-bit quantiser absorbs. The charge-error limit inherits that margin.
 
-The study's model of the first integrator is the behavioural model's own. Without the resonator, which the bench has not either, the model's first-integrator outputs at the sampling instants agree with the study's within 1e-14 V over 40 periods, with a current limit that binds, and the charge kept by the limit agrees too.
+The study's model of the first integrator is the behavioural model's own. Without the resonator, whose T-network the bench leaves out too, the model's first-integrator outputs at the sampling instants agree with the study's within 1e-14 V over 40 periods, with a current limit that binds, and the charge kept by the limit agrees too.
 
 The bench against the model
 ---------------------------
 
-With a one-pole op-amp of gain 100 and GBW 80 MHz in place of ``opamp`` (``tests/cases/integrator_step/opamp_one_pole.spice``), the deck at tt gives 40.16 mV and 1.453 %, and the study's model gives 40.16 mV and 1.449 %. The bench and the derivation therefore measure the same thing. The step bound of 0.25 ns moved no figure by more than 0.2 % against 0.05 ns on the schematic.
+With a one-pole op-amp of gain 100 and GBW 80 MHz in place of ``opamp`` (``tests/cases/integrator_step/opamp_one_pole.spice``), ``tests/test_integrator_step.py`` holds the deck at tt to the study's model of the first integrator at the include's values. The model has no resonator path, so the bench's ``2*rt`` goes into its pull-up (``rpu1`` in parallel with ``2*rt``). That gives the virtual grounds the same conductance and moves only their common mode at rest. The bench and the derivation therefore measure the same thing.
+
+The study's own figures, and with them the limits, still run the model at the behavioural model's default passives (50 kOhm resistors, 100 kOhm pull-ups and no resonator path). Against the bench at the include's values their excursion agrees but their charge error does not, and the test that compares them is an expected failure until the study reads the passives file. With the earlier 50 kOhm network in the bench, the deck gave 40.16 mV and 1.453 % and the study's model 40.16 mV and 1.449 %.
+
+The step bound of 0.25 ns moved no figure by more than 0.2 % against 0.05 ns on the schematic, with the earlier 50 kOhm network.
 
 Results
 -------
 
-``signoff run signoff/integrator_step.toml`` on the extracted op-amp (``rc``) of ``build/ctdsm_sky130``, with the sizer's op-amp (20 uA tail, 52.5 uA class-A sinks, Cc = 0.491 pF), took about 1.5 minutes on 8 cores. Each corner's run takes about 45 s at one thread, and the schematic about 12 s.
+The figures below were measured before the bench took the passives include, with 50 kOhm input and DAC resistors, 100 kOhm pull-ups, a 3.2368 pF C1 and a 50 kOhm load, and they have not been rerun since. ``signoff run signoff/integrator_step.toml`` on the extracted op-amp (``rc``) of ``build/ctdsm_sky130``, with the sizer's op-amp (20 uA tail, 52.5 uA class-A sinks, Cc = 0.491 pF), took about 1.5 minutes on 8 cores. Each corner's run takes about 45 s at one thread, and the schematic about 12 s.
 
 =========  ===============  ==================  ================
 Corner     vg excursion     vg common mode      charge error
@@ -86,7 +94,7 @@ Running it
 
 From the project root::
 
-    python3 benches/integrator_step_pattern.py   # after a change of the loop or of C1
+    python3 benches/integrator_step_pattern.py   # after a change of the loop
     python3 studies/integrator_step/run.py       # after a change of requirements.json
     signoff run signoff/integrator_step.toml
 

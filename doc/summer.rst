@@ -3,18 +3,23 @@ Summer op-amp
 
 The summer adds the feed-forward paths and the kb DAC ahead of the comparator. Its op-amp is the two-stage Miller amplifier of the integrators (see "Integrator op-amp") with its own sizes and one addition, a start-up pair XMS1 and XMS2. The template ``summer.spice.j2`` includes the shared body ``two_stage.j2`` and adds the pair. The sizes live in ``sizing/sky130/summer.toml``, which the op-amp sizer writes, and the netlist and Magic parameters are rendered from it as for the integrator op-amp.
 
-Until the passives step sizes the summer's resistors, the benches use a provisional network. It is an inverting stage with a noise gain of 2 and raised virtual grounds:
+The summer is an inverting stage with raised virtual grounds, and the passives step chooses its network for a noise gain near 2. The benches take every element from the passives include ``netlist/sky130/passives.spice``, so the table names the include's parameters:
 
-=================  ==========  ==============================================
-Element            Value       Connection
-=================  ==========  ==============================================
-input resistor     50 kOhm     each virtual ground to its input
-feedback resistor  50 kOhm     each virtual ground to the opposite output
-pull-up            100 kOhm    each virtual ground to vdd
-load               0.05 pF     each output, comparator input and wiring
-=================  ==========  ==============================================
+=================  ==========================  =============================================================
+Element            Parameter                   Connection
+=================  ==========================  =============================================================
+input (a0)         ``ra0_arm``, ``ra0_shunt``  T-network from the input to each virtual ground, the shunt
+                                               joining the halves' middle nodes
+a1 path            ``ra1``                     each virtual ground to the first integrator's output
+a2 path            ``ra2``                     each virtual ground to the second integrator's output
+kb DAC             ``rkb_arm``, ``rkb_shunt``  T-network from the kb DAC legs to each virtual ground
+feedback resistor  ``rsf``                     each virtual ground to the opposite output
+pull-up            ``rspu``                    each virtual ground to vdd
+load               ``wires``                   each output, comparator input and wiring
+virtual ground     ``cvgs``                    the virtual ground's capacitance, in the opamp_ac bench's replica
+=================  ==========================  =============================================================
 
-With the inputs and outputs at vdd/2 the virtual ground sits at Vx = 0.6 vdd, as in the integrators.
+``ra0`` and ``rkb`` are the two T-networks' transfer resistances, which set the coefficients. A T-network passes the common mode through its two arms alone. The pull-up was chosen so that the virtual grounds sit at Vx = ``vx_fraction*vdd``, as in the integrators, with every plain path's far end and the output at vdd/2 and each T-network as ``2*arm`` to vdd/2.
 
 Ports
 -----
@@ -32,7 +37,7 @@ vdd, vss     supply     1.8 V and ground
 Why the summer needs a start-up circuit
 ---------------------------------------
 
-With the network above, Vx = (2 Vin + 2 Vout + vdd)/5. When the supply comes up with every input and output at 0 V, Vx is vdd/5, which is 0.32 V at 1.62 V and far below the 0.71 V threshold of the input pair at ss_cold. The pair is off, the tail sits at vss, and the CMFB sense pair sees 0 V at its gate and turns the first-stage loads off. Nothing but leakage pulls the first-stage outputs (d1, d2) down, so the PMOS drivers stay off and the outputs stay at 0 V. This state is stable. A larger pull-up does not help, because the Vx window at ss_cold leaves no pull-up fraction that both runs the pair in operation and turns it on at power-up (design review of the plan, R19).
+The pull-up holds Vx at a fraction f = ``vx_fraction`` of vdd against the common-mode conductance of the other paths, which end at vdd/2 in operation. When the supply comes up with every input and output at 0 V, the same divider gives Vx = (2f - 1) vdd, which is vdd/5 at f = 0.6, 0.32 V at 1.62 V and far below the 0.71 V threshold of the input pair at ss_cold. The pair is off, the tail sits at vss, and the CMFB sense pair sees 0 V at its gate and turns the first-stage loads off. Nothing but leakage pulls the first-stage outputs (d1, d2) down, so the PMOS drivers stay off and the outputs stay at 0 V. This state is stable. A larger pull-up does not help, because the Vx window at ss_cold leaves no pull-up fraction that both runs the pair in operation and turns it on at power-up (design review of the plan, R19).
 
 We reproduced the stuck state with the power-up bench below on a copy of the schematic without the start-up pair. Released from outputs at 0 V and first-stage outputs near vdd, with the inputs at 0 V, the outputs were still within 20 mV of 0 V after 10 us at ss_cold and at tt (Vx 0.33 V and 0.37 V), so the bench reported an output common-mode error of 796 mV and 881 mV. At ff_hot leakage recovered the summer in 0.51 us.
 
@@ -55,9 +60,9 @@ When the summer's inputs are held at 0 V, Vx stays below the pair's threshold at
 Results
 -------
 
-The power-up bench ``benches/summer_startup.sp`` runs three cases on the summer with its network: a supply ramp from 0 V in 1 us with the inputs held at 0 V (case 0), the same with the inputs at vdd/2 (case 1), and a release from the stuck state with the supply up and the inputs at 0 V (case 2). The bias current ramps with the supply. It prints, for each case, ``startup_us`` (the time after which the output common mode and Vx stay within 10 mV of their final values), ``vx_final_v`` and ``vocm_error_mv`` (the final output common mode against vdd/2). The limits in ``signoff/summer_startup.limits.toml`` are 5 us and 400 mV. The first keeps the summer inside the 256 periods (8 us) that every record discards, and the second separates a running summer from a stuck one, whose error is vdd/2.
+The power-up bench ``benches/summer_startup.sp`` runs three cases on the summer with its network from the passives include: a supply ramp from 0 V in 1 us with every input path held at 0 V (case 0), the same with the input paths at vdd/2 (case 1), and a release from the stuck state with the supply up and the input paths at 0 V (case 2). The bias current ramps with the supply. It prints, for each case, ``startup_us`` (the time after which the output common mode and Vx stay within 10 mV of their final values), ``vx_final_v`` and ``vocm_error_mv`` (the final output common mode against vdd/2). The limits in ``signoff/summer_startup.limits.toml`` are 5 us and 400 mV. The first keeps the summer inside the 256 periods (8 us) that every record discards, and the second separates a running summer from a stuck one, whose error is vdd/2.
 
-The figures below are for the sizer's present summer (input pair 5/0.38 um, Miller capacitors 7.66 um square, start-up pair 0.42/4 um). Power-up on the extracted summer, from ``signoff run signoff/summer_startup.toml`` (SIGNOFF PASS):
+The figures below are for the sizer's present summer (input pair 5/0.38 um, Miller capacitors 7.66 um square, start-up pair 0.42/4 um), measured before the benches took the passives include, with a 50 kOhm input resistor, a 50 kOhm feedback resistor, a 100 kOhm pull-up and a 0.05 pF load. They have not been rerun since. Power-up on the extracted summer, from ``signoff run signoff/summer_startup.toml`` (SIGNOFF PASS):
 
 =======  ==================  ====================
 Corner   startup_us          vocm_error_mv
@@ -71,7 +76,7 @@ Each cell lists the cases in the order that signoff's values.csv gives them (cas
 
 The power-up cases settle at the end of the 1 us supply ramp. Only the release from the stuck state (case 2) shows the start-up pair at work, and it takes longest at ss_cold, where the pair's current is lowest.
 
-Start-up current in operation, from ``tests/test_summer.py`` (an ``.op`` of the schematic with each input at an extreme of either integrator's swing at -3 dBFS from the requirements, both differential signs and both common modes). The worst point is always both inputs at the lowest swing, which gives the lowest tail voltage:
+Start-up current in operation, from ``tests/test_summer.py`` (an ``.op`` of the schematic with the summer's input at an extreme of either integrator's swing at -3 dBFS from the requirements, both differential signs and both common modes), with the same earlier network. The test now drives each integrator's own path (``ra1`` or ``ra2``) with that integrator's extremes and holds the other paths at vdd/2. The worst point was always both inputs at the lowest swing, which gives the lowest tail voltage:
 
 =======  ===========  ===============  ==================  ==============
 Corner   Worst share  Start-up device  Input device, same  Tail voltage
@@ -95,4 +100,4 @@ Running the checks
     signoff run signoff/summer_startup.toml
     PYTHONPATH=src python3 -m pytest -q -p no:cacheprovider tests/test_summer.py
 
-``tests/test_summer.py`` runs the operating-point check at every corner and one power-up run at ss_cold on the schematic. The opamp_ac bench prints the summer's gain, unity-gain frequency and phase margin after the integrator op-amp's.
+``tests/test_summer.py`` runs the operating-point check at every corner and one power-up run at ss_cold on the schematic. The opamp_ac bench prints the summer's gain, unity-gain frequency and phase margin after those of both integrators' op-amps. There the feedback resistor ends in a replica of the virtual ground (``cvgs`` to ground and the other paths' resistance to Vx), which is what the summer's input presents to it.

@@ -1,4 +1,5 @@
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -6,6 +7,8 @@ from loopsizer import crossings
 
 ROWS = ["opamp_gain", "opamp_ugf"]
 HEADER = "row,where,value,unit,netlist\n"
+# two op-amps, for the reader's error cases
+TWO = ("opamp", "summer")
 
 
 @pytest.fixture(autouse=True)
@@ -58,32 +61,38 @@ def test_committed_ci_limits_follow_the_lock():
 
 
 def test_read_values():
-    text = values([("opamp_gain", "a", 60.1), ("opamp_gain", "a", 55), ("opamp_ugf", "a", 40),
-                   ("opamp_ugf", "a", 70), ("opamp_gain", "b", 59), ("opamp_gain", "b", 58),
-                   ("opamp_ugf", "b", 35.5), ("opamp_ugf", "b", 61), ("other", "c", 1)])
+    text = values([("opamp_gain", "a", 60.1), ("opamp_gain", "a", 57), ("opamp_gain", "a", 55),
+                   ("opamp_ugf", "a", 40), ("opamp_ugf", "a", 45), ("opamp_ugf", "a", 70),
+                   ("opamp_gain", "b", 59), ("opamp_gain", "b", 56), ("opamp_gain", "b", 58),
+                   ("opamp_ugf", "b", 35.5), ("opamp_ugf", "b", 44), ("opamp_ugf", "b", 61), ("other", "c", 1)])
     assert crossings.read_values(text, ROWS, ["a", "b"]) == {
         "opamp": {"a": {"opamp_gain": 60.1, "opamp_ugf": 40.0}, "b": {"opamp_gain": 59.0, "opamp_ugf": 35.5}},
+        "opamp2": {"a": {"opamp_gain": 57.0, "opamp_ugf": 45.0}, "b": {"opamp_gain": 56.0, "opamp_ugf": 44.0}},
         "summer": {"a": {"opamp_gain": 55.0, "opamp_ugf": 70.0}, "b": {"opamp_gain": 58.0, "opamp_ugf": 61.0}}}
 
 
+# each row of every op-amp once at corner a, in the bench's order
+EVERY = [("opamp_gain", "a", 60), ("opamp_gain", "a", 57), ("opamp_gain", "a", 55),
+         ("opamp_ugf", "a", 40), ("opamp_ugf", "a", 45), ("opamp_ugf", "a", 70)]
+SUPPLIES = {"opamp_idd": "opamp", "opamp2_idd": "opamp2", "summer_idd": "summer"}
+
+
 def test_read_values_gives_a_supply_row_to_its_op_amp():
-    text = values([("opamp_gain", "a", 60), ("opamp_gain", "a", 55), ("opamp_ugf", "a", 40),
-                   ("opamp_ugf", "a", 70), ("opamp_idd", "a", 83), ("summer_idd", "a", 91)])
-    own = {"opamp_idd": "opamp", "summer_idd": "summer"}
-    table = crossings.read_values(text, ROWS, ["a"], crossings.OPAMPS, own)
+    text = values(EVERY + [("opamp_idd", "a", 83), ("opamp2_idd", "a", 87), ("summer_idd", "a", 91)])
+    table = crossings.read_values(text, ROWS, ["a"], crossings.OPAMPS, SUPPLIES)
     assert table["opamp"]["a"]["opamp_idd"] == 83.0 and "summer_idd" not in table["opamp"]["a"]
+    assert table["opamp2"]["a"]["opamp2_idd"] == 87.0 and "opamp_idd" not in table["opamp2"]["a"]
     assert table["summer"]["a"]["summer_idd"] == 91.0 and "opamp_idd" not in table["summer"]["a"]
 
 
 @pytest.mark.parametrize("lines, problem", [
-    ([("opamp_idd", "a", 83)], "no summer_idd at a"),
-    ([("opamp_idd", "a", 83), ("opamp_idd", "a", 84), ("summer_idd", "a", 91)], "opamp_idd at a printed 2 times"),
+    ([("opamp_idd", "a", 83), ("opamp2_idd", "a", 87)], "no summer_idd at a"),
+    ([("opamp_idd", "a", 83), ("opamp_idd", "a", 84), ("opamp2_idd", "a", 87), ("summer_idd", "a", 91)],
+     "opamp_idd at a printed 2 times"),
 ])
 def test_read_values_refuses_a_supply_row_not_printed_once(lines, problem):
-    both = [("opamp_gain", "a", 60), ("opamp_gain", "a", 55), ("opamp_ugf", "a", 40), ("opamp_ugf", "a", 70)]
-    own = {"opamp_idd": "opamp", "summer_idd": "summer"}
     with pytest.raises(crossings.CrossingError, match=problem):
-        crossings.read_values(values(both + lines), ROWS, ["a"], crossings.OPAMPS, own)
+        crossings.read_values(values(EVERY + lines), ROWS, ["a"], crossings.OPAMPS, SUPPLIES)
 
 
 def test_read_values_refuses_a_row_of_no_op_amp():
@@ -97,7 +106,26 @@ def test_one_op_amp_reads_each_row_once():
 
 
 def test_op_amps_in_bench_order():
-    assert crossings.OPAMPS == ("opamp", "summer")
+    assert crossings.OPAMPS == ("opamp", "opamp2", "summer")
+    deck = Path(crossings.render.read_toml(crossings.PROJECT, crossings.CrossingError)["bench"][0]["deck"])
+    instances = [line.split()[-1] for line in deck.read_text().splitlines() if line[:1].lower() == "x"]
+    assert tuple(instances) == crossings.OPAMPS
+
+
+def test_every_op_amp_is_a_cell_of_the_configurations():
+    for path in (crossings.PROJECT, "signoff/opamp_crossings.toml"):
+        data = tomllib.loads(Path(path).read_text())
+        assert set(crossings.OPAMPS) <= set(data["library"]["cells"]) == {cell["name"] for cell in data["cell"]}
+
+
+def test_sweep_has_every_op_amp_and_its_supply(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "SWEEP", (tmp_path / "opamp_sweep.toml").as_posix())
+    config, limits = crossings.write_sweep(crossings.opamp_rows())
+    cells = tomllib.loads(config.read_text())["library"]["cells"]
+    assert set(crossings.OPAMPS) <= set(cells)
+    rows = {row["name"]: row for row in tomllib.loads(limits.read_text())["spec"]}
+    for opamp in crossings.OPAMPS:
+        assert rows[f"{opamp}_idd"]["figure"] == f"opamp_ac.{opamp}_idd_ua" and rows[f"{opamp}_idd"]["stretch"]
 
 
 @pytest.mark.parametrize("text, problem", [
@@ -119,7 +147,14 @@ def test_op_amps_in_bench_order():
 ])
 def test_read_values_refuses(text, problem):
     with pytest.raises(crossings.CrossingError, match=problem):
-        crossings.read_values(text, ROWS, ["a"])
+        crossings.read_values(text, ROWS, ["a"], TWO)
+
+
+def test_read_values_wants_each_row_once_for_every_op_amp_of_the_bench():
+    with pytest.raises(crossings.CrossingError, match="opamp_ugf at a printed 4 times, expected 3 times for 3 op-amps"):
+        crossings.read_values(values(EVERY + [("opamp_ugf", "a", 43)]), ROWS, ["a"])
+    with pytest.raises(crossings.CrossingError, match="opamp_gain at a printed 2 times, expected 3 times"):
+        crossings.read_values(values(EVERY[1:]), ROWS, ["a"])
 
 
 @pytest.mark.parametrize("order", [["a", "b"], ["b", "a"]])
@@ -193,3 +228,15 @@ def test_report_names_the_worst_and_the_misses():
     assert "82.0 to 83.0 uA (opamp_idd)" in text
     assert "90.0 to 91.5 uA (summer_idd)" in text
     assert "| ss_1v62_125_low | 59.00 | 45.00 | 91.50 |" in text
+
+
+def test_report_lists_every_op_amp():
+    rows = [{"name": "opamp_ugf", "min": 32, "unit": "MHz"}]
+    tables = {opamp: {"tt": {"opamp_ugf": 40.0 + index, f"{opamp}_idd": 80.0 + index}}
+              for index, opamp in enumerate(crossings.OPAMPS)}
+    text = crossings.report(tables, rows, "signoff sim x", 10, "abc")
+    assert ("the first integrator's op-amp (opamp), the second integrator's op-amp (opamp2) "
+            "and the summer op-amp (summer), 1 crossings") in text
+    assert "| opamp_ugf | at least 32 MHz | 40.00 | opamp | tt | met |" in text
+    assert "| opamp2 | opamp_ugf | at least 32 MHz | 41.00 | tt | met |" in text
+    assert "81.0 to 81.0 uA (opamp2_idd) and the summer op-amp 82.0 to 82.0 uA (summer_idd)" in text

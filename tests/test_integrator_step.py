@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import test_opamp_sim
 
 from loopsizer import behavioural, cli, spectrum, spice
 
@@ -281,18 +282,43 @@ def test_coefficients_that_are_garbled_fail(tmp_path, text):
 
 def test_pattern_file_is_up_to_date(loop):
     bits = pattern.decisions(loop, 32e6, pattern.SETTLE_PERIODS + pattern.RECORD_PERIODS)
-    c1 = pattern.first_capacitor(pattern.COEFFICIENTS, 50e3)
-    assert pattern.render(bits, 32e6, c1, 1 / (32e6 * loop.k1 * 50e3)) == pattern.OUT.read_text()
+    assert pattern.render(bits, 32e6) == pattern.OUT.read_text()
+
+
+def test_pattern_leaves_the_passives_to_the_include():
+    text = pattern.OUT.read_text()
+    assert "c1" not in text.lower()
+    assert ".include ../netlist/sky130/passives.spice\n" in DECK.read_text()
+
+
+RESISTORS = ("r1", "r2", "pullup1", "pullup2", "summer_load", "summer_first", "resonator_arm", "resonator_shunt")
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_decisions_do_not_follow_the_resistance_level(loop, scale):
+    # The ideal loop's decisions depend on the RC products alone, so the pattern stays when every resistor scales.
+    periods = pattern.SETTLE_PERIODS + pattern.RECORD_PERIODS
+    given = pattern.model_passives()
+    scaled = dataclasses.replace(given, **{name: getattr(given, name) * scale for name in RESISTORS})
+    assert pattern.decisions(loop, 32e6, periods, scaled) == pattern.decisions(loop, 32e6, periods, given)
+
+
+@pytest.mark.parametrize("text", [None, "", "kit = \"sky130\"\n[values]\nr1 = 1e5\n", "kit = \"nokit\"\n"],
+                         ids=["absent", "empty", "short", "wrong kit"])
+def test_passives_that_are_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "passives.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match="passives.toml"):
+        pattern.model_passives(path)
 
 
 # the deck in ngspice
 
 def run_deck(tmp_path, netlist):
-    # spice.run runs the deck in a folder of its own, so the pattern file is included by its full path
-    deck = tmp_path / "integrator_step.sp"
-    text = DECK.read_text()
-    assert ".include integrator_step_pattern.inc\n" in text
-    deck.write_text(text.replace(".include integrator_step_pattern.inc", f".include {pattern.OUT}"))
+    # spice.run runs the deck in a folder of its own, so the includes go in by their full paths
+    assert ".include integrator_step_pattern.inc\n" in DECK.read_text()
+    deck = test_opamp_sim.bench_copy(DECK, tmp_path)
     _, files = spice.run(deck, "tt", [netlist], files=[measure.WAVEFORMS, measure.PARAMETERS])
     return measure.figures(files[measure.WAVEFORMS], files[measure.PARAMETERS])
 
@@ -304,6 +330,8 @@ def test_deck_reads_figures_on_the_schematic(tmp_path):
         assert math.isfinite(value) and value > 0, name
 
 
+@pytest.mark.xfail(strict=True, reason="the study's figures run its model at the behavioural.Passives() defaults "
+                   "(50 kOhm, no resonator path) while the bench takes the passives include, so the charge errors part")
 def test_deck_with_a_one_pole_opamp_agrees_with_the_model(tmp_path, loop):
     values = run_deck(tmp_path, CASES / "opamp_one_pole.spice")
     given = drive(loop)
@@ -311,3 +339,30 @@ def test_deck_with_a_one_pole_opamp_agrees_with_the_model(tmp_path, loop):
     model = study.figures(given, ONE_POLE, ideal, pattern.SETTLE_PERIODS, pattern.RECORD_PERIODS)
     assert values["vg_excursion_mv"] == pytest.approx(model["vg_excursion_mv"], rel=EXCURSION_AGREEMENT)
     assert abs(values["charge_error_pct"] - model["charge_error_pct"]) < CHARGE_AGREEMENT_PCT
+
+
+def test_deck_with_a_one_pole_opamp_agrees_with_the_model_at_the_include(tmp_path, loop):
+    values = run_deck(tmp_path, CASES / "opamp_one_pole.spice")
+    include = ROOT / "netlist/sky130/passives.spice"
+
+    def value(name):
+        return test_opamp_sim.include_parameter(include, name)
+
+    assert value("rdac") == value("r1")
+
+    # The bench puts the resonator's common-mode path, two arms to vdd/2, on each virtual ground,
+    # which the study's model lacks. In parallel with the pull-up it adds the same conductance,
+    # and only the common mode at rest moves.
+    pullup = 1 / (1 / value("rpu1") + 1 / (2 * value("rt")))
+    passives = behavioural.Passives(r1=value("r1"), r2=value("r2"), pullup1=pullup, pullup2=value("rpu2"))
+    given = dataclasses.replace(drive(loop), c1=value("c1"))
+    ideal = study.first_integrator(given, behavioural.OpAmp(), passives)
+    run = study.first_integrator(given, ONE_POLE, passives)
+
+    period = 1 / given.fs_hz
+    instants = measure.sampling_instants(pattern.SETTLE_PERIODS * period, period, pattern.RECORD_PERIODS)
+    excursion = 1e3 * measure.excursion(run.time, run.vg, instants[0], instants[-1])
+    pulse = given.vdd / value("rdac") * period
+    charge, _ = measure.worst(measure.charge_errors(run.time, run.vc, ideal.vc, instants, given.c1, pulse))
+    assert values["vg_excursion_mv"] == pytest.approx(excursion, rel=EXCURSION_AGREEMENT)
+    assert abs(values["charge_error_pct"] - 100 * charge) < CHARGE_AGREEMENT_PCT

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from loopsizer import render
+from loopsizer import passives, render
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "tests/cases/opamp/hand_sizing.toml"
@@ -33,6 +33,13 @@ def expect_error(tmp_path, text, key):
 def test_committed_netlist_is_current(monkeypatch):
     monkeypatch.chdir(ROOT)
     assert render.netlist("sizing/sky130/opamp.toml") == (ROOT / "netlist/sky130/opamp.spice").read_text()
+
+
+# the benches include these, so a stale one would simulate the wrong passives
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_committed_passives_include_is_current(monkeypatch, kit):
+    monkeypatch.chdir(ROOT)
+    assert passives.include_text(f"sizing/{kit}/passives.toml") == (ROOT / f"netlist/{kit}/passives.spice").read_text()
 
 
 def test_first_line_names_generator(tmp_path):

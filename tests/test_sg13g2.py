@@ -1,4 +1,4 @@
-"""The SG13G2 op-amp: its sizing rendered against the kit's limits, and its schematic in the ac testbench."""
+"""The SG13G2 op-amps: the first's sizing rendered against the kit's limits, and both schematics in the ac testbench."""
 
 import os
 import shutil
@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import test_opamp_sim
 
 from loopsizer import cli, opamp, render
 
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZING = "sizing/sg13g2/opamp.toml"
 SPEC = "specs/ctdsm_sg13g2.toml"
 NETLIST = "netlist/sg13g2/opamp.spice"
+SECOND_NETLIST = "netlist/sg13g2/opamp2.spice"
 BENCH = "benches/sg13g2/opamp_ac.sp"
 LIMITS = "signoff/ctdsm_sg13g2.limits.toml"
 
@@ -22,7 +24,7 @@ LIMITS = "signoff/ctdsm_sg13g2.limits.toml"
 MODULES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 LIBRARIES = {"cornerMOSlv.lib": "mos_{process}", "cornerRES.lib": "res_typ", "cornerCAP.lib": "cap_typ"}
 
-VX_FRACTION = 0.6
+PASSIVES = "netlist/sg13g2/passives.spice"
 VX_TOLERANCE_V = 0.02
 VOCM_TOLERANCE_V = 0.03
 CURRENT_TOLERANCE = 0.1
@@ -136,7 +138,10 @@ def test_any_resistor_width_above_the_minimum(tmp_path):
 
 @pytest.fixture
 def sg13g2_project(tmp_path, monkeypatch):
-    for name in (SIZING, SPEC):
+    # the specification and every sizing file it names
+    spec = tomllib.loads((ROOT / SPEC).read_text())
+    named = [table["sizing"] for table in spec.values() if isinstance(table, dict) and "sizing" in table]
+    for name in (SPEC, *named):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / name).write_text((ROOT / name).read_text())
     monkeypatch.chdir(tmp_path)
@@ -147,6 +152,12 @@ def test_design_renders_the_committed_netlist(sg13g2_project):
     assert cli.main(["design", SPEC, "--no-layout", "--no-behavioural"]) == 0
     built = sg13g2_project / "build/ctdsm_sg13g2/netlist/opamp.spice"
     assert built.read_text() == (ROOT / NETLIST).read_text()
+
+
+def test_design_writes_the_committed_passives_include(sg13g2_project):
+    assert cli.main(["design", SPEC, "--no-layout", "--no-behavioural"]) == 0
+    built = sg13g2_project / "build/ctdsm_sg13g2/netlist/passives.spice"
+    assert built.read_text() == (ROOT / PASSIVES).read_text()
 
 
 def test_design_asks_for_no_layout(sg13g2_project, capsys):
@@ -184,15 +195,16 @@ def kit_folder():
     return folder
 
 
-def run_bench(netlist, corner):
-    """The bench's output on a netlist at a corner of the limits file."""
+def run_bench(netlists, corner):
+    """The bench's output on the op-amps' netlists, in its instances' order, at a corner of the limits file."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     folder = kit_folder()
-    title, _, body = (ROOT / BENCH).read_text().partition("\n")
+    title, _, body = test_opamp_sim.bench_text(ROOT / BENCH).partition("\n")
     header = [f".lib {folder / 'models' / name} {section.format(process=corner['process'])}"
               for name, section in LIBRARIES.items()]
-    header += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}", f".include {Path(netlist).resolve()}"]
+    header += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    header += [f".include {Path(netlist).resolve()}" for netlist in netlists]
 
     # The modules must be loaded before the netlist is parsed, and ngspice reads a .spiceinit
     # only from its working folder, so they go in as pre_osdi at the top of the control block.
@@ -212,26 +224,36 @@ def run_bench(netlist, corner):
     return output
 
 
-def test_schematic_biases_and_figures_at_tt():
+# the bench prints each op-amp's operating point under its own prefix, the first's without one
+PREFIXES = {"opamp": "", "opamp2": "opamp2_"}
+
+
+@pytest.mark.parametrize("cell", PREFIXES)
+def test_schematic_biases_and_figures_at_tt(cell):
     corner = typical_corner()
-    output = run_bench(ROOT / NETLIST, corner)
-    figures = opamp.figures(output, ["vx_v", "vocm_v", "opamp_idd_ua", "gain_db", "ugf_mhz", "pm_deg"])
+    output = run_bench([ROOT / NETLIST, ROOT / SECOND_NETLIST], corner)
+    prefix = PREFIXES[cell]
+    names = [f"{prefix}vx_v", f"{prefix}vocm_v", f"{cell}_idd_ua"]
+    figures = opamp.figures(output, names)
+    each = opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(PREFIXES))
+    figures.update(each[list(PREFIXES).index(cell)])
     print(", ".join(f"{name} = {value:.4g}" for name, value in figures.items()))
 
-    assert abs(figures["vx_v"] - VX_FRACTION * corner["vdd"]) < VX_TOLERANCE_V
-    assert abs(figures["vocm_v"] - corner["vdd"] / 2) < VOCM_TOLERANCE_V
-    design = tomllib.loads((ROOT / "sizing/sg13g2/opamp_design.toml").read_text())
-    assert opamp.agree(design["search"]["current_ua"], figures["opamp_idd_ua"], CURRENT_TOLERANCE)
+    fraction = test_opamp_sim.include_parameter(ROOT / PASSIVES, "vx_fraction")
+    assert abs(figures[f"{prefix}vx_v"] - fraction * corner["vdd"]) < VX_TOLERANCE_V
+    assert abs(figures[f"{prefix}vocm_v"] - corner["vdd"] / 2) < VOCM_TOLERANCE_V
+    design = tomllib.loads((ROOT / f"sizing/sg13g2/{cell}_design.toml").read_text())
+    assert opamp.agree(design["search"]["current_ua"], figures[f"{cell}_idd_ua"], CURRENT_TOLERANCE)
 
 
 def test_bench_fails_on_a_model_the_kit_lacks(tmp_path):
     broken = tmp_path / "opamp.spice"
     broken.write_text((ROOT / NETLIST).read_text().replace("sg13_lv_pmos", "sg13_lv_pmos_nokit"))
     with pytest.raises(BenchError, match="ngspice failed"):
-        run_bench(broken, typical_corner())
+        run_bench([broken, ROOT / SECOND_NETLIST], typical_corner())
 
 
 def test_bench_fails_without_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(BenchError, match="PDK_ROOT"):
-        run_bench(ROOT / NETLIST, typical_corner())
+        run_bench([ROOT / NETLIST, ROOT / SECOND_NETLIST], typical_corner())

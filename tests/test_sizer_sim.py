@@ -1,9 +1,12 @@
 """The sizer's predicted gain and unity-gain frequency against ngspice .ac of the sized netlists."""
 
+import functools
+import tempfile
 import tomllib
 from pathlib import Path
 
 import pytest
+import test_opamp_sim
 import test_sg13g2
 
 from loopsizer import opamp, spice
@@ -12,8 +15,10 @@ ROOT = Path(__file__).resolve().parents[1]
 TOLERANCE = 0.2
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# every op-amp of the SKY130 bench, in the order it prints them
-SKY130 = ("opamp", "summer")
+# every op-amp of each kit's bench, in the order it prints them, with its instance
+SKY130 = ("opamp", "opamp2", "summer")
+INSTANCES = ("xdut", "xdut2", "xsummer")
+SG13G2 = ("opamp", "opamp2")
 CURRENT_TOLERANCE = 0.1
 BUILT = ROOT / "build/ctdsm_sky130/netlist"
 
@@ -38,15 +43,26 @@ def check(expected, simulated):
     return misses
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_sky130_prediction_against_ac(corner):
-    netlists = [f"netlist/sky130/{cell}.spice" for cell in SKY130]
-    output, _ = spice.run("benches/opamp_ac.sp", corner, netlists)
-    simulated = opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(SKY130))
-    misses = []
-    for cell, figures in zip(SKY130, simulated):
-        misses += [f"{cell}: {miss}" for miss in check(predicted("sky130", cell, corner), figures)]
-    assert not misses, f"at {corner}: " + "; ".join(misses)
+@functools.lru_cache(maxsize=None)
+def sky130_ac(corner):
+    """Each op-amp's figures from one run of the SKY130 bench at a corner, in the bench's order."""
+    netlists = [ROOT / f"netlist/sky130/{cell}.spice" for cell in SKY130]
+    with tempfile.TemporaryDirectory(prefix="opamp_ac-") as folder:
+        output, _ = spice.run(test_opamp_sim.bench_copy(ROOT / "benches/opamp_ac.sp", folder), corner, netlists)
+    return opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(SKY130))
+
+
+SECOND_LOAD = ("sizing/<kit>/opamp2_design.toml predicts at the first op-amp's provisional load, and the bench "
+               "loads opamp2 with its own surroundings from the passives include")
+SKY130_MISSES = {("opamp2", "ss_cold"): SECOND_LOAD}
+
+
+@pytest.mark.parametrize("cell, corner", [
+    pytest.param(cell, corner, marks=pytest.mark.xfail(strict=True, reason=SKY130_MISSES[cell, corner]))
+    if (cell, corner) in SKY130_MISSES else (cell, corner) for corner in CORNERS for cell in SKY130])
+def test_sky130_prediction_against_ac(cell, corner):
+    misses = check(predicted("sky130", cell, corner), sky130_ac(corner)[SKY130.index(cell)])
+    assert not misses, f"{cell} at {corner}: " + "; ".join(misses)
 
 
 def test_check_catches_a_factor_of_two():
@@ -63,13 +79,13 @@ def test_check_catches_a_factor_of_two():
 
 def currents_deck():
     """The opamp_ac bench with a .op that prints the tail and sink currents of each op-amp."""
-    text = (ROOT / "benches/opamp_ac.sp").read_text()
+    text = test_opamp_sim.bench_text(ROOT / "benches/opamp_ac.sp")
     probes = []
-    for instance in ("xdut", "xsummer"):
+    for instance in INSTANCES:
         for device, name in (("xm0", "tail"), ("xm7", "sink")):
             probes.append(f"let {instance}_{name}_ua = @m.{instance}.{device}.msky130_fd_pr__nfet_01v8[id]*1e6")
     control = ".control\nset num_threads=1\nop\n" + "\n".join(probes) + "\nprint " + " ".join(
-        f"{instance}_{name}_ua" for instance in ("xdut", "xsummer") for name in ("tail", "sink")) + "\n.endc\n.end\n"
+        f"{instance}_{name}_ua" for instance in INSTANCES for name in ("tail", "sink")) + "\n.endc\n.end\n"
     return text[:text.index(".control")] + control
 
 
@@ -80,10 +96,10 @@ def test_branch_currents_against_the_sizer(tmp_path):
     for netlist in netlists:
         assert netlist.is_file(), f"{netlist} is missing; make design renders it"
     output, _ = spice.run(deck, "tt", netlists)
-    names = [f"{instance}_{name}_ua" for instance in ("xdut", "xsummer") for name in ("tail", "sink")]
+    names = [f"{instance}_{name}_ua" for instance in INSTANCES for name in ("tail", "sink")]
     simulated = opamp.figures(output, names)
     misses = []
-    for cell, instance in zip(SKY130, ("xdut", "xsummer")):
+    for cell, instance in zip(SKY130, INSTANCES):
         design = tomllib.loads((ROOT / f"sizing/sky130/{cell}_design.toml").read_text())["currents"]
         for name in ("tail", "sink"):
             measured = simulated[f"{instance}_{name}_ua"]
@@ -92,17 +108,20 @@ def test_branch_currents_against_the_sizer(tmp_path):
     assert not misses, "; ".join(misses)
 
 
-# At ss_cold the SG13G2 op-amp's UGF is 26 % above the prediction, a miss listed in signoff/pending.
-SG13G2_MISSES = {"ss_cold": "loopsizer:proof:opamp_sizing_sg13g2"}
-
-
-@pytest.mark.parametrize("corner", [
-    pytest.param(corner, marks=pytest.mark.xfail(strict=True, reason=SG13G2_MISSES[corner]))
-    if corner in SG13G2_MISSES else corner for corner in CORNERS])
-def test_sg13g2_prediction_against_ac(corner):
+@functools.lru_cache(maxsize=None)
+def sg13g2_ac(corner):
     corners = tomllib.loads((ROOT / "signoff/ctdsm_sg13g2.limits.toml").read_text())["corner"]
-    output = test_sg13g2.run_bench(ROOT / "netlist/sg13g2/opamp.spice",
+    output = test_sg13g2.run_bench([ROOT / f"netlist/sg13g2/{cell}.spice" for cell in SG13G2],
                                    next(item for item in corners if item["name"] == corner))
-    simulated = opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], 1)[0]
-    misses = check(predicted("sg13g2", "opamp", corner), simulated)
-    assert not misses, f"at {corner}: " + "; ".join(misses)
+    return opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(SG13G2))
+
+
+SG13G2_MISSES = {("opamp2", corner): SECOND_LOAD for corner in CORNERS}
+
+
+@pytest.mark.parametrize("cell, corner", [
+    pytest.param(cell, corner, marks=pytest.mark.xfail(strict=True, reason=SG13G2_MISSES[cell, corner]))
+    if (cell, corner) in SG13G2_MISSES else (cell, corner) for corner in CORNERS for cell in SG13G2])
+def test_sg13g2_prediction_against_ac(cell, corner):
+    misses = check(predicted("sg13g2", cell, corner), sg13g2_ac(corner)[SG13G2.index(cell)])
+    assert not misses, f"{cell} at {corner}: " + "; ".join(misses)

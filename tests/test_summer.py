@@ -7,10 +7,12 @@ import tomllib
 from pathlib import Path
 
 import pytest
+import test_opamp_sim
 
 from loopsizer import spice
 
 NETLIST = "netlist/sky130/summer.spice"
+PASSIVES = "netlist/sky130/passives.spice"
 REQUIREMENTS = "build/ctdsm_sky130/requirements.json"
 LIMITS = "signoff/summer_startup.limits.toml"
 STAGES = (1, 2)
@@ -20,23 +22,40 @@ STAGES = (1, 2)
 # pair current the pair's gm moves by under 1 % and the offset stays far below the comparator's.
 STARTUP_SHARE_MAX = 0.01
 
-# summer network as in the benches
-NETWORK = """.param rin=50k rfb=50k rpu=100k ibias=5u
-vdd vdd 0 {vdd}
+# summer network as in the benches, from the passives include
+NETWORK = """.include {passives}
+.param ibias=5u
+vdd vdd 0 {{vdd}}
 emid mid 0 vdd 0 0.5
 """
 
+# The integrator at a swing extreme drives its own path (ra1 or ra2); the other integrator's
+# path and the a0 and kb T-networks rest at vdd/2.
 POINT = """vinp{k} inp{k} 0 {vinp}
 vinn{k} inn{k} 0 {vinn}
 iib{k} vdd ibias{k} {{ibias}}
-rinp{k} xp{k} inp{k} {{rin}}
-rinn{k} xn{k} inn{k} {{rin}}
-rfbp{k} xp{k} outn{k} {{rfb}}
-rfbn{k} xn{k} outp{k} {{rfb}}
-rpup{k} xp{k} vdd {{rpu}}
-rpun{k} xn{k} vdd {{rpu}}
+rdrivenp{k} xp{k} inp{k} {{{driven}}}
+rdrivenn{k} xn{k} inn{k} {{{driven}}}
+rrestingp{k} xp{k} mid {{{resting}}}
+rrestingn{k} xn{k} mid {{{resting}}}
+ra0ap{k} mid a0p{k} {{ra0_arm}}
+ra0bp{k} a0p{k} xp{k} {{ra0_arm}}
+ra0an{k} mid a0n{k} {{ra0_arm}}
+ra0bn{k} a0n{k} xn{k} {{ra0_arm}}
+ra0sh{k} a0p{k} a0n{k} {{ra0_shunt}}
+rkbap{k} mid kbp{k} {{rkb_arm}}
+rkbbp{k} kbp{k} xp{k} {{rkb_arm}}
+rkban{k} mid kbn{k} {{rkb_arm}}
+rkbbn{k} kbn{k} xn{k} {{rkb_arm}}
+rkbsh{k} kbp{k} kbn{k} {{rkb_shunt}}
+rsfp{k} xp{k} outn{k} {{rsf}}
+rsfn{k} xn{k} outp{k} {{rsf}}
+rspup{k} xp{k} vdd {{rspu}}
+rspun{k} xn{k} vdd {{rspu}}
 xsum{k} xp{k} xn{k} outp{k} outn{k} mid ibias{k} vdd 0 summer
 """
+# the summer path that each integrator's output drives
+PATHS = {1: ("ra1", "ra2"), 2: ("ra2", "ra1")}
 
 DEVICE = "@m.xsum{k}.{name}.msky130_fd_pr__nfet_01v8[id]"
 
@@ -132,10 +151,16 @@ def points(extremes):
     return found
 
 
+def driven_points(extremes):
+    """(stage, (vinp, vinn)) for every point of each integrator's swing extremes, in the order of STAGES."""
+    return [(stage, point) for stage, pair in zip(STAGES, extremes) for point in points([pair])]
+
+
 def operating_deck(inputs):
-    lines = ["* summer start-up pair at its operating points", NETWORK]
-    for k, (vinp, vinn) in enumerate(inputs):
-        lines.append(POINT.format(k=k, vinp=vinp, vinn=vinn))
+    lines = ["* summer start-up pair at its operating points", NETWORK.format(passives=Path(PASSIVES).resolve())]
+    for k, (stage, (vinp, vinn)) in enumerate(inputs):
+        driven, resting = PATHS[stage]
+        lines.append(POINT.format(k=k, vinp=vinp, vinn=vinn, driven=driven, resting=resting))
     lines += [".control", "set num_threads=1", "op"]
     for k in range(len(inputs)):
         for name, label in (("xms1", "startup1"), ("xms2", "startup2"), ("xm1", "pair1"), ("xm2", "pair2")):
@@ -170,7 +195,7 @@ def within(value, bound):
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_startup_pair_carries_no_current_in_operation(corner, tmp_path):
-    inputs = points(read_swings(REQUIREMENTS, corner))
+    inputs = driven_points(read_swings(REQUIREMENTS, corner))
     deck = tmp_path / "operating.sp"
     deck.write_text(operating_deck(inputs))
     output, _ = spice.run(deck, corner, [NETLIST])
@@ -178,8 +203,8 @@ def test_startup_pair_carries_no_current_in_operation(corner, tmp_path):
     assert within(share, STARTUP_SHARE_MAX), f"start-up pair carries {share:.2%} of the pair current at {corner}"
 
 
-def test_power_up_at_ss_cold():
-    output, _ = spice.run("benches/summer_startup.sp", "ss_cold", [NETLIST])
+def test_power_up_at_ss_cold(tmp_path):
+    output, _ = spice.run(test_opamp_sim.bench_copy("benches/summer_startup.sp", tmp_path), "ss_cold", [NETLIST])
     times = printed(output, "startup_us")
     errors = printed(output, "vocm_error_mv")
     assert len(times) == len(errors) == 3
@@ -192,7 +217,7 @@ def test_power_up_at_ss_cold():
 def stand_in_run(tmp_path, settle_us, level):
     netlist = tmp_path / "stand_in.spice"
     netlist.write_text(STAND_IN.format(settle=f"{settle_us}u", end=f"{settle_us + 0.01}u", level=level))
-    output, _ = spice.run("benches/summer_startup.sp", "tt", [netlist])
+    output, _ = spice.run(test_opamp_sim.bench_copy("benches/summer_startup.sp", tmp_path), "tt", [netlist])
     return printed(output, "startup_us"), printed(output, "vocm_error_mv")
 
 
@@ -262,6 +287,15 @@ def test_swapped_swing_edges_fail():
 
 def test_points_cover_both_signs_and_both_common_modes():
     assert points([(0.6, 1.2)]) == [(0.6, 1.2), (1.2, 0.6), (0.6, 0.6), (1.2, 1.2)]
+
+
+def test_each_integrator_drives_its_own_path():
+    found = driven_points([(0.6, 1.2), (0.5, 1.3)])
+    assert found[:4] == [(1, point) for point in points([(0.6, 1.2)])]
+    assert found[4:] == [(2, point) for point in points([(0.5, 1.3)])]
+    deck = operating_deck(found[3:5])
+    assert "rdrivenp0 xp0 inp0 {ra1}" in deck and "rrestingp0 xp0 mid {ra2}" in deck
+    assert "rdrivenp1 xp1 inp1 {ra2}" in deck and "rrestingp1 xp1 mid {ra1}" in deck
 
 
 def test_share_just_past_the_limit_fails():
