@@ -350,3 +350,14 @@ def test_bad_coefficients_fail():
     with pytest.raises(PassivesError) as caught:
         passives.loop_of({**LOOP.coefficients(), "a1": -1.0}, 32e6, 1.8)
     assert caught.value.key == "coefficients.a1"
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["quiet-first", "noisy-first"])
+def test_envelope_takes_the_more_demanding_of_two_sizings(order):
+    quiet = sized(white=1e-16, flicker=2e-10, input_f=80e-15, sink=50e-6)
+    noisy = sized(white=3e-16, flicker=1e-10, input_f=60e-15, sink=40e-6)
+    pair = ((quiet,) * 3, (noisy,) * 3)[::order]
+    merged = passives.envelope(*pair)[0]
+    assert (merged.noise.white_v2_hz, merged.noise.flicker_v2, merged.input_f) == (3e-16, 2e-10, 80e-15)
+    assert set(merged.sink_a.values()) == {40e-6}
+    assert passives.envelope(pair[0], None) is pair[0]

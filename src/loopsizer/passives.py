@@ -30,6 +30,7 @@ SINK_MARGIN = 1.2
 GAIN_MIN_DB = 50.0
 MOVE_LIMIT = 0.02
 ROUNDS = 10
+ACTIVE_MARGIN = 1e-3
 
 # The pull-ups hold every virtual ground at this fraction of vdd, which the op-amps' NMOS
 # input window needs at ss_cold, and the summer's noise gain is held near 2 (R3).
@@ -67,7 +68,8 @@ COMPARATOR_INPUT_F = 15e-15
 STRIP_SHARE = 0.5
 
 # First round: the op-amps' share of the noise power and a guess at their input capacitance;
-# later rounds use the sized op-amps' own figures. SHARES splits the first share among them.
+# later rounds use the sized op-amps' own figures. SPLIT divides the share among them, and
+# the sizer keeps each op-amp to its part.
 FIRST_SHARE = 0.5
 FIRST_INPUT_F = 40e-15
 
@@ -76,8 +78,7 @@ BOUNDS = {"r1": (20e3, 2e6), "r2": (20e3, 2e6), "rs": (5e3, 2e6), "rsh": (5e3, 2
 GRID_POINTS = 3
 COBYLA_STEP = 0.5
 COBYLA_TOLERANCE = 1e-4
-COBYLA_STEPS = 1000
-COBYLA_SEARCH_STEPS = 200
+COBYLA_STEPS = 600
 LINEARITY_SLACK_DB = 0.01
 
 # the blocks that are not sized yet, as area estimates in um2 (doc/passives.rst), and the
@@ -171,6 +172,7 @@ class OpampFigures:
     gain: dict = None               # {corner: (first-stage gain, gm5, own output conductance)}
     area_um2: float = 0.0
     current_a: dict = None          # {corner: supply current}
+    share: float = 0.0              # before sizing: the op-amps' share of the noise power
 
 
 @dataclass(frozen=True)
@@ -322,28 +324,31 @@ def draw_resistor(kit, ohms, width, segments=None):
 
 
 def r1_shape(kit, loop, r1, width):
-    """R1's segments: the fewest at most MAX_SEGMENT_UM long that meet HD3 at both temperatures.
+    """R1's segments: the count nearest MAX_SEGMENT_UM a segment that meets HD3 at both temperatures.
 
-    Returns (segments, worst HD3 in dBc with the estimate's margin). Where no count meets the
-    limit, the count of the best figure is returned with that figure.
+    HD3 first falls with the count and then rises as the heads take over, so each way from
+    the count of segments at most MAX_SEGMENT_UM long the search stops once the figure has
+    risen for a few counts in a row; more segments are tried before fewer. Returns (segments,
+    worst HD3 in dBc with the estimate's margin), or the best count and its figure where none
+    meets the limit.
     """
     first = _segments_for(kit, r1, width)
     try:
         most = max(first, linearity.most_segments(kit, width, r1))
     except linearity.LinearityError as error:
         raise PassivesError("r1", str(error)) from None
-    # HD3 first falls with the count and then rises as the heads take over, so the search
-    # stops once the figure has risen for a few counts in a row
-    best, rising = None, 0
-    for segments in range(first, most + 1):
-        _, figure = linearity.worst(kit, width, segments, loop.vdd, ohms=r1)
-        figure += linearity.ESTIMATE_MARGIN_DB
-        if figure <= linearity.LIMIT_DBC:
-            return segments, figure
-        if best is None or figure < best[1]:
-            best, rising = (segments, figure), 0
-        else:
-            rising += 1
+    best = None
+    for counts in (range(first, most + 1), range(first - 1, 0, -1)):
+        rising, last = 0, None
+        for segments in counts:
+            _, figure = linearity.worst(kit, width, segments, loop.vdd, ohms=r1)
+            figure += linearity.ESTIMATE_MARGIN_DB
+            if figure <= linearity.LIMIT_DBC:
+                return segments, figure
+            if best is None or figure < best[1]:
+                best = (segments, figure)
+            rising = rising + 1 if last is not None and figure > last else 0
+            last = figure
             if rising >= RISING_COUNTS:
                 break
     return best
@@ -417,7 +422,7 @@ def judge(kit, loop, r1, r2, rs, rsh, width, opamps, hottest, sinks=None):
                           loop.fs_hz, hottest.temp, hottest.vdd)
     required = NOISE_DB
     if any(item.noise is None for item in opamps):
-        required -= 10 * math.log10(1 - FIRST_SHARE)
+        required -= 10 * math.log10(1 - max(item.share for item in opamps))
 
     # delays of the strips that carry the DAC edges and the summer's fast inputs; a T-network
     # counts its two arms
@@ -524,33 +529,42 @@ class Problem:
 
 def grid(problem, points=GRID_POINTS):
     """The least-area feasible point of a log grid over the bounds, or None."""
-    axes = [np.linspace(low, high, points) for low, high in problem.bounds]
     best = None
-    for x in np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, len(axes)):
+    for x in grid_points(problem, points):
         if problem.feasible(x) and (best is None or problem.area(x) < problem.area(best)):
             best = x
     return best
 
 
+def grid_points(problem, points):
+    axes = [np.linspace(low, high, points) for low, high in problem.bounds]
+    return np.stack(np.meshgrid(*axes, indexing="ij"), axis=-1).reshape(-1, len(axes))
+
+
+def shortfall(margins):
+    """How far a point misses its worst constraint, margins in dB taken per 10 dB; 0 where all hold."""
+    return max(0.0, -min(value / (10.0 if name.endswith("_db") else 1.0) for name, value in margins.items()))
+
+
 def solve(problem, points=GRID_POINTS):
-    """scipy's COBYLA from the best point of a coarse grid, or None where nothing feasible is found.
+    """scipy's COBYLA from the best feasible and the least infeasible point of a coarse grid.
 
     The drawn area moves in steps of the layout grid and of whole capacitor units, so a
-    gradient from finite differences is zero almost everywhere; COBYLA needs none.
+    gradient from finite differences is zero almost everywhere; COBYLA needs none. Returns
+    the least-area feasible point found, or None.
     """
-    start = grid(problem, points)
-    steps = COBYLA_STEPS
-    if start is None:
-        start = np.array([sum(bound) / 2 for bound in problem.bounds])
-        steps = COBYLA_SEARCH_STEPS
-    result = optimize.minimize(problem.area, start, method="COBYLA", bounds=problem.bounds,
-                               constraints=problem.constraints(),
-                               options={"rhobeg": COBYLA_STEP, "tol": COBYLA_TOLERANCE, "maxiter": steps})
-    found = np.clip(result.x, [low for low, _ in problem.bounds], [high for _, high in problem.bounds])
-    candidates = [x for x in (found, start) if problem.feasible(x)]
-    if not candidates:
+    starts = [x for x in (grid(problem, points),) if x is not None]
+    starts.append(min(grid_points(problem, points), key=lambda x: shortfall(problem.margins(x))))
+    found = []
+    for start in starts:
+        result = optimize.minimize(problem.area, start, method="COBYLA", bounds=problem.bounds,
+                                   constraints=problem.constraints(),
+                                   options={"rhobeg": COBYLA_STEP, "tol": COBYLA_TOLERANCE, "maxiter": COBYLA_STEPS})
+        end = np.clip(result.x, [low for low, _ in problem.bounds], [high for _, high in problem.bounds])
+        found += [x for x in (end, start) if problem.feasible(x)]
+    if not found:
         return None
-    return min(candidates, key=problem.area)
+    return min(found, key=problem.area)
 
 
 def choose(kit, loop, opamps, corners, points=GRID_POINTS):
@@ -583,11 +597,11 @@ def choose(kit, loop, opamps, corners, points=GRID_POINTS):
 
 # the iteration with the op-amp sizer
 
-def first_opamps():
+def first_opamps(share=FIRST_SHARE):
     """Op-amp figures of the first round: no noise of their own, which leaves the resistors
-    1 - FIRST_SHARE of the noise power, a guess at the input capacitance, and no sink or
-    gain constraint until the sizer has run."""
-    return tuple(OpampFigures(None, FIRST_INPUT_F) for _ in range(3))
+    1 - share of the noise power, a guess at the input capacitance, and no sink or gain
+    constraint until the sizer has run."""
+    return tuple(OpampFigures(None, FIRST_INPUT_F, share=share) for _ in range(3))
 
 
 def moved(previous, current):
@@ -601,13 +615,40 @@ def moved(previous, current):
     return max(changes)
 
 
+def envelope(latest, earlier):
+    """Each op-amp's more demanding figures of two sizings.
+
+    The sizer's pick is discrete, and a small change of its loads can flip it between
+    op-amps whose input capacitance or sink moves R1 back and forth. The rounds judge the
+    passives with the most demanding figures of every sizing so far, which can only grow, so
+    the passives hold with any of those op-amps and the rounds settle instead of cycling.
+    """
+    if earlier is None:
+        return latest
+    merged = []
+    for new, old in zip(latest, earlier):
+        if new.noise is None or old.noise is None:
+            merged.append(new)
+            continue
+        density = noise.OpampNoise(max(new.noise.white_v2_hz, old.noise.white_v2_hz),
+                                   max(new.noise.flicker_v2, old.noise.flicker_v2))
+        sink = None if new.sink_a is None or old.sink_a is None else \
+            {name: min(new.sink_a[name], old.sink_a[name]) for name in new.sink_a}
+        gain = None if new.gain is None or old.gain is None else \
+            {name: (min(new.gain[name][0], old.gain[name][0]), min(new.gain[name][1], old.gain[name][1]),
+                    max(new.gain[name][2], old.gain[name][2])) for name in new.gain}
+        merged.append(OpampFigures(density, max(new.input_f, old.input_f), sink, gain, new.area_um2, new.current_a))
+    return tuple(merged)
+
+
 def summary(item):
     """One line on a round: the free values, the area and how far the resistors moved."""
     values = item.choice.values
     change = "" if math.isinf(item.moved) else f", moved {item.moved * 100:.1f} %"
+    active = sorted(name for name, margin in item.choice.margins.items() if margin < ACTIVE_MARGIN)
     return (f"round {item.number}: R1 {values.r1 / 1e3:.4g} kOhm, R2 {values.r2 / 1e3:.4g} kOhm, "
             f"Rs {item.choice.extras['rs'] / 1e3:.4g} kOhm, shunt {values.rsh / 1e3:.4g} kOhm, "
-            f"passives {item.choice.passive_um2:.0f} um2{change}")
+            f"passives {item.choice.passive_um2:.0f} um2, at {', '.join(active) or 'no limit'}{change}")
 
 
 @dataclass
@@ -618,19 +659,20 @@ class Round:
     sized: object = None
 
 
-def iterate(kit, loop, corners, size, rounds=ROUNDS, points=GRID_POINTS, report=None):
+def iterate(kit, loop, corners, size, rounds=ROUNDS, points=GRID_POINTS, report=None, share=FIRST_SHARE):
     """Passives and op-amp sizes until no resistor moves by more than MOVE_LIMIT.
 
     size(choice) sizes the op-amps for a choice's loads and returns (figures of the three
     op-amps, what it sized). Nothing is written here; the caller writes the last round.
     """
     found = tuple(corners)
-    opamps = first_opamps()
+    judged = first_opamps(share)
     history, previous = [], None
     for number in range(1, rounds + 1):
-        choice = choose(kit, loop, opamps, found, points)
+        choice = choose(kit, loop, judged, found, points)
         change = math.inf if previous is None else moved(previous.values, choice.values)
         opamps, sized = size(choice)
+        judged = envelope(opamps, judged if judged[0].noise is not None else None)
         history.append(Round(number, choice, change, sized))
         if report:
             report(summary(history[-1]))
@@ -644,7 +686,7 @@ def iterate(kit, loop, corners, size, rounds=ROUNDS, points=GRID_POINTS, report=
 
 # what the sizer and the benches read
 
-SHARES = {"integrator1": 0.45, "integrator2": 0.03, "summer": 0.02}
+SPLIT = {"integrator1": 0.9, "integrator2": 0.06, "summer": 0.04}
 NODES = {"integrator1": "e1", "integrator2": "e2", "summer": "e3"}
 
 
@@ -658,8 +700,11 @@ def referral(choice, loop):
             for key, node in NODES.items()}
 
 
-def surroundings(choice, loop, opamps):
-    """Each op-amp's loads, input network, virtual ground and noise allowance, as the sizer reads them."""
+def surroundings(choice, loop, opamps, share=FIRST_SHARE):
+    """Each op-amp's loads, input network, virtual ground and noise allowance, as the sizer reads them.
+
+    The op-amps together may add `share` of the noise power at the input, split by SPLIT.
+    """
     loads = loads_of(choice.values)
     referred = referral(choice, loop)
     allowed = choice.budget.signal_v * 10 ** (-NOISE_DB / 20)
@@ -669,7 +714,7 @@ def surroundings(choice, loop, opamps):
                  "ground_f": choice.ground_f[index], "wire_f": choice.output_f[index],
                  "input_f": opamps[index].input_f,
                  "noise_white_gain": referred[key][0], "noise_flicker_gain": referred[key][1],
-                 "noise_allowed_v": allowed * math.sqrt(SHARES[key])}
+                 "noise_allowed_v": allowed * math.sqrt(share * SPLIT[key])}
         if key != "summer":
             entry["feedback_f"] = choice.values.c1 if index == 0 else choice.values.c2
         found[key] = entry
@@ -806,7 +851,7 @@ def opamp_figures(candidate):
 
 
 def design(spec, corners, tables="build/gmid", rounds=ROUNDS, workers=3, source=None, points=GRID_POINTS,
-           report=None):
+           report=None, share=FIRST_SHARE):
     """Requirements, passives and op-amp sizes of a specification that cli.read_spec has read, iterated."""
     kit = spec["kit"]
     converted = spec["conversion"].loop
@@ -816,14 +861,14 @@ def design(spec, corners, tables="build/gmid", rounds=ROUNDS, workers=3, source=
     source = source or f"build/{kit}/requirements.json"
     loop_figures = requirements.loop_part(spec)
     band = noise.record_band(loop.fs_hz)
-    latest = {"opamps": first_opamps()}
+    latest = {"opamps": first_opamps(share)}
 
     # The op-amps' noise targets are set in the first round, from the first round's network,
     # and kept, so that the sizer's picks move with their loads alone and the rounds settle.
     def size(choice):
         needs = requirements.compute(spec, corners=found, passives=behavioural_passives(choice.values),
                                      loop_figures=loop_figures)
-        around = surroundings(choice, loop, latest["opamps"])
+        around = surroundings(choice, loop, latest["opamps"], share)
         if "noise" not in latest:
             latest["noise"] = {key: {name: value for name, value in entry.items() if name.startswith("noise_")}
                                for key, entry in around.items()}
@@ -845,7 +890,7 @@ def design(spec, corners, tables="build/gmid", rounds=ROUNDS, workers=3, source=
         latest["opamps"] = opamps
         return opamps, (needs, sizer.texts_of(best, roles, kit, source), best)
 
-    history = iterate(kit, loop, found, size, rounds, points, report)
+    history = iterate(kit, loop, found, size, rounds, points, report, share)
     needs, texts, best = history[-1].sized
 
     # the last choice judged again with the op-amps that were sized for it

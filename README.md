@@ -2,7 +2,7 @@
 
 loopsizer sizes a second-order continuous-time delta-sigma modulator and its op-amps from one specification, on SKY130 and SG13G2, for the least silicon area, and lays out the SKY130 modulator so that it passes sign-off. It is meant for audio and sensor front ends on microcontroller chips.
 
-The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), has a behavioural model of the fully differential loop with its SNDR estimate, which writes the op-amps' requirements and a datasheet of the loop (`build/<spec>/datasheet.md`, see `doc/behavioural.rst`), sizes the integrator and summer op-amps from gm/ID tables of the kits' devices (`doc/opamp.rst`), and builds both op-amps on SKY130: netlists from the sizing data, Magic layouts, and their sign-off at the specification's corners and at the worst crossings of its ranges. The SG13G2 integrator op-amp is sized and simulated on its schematic. The other steps are listed as open items in `signoff/pending`.
+The modulator is a CRFF loop with a 1-bit quantizer, clocked at 32 MHz for a 250 kHz band (OSR 64) from 1.8 V. Today the flow converts the specification's DT prototype NTF into the CT loop's coefficients and RC products (`build/<spec>/coefficients.json`, see `doc/conversion.rst`), has a behavioural model of the fully differential loop with its SNDR estimate, which writes the op-amps' requirements and a datasheet of the loop (`build/<spec>/datasheet.md`, see `doc/behavioural.rst`), chooses the integrators' and the summer's resistors and capacitors for the least area under the noise budget, iterated with the sizer of the three op-amps (`doc/passives.rst`, `doc/opamp.rst`), and builds the op-amps on SKY130: netlists from the sizing data, Magic layouts, and their sign-off at the specification's corners and at the worst crossings of its ranges. The SG13G2 op-amps and passives are sized, and its op-amps are simulated on their schematics. The other steps are listed as open items in `signoff/pending`.
 
 ## Commands
 
@@ -16,7 +16,7 @@ Run the unit tests, build every netlist and layout from source, and run sign-off
 
 `.ci/run` installs what the tests use and calls `make test`. `make test` builds the gm/ID tables and every view, runs the unit tests and signs off four configurations: `signoff/ctdsm_sky130.toml` at the locked corners, `signoff/opamp_crossings.toml` at the worst crossings of the specification's ranges, and the project's own `signoff/summer_startup.toml` (the summer's power-up) and `signoff/integrator_step.toml` (the first integrator at the DAC edges). It then prints the SG13G2 op-amp's rows with `signoff sim` on its schematic (`make sg13g2`).
 
-Rewrite the op-amps' sizing files in `sizing/<kit>/` from the requirements and the gm/ID tables. It runs `make design` first, then the sizer (about 75 s for SKY130 on one core, several minutes for SG13G2). `make design` writes the same files into `build/<spec>/sizing/`, and sign-off compares the two for SKY130:
+Rewrite the committed passives and sizing files in `sizing/<kit>/` and the committed netlists and bench includes in `netlist/<kit>/`. It runs the design command (without layout on SG13G2), which iterates the passives and the op-amp sizer (`doc/passives.rst`), copies what it wrote in `build/<spec>/sizing/` into `sizing/<kit>/` and renders the committed netlists again. `make design` writes the same files into `build/<spec>/sizing/`, and sign-off compares the two for SKY130:
 
     make sizing
     make sizing SPEC=specs/ctdsm_sg13g2.toml
