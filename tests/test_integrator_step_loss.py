@@ -405,9 +405,8 @@ def test_derivation_without_a_corner_fails(tmp_path):
 
 # one short run: the requirement's one pole in the bench, no kit needed
 
-@pytest.mark.xfail(strict=True, reason="the study copies each of the bench's includes beside its own deck by name, "
-                   "which cannot place ../netlist/sky130/passives.spice, and its derivation runs at the behavioural "
-                   "model's default passives rather than the include's")
+@pytest.mark.xfail(strict=True, reason="the limits' derivation ran the first integrator at the model's 50 kOhm, and "
+                   "the bench now runs the chosen R1, whose smaller DAC step moves the excursion; the limits stay")
 def test_required_one_pole_reproduces_the_derivation_at_tt(committed, built, tmp_path):
     bench, _, _ = committed
     decks, _ = built

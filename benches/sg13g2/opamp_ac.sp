@@ -33,6 +33,11 @@ rdacn xn mid {rdac}
 rpun xn vdd {rpu1}
 rtn xn mid {2*rt}
 
+* C1 with its output end held, and the virtual ground's own capacitance, load the input side
+* as they do in the integrator; C1 then divides the input with the pair's gate capacitance
+cinp xp 0 {c1 + cvg1}
+cinn xn 0 {c1 + cvg1}
+
 * differential test signal
 vacp inp xp dc 0 ac 0.5
 vacn inn xn dc 0 ac -0.5
@@ -71,6 +76,8 @@ r2inp x2p mid {r2}
 rpu2p x2p vdd {rpu2}
 r2inn x2n mid {r2}
 rpu2n x2n vdd {rpu2}
+cin2p x2p 0 {c2 + cvg2}
+cin2n x2n 0 {c2 + cvg2}
 
 vac2p in2p x2p dc 0 ac 0.5
 vac2n in2n x2n dc 0 ac -0.5

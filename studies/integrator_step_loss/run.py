@@ -130,7 +130,7 @@ def read_bench(text, cell=CELL):
         words = line.split()
         if words[:1] == [".include"]:
             if len(words) != 2 or Path(words[1]).is_absolute():
-                raise StudyError(f"include line {line!r} is not one file beside the bench")
+                raise StudyError(f"include line {line!r} is not one file named from the bench's folder")
             includes.append(words[1])
     return Bench(lines, index, nodes, tuple(includes))
 
@@ -796,9 +796,11 @@ def simulate(run, netlist=NETLIST, work=WORK, bench_folder=BENCH.parent):
     header = [f".temp {run.corner.temp:g}", f".param vdd={run.corner.vdd:g}"]
     if run.kit:
         header = [f".lib {spice.models()} {run.corner.process}", *header, f".include {Path(netlist).resolve()}"]
-    (folder / "deck.sp").write_text("\n".join([title, *header, body]))
+
+    # the bench's includes are named from its own folder, as signoff reads them
     for name in run.includes:
-        shutil.copyfile(Path(bench_folder) / name, folder / name)
+        body = body.replace(f".include {name}", f".include {(Path(bench_folder) / name).resolve()}")
+    (folder / "deck.sp").write_text("\n".join([title, *header, body]))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
                             text=True)
     run.output = result.stdout + result.stderr
