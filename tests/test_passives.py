@@ -42,7 +42,7 @@ OPAMPS = (sized(), sized(white=4e-16, flicker=5e-10, input_f=30e-15), sized(inpu
 
 
 def judge(r1=120e3, r2=140e3, rs=60e3, rsh=8e3, width=0.69, opamps=OPAMPS):
-    return passives.judge("sky130", LOOP, r1, r2, rs, rsh, width, opamps, HOTTEST, SINKS)
+    return passives.judge("sky130", LOOP, r1, r2, rs, rsh, width, opamps, FOUND)
 
 
 # values from the free resistances
@@ -168,7 +168,8 @@ def test_gain_with_its_load_against_the_sized_figures():
     point = (90.0, 600e-6, 20e-6)
     assert passives.loaded_gain_db(point, 50e3) == pytest.approx(20 * math.log10(90 * 600e-6 / (20e-6 + 20e-6)))
     weak = sized()
-    weak = replace(weak, gain={name: (20.0, 100e-6, 20e-6) for name in SINKS})
+    weak = replace(weak, gain={name: (20.0, 100e-6, 20e-6) if name == "tt" else (90.0, 600e-6, 20e-6)
+                               for name in SINKS})
     assert judge(opamps=(weak, *OPAMPS[1:])).margins["integrator1_gain_db"] < 0
     assert judge().margins["integrator1_gain_db"] > 0
 
@@ -218,7 +219,7 @@ def test_strip_delay_against_an_rc_ladder():
 
 @pytest.fixture(scope="module")
 def problem():
-    return passives.Problem("sky130", LOOP, 0.69, OPAMPS, HOTTEST, SINKS)
+    return passives.Problem("sky130", LOOP, 0.69, OPAMPS, FOUND)
 
 
 def test_optimiser_sits_on_a_constraint_or_beats_the_grid(problem):

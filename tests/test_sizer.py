@@ -61,7 +61,8 @@ def test_roles_take_the_worst_corner_and_the_margin():
     integrator, summer = read_roles(requirements())
     assert integrator.sink_a == pytest.approx(sizer.SINK_MARGIN * 42.8e-6)
     assert integrator.gain_db == sizer.ROW_GAIN_DB
-    assert summer.sink_a == pytest.approx(sizer.SINK_MARGIN * sizer.VX_FRACTION * 1.8 / 50e3)
+    # 1.2 (0.6 * 1.8 - (0.9 - 0.25)) / 50 kOhm = 10.32 uA, the feedback current at the swing's low end
+    assert summer.sink_a == pytest.approx(10.32e-6)
     assert summer.startup and not integrator.startup
 
 
@@ -331,3 +332,12 @@ def test_noise_limit_just_past_a_winner_moves_the_pick(narrow):
         return
     assert picked.devices != best.devices
     assert other.referred_noise_v(picked.devices, other.evaluate(picked.devices, hot), hot) <= referred * 0.999
+
+
+def test_zero_peak_is_taken_and_a_negative_one_refused():
+    integrator, _ = read_roles(requirements(**{f"integrator1.{corner}.source_ua_peak": 0.0
+                                               for corner in ("tt", "ss_cold", "ff_hot")}))
+    assert integrator.source_a == 0.0
+    with pytest.raises(sizer.SizerError) as caught:
+        read_roles(requirements(**{"integrator1.tt.source_ua_peak": -1.0}))
+    assert caught.value.key == "integrator1.tt.source_ua_peak"

@@ -53,11 +53,10 @@ SUMMER_DELAY_S = 0.5e-9
 # Each op-amp's resistive load may take at most 20 uA a side with the output at the low end
 # of its swing and the far end at Vx, so that the class-A output stages keep near their
 # planned current. Our choice, which the supply-current table then shows. The integrators
-# swing down to the limits' 0.2 V; the summer's output is the sum scaled for a noise gain
-# of 2, which we take to stay within 0.25 V of vdd/2.
+# swing down to the limits' 0.2 V, the summer as far as sizer.SUMMER_SWING_V.
 LOAD_CURRENT_A = 20e-6
 SWING_LOW_V = 0.2
-SUMMER_SWING_V = 0.25
+SUMMER_SWING_V = sizer.SUMMER_SWING_V
 
 # Estimates until the modulator is laid out: wiring on each virtual ground and each op-amp
 # output, and the comparator's input on the summer output. A distributed strip with one end
@@ -70,7 +69,7 @@ STRIP_SHARE = 0.5
 # First round: the op-amps' share of the noise power and a guess at their input capacitance;
 # later rounds use the sized op-amps' own figures. SPLIT divides the share among them, and
 # the sizer keeps each op-amp to its part.
-FIRST_SHARE = 0.5
+FIRST_SHARE = 0.7
 FIRST_INPUT_F = 40e-15
 
 # bounds of the free resistances
@@ -377,13 +376,17 @@ def _parallel(*ohms):
     return 1 / sum(1 / value for value in ohms if value is not None)
 
 
-def judge(kit, loop, r1, r2, rs, rsh, width, opamps, hottest, sinks=None):
+def judge(kit, loop, r1, r2, rs, rsh, width, opamps, corners):
     """Draw the passives of R1, R2, Rs and the shunt and judge them against every constraint.
 
-    opamps holds an OpampFigures for each of the two integrators and the summer; hottest is
-    the corner whose temperature and supply the noise budget takes. sinks are the corners
-    ({name: vdd}) at which the first op-amp's sink must take the DAC step.
+    opamps holds an OpampFigures for each of the two integrators and the summer. The noise
+    budget takes the hottest corner's temperature and supply, the first op-amp's sink must
+    take the DAC step at every corner, and each op-amp's gain with its load is held at the
+    typical corner, where the specification's row applies on both kits.
     """
+    hottest = corner_table.hottest(corners)
+    typical = corner_table.typical(corners).name
+    sinks = {corner.name: corner.vdd for corner in corners}
     values = values_for(loop, r1, r2, rs, rsh)
     narrow = _narrow(kit)
 
@@ -440,20 +443,20 @@ def judge(kit, loop, r1, r2, rs, rsh, width, opamps, hottest, sinks=None):
                "hd3_db": linearity.LIMIT_DBC - hd3}
     loads = loads_of(values)
     vx_minus_mid = VX_FRACTION - 0.5
-    if opamps[0].sink_a and sinks:
+    if opamps[0].sink_a:
         worst = math.inf
         for corner, vdd in sinks.items():
             step = vdd / values.r1 + vx_minus_mid * vdd / loads["integrator1.load_ohm"]
             worst = min(worst, opamps[0].sink_a[corner] / SINK_MARGIN / step - 1)
         margins["dac_sink"] = worst
-    highest = max(sinks.values() if sinks else [loop.vdd])
+    highest = max(sinks.values())
     for index, key in enumerate(("integrator1", "integrator2", "summer")):
         low = highest / 2 - SUMMER_SWING_V if key == "summer" else SWING_LOW_V
         drive = VX_FRACTION * highest - low
         margins[f"{key}_load"] = loads[f"{key}.load_ohm"] * LOAD_CURRENT_A / drive - 1
         if opamps[index].gain:
-            worst = min(loaded_gain_db(point, loads[f"{key}.load_ohm"]) for point in opamps[index].gain.values())
-            margins[f"{key}_gain_db"] = worst - GAIN_MIN_DB
+            point = opamps[index].gain[typical]
+            margins[f"{key}_gain_db"] = loaded_gain_db(point, loads[f"{key}.load_ohm"]) - GAIN_MIN_DB
     return Choice(kit, values, shapes, width, area, budget, feedback, (ground1, ground2, ground3), output, margins,
                   hd3, {"segments_r1": segments, "rs": rs, "delays": delays})
 
@@ -498,19 +501,21 @@ def total_um2(choice, opamps):
 class Problem:
     """The optimiser's view of one R1 width: area and constraint margins over the logs of the free values."""
 
-    def __init__(self, kit, loop, width, opamps, hottest, sinks=None):
+    def __init__(self, kit, loop, width, opamps, corners):
         self.kit, self.loop, self.width, self.opamps = kit, loop, width, opamps
-        self.hottest, self.sinks = hottest, sinks
+        self.corners = tuple(corners)
         self.names = ("r1", "r2", "rs", "rsh") if loop.g > 0 else ("r1", "r2", "rs")
         self.bounds = [tuple(math.log(value) for value in BOUNDS[name]) for name in self.names]
         self.cache = {}
 
     def choice(self, x):
+        # COBYLA may step outside the bounds while it searches; the model is judged on them
+        x = np.clip(x, [low for low, _ in self.bounds], [high for _, high in self.bounds])
         key = tuple(round(float(value), 12) for value in x)
         if key not in self.cache:
             given = dict(zip(self.names, (math.exp(value) for value in key)))
             self.cache[key] = judge(self.kit, self.loop, given["r1"], given["r2"], given["rs"], given.get("rsh"),
-                                    self.width, self.opamps, self.hottest, self.sinks)
+                                    self.width, self.opamps, self.corners)
         return self.cache[key]
 
     def area(self, x):
@@ -570,8 +575,6 @@ def solve(problem, points=GRID_POINTS):
 def choose(kit, loop, opamps, corners, points=GRID_POINTS):
     """The least-area passives over the kit's R1 widths, with the op-amps' figures given."""
     found = tuple(corners)
-    hottest = corner_table.hottest(found)
-    sinks = {corner.name: corner.vdd for corner in found}
     resistor, _ = devices.rules(kit)
     widths = resistor.widths if not resistor.any_width else tuple(
         resistor.min_width * step for step in devices.SG13G2_WIDTH_STEPS)
@@ -579,7 +582,7 @@ def choose(kit, loop, opamps, corners, points=GRID_POINTS):
     # from the narrowest, and the first whose answer leaves HD3 with room ends the search.
     best, tried = None, {}
     for width in widths:
-        problem = Problem(kit, loop, width, opamps, hottest, sinks)
+        problem = Problem(kit, loop, width, opamps, found)
         x = solve(problem, points)
         tried[width] = None if x is None else problem.choice(x)
         if x is None:
@@ -896,7 +899,7 @@ def design(spec, corners, tables="build/gmid", rounds=ROUNDS, workers=3, source=
     # the last choice judged again with the op-amps that were sized for it
     last = history[-1].choice
     final = judge(kit, loop, last.values.r1, last.values.r2, last.extras["rs"], last.values.rsh, last.r1_width,
-                  latest["opamps"], corner_table.hottest(found), {corner.name: corner.vdd for corner in found})
+                  latest["opamps"], found)
     return Design(loop, final, history, needs, texts, latest["opamps"], best, latest["surroundings"])
 
 

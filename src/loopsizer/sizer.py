@@ -165,7 +165,12 @@ SENSE = {"sky130": {"w": 0.35, "l": 30.0, "segments": 5}, "sg13g2": {"w": 0.5, "
 
 # virtual ground as a fraction of the supply, set by the pull-ups, and the current shares
 VX_FRACTION = 0.6
-BUDGETS_A = {"integrator1": 220e-6, "integrator2": 140e-6, "summer": 150e-6}
+BUDGETS_A = {"integrator1": 220e-6, "integrator2": 120e-6, "summer": 100e-6}
+
+# The summer's output is the loop's sum scaled for a noise gain of 2, which stays well within
+# this of vdd/2 a side (about 0.05 V at -3 dBFS in the behavioural model); the passives hold
+# its load current and the sizer its sink to the same swing.
+SUMMER_SWING_V = 0.25
 
 # Class-A sinks beyond the peak current the loop asks, which buy the driver's gm; the
 # search tries the peak and each of these that lies above it.
@@ -217,6 +222,15 @@ def read_roles(data, surroundings, corners, vdd, keys=tuple(ROLES)):
             raise SizerError(name or key, "missing")
         return render.number(name or key, source[key], float, SizerError)
 
+    # an op-amp that never sources or sinks has a peak of zero
+    def peak(key):
+        if key not in data:
+            raise SizerError(key, "missing")
+        given = data[key]
+        if given == 0 and not isinstance(given, bool):
+            return 0.0
+        return value(key)
+
     names = [corner.name for corner in corners]
     roles = []
     for key in keys:
@@ -230,9 +244,9 @@ def read_roles(data, surroundings, corners, vdd, keys=tuple(ROLES)):
         load = given["load_ohm"]
         gains = (given["noise_white_gain"], given["noise_flicker_gain"])
         if kind == "integrator":
-            sink = max(value(f"{key}.{name}.sink_ua_peak") for name in names) * 1e-6
-            overload = max(value(f"{key}.{name}.sink_ua_peak_overload") for name in names) * 1e-6
-            source = max(value(f"{key}.{name}.source_ua_peak") for name in names) * 1e-6
+            sink = max(peak(f"{key}.{name}.sink_ua_peak") for name in names) * 1e-6
+            overload = max(peak(f"{key}.{name}.sink_ua_peak_overload") for name in names) * 1e-6
+            source = max(peak(f"{key}.{name}.source_ua_peak") for name in names) * 1e-6
             roles.append(Role(key, cell, key, value(f"{key}.dc_gain_db_min"),
                               max(value(f"{key}.dc_gain_db_min"), ROW_GAIN_DB), value(f"{key}.gbw_hz_min"),
                               max(SINK_MARGIN * sink, overload), source, load, 0.0, given["wire_f"],
@@ -240,8 +254,9 @@ def read_roles(data, surroundings, corners, vdd, keys=tuple(ROLES)):
                               given["ground_f"], gains, given["noise_allowed_v"]))
         else:
             # The summer's output drives its own feedback resistor and the comparator, so its
-            # peak current is the feedback current with the output at a rail.
-            sink = VX_FRACTION * vdd / load
+            # peak current is the feedback current at the low end of its swing. Past that, in
+            # overload, the sink may limit the swing, which the comparator after it never sees.
+            sink = (VX_FRACTION * vdd - (vdd / 2 - SUMMER_SWING_V)) / load
             roles.append(Role(key, cell, key, value("summer.dc_gain_db_min"),
                               max(value("summer.dc_gain_db_min"), ROW_GAIN_DB), value("summer.gbw_hz_min"),
                               SINK_MARGIN * sink, sink, load, 0.0, given["wire_f"], VX_FRACTION * vdd,
