@@ -362,3 +362,38 @@ def test_envelope_takes_the_more_demanding_of_two_sizings(order):
     assert (merged.noise.white_v2_hz, merged.noise.flicker_v2, merged.input_f) == (3e-16, 2e-10, 80e-15)
     assert set(merged.sink_a.values()) == {40e-6}
     assert passives.envelope(pair[0], None) is pair[0]
+
+
+def test_dac_sink_is_left_to_the_sizer_but_held_in_the_last_round(monkeypatch):
+    short = replace(OPAMPS[0], sink_a={name: 10e-6 for name in SINKS})
+    problem = passives.Problem("sky130", LOOP, 0.69, (short, *OPAMPS[1:]), FOUND)
+    point = [math.log(120e3), math.log(140e3), math.log(60e3), math.log(8e3)]
+    margins = problem.margins(point)
+    assert margins["dac_sink"] < 0
+    assert problem.feasible(point) == all(value >= 0 for name, value in margins.items() if name != "dac_sink")
+    assert "dac_sink" not in [entry["fun"].__defaults__[0] for entry in problem.constraints()]
+
+    # the design step refuses a last round whose sized op-amp misses it, just past and just inside
+    spec = cli.read_spec(SPEC)
+    last = fake_choice(120e3)
+    monkeypatch.setattr(passives.requirements, "loop_part", lambda spec: {})
+    monkeypatch.setattr(passives.requirements, "compute", lambda *args, **kwargs: {})
+    monkeypatch.setattr(passives, "surroundings", lambda *args, **kwargs: {})
+    monkeypatch.setattr(passives.sizer, "spec_roles", lambda *args: [])
+    monkeypatch.setattr(passives.sizer, "size_roles", lambda *args: {"integrator1": None})
+    monkeypatch.setattr(passives, "opamp_figures", lambda candidate: OPAMPS[0])
+    monkeypatch.setattr(passives.sizer, "texts_of", lambda *args: {})
+
+    def iterate(kit, loop, found, size, *rest):
+        return [passives.Round(1, last, 0.0, size(last)[1])]
+
+    monkeypatch.setattr(passives, "iterate", iterate)
+    for margin, fails in ((-0.001, True), (0.001, False)):
+        judged = replace(last, margins={"dac_sink": margin})
+        monkeypatch.setattr(passives, "judge", lambda *args, judged=judged: judged)
+        if fails:
+            with pytest.raises(PassivesError) as caught:
+                passives.design(spec, FOUND)
+            assert caught.value.key == "dac_sink"
+        else:
+            assert passives.design(spec, FOUND).choice is judged

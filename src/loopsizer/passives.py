@@ -75,6 +75,12 @@ FIRST_INPUT_F = 40e-15
 # bounds of the free resistances
 BOUNDS = {"r1": (20e3, 2e6), "r2": (20e3, 2e6), "rs": (5e3, 2e6), "rsh": (5e3, 200e3)}
 GRID_POINTS = 3
+STARTS = 3
+
+# The sizer gives the first op-amp's sink 1.2 times the peak current at the chosen R1, so the
+# DAC-sink margin holds by its construction; judged against an earlier op-amp's sink it would
+# only keep R1 from falling, so the optimiser reports it and the last round must meet it.
+SIZED_BY_SIZER = ("dac_sink",)
 COBYLA_STEP = 0.5
 COBYLA_TOLERANCE = 1e-4
 COBYLA_STEPS = 600
@@ -525,10 +531,11 @@ class Problem:
         return self.choice(x).margins
 
     def feasible(self, x):
-        return all(value >= -1e-9 for value in self.margins(x).values())
+        return all(value >= -1e-9 for name, value in self.margins(x).items() if name not in SIZED_BY_SIZER)
 
     def constraints(self):
-        names = sorted(self.margins([sum(bound) / 2 for bound in self.bounds]))
+        names = sorted(name for name in self.margins([sum(bound) / 2 for bound in self.bounds])
+                       if name not in SIZED_BY_SIZER)
         return [{"type": "ineq", "fun": (lambda x, name=name: self.margins(x)[name])} for name in names]
 
 
@@ -548,7 +555,8 @@ def grid_points(problem, points):
 
 def shortfall(margins):
     """How far a point misses its worst constraint, margins in dB taken per 10 dB; 0 where all hold."""
-    return max(0.0, -min(value / (10.0 if name.endswith("_db") else 1.0) for name, value in margins.items()))
+    return max(0.0, -min(value / (10.0 if name.endswith("_db") else 1.0) for name, value in margins.items()
+                         if name not in SIZED_BY_SIZER))
 
 
 def solve(problem, points=GRID_POINTS):
@@ -558,8 +566,9 @@ def solve(problem, points=GRID_POINTS):
     gradient from finite differences is zero almost everywhere; COBYLA needs none. Returns
     the least-area feasible point found, or None.
     """
-    starts = [x for x in (grid(problem, points),) if x is not None]
-    starts.append(min(grid_points(problem, points), key=lambda x: shortfall(problem.margins(x))))
+    every = grid_points(problem, points)
+    feasible = sorted((x for x in every if problem.feasible(x)), key=problem.area)
+    starts = feasible[:STARTS] + [min(every, key=lambda x: shortfall(problem.margins(x)))]
     found = []
     for start in starts:
         result = optimize.minimize(problem.area, start, method="COBYLA", bounds=problem.bounds,
@@ -900,6 +909,9 @@ def design(spec, corners, tables="build/gmid", rounds=ROUNDS, workers=3, source=
     last = history[-1].choice
     final = judge(kit, loop, last.values.r1, last.values.r2, last.extras["rs"], last.values.rsh, last.r1_width,
                   latest["opamps"], found)
+    missed = [name for name in SIZED_BY_SIZER if final.margins.get(name, 0.0) < 0]
+    if missed:
+        raise PassivesError(missed[0], f"the sized op-amp misses it by {-final.margins[missed[0]]:.3g}")
     return Design(loop, final, history, needs, texts, latest["opamps"], best, latest["surroundings"])
 
 
