@@ -56,7 +56,7 @@ The delay constraints are the reason for the summer's T-networks. The kb path is
 The optimiser
 -------------
 
-For each R1 width, from the narrowest up, the optimiser starts from the best feasible point and the least infeasible point of a three-point log grid over the four free values and runs scipy's COBYLA, which needs no gradient. That matters here, because the drawn area moves in steps of the layout grid and of whole capacitor units. A wider strip only adds area and capacitance at the same value, so the first width whose answer leaves HD3 with room ends the search. ``tests/test_passives.py`` holds the answer to an active constraint and to a grid of the same model 15 % either side in every variable, within 2 %.
+For each R1 width the optimiser runs scipy's COBYLA from the three best feasible points and the least infeasible point of a three-point log grid over the four free values, and from the previous round's answer. COBYLA needs no gradient, which matters here, because the drawn area moves in steps of the layout grid and of whole capacitor units. Every width is then solved once more from the answers of all the widths, because a narrow feasible stretch that the coarse grid misses at one width is often found at another, and the least area over the widths wins. ``tests/test_passives.py`` holds the answer to an active constraint and to a grid of the same model 15 % either side in every variable, within 2 %.
 
 Iteration with the op-amp sizer
 -------------------------------

@@ -84,7 +84,6 @@ SIZED_BY_SIZER = ("dac_sink",)
 COBYLA_STEP = 0.5
 COBYLA_TOLERANCE = 1e-4
 COBYLA_STEPS = 600
-LINEARITY_SLACK_DB = 0.01
 
 # the blocks that are not sized yet, as area estimates in um2 (doc/passives.rst), and the
 # share of the bounding box that placement and wiring between the blocks add
@@ -559,8 +558,8 @@ def shortfall(margins):
                          if name not in SIZED_BY_SIZER))
 
 
-def solve(problem, points=GRID_POINTS):
-    """scipy's COBYLA from the best feasible and the least infeasible point of a coarse grid.
+def solve(problem, points=GRID_POINTS, seeds=()):
+    """scipy's COBYLA from the best feasible points of a coarse grid, its least infeasible one and any seeds.
 
     The drawn area moves in steps of the layout grid and of whole capacitor units, so a
     gradient from finite differences is zero almost everywhere; COBYLA needs none. Returns
@@ -569,6 +568,7 @@ def solve(problem, points=GRID_POINTS):
     every = grid_points(problem, points)
     feasible = sorted((x for x in every if problem.feasible(x)), key=problem.area)
     starts = feasible[:STARTS] + [min(every, key=lambda x: shortfall(problem.margins(x)))]
+    starts += [np.asarray(seed, float) for seed in seeds]
     found = []
     for start in starts:
         result = optimize.minimize(problem.area, start, method="COBYLA", bounds=problem.bounds,
@@ -581,25 +581,37 @@ def solve(problem, points=GRID_POINTS):
     return min(found, key=problem.area)
 
 
-def choose(kit, loop, opamps, corners, points=GRID_POINTS):
-    """The least-area passives over the kit's R1 widths, with the op-amps' figures given."""
+def free_values(choice):
+    """The logs of a choice's free values, in a Problem's order, to start another search from."""
+    values = choice.values
+    given = {"r1": values.r1, "r2": values.r2, "rs": choice.extras["rs"], "rsh": values.rsh}
+    return [math.log(given[name]) for name in ("r1", "r2", "rs", "rsh") if given[name] is not None]
+
+
+def choose(kit, loop, opamps, corners, points=GRID_POINTS, start=None):
+    """The least-area passives over the kit's R1 widths, with the op-amps' figures given.
+
+    Every width is solved from its own grid and from `start` (an earlier round's choice),
+    then once more from the answers of all the widths, because a feasible stretch that a
+    coarse grid misses at one width is often found at another.
+    """
     found = tuple(corners)
     resistor, _ = devices.rules(kit)
     widths = resistor.widths if not resistor.any_width else tuple(
         resistor.min_width * step for step in devices.SG13G2_WIDTH_STEPS)
-    # A wider strip only adds area and capacitance at the same value, so the widths are tried
-    # from the narrowest, and the first whose answer leaves HD3 with room ends the search.
+    problems = {width: Problem(kit, loop, width, opamps, found) for width in widths}
+    seeds = [] if start is None else [free_values(start)]
+    answers = {width: solve(problems[width], points, seeds) for width in widths}
+    seeds += [answer for answer in answers.values() if answer is not None]
     best, tried = None, {}
     for width in widths:
-        problem = Problem(kit, loop, width, opamps, found)
-        x = solve(problem, points)
+        problem = problems[width]
+        x = solve(problem, 1, seeds) if seeds else answers[width]
+        if answers[width] is not None and (x is None or problem.area(answers[width]) < problem.area(x)):
+            x = answers[width]
         tried[width] = None if x is None else problem.choice(x)
-        if x is None:
-            continue
-        if best is None or problem.area(x) < best.passive_um2:
+        if x is not None and (best is None or problem.area(x) < best.passive_um2):
             best = problem.choice(x)
-        if problem.margins(x)["hd3_db"] > LINEARITY_SLACK_DB:
-            break
     if best is None:
         raise PassivesError("passives", f"no R1 width of {list(widths)} meets every constraint inside the bounds "
                                         f"{BOUNDS}")
@@ -681,7 +693,7 @@ def iterate(kit, loop, corners, size, rounds=ROUNDS, points=GRID_POINTS, report=
     judged = first_opamps(share)
     history, previous = [], None
     for number in range(1, rounds + 1):
-        choice = choose(kit, loop, judged, found, points)
+        choice = choose(kit, loop, judged, found, points, previous)
         change = math.inf if previous is None else moved(previous.values, choice.values)
         opamps, sized = size(choice)
         judged = envelope(opamps, judged if judged[0].noise is not None else None)
