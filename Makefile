@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC ?= specs/ctdsm_sky130.toml
 BUILD := build/$(basename $(notdir $(SPEC)))
 
-.PHONY: design views sizing netlist layout unit signoff test record crossings proof-conversion conversion-table bench-behavioural figures gmid clean
+.PHONY: design views sizing netlist layout unit signoff test record crossings proof-conversion proof-currents conversion-table bench-behavioural figures gmid clean
 
 # Python packages, installed once per build folder; pydsm builds against the system's CBLAS
 DEPS := build/.deps
@@ -102,6 +102,10 @@ crossings: design
 # the conversion's pulse-response proof; the feedforward_sign_flip fault runs it
 proof-conversion: $(TEST_DEPS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_conversion_pulse.py
+
+# the op-amps' branch currents against the sizer's; the tail_quarter_width fault runs it
+proof-currents: $(TEST_DEPS)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_sizer_sim.py -k branch_currents
 
 # coefficients of the prototypes that the conversion tests use
 conversion-table: $(DEPS)

@@ -6,17 +6,14 @@
 .param ibias=5u
 .param vx={vx_fraction*vdd}
 
-* The resonator's T-network and the summer's a0 and kb T-networks seen from one end with the
-* other end at AC ground, in the differential mode, where the shunt's middle stays still.
+* The resonator's T-network seen from one end with the other end at AC ground, in the
+* differential mode, where the shunt's middle stays still.
 .param rtee={rt + rsh*rt/(rsh + 2*rt)}
-.param ra0_tee={ra0_arm + ra0_shunt*ra0_arm/(ra0_shunt + 2*ra0_arm)}
-.param rkb_tee={rkb_arm + rkb_shunt*rkb_arm/(rkb_shunt + 2*rkb_arm)}
 
-* Each op-amp's feedback element ends in a replica of its virtual ground: the virtual ground's
+* Each integrator's capacitor ends in a replica of its virtual ground: the virtual ground's
 * capacitance from the include and the input network's resistance to AC ground.
 .param rvg1={1/(1/r1 + 1/rdac + 1/rpu1 + 1/rtee)}
 .param rvg2={1/(1/r2 + 1/rpu2)}
-.param rvgs={1/(1/ra0_tee + 1/ra1 + 1/ra2 + 1/rkb_tee + 1/rspu)}
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -148,13 +145,10 @@ cfbs fbsf 0 1e12
 gfbsp xsp 0 fbsf 0 1m
 gfbsn xsn 0 fbsf 0 -1m
 
-* load: the feedback resistor into the replica, comparator input and wiring
-rsfp outsp vgsp {rsf}
-rsfn outsn vgsn {rsf}
-cvgsp vgsp 0 {cvgs}
-cvgsn vgsn 0 {cvgs}
-rvgsp vgsp vxref {rvgs}
-rvgsn vgsn vxref {rvgs}
+* load: the feedback resistor into the summer's virtual ground, which the loop holds at Vx,
+* comparator input and wiring
+rsfp outsp vxref {rsf}
+rsfn outsn vxref {rsf}
 cwsp outsp 0 {wires}
 cwsn outsn 0 {wires}
 

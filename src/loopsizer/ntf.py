@@ -4,7 +4,9 @@ Every candidate is a prototype from pydsm's synthesizeNTF, converted for the hal
 with the summer pole at its nominal wp T. An ideal run without clipping sets its integrator
 gains, so that the largest excursion of each integrator fits the swing window at every corner
 with a margin, and the scaled loop is then judged with clipping by its worst tone bin at every
-RC scale, corner and summer pole. The pick is a pure function of the table of those points.
+RC scale, corner and summer pole. Every run uses the design's passives, with the resonator's
+shunt derived again for each prototype's own resonator. The pick is a pure function of the
+table of those points.
 """
 
 import math
@@ -14,7 +16,7 @@ from functools import lru_cache
 
 import numpy as np
 
-from loopsizer import behavioural, conversion, spectrum
+from loopsizer import behavioural, conversion, passives, spectrum
 from loopsizer import corners as corner_table
 from loopsizer.errors import KeyedError
 
@@ -42,7 +44,14 @@ RESISTOR_WIDTH_UM = 0.35
 RESISTOR_SPACING_UM = 0.21
 CONTACT_HEAD_UM = 2.16
 STRIP_UM = 50.0
+
+# arms of the T-network that the area model draws when the passives give a plain resonator
 TEE_ARM_OHMS = 300e3
+
+# The model takes the resonator from the T-network's values and not from g, so a passives file
+# drawn for another loop would quietly move the NTF zeros. The file keeps six significant
+# digits, which leaves its resonator within about 2e-5 of the loop's own.
+RESONATOR_TOLERANCE = 1e-4
 
 # A prototype whose passives take more than this share of the area row is rejected.
 AREA_SHARE = 0.2
@@ -132,6 +141,78 @@ def cases(bins, rc_scales, corners, level_dbfs=LEVEL_DBFS):
                  for scale in rc_scales for _, vdd in corners for bin in bins)
 
 
+# the design's passives
+
+def resonator_ohms(loop, design):
+    """The resonator resistance of one half that the loop asks for, k1 r1 / g."""
+    return loop.k1 * design.r1 / loop.g
+
+
+def tee_ohms(arm, shunt):
+    """The resistance of one half of two arms a half and the shunt joining the halves."""
+    return 2 * arm + 2 * arm ** 2 / shunt
+
+
+def resonator_error(loop, design):
+    """Relative error of the passives' T-network against the loop's resonator; 0 for a plain resistor."""
+    tee = (design.resonator_arm, design.resonator_shunt)
+    if tee == (None, None):
+        return 0.0
+    if None in tee:
+        raise StudyError("passives.resonator_arm", "the T-network needs both its arms and its shunt")
+    if not loop.g:
+        raise StudyError("passives.resonator_arm", "the loop has no resonator for the T-network")
+    return tee_ohms(*tee) / resonator_ohms(loop, design) - 1
+
+
+def design_passives(loop, path, kit):
+    """The behavioural passives of a passives file, refused unless drawn for the kit and the loop's own resonator."""
+    drawn, values, _, _ = passives.read(path)
+    if drawn != kit:
+        raise StudyError("passives.kit", f"{path} is drawn for {drawn!r}, not {kit!r}")
+    found = passives.behavioural_passives(values)
+    error = resonator_error(loop, found)
+    if abs(error) > RESONATOR_TOLERANCE:
+        raise StudyError("passives.resonator", f"the T-network of {path} is {error:+.3g} off the loop's"
+                                               f" {resonator_ohms(loop, found):.6g} ohms")
+    return found
+
+
+def passives_for(loop, design):
+    """The design's passives on another loop of the study.
+
+    Every resistor and the T-network's arms are kept, and the shunt is derived again for the
+    loop's own resonator, because the design's shunt gives the design loop's alone. A loop
+    without a resonator gets no T-network.
+    """
+    if not isinstance(design, behavioural.Passives):
+        raise StudyError("passives", f"{design!r} is not a behavioural.Passives")
+    if not loop.g:
+        return replace(design, resonator_arm=None, resonator_shunt=None)
+    if design.resonator_arm is None:
+        return design
+    return replace(design, resonator_shunt=tee_shunt(resonator_ohms(loop, design), design.resonator_arm))
+
+
+def design_candidate(converted, gains=OUT_OF_BAND_GAINS):
+    """The study's prototype and integrator gains that give a converted loop, such as a specification's."""
+    prototype, given = converted.prototype, converted.loop
+    candidate = Candidate(round(prototype.out_of_band_gain(), 1), prototype.zero_angle() > 0)
+    if candidate not in candidates(gains):
+        raise StudyError("prototype", f"out-of-band gain {prototype.out_of_band_gain():.4g}"
+                                      f" {'with' if candidate.optimised else 'without'} the optimised zero"
+                                      " is not one of the study's prototypes")
+    scaled = (float(given.k1), float(given.k2))
+    ours = loop(candidate, scaled, converted.form)
+    for name in ("k1", "k2", "a0", "a1", "a2", "kb", "g", "summer_wt"):
+        if not math.isclose(getattr(ours, name), getattr(given, name), rel_tol=1e-9, abs_tol=1e-15):
+            raise StudyError(f"loop.{name}", f"{getattr(given, name)!r} is not the study's"
+                                             f" {getattr(ours, name)!r} for {candidate.label}")
+    if (ours.main, ours.kb_pulse) != (given.main, given.kb_pulse):
+        raise StudyError("loop.dac_pulses", f"{given.main} and {given.kb_pulse} are not the study's")
+    return candidate, scaled
+
+
 # one batch of simulations
 
 @dataclass(frozen=True)
@@ -139,6 +220,7 @@ class Job:
     candidate: Candidate
     gains: tuple
     cases: tuple
+    passives: behavioural.Passives
     summer_wt: float = NOMINAL_WT
     form: str = "half"
     clip: bool = True
@@ -155,8 +237,11 @@ class Outcome:
 
 def run_job(job):
     """Simulate one batch and keep only what the study reads, so little crosses between processes."""
+    if not isinstance(job.passives, behavioural.Passives):
+        raise StudyError("passives", f"{job.passives!r} is not a behavioural.Passives")
     start = time.perf_counter()
-    model = behavioural.Model(loop(job.candidate, job.gains, job.form, job.summer_wt), clip=job.clip)
+    model = behavioural.Model(loop(job.candidate, job.gains, job.form, job.summer_wt), passives=job.passives,
+                              clip=job.clip)
     result = behavioural.simulate(model, list(job.cases))
     sndr = np.array([spectrum.estimate(bits.astype(float), case.tone_bin, settle=0)["sndr_db"]
                      for bits, case in zip(result.bits, job.cases)])
@@ -262,18 +347,24 @@ class Area:
         return self.capacitors + self.resistors + self.tee
 
 
-def passive_area(loop, passives=behavioural.Passives(), fs_hz=FS_HZ):
-    """MIM capacitors, main resistors (input, DAC, second input) and the resonator, two halves each, in um^2."""
+def passive_area(loop, design, fs_hz=FS_HZ):
+    """MIM capacitors, main resistors (input, DAC, second input) and the resonator, two halves each, in um^2.
+
+    The T-network takes the design's arms, or TEE_ARM_OHMS when the design has a plain resonator.
+    """
+    if not isinstance(design, behavioural.Passives):
+        raise StudyError("passives", f"{design!r} is not a behavioural.Passives")
     period = 1 / fs_hz
-    c1 = period / (loop.k1 * passives.r1)
-    c2 = period / (loop.k2 * passives.r2)
+    c1 = period / (loop.k1 * design.r1)
+    c2 = period / (loop.k2 * design.r2)
     capacitors = 2 * (capacitor_area(c1) + capacitor_area(c2))
-    resistors = 2 * (2 * resistor_area(passives.r1) + resistor_area(passives.r2))
+    resistors = 2 * (2 * resistor_area(design.r1) + resistor_area(design.r2))
     if not loop.g:
         return Area(capacitors, resistors, 0.0, 0.0, 0.0, 0.0)
     ohms = period / (loop.g * c1)
-    shunt = tee_shunt(ohms)
-    tee = 4 * resistor_area(TEE_ARM_OHMS) + resistor_area(shunt)
+    arm = TEE_ARM_OHMS if design.resonator_arm is None else design.resonator_arm
+    shunt = tee_shunt(ohms, arm)
+    tee = 4 * resistor_area(arm) + resistor_area(shunt)
     return Area(capacitors, resistors, 2 * resistor_area(ohms), tee, ohms, shunt)
 
 

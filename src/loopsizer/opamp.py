@@ -58,6 +58,9 @@ DESIGN_KEYS = {
 }
 
 
+ZERO_ALLOWED = {("load", "cwire_f"), ("load", "cint_f"), ("kit", "res_high_po_dl_um")}
+
+
 def read_design(path):
     """The design point with every value the hand calculation uses, each a positive number."""
     def error(key, problem):
@@ -74,8 +77,9 @@ def read_design(path):
         for key in keys:
             if key not in table:
                 raise MeasureError(f"{path}: {group}.{key}: missing")
-            # a load with no separate wiring capacitance is written as zero
-            if (group, key) == ("load", "cwire_f") and table[key] == 0 and not isinstance(table[key], bool):
+            # A load with no separate wiring or integrating capacitance (the summer's) is written
+            # as zero, and so is the sheet's length increment where the heads carry the ends.
+            if (group, key) in ZERO_ALLOWED and table[key] == 0 and not isinstance(table[key], bool):
                 continue
             render.number(f"{path}: {group}.{key}", table[key], float, error)
     return design

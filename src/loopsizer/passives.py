@@ -73,7 +73,7 @@ FIRST_SHARE = 0.7
 FIRST_INPUT_F = 40e-15
 
 # bounds of the free resistances
-BOUNDS = {"r1": (20e3, 2e6), "r2": (20e3, 2e6), "rs": (5e3, 2e6), "rsh": (5e3, 200e3)}
+BOUNDS = {"r1": (5e3, 2e6), "r2": (5e3, 2e6), "rs": (5e3, 2e6), "rsh": (5e3, 200e3)}
 GRID_POINTS = 3
 STARTS = 3
 

@@ -1,7 +1,7 @@
 """Robustness of the behavioural loop: Monte Carlo, DAC jitter, power-up and overload recovery.
 
-Every study runs the model at -3 dBFS on fixed tone bins and seeds, from the loop or from a
-Model built on it. A seed's resistor and capacitor draws come from the model's own generator,
+Every study runs the model at -3 dBFS on fixed tone bins and seeds, from a Model of the loop
+on the design's passives. A seed's resistor and capacitor draws come from the model's own generator,
 and its comparator offset and op-amp gains from a second stream of the same seed, drawn here.
 Settling and recovery are read with one rule: a trace has settled at the first period from
 which it stays inside its band to the end of the record.
@@ -184,13 +184,20 @@ def _model_bins(tone_bins, points):
     return checked, tuple(tone_bin * (POINTS // points) for tone_bin in checked)
 
 
+def circuit_model(loop, passives):
+    """The loop on its passives with the clip levels on, as in the circuit."""
+    if not isinstance(loop, conversion.Loop):
+        raise RobustnessError("loop", f"{type(loop).__name__} is not a Loop")
+    if not isinstance(passives, behavioural.Passives):
+        raise RobustnessError("passives", f"{type(passives).__name__} is not a behavioural.Passives")
+    return behavioural.Model(loop, passives=passives, clip=True)
+
+
 def as_model(design, **changes):
-    """A Model from a loop (clip levels on, as in the circuit) or from a Model, with changes."""
+    """The Model with changes; a bare Loop carries no passives and is refused."""
     if isinstance(design, behavioural.Model):
         return replace(design, **changes)
-    if isinstance(design, conversion.Loop):
-        return behavioural.Model(design, **{"clip": True, **changes})
-    raise RobustnessError("model", f"{type(design).__name__} is neither a Loop nor a Model")
+    raise RobustnessError("model", f"{type(design).__name__} is not a Model; circuit_model() builds one")
 
 
 # draws and picks

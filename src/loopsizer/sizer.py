@@ -80,10 +80,11 @@ KITS = {
 class Role:
     """What one op-amp must do, with the surroundings that the passives give it.
 
-    An integrator's output drives its capacitor into a virtual ground that holds the
-    passives' own capacitance and the op-amp's input device, so the load is that series pair.
-    Its noise reaches the modulator's input as white Gw + flicker Gf and must stay under
-    noise_allowed_v there.
+    An integrator's output drives its capacitor into its virtual ground, so the load is the
+    capacitor in series with the virtual ground's capacitance outside the op-amp, and the
+    capacitor with that capacitance shunts the op-amp's input network. The summer's input
+    network has its virtual ground's capacitance alone. The op-amp's noise reaches the
+    modulator's input as white Gw + flicker Gf and must stay under noise_allowed_v there.
     """
     name: str
     cell: str
@@ -145,6 +146,12 @@ CM_PAIR_GM_ID = 20.0
 # common-mode crossover, and the tail is a whole number of CMFB tails, so that the loads
 # are a whole number of CMFB diodes.
 CM_TAIL_FINGERS = 4
+
+# The loads mirror the CMFB diodes at the ratio of the two tails, and the diodes' pole at the
+# loads' gates falls with that ratio; past 2 it fell inside the common-mode crossover (20
+# degrees of margin at a ratio of 4, tests/test_opamp_sim.py), so a larger tail takes a
+# larger CMFB tail.
+CM_RATIO = 2
 TAIL_FINGERS = tuple(range(4, 25, 4))
 SINK_MARGIN = 1.2
 GAIN_MARGIN_DB = 3.0
@@ -260,8 +267,8 @@ def read_roles(data, surroundings, corners, vdd, keys=tuple(ROLES)):
             roles.append(Role(key, cell, key, value("summer.dc_gain_db_min"),
                               max(value("summer.dc_gain_db_min"), ROW_GAIN_DB), value("summer.gbw_hz_min"),
                               SINK_MARGIN * sink, sink, load, 0.0, given["wire_f"], VX_FRACTION * vdd,
-                              BUDGETS_A[key], given["input_ohm"], 0.0, 0.0, gains, given["noise_allowed_v"],
-                              startup=True))
+                              BUDGETS_A[key], given["input_ohm"], 0.0, given["ground_f"], gains,
+                              given["noise_allowed_v"], startup=True))
     return roles
 
 
@@ -395,7 +402,7 @@ class Sizer:
         mirror_density = unit / MIRROR_WIDTH
         tail_current = unit * choice["tail_fingers"]
         sink_fingers = math.ceil(max(role.sink_a, choice["sink_a"]) / unit - 1e-9)
-        cm_tail_fingers = CM_TAIL_FINGERS
+        cm_tail_fingers = max(CM_TAIL_FINGERS, choice["tail_fingers"] // CM_RATIO)
         devices = {
             "bias": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, BIAS_FINGERS, IBIAS),
             "tail": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, choice["tail_fingers"], tail_current),
