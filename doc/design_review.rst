@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. A review of the plan's steps 1 to 3 added R16 to R20, and a measurement of a rough all-transistor loop added R21. C1 was found by running the op-amp bench at crossings of the specification's ranges that the locked corners do not reach. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
+The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. A review of the plan's steps 1 to 3 added R16 to R20, a measurement of a rough all-transistor loop added R21, and a review of steps 4 to 8 added R22 to R27. C1 was found by running the op-amp bench at crossings of the specification's ranges that the locked corners do not reach. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - The op-amp needs its load from the passives and the passives need the op-amp's noise.
      - moderate
      - Passives first with a fixed op-amp noise share, then op-amp sizing, repeated until no resistor moves by 2 %, failing after 10 rounds.
-     - ``loopsizer:review:R11``
+     - ``loopsizer.passives.iterate`` (``doc/passives.rst``). The stop after 10 rounds with nothing written: ``test_iteration_that_never_agrees_stops_after_ten_rounds`` and ``test_design_command_writes_nothing_when_the_rounds_do_not_agree`` in ``tests/test_passives.py``. ``make design`` agrees within 2 % on both kits (the rounds are in the [figures] table of ``sizing/<kit>/passives.toml``)
    * - R12
      - The half-by-half behavioural model has no common-mode loop, so a 1 % resistor draw drifts a half into a clip.
      - moderate
@@ -111,12 +111,42 @@ The plan was read by three reviewers before design work started, each hunting on
      - The resonator resistor of an optimised zero is large. R_g C1 = k2 T/theta^2 = 14.6 us, so with C1 = 1.44 pF R_g is 10.1 MOhm a half, about 9000 um² of res_high_po each, or 36 % of the 50 000 um² area row for one coefficient.
      - moderate
      - R_g is built as a T-network whose shunt joins the two halves (for example 2 x 300 kOhm and a 9.6 kOhm shunt give 9.98 MOhm in about 1/16 of the area). Its area counts in the NTF pick and in the passives optimiser.
-     - The NTF study counts the resonator as a T-network in its area (``src/loopsizer/ntf.py``, ``tests/test_ntf.py``). The passives optimiser: ``loopsizer:review:R20``, ``loopsizer:step:passives``
+     - The NTF study counts the resonator as a T-network in its area (``src/loopsizer/ntf.py``, ``tests/test_ntf.py``). The passives step draws it as a T whose shunt is a free value of the optimiser and counts its area (``loopsizer.passives``), the behavioural model carries it with its common mode through the arms alone (``test_tee_network_keeps_the_differential_loop`` in ``tests/test_behavioural.py``), and ``test_values_realise_the_loop_and_hold_every_virtual_ground`` in ``tests/test_passives.py`` holds its value to k1 R1 / g
    * - R21
      - On a rough all-transistor loop (two of the project's op-amps, 50 kOhm input and DAC resistors, rail-to-rail DAC) every DAC edge steps the current into a virtual ground by vdd/Rdac = 36 uA a side. With the next stage's input resistor the first op-amp must sink about 40 uA at peak, but its class-A output sink carries 27.5 uA. It slews at every edge (outputs down to 0.13 V, common mode down to 0.63 V), and the loop gives 38 to 42 dB where an ideal model with the same coefficients gives 68 dB. With the sinks doubled or tripled and nothing else changed, SNDR rose from 39.1 to 58.8 and 60.5 dB on the same 2048-point record. Neither the behavioural model nor the op-amp requirements had an output current limit.
      - serious
      - The behavioural model limits each op-amp's output current (source and sink, per corner) and reports the peak current each must deliver at -3 dBFS and in overload. The sizer meets that peak with margin at every corner, with more sink current or a class-AB output stage. An integrator step bench checks the virtual-ground excursion and charge error of each integrator at every corner.
      - The model's current limit: ``test_sink_limit_loses_the_excess_charge_each_period`` and ``test_sink_limit_below_the_dac_step_costs_sndr`` in ``tests/test_behavioural.py``. The peak currents at -3 dBFS and in overload come from ``loopsizer.requirements``, and the sizer gives each sink 1.2 times the worst peak (52.5 uA against 42.8 uA, 46.3 uA at overload; ``test_roles_take_the_worst_corner_and_the_margin`` in ``tests/test_sizer.py``). The step bench ``benches/integrator_step.sp`` runs in ``signoff/integrator_step.toml`` and still misses its rows through the op-amp's GBW: ``loopsizer:review:R21``, ``integrator_step:spec:vg_excursion``, ``integrator_step:spec:charge_error``
+   * - R22
+     - The step-bound accuracy test compared bits and SNDR over 512 periods with a 0.05 ns reference. The bits part within 25 to 60 periods at every bound, because the loop is chaotic, and a 512-point record leaves the estimator at most two noise bins, a scatter larger than what separates the candidate bounds.
+     - serious
+     - Deterministic runs from one .ic at the candidate bound and at 0.05 ns (integrator step bench, loop-timing delay, pulse-test samples 1 to 3), and once outside CI the SNDR power mean over the tone-bin list on full records.
+     - ``loopsizer:review:R22``
+   * - R23
+     - The static thermal-noise check can't pass at the budget level: with the input shorted, the quantisation noise lies 5.4 dB above the thermal noise alone.
+     - serious
+     - Every trnoise source raised by a stated 20 dB and compared with the .noise prediction raised the same.
+     - ``loopsizer:review:R23``
+   * - R24
+     - The kit's discrete res_high_po models carry a voltage coefficient that the combined models loaded by sign-off leave out, so no sign-off bench sees the input resistor's HD3.
+     - serious
+     - R1's width and segments are chosen so that HD3 on the discrete model is at most -80 dBc at -40 C and 125 C, and the modulator runs once on the discrete models outside CI.
+     - ``loopsizer.linearity`` and the passives step (``tests/test_linearity.py``: ``.tran`` and ``.fourier`` on a drawn R1 that meets the limit and on one past it, the closed form against the simulation). The review's 50 kOhm figures hold with no offset across R1; at the plan's Vx of 0.6 vdd a 0p35 strip gives -64.1 dBc (two expected failures listed as ``loopsizer:linearity:review_figures``). The crossing run of the modulator: ``loopsizer:review:R24``
+   * - R25
+     - Smaller integrating capacitors do not close the op-amp's bandwidth gap, because the finite-GBW error depends on the unity-gain frequency and the RC product.
+     - moderate
+     - The op-amps are sized for the in-band requirement and the current budget follows; R1 is bounded from above by a feedback factor of at least 0.9.
+     - The sizer now aims every op-amp at its requirement times 1.1 within budgets of 220, 120 and 100 uA (``doc/opamp.rst``), and the passives hold both integrators' feedback factor at 0.9 (``tests/test_passives.py``). ``studies/integrator_step_loss`` divides the step bench's miss among GBW, the second pole, the output impedance at the DAC edges and slewing. The step bench at R1 x 2 and x 4: ``loopsizer:review:R25``
+   * - R26
+     - The CI budget does not hold once the modulator's own runs exist, and several runs have no row.
+     - moderate
+     - Each run is timed when it exists and gets a row; the SG13G2 runs go beside the single-threaded layout checks.
+     - ``runs/ci.md`` gives the cost of every step that exists now, the passives and sizer rounds included. The modulator's runs: ``loopsizer:review:R26``
+   * - R27
+     - White noise alone understates the op-amps: an NMOS pair's flicker noise can take half the noise budget in the band.
+     - moderate
+     - The noise model takes flicker noise from the tables per W L and corner, and its in-band integral is held to .noise of the first integrator.
+     - ``loopsizer.noise`` with the tables' flicker law and white factor per length and current density; ``test_integrator_against_noise`` in ``tests/test_noise.py`` holds the first integrator's in-band noise to .noise within 10 % at tt and ff 125 C (within 3 %), and the resistors' part to a hand calculation. The review's 18.2 uV per device is not reproduced to the test's 10 % (19.5 uV): ``loopsizer:noise:review_figure``
    * - C1
      - The op-amp's phase margin was 42.8 degrees on the extraction at ff, 1.98 V, -40 C with high passives, a crossing that the locked corners miss. The nulling resistor's zero fell below gm1/(2 pi Cc) there and carried the crossover out to the poles at the outputs of both stages.
      - serious

@@ -118,12 +118,7 @@ def ac(corner):
     return found
 
 
-SECOND_LOAD = ("sizing/sky130/opamp2_design.toml holds the first op-amp's provisional load, and the bench loads "
-               "opamp2 with its own surroundings from the passives include")
-
-
-@pytest.mark.parametrize("cell", [pytest.param("opamp2", marks=pytest.mark.xfail(strict=True, reason=SECOND_LOAD))
-                                  if cell == "opamp2" else cell for cell in AC_CELLS])
+@pytest.mark.parametrize("cell", AC_CELLS)
 def test_hand_calculation_against_ac(cell):
     hand = opamp.hand(f"sizing/sky130/{cell}.toml", f"sizing/sky130/{cell}_design.toml")
     simulated = ac("tt")[AC_CELLS.index(cell)]

@@ -341,3 +341,18 @@ def test_zero_peak_is_taken_and_a_negative_one_refused():
     with pytest.raises(sizer.SizerError) as caught:
         read_roles(requirements(**{"integrator1.tt.source_ua_peak": -1.0}))
     assert caught.value.key == "integrator1.tt.source_ua_peak"
+
+
+def test_input_capacitance_is_priced_at_the_capacitors_it_takes():
+    # 100 fF at the input takes 9 x 100 fF = 0.9 pF more of each half's capacitor, 2 x 0.9 pF / 2 fF/um2
+    integrator = sizer.Sizer("sky130", CORNERS, tables(), role(requirements()))
+    points = {"tt": {"cin": 80e-15}, "ff_hot": {"cin": 100e-15}}
+    assert integrator.induced_um2(points) == pytest.approx(900.0, rel=0.01)
+    summer = sizer.Sizer("sky130", CORNERS, tables(), read_roles(requirements())[1])
+    assert summer.induced_um2(points) == 0.0
+
+
+def test_rank_orders_before_area_in_both_orders():
+    cheap, dear = sizer.Candidate({}, 1e-12, 1e3, {}, 900.0, 1000.0), sizer.Candidate({}, 1e-12, 1e3, {}, 500.0, 1500.0)
+    assert sizer.in_area_order([dear, cheap]) == [cheap, dear]
+    assert sizer.in_area_order([cheap, dear]) == [cheap, dear]

@@ -52,9 +52,8 @@ def sky130_ac(corner):
     return opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(SKY130))
 
 
-SECOND_LOAD = ("sizing/<kit>/opamp2_design.toml predicts at the first op-amp's provisional load, and the bench "
-               "loads opamp2 with its own surroundings from the passives include")
-SKY130_MISSES = {("opamp2", "ss_cold"): SECOND_LOAD}
+# misses of the committed sizing, each with its reason; none at present
+SKY130_MISSES = {}
 
 
 @pytest.mark.parametrize("cell, corner", [
@@ -116,7 +115,7 @@ def sg13g2_ac(corner):
     return opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(SG13G2))
 
 
-SG13G2_MISSES = {("opamp2", corner): SECOND_LOAD for corner in CORNERS}
+SG13G2_MISSES = {}
 
 
 @pytest.mark.parametrize("cell, corner", [

@@ -25,7 +25,7 @@ from loopsizer.errors import KeyedError
 
 # constraints
 NOISE_DB = noise.REQUIRED_DB
-FEEDBACK_MIN = 0.9
+FEEDBACK_MIN = sizer.FEEDBACK_MIN
 SINK_MARGIN = 1.2
 GAIN_MIN_DB = 50.0
 MOVE_LIMIT = 0.02

@@ -133,6 +133,11 @@ class Candidate:
     rzero_ohm: float
     figures: dict = field(default_factory=dict)
     area_um2: float = 0.0
+    rank_um2: float = None
+
+    @property
+    def cost_um2(self):
+        return self.area_um2 if self.rank_um2 is None else self.rank_um2
 
 
 # settings of the search, each with its reason in doc/opamp.rst
@@ -178,6 +183,9 @@ BUDGETS_A = {"integrator1": 220e-6, "integrator2": 120e-6, "summer": 100e-6}
 # this of vdd/2 a side (about 0.05 V at -3 dBFS in the behavioural model); the passives hold
 # its load current and the sizer its sink to the same swing.
 SUMMER_SWING_V = 0.25
+
+# the integrators' feedback factor that the passives hold, which prices an op-amp's input capacitance
+FEEDBACK_MIN = 0.9
 
 # Class-A sinks beyond the peak current the loop asks, which buy the driver's gm; the
 # search tries the peak and each of these that lies above it.
@@ -537,6 +545,18 @@ class Sizer:
                 "pair_current": pair_current,
                 "supply_current": supply}
 
+    def induced_um2(self, points):
+        """The integrating capacitors' area that the op-amp's input capacitance costs.
+
+        Both integrators hold their feedback factor C / (C + Cvg) at FEEDBACK_MIN, so each femtofarad
+        at the input takes FEEDBACK_MIN / (1 - FEEDBACK_MIN) of capacitor a half. The summer has none.
+        """
+        if self.role.feedback_f <= 0:
+            return 0.0
+        _, capacitor = kit_devices.rules(self.kit.name)
+        cin = max(point["cin"] for point in points.values())
+        return 2 * FEEDBACK_MIN / (1 - FEEDBACK_MIN) * cin / capacitor.f_per_um2
+
     def load_capacitance(self, cin):
         """What the feedback network puts on the output with the op-amp's input left open.
 
@@ -774,7 +794,9 @@ class Sizer:
             for highest, choice, devices, points in reached:
                 if highest <= index:
                     cc, rz = self.compensate(points, goal)
-                    passing.append(Candidate(devices, cc, rz, {"choice": choice}, self.area(devices, cc, rz)))
+                    area = self.area(devices, cc, rz)
+                    passing.append(Candidate(devices, cc, rz, {"choice": choice}, area,
+                                             area + self.induced_um2(points)))
 
             # the search's figures are approximate, so the winner is the smallest candidate
             # whose exact figures still meet every target
@@ -866,8 +888,8 @@ class Sizer:
 
 
 def in_area_order(candidates):
-    """Candidates from the least area up, equals in their given order."""
-    return sorted(candidates, key=lambda candidate: candidate.area_um2)
+    """Candidates from the least cost up (their area where no rank is given), equals in their given order."""
+    return sorted(candidates, key=lambda candidate: candidate.cost_um2)
 
 
 DEVICE_ORDER = ("bias", "pair", "tail", "load", "driver", "sink", "cm_pair", "cm_tail", "cm_load")
