@@ -1,11 +1,21 @@
 Integrator op-amp
 =================
 
-The op-amp of both integrators is a fully differential two-stage Miller amplifier. An NMOS pair (XM1, XM2) with its tail XM0 drives PMOS current-source loads (XM3, XM4). The second stage is a PMOS common source (XM5, XM6) with NMOS sinks (XM7, XM8). Each side is compensated by a MIM capacitor Cc in series with a res_high_po nulling resistor Rz. All currents are mirrored from one diode (XMB) fed at the ``ibias`` pin.
+Every op-amp of the modulator is a fully differential two-stage Miller amplifier. An NMOS pair (XM1, XM2) with its tail XM0 drives PMOS current-source loads (XM3, XM4). The second stage is a PMOS common source (XM5, XM6) with NMOS sinks (XM7, XM8). Each side is compensated by a MIM capacitor Cc in series with a res_high_po nulling resistor Rz. All currents are mirrored from one diode (XMB) fed at the ``ibias`` pin.
 
 The common-mode feedback senses the outputs through two res_high_po strings (XRS1, XRS2) into the node ``sense``. An NMOS pair (XM9, XM10) compares ``sense`` with ``vcm`` and its diode load XM12 drives the gates of the first-stage loads. The CMFB therefore acts through the first stage, and Cc compensates the common-mode loop in the same way as the differential one. A second-stage CMFB at the sinks was not chosen because it would leave the first-stage common mode undefined.
 
-The sizes live in ``sizing/sky130/opamp.toml``, which the op-amp sizer writes. The netlist ``netlist/sky130/opamp.spice`` and the Magic parameters are both rendered from that file.
+The modulator has three of these op-amps, and each is sized for its place in the loop:
+
+====================  ========  =================================  ==============
+Role                  Cell      Sizing file                        Current budget
+====================  ========  =================================  ==============
+first integrator      opamp     ``sizing/sky130/opamp.toml``       220 uA
+second integrator     opamp2    ``sizing/sky130/opamp2.toml``      120 uA
+summer                summer    ``sizing/sky130/summer.toml``      100 uA
+====================  ========  =================================  ==============
+
+The op-amp sizer writes the sizing files, and the netlists ``netlist/sky130/<cell>.spice`` and the Magic parameters are both rendered from them. The summer's op-amp also has a start-up pair, which the document "Summer op-amp" describes.
 
 Ports
 -----
@@ -23,193 +33,199 @@ vdd, vss     supply     1.8 V and ground
 Why the inputs sit above mid-supply
 -----------------------------------
 
-With the DAC switching between the rails and the input at vdd/2, the virtual grounds would sit near vdd/2. At ss and -40 C the nfet_01v8 threshold is about 0.71 V and the pfet_01v8 threshold about 1.10 V, so neither input pair fits around 0.81 V at 1.62 V. We use an NMOS pair and raise Vx with a pull-up resistor from each virtual ground to vdd. With the provisional 50 kOhm input and DAC resistors and 100 kOhm pull-ups, Vx = 0.6 vdd (1.08 V at tt, 0.972 V at ss_cold, 1.188 V at ff_hot). The first-stage outputs then sit one PMOS Vsg below vdd, which keeps the pair out of triode.
+With the DAC switching between the rails and the input at vdd/2, the virtual grounds would sit near vdd/2. At ss and -40 C the nfet_01v8 threshold is about 0.71 V and the pfet_01v8 threshold about 1.10 V, so neither input pair fits around 0.81 V at 1.62 V. We use an NMOS pair and raise Vx with a pull-up resistor from each virtual ground to vdd. The passives step chooses every pull-up so that its virtual ground sits at 0.6 vdd (``vx_fraction`` of the passives include), which is 1.08 V at tt, 0.972 V at ss_cold and 1.188 V at ff_hot. The first-stage outputs then sit one PMOS Vsg below vdd, which keeps the pair out of triode.
 
-The CMFB pair runs at ``vcm`` itself. At ss_cold it is in weak inversion with 0.12 V left across its tail, which puts the tail near triode there. A lower tail current only moves the balance point of the pair by a few millivolts.
+The CMFB pair runs at ``vcm`` itself. At ss_cold it is in weak inversion with little voltage left across its tail, which puts the tail near triode there. A lower tail current only moves the balance point of the pair by a few millivolts.
 
 Sizing from the gm/ID tables
 ----------------------------
 
-``loopsizer.sizer`` writes ``sizing/sky130/opamp.toml`` and ``summer.toml`` from the requirements of the behavioural study (``build/ctdsm_sky130/requirements.json``) and the gm/ID tables (``build/gmid``). ``make sizing`` reruns it into ``sizing/``, and ``loopsizer design`` writes the same files into ``build/ctdsm_sky130/sizing/``, where the sign-off run compares them with the committed ones. The design files beside them (``opamp_design.toml``, ``summer_design.toml``) hold the design point at tt that the hand calculation below reads, the search's choices and the predicted figures at every corner.
+``loopsizer.sizer`` sizes the three op-amps from the requirements of the behavioural study (``build/ctdsm_sky130/requirements.json``), the gm/ID tables (``build/gmid``) and the surroundings that the passives step gives each of them. The two steps depend on each other, so ``loopsizer design`` alternates them until the resistors settle (document "Passives and the noise budget", section "Iteration with the op-amp sizer"). Each op-amp is sized in a process of its own. The design command writes the sizing files and the passives file into ``build/ctdsm_sky130/sizing/``, ``make sizing`` copies them into ``sizing/sky130/``, and the sign-off run compares the two. The sizer also runs alone on a given passives file::
 
-The search tries every combination of gm/ID and L for the pair (gm/ID 12 to 20, L 0.38, 0.61 or 0.98 um), the loads (8 or 10, 0.98 or 1.57 um), the drivers (10 to 14, 0.38 or 0.61 um), the mirrors (0.98 or 1.57 um) and the tail (4 to 24 fingers of 2.5 uA in steps of 4). The 0.3 um floor on L is that of the layout's transistor rows. Each width follows from the current density that the typical table gives at the chosen gm/ID, rounded to fingers. The input pair always has 5 um fingers, the width of the tables, because the kit's models are binned by width and a 2 um finger showed a third more gds than the table. At every corner the sizer then looks up gm/ID, gds/ID, Cgg, Cgd and Cdb at the same densities, solves the bias (Vx from the input network, the tail node, the first-stage outputs one driver Vsg below vdd, the mirrors' output currents at their own drain voltages) and predicts the loaded gain, the unity-gain frequency and the phase margin from a three-node small-signal model (first-stage output, the node between Rz and Cc, output), with the input network's pole on the pair's gate. A candidate must meet, at every corner:
+    python3 -m loopsizer.sizer specs/ctdsm_sky130.toml --out build/sizer_trial --passives sizing/sky130/passives.toml
+
+The design file beside each sizing file (``opamp_design.toml`` and so on) holds the design point at tt that the hand calculation below reads, the search's choices, and the predicted figures at every corner and at the worst crossing.
+
+Surroundings
+~~~~~~~~~~~~
+
+Each op-amp reads its surroundings from its table in ``sizing/sky130/passives.toml``, ``[opamp.integrator1]``, ``[opamp.integrator2]`` or ``[opamp.summer]``:
+
+==================  ========================================================================================
+Key                 Meaning
+==================  ========================================================================================
+load_ohm            resistance that each output drives, with its far end at Vx
+input_ohm           resistance of the input network from the virtual ground to AC ground
+feedback_f          the integrating capacitor (integrators only)
+ground_f            capacitance of the virtual ground outside the op-amp (strips, wiring)
+wire_f              wiring on each output, with the comparator's input for the summer
+noise_white_gain    gain from the op-amp's white input noise density to the modulator's input, over the band
+noise_flicker_gain  gain from the op-amp's flicker coefficient to the modulator's input, over the band
+noise_allowed_v     rms noise that the op-amp may add at the modulator's input
+==================  ========================================================================================
+
+The first integrator's op-amp, for example, drives the second integrator's input resistor and the summer's a1 path (load_ohm is r2 in parallel with ra1), and its input network is R1, the DAC resistor and the pull-up in parallel.
+
+The load and the input network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An integrator's output drives its capacitor into the virtual ground. With the loop open, the far end of the capacitor sees only the virtual ground's capacitance, so the capacitive load is the capacitor in series with ground_f. The op-amp's input device is not part of that load. It loads the input side instead, where the integrating capacitor, held at its output end, and ground_f shunt the input network. Above a few megahertz the input is then divided by the pair's gate capacitance against that shunt, not against the resistors. The summer's output drives its feedback resistor and its wiring with the comparator's input.
+
+The small-signal model follows the same circuit. It has three nodes (the first-stage output, the node between Rz and Cc, and the output), each with its conductance and capacitance, and it divides the input by the pair's gate capacitance against the input network, input_ohm in parallel with feedback_f + ground_f (``cfb`` of ``Sizer.evaluate``). We solve the node equations at 201 frequencies for all corners in one array operation, which keeps the weak-second-stage case that the pole-splitting formulas get wrong. The model also carries the wiring capacitance that extraction put on the first layout (44 fF on d1, 24 fF between Rz and Cc and 67 fF on each output), on top of wire_f.
+
+The search
+~~~~~~~~~~
+
+The search tries every combination of these choices:
+
+- the pair at gm/ID 12 to 20 in steps of 2 and L of 0.38, 0.61 or 0.98 um,
+- the loads at gm/ID 8 or 10 and L of 0.98 or 1.57 um,
+- the drivers at gm/ID 10, 12 or 14 and L of 0.38 or 0.61 um,
+- the mirrors at L of 0.98 or 1.57 um,
+- the tail at 4 to 24 fingers of 2.5 uA in steps of 4,
+- the sinks at the op-amp's least sink current and at each of 20, 30, 40, 60 and 80 uA above it.
+
+The 0.3 um floor on L is that of the layout's transistor rows. Each width follows from the current density that the typical table gives at the chosen gm/ID, rounded to fingers. The input pair always has 5 um fingers, the width of the tables, because the kit's models are binned by width and a 2 um finger showed a third more gds than the table. The drivers carry the sink current less the DC current that the load resistor feeds into the output from Vx. At every corner the sizer looks up gm/ID, gds/ID, Cgg, Cgd and Cdb at the same densities and solves the bias (Vx, the tail node, the first-stage outputs one driver Vsg below vdd, and the mirrors' output currents at their drain voltages). The model uses each table at its own temperature (tt at 27 C, ss at -40 C, ff at 125 C), because the tables hold no other.
+
+A candidate must meet these targets at every corner:
 
 =========================  ===============================================================================
 Target                     Value
 =========================  ===============================================================================
-DC gain                    the specification's 50 dB plus 3 dB, falling back to 50 dB and then to the
-                           loop's need from the requirements when no candidate reaches it
+DC gain                    the specification's 50 dB plus 3 dB, falling back to 50 dB, then to the loop's
+                           need from the requirements with 50 dB at tt, and then to the need alone
 unity-gain frequency       the requirement times 1.1, lowered in steps of 5 % down to 1.1 times the 32 MHz row
-phase margin               66 degrees, and 64 degrees at each table's process at 1.62, 1.8 and 1.98 V with
-                           low, typical and high passives (res_high_po -15/+14 %, MIM -11/+12 %)
+phase margin               66 degrees, and 64 degrees with low and high passives (res_high_po -15/+14 %,
+                           MIM -11/+12 %)
 headroom                   tail, pair, load and driver each keep 2/(gm/ID) plus 50 mV at its bias
-noise                      2 gamma (1 + gm3/gm1)/gm1 at most 10 kOhm, the hand-sized op-amp's figure
-current                    140 uA for the integrator op-amp, 150 uA for the summer
-sink                       1.2 times the worst peak sink current at -3 dBFS and at least the overload peak
-source                     1.2 times the worst peak source current, the drivers' current with their gates at
-                           vss and their drains at vdd/2 less the sinks', checked on the winner
+noise                      the op-amp's input noise at the modulator's input at most noise_allowed_v, at the
+                           hottest corner
+current                    the budget of its role, 220, 120 or 100 uA
+sink                       an integrator's: 1.2 times the worst peak sink current at -3 dBFS and at least the
+                           overload peak. The summer's: 1.2 times its feedback current with the output at
+                           the low end of its swing
+source                     1.2 times the worst peak source current (the summer's sink current for the
+                           summer), as the drivers' current with their gates at vss and their drains at
+                           vdd/2 less the sinks', checked on the winner
+crossings                  on the winner, 64 degrees and 35.2 MHz at each table's process at 1.62, 1.8 and
+                           1.98 V with low, typical and high passives
 =========================  ===============================================================================
 
-Cc follows from gm1 and the unity-gain goal at the slowest corner, and Rz puts the zero on the second pole at tt. Among the candidates that pass, the least area wins (gate areas with their spacing, both Miller plates and the resistor strips). The search's figures use the planned densities and a 50 mV bias grid to keep the table lookups few, so the winner is the smallest candidate whose exact figures still meet every target. The model carries the wiring capacitance that extraction put on the first layout (44 fF on d1, 24 fF between Rz and Cc, 67 fF on each output). Even so it gave 68 degrees where the extracted layout gave 57 to 60 at the locked corners, and 60 and 59 degrees where the extraction gave 50 and 45 at ss, 1.98 V, -40 C with low passives, so the phase-margin targets sit 14 to 16 degrees above the row. The crossings of the model use each table at its own temperature (tt at 27 C, ss at -40 C, ff at 125 C), because the tables hold no other.
+The noise of a candidate is that of its pair and its loads, white (4kT gamma/gm) and flicker (K/(W L f^AF)), the loads' referred through the pair. ``loopsizer.noise`` takes gamma, K and AF from the tables at each device's own length and current density. The passives' two gains carry the white density and the flicker coefficient to the modulator's input over the band. The op-amps together may add 0.7 of the noise power there, the share that the noise-share study (``studies/noise_share``) found to give the least area, and the first integrator's op-amp takes 90 % of it, the second 6 % and the summer 4 %. The passives step sets the gains and the allowances in its first round and keeps them for every later round, so that the op-amps' sizes move with their loads alone and the rounds settle.
 
-Why the output stage is class A with more sink current
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Choosing the winner
+~~~~~~~~~~~~~~~~~~~
 
-At each DAC edge the current into a virtual ground steps by vdd/Rdac, and the first op-amp must sink up to 42.8 uA at -3 dBFS (ff_hot) and 46.3 uA at overload, which the behavioural study reports. A class-A sink must carry that peak all the time, so each sink gets 21 fingers (52.5 uA, 1.2 times the peak). A class-AB stage through a capacitive level shift would need a coupling capacitor and a resistor of several hundred kOhm a side, comparable in area to the Miller plates, and its quiescent sink current would follow the coupling network rather than a mirror. The extra 2 x 22.5 uA over the hand-sized op-amp fits the modulator's supply row: two integrator op-amps at 140 uA and the summer at 80 uA leave 240 uA of the 600 uA for the comparator, the bias and the resistors, against the 140 uA that the plan gives them. The second integrator's op-amp needs only 6 uA of sink and is the same cell for now.
+Cc follows from gm1 and the unity-gain goal at the slowest corner, and Rz puts the zero on the second pole at tt. The sizer takes the first gain target of the list that any candidate meets. A lower unity-gain goal takes a larger Cc and so more phase margin, so the goals that a candidate meets are the lower end of the list, and a bisection over the list finds the highest of them. The highest goal that any candidate reaches is kept, and among the candidates that reach it the least area wins. The search's figures use the planned densities and a 50 mV bias grid to keep the table lookups few, so the winner is the smallest candidate whose exact figures still meet every target, the crossings included.
 
-The sized op-amps
+The area of a candidate is the bounding box that its layout would have. ``loopsizer.area`` repeats the floorplan of ``layout/sky130/two_stage.tcl`` on a sizing (the transistor rows, the resistor banks, both Miller capacitors and the metal3 channel at the right), with the start-up row for the summer, and ``tests/test_area.py`` holds it to the drawn cells within 15 % in width, height and area. The lengths of the resistor strips and the sides of the Miller plates come from ``loopsizer.devices``, which reads the kit's model files.
+
+Why these targets
 ~~~~~~~~~~~~~~~~~
 
-==========  ==========  ============  ======  ======  =====  ==============================================
-Group       Devices     Type          W (um)  L (um)  m      Integrator op-amp
-==========  ==========  ============  ======  ======  =====  ==============================================
-bias        XMB         nfet_01v8     2       0.98    2      5 uA, mirror reference
-tail        XM0         nfet_01v8     2       0.98    8      20 uA
-pair        XM1, XM2    nfet_01v8     5       0.38    2      10 uA each, gm/ID = 20.0
-load        XM3, XM4    pfet_01v8     2.5     0.98    2      10 uA each
-driver      XM5, XM6    pfet_01v8     5       0.38    6      48.9 uA each at tt, gm/ID = 12.1
-sink        XM7, XM8    nfet_01v8     2       0.98    21     52.5 uA each
-cm_pair     XM9, XM10   nfet_01v8     3.5     0.61    2      5 uA each
-cm_tail     XM11        nfet_01v8     2       0.98    4      10 uA
-cm_load     XM12, 13    pfet_01v8     2.5     0.98    1      5 uA each, half of the load
-zero        XRZ1, 2     res_high_po   0.69    8.83    1      4.8 kOhm
-sense       XRS1, 2     res_high_po   0.35    5 x 30  --     145 kOhm per side
-miller      XCC1, 2     cap_mim_m3_1  15.52   15.52   --     0.491 pF
-==========  ==========  ============  ======  ======  =====  ==============================================
+The model leaves out about 10 degrees of phase that the extracted layout loses besides its wiring, and more at the crossings of supply and passives. The first sized op-amps held 66 degrees in the model at the three locked corners alone. Their crossing sweep (revision 21c5b2b, the run record "Op-amp rows at every crossing of the specification's ranges" of that revision) missed at 20 crossings, all with low passives, down to 49.74 degrees (integrator op-amp) and 45.44 degrees (summer) at ss, 1.98 V, -40 C, where the model gave 60 and 59 degrees. The targets therefore sit 14 to 16 degrees above the specification's 50 degrees, and the passive spread is part of the search.
 
-The summer op-amp has 10 uA in its tail (a 5/0.38 um pair at gm/ID 20), one 2/0.98 um load a side, drivers of five 5/0.38 um fingers, 11 sink fingers (27.5 uA, 1.2 times the current of its 50 kOhm feedback resistor with the output at a rail), Rz = 8.3 kOhm, Cc = 0.122 pF and the start-up pair of the document "Summer op-amp". It draws 80 uA.
+The sinks are class A. At each DAC edge the current into the first virtual ground steps by vdd/Rdac, and a class-A sink must carry that peak all the time. A class-AB stage through a capacitive level shift would need a coupling capacitor and a resistor of several hundred kOhm a side, comparable in area to the Miller plates, and its quiescent sink current would follow the coupling network rather than a mirror. With the passives step's R1 the DAC peak is well below the sink that the bandwidth needs, so the sink axis of the search goes above it. More sink current buys the drivers' gm, which sets the second pole, and the budget and the area then decide.
 
-The CMFB diodes carry 5 uA each, twice the hand-sized op-amp's, and the loads are whole multiples of them in the same finger width, because a 1.2 um CMFB finger against 3 um load fingers set the output common mode 45 mV high. With 2.5 uA diodes the pole of the diode with the load gates sat at about 70 MHz and took the common-mode loop's phase margin down to 54 degrees. The CMFB pair runs at gm/ID 20. At 18 it left 16 mV of output common-mode error at ss_cold, at 22 the common-mode step overshot by 27 %.
+The summer's output is the loop's sum scaled for a noise gain of 2, which stays well within 0.25 V of vdd/2 (about 0.05 V at -3 dBFS in the behavioural model). Its sink carries the feedback current at the low end of that swing with the 1.2 margin, and the passives step holds the summer's load current to the same swing. In overload the sink may limit the swing, which the comparator after the summer does not notice.
 
-Predicted and simulated figures
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The three budgets add up to 440 uA, which leaves 160 uA of the modulator's 600 uA row for the comparator, the bias, the DAC and the resistors. The first integrator's op-amp gets the most, because the in-band rule asks 174.5 MHz of it against 105 MHz of the second.
 
-The prediction includes the estimated wiring, the schematic does not. ``tests/test_sizer_sim.py`` holds gain (as a ratio) and UGF to the schematic's ``.ac`` within 20 % at every corner for both op-amps, and the tail and sink currents at tt to the sizer's within 10 %. The schematic column is the opamp_ac bench run through ngspice on the rendered netlists at each corner, the extracted one the sign-off run below.
+The CMFB diodes carry 5 uA each, and the loads are whole multiples of them in the same finger width, because a 1.2 um CMFB finger against 3 um load fingers set the output common mode 45 mV high. With 2.5 uA diodes the pole of the diode with the load gates sat at about 70 MHz and took the common-mode loop's phase margin down to 54 degrees. The CMFB pair runs at gm/ID 20. At 18 it left 16 mV of output common-mode error at ss_cold, at 22 the common-mode step overshot by 27 %.
 
-============  ========  ============================  ============================  ============================
-Op-amp        Corner    Predicted                     Schematic                     Extracted
-============  ========  ============================  ============================  ============================
-integrator    tt        59.4 dB, 58.7 MHz, 76.7 deg   59.4 dB, 60.3 MHz, 78.7 deg   59.3 dB, 56.1 MHz, 68.7 deg
-integrator    ss_cold   57.3 dB, 69.0 MHz, 78.7 deg   57.4 dB, 67.8 MHz, 80.0 deg   57.2 dB, 63.2 MHz, 69.4 deg
-integrator    ff_hot    58.9 dB, 47.5 MHz, 74.2 deg   59.1 dB, 49.9 MHz, 78.4 deg   59.1 dB, 46.5 MHz, 69.4 deg
-summer        tt        56.3 dB, 110 MHz, 73.0 deg    56.4 dB, 120 MHz, 85.4 deg    56.3 dB, 104 MHz, 61.5 deg
-summer        ss_cold   55.3 dB, 133 MHz, 73.8 deg    55.4 dB, 137 MHz, 86.6 deg    55.3 dB, 120 MHz, 61.5 deg
-summer        ff_hot    55.3 dB, 87 MHz, 71.9 deg     55.6 dB, 98 MHz, 85.0 deg     55.6 dB, 85 MHz, 63.3 deg
-============  ========  ============================  ============================  ============================
+Sized op-amps
+-------------
 
-The integrator op-amp reaches 46 to 63 MHz after extraction, short of the 174.5 MHz that the behavioural study asks with both integrators' GBW finite together. The budget of 140 uA and the phase margin at the crossings bound it, and the gap stays listed in ``signoff/pending``.
+The figures below come from the design files ``sizing/sky130/*_design.toml`` of revision 160e710, which hold the sizer's choices and its prediction at each corner, and from the sign-off run on the extracted layouts.
+
+======  ============  =========  =============  ===============  =======  =========  ==========  ===============  ==========
+Op-amp  Current (uA)  Sink (uA)  Pair gm/ID, L  Driver gm/ID, L  Cc (pF)  Rz (kOhm)  Goal (MHz)  GBW asked (MHz)  Area (um2)
+======  ============  =========  =============  ===============  =======  =========  ==========  ===============  ==========
+opamp   175 of 220    60         20, 0.61       10, 0.38         0.230    3.885      192.0       174.5            3922
+opamp2  115 of 120    40         18, 0.38       14, 0.38         0.171    5.576      115.7       105.1            2957
+summer  95 of 100     30         18, 0.61       14, 0.38         0.221    5.948      78.4        71.3             3190
+======  ============  =========  =============  ===============  =======  =========  ==========  ===============  ==========
+
+The current is the sum of the nominal mirror currents with the bias diode, against the op-amp's budget. The goal is the unity-gain goal that the winner met, which is the requirement's GBW times 1.1 when that is reached. The area is the bounding box that ``loopsizer.area`` predicts.
+
+======  =======  ============================  ===================  =========
+Op-amp  Corner   Predicted                     Noise at input (uV)  Extracted
+======  =======  ============================  ===================  =========
+opamp   tt       63.2 dB, 251.3 MHz, 75.8 deg  71.8
+opamp   ss_cold  56.5 dB, 298.0 MHz, 76.0 deg  69.1
+opamp   ff_hot   63.9 dB, 195.4 MHz, 74.3 deg  78.4
+opamp2  tt       59.0 dB, 145.1 MHz, 77.2 deg  9.0
+opamp2  ss_cold  58.0 dB, 177.5 MHz, 79.4 deg  8.7
+opamp2  ff_hot   58.2 dB, 116.8 MHz, 74.2 deg  9.5
+summer  tt       55.3 dB, 104.8 MHz, 78.0 deg  3.8
+summer  ss_cold  53.9 dB, 130.1 MHz, 80.7 deg  3.6
+summer  ff_hot   54.2 dB, 82.9 MHz, 74.4 deg   4.1
+======  =======  ============================  ===================  =========
+
+The noise is the op-amp's own, referred to the modulator's input through the passives' gains. At the crossings the model's least phase margin is 65.4 degrees for the first integrator's op-amp, 66.7 for the second's and 66.5 for the summer's, each at ff, 1.98 V with low passives.
 
 Hand calculation
 ----------------
 
-``loopsizer.opamp.hand`` repeats the calculation in closed form from the design point at tt that the sizer writes (gm/ID and gds/ID of each device, the load and the kit's passives), and ``tests/test_opamp_sim.py`` holds its gain and UGF to the schematic's ``.ac`` within 20 % for both op-amps. For the integrator op-amp, gm1 = 19.96 x 10 uA = 200 uS and the pair and load give gds/ID of 0.299 and 0.024 /V, so A1 = 19.96/0.323 = 61.8 (35.8 dB). Each output sees the next integrator's 50 kOhm, the 145 kOhm sense string and the drains of the driver (gds/ID = 0.168 /V at 48.9 uA) and the sink (0.0905 /V at 52.5 uA), 25.8 kOhm in all. With gm5 = 12.07 x 48.9 uA = 590 uS that gives A2 = 23.6 dB, and the loaded gain is 59.4 dB. gm1/(2 pi Cc) = 200 uS/(2 pi 0.491 pF) = 65 MHz.
-
-After extraction
-----------------
-
-``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of both layouts at every corner and over 40 mismatch samples at tt. The run made for this document gave:
-
-=====================  =============  ======================  =========
-Row                    Worst          Where                   Limit
-=====================  =============  ======================  =========
-loaded gain            55.34 dB       summer, ss_cold         >= 50 dB
-gain over mismatch     56.08 dB       tt, sample 25           >= 50 dB
-UGF                    46.5 MHz       integrator, ff_hot      >= 32 MHz
-phase margin           61.5 deg       summer, tt              >= 50 deg
-=====================  =============  ======================  =========
-
-The layouts are 3545 um² (integrator op-amp) and 2637 um² (summer), as signoff measures their bounding boxes. The same run passed DRC, LVS and extraction of both cells, found the sizing files it rebuilt equal to the committed ones, and caught both planted faults.
-
-Crossings of the ranges
------------------------
-
-The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction of both op-amps at all 81. The bench prints each row first for the integrator op-amp and then for the summer op-amp, and ``loopsizer.crossings`` keeps the worst crossing of each row over both op-amps and for each. The sweep in the run record "Op-amp rows at every crossing of the specification's ranges" was run as ``python3 -m loopsizer.crossings --jobs 8`` on the views that ``loopsizer design`` built from the sizer's op-amps, in 567 s on eight cores:
-
-==========  ============  ==========  ================================  =========  =======
-Op-amp      Row           Worst       Crossing                          Limit      Status
-==========  ============  ==========  ================================  =========  =======
-integrator  loaded gain   56.95 dB    ff, 1.62 V, 125 C, low passives   >= 50 dB   met
-integrator  UGF           41.22 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
-integrator  phase margin  59.13 deg   ss, 1.98 V, 27 C, low passives    >= 50 deg  met
-summer      loaded gain   53.86 dB    ff, 1.62 V, 125 C, low passives   >= 50 dB   met
-summer      UGF           75.42 MHz   ss, 1.62 V, 125 C, high passives  >= 32 MHz  met
-summer      phase margin  51.75 deg   ss, 1.98 V, -40 C, low passives   >= 50 deg  met
-==========  ============  ==========  ================================  =========  =======
-
-With its bias the integrator op-amp draws 131.2 to 135.3 uA over the crossings and the summer op-amp 71.9 to 73.8 uA.
-
-A first sizing that held 66 degrees at the three locked corners only missed at 20 crossings, all with low passives, down to 49.74 degrees (integrator op-amp) and 45.44 degrees (summer) at ss, 1.98 V, -40 C. The sizer now holds 64 degrees in its model at each table's process at every supply and passive corner, which cost the integrator op-amp about a fifth of its UGF. The summer keeps only 1.75 degrees at its worst crossing.
-
-The same sweep writes the limits of ``signoff/opamp_crossings.toml``. They hold tt, the worst crossing of each row for each op-amp, the crossing where the hand-sized op-amp first missed (ff, 1.98 V, -40 C, high passives) and the row limits of the locked file. CI runs ``signoff run`` on it beside the main configuration.
-
-Input common-mode window
-------------------------
-
-The window is bounded below by the tail leaving saturation and above by the input pair entering triode against the first-stage outputs. ``benches/opamp_vx.sp`` sweeps the input common mode from 0.5 to 1.6 V with the outputs held balanced, and ``loopsizer.opamp.vx_window`` puts each edge where the device keeps 50 mV over its Vdsat. The bench instantiates ``opamp``, so for the summer op-amp we ran it on a copy of the summer netlist with its subcircuit renamed to ``opamp``. Both ran on the schematics through ``loopsizer.spice.run``, as ``tests/test_opamp_sim.py`` does. Vx is the value that the opamp_ac bench sets at the same corner.
-
-==========  ========  ===========  ============  ========
-Op-amp      Corner    Lower edge   Upper edge    Vx
-==========  ========  ===========  ============  ========
-integrator  ss_cold   0.870 V      1.091 V       0.972 V
-integrator  tt        0.826 V      1.379 V       1.080 V
-summer      ss_cold   0.870 V      1.129 V       0.972 V
-summer      tt        0.825 V      1.422 V       1.080 V
-==========  ========  ===========  ============  ========
-
-At ff_hot both pairs stay saturated up to the top of the sweep (1.6 V). At ss_cold Vx has 102 mV to the lower edge in both op-amps, and 119 mV (integrator) and 157 mV (summer) to the upper one. ``tests/test_opamp_sim.py`` checks that the bench's Vx at ss_cold lies inside the integrator op-amp's ss_cold window. No test checks the summer's window yet.
-
-As a hand check at ss_cold, we take the operating point of the same bench with the input common mode held at Vx = 0.972 V. In the integrator op-amp the pair's Vgs is 0.756 V at 9.1 uA a side and the tail's Vdsat is 0.084 V, so the lower edge is 0.756 + 0.084 + 0.05 = 0.890 V. The first-stage outputs sit at 0.417 V and the pair's Vdsat is 0.053 V, so the pair keeps its 50 mV margin up to Vx = 0.417 + 0.756 - 0.053 - 0.05 = 1.070 V. The hand check was not repeated for the summer's present pair. The sweep puts each integrator edge about 20 mV further out, because the pair's Vgs follows its source voltage through the body effect. It falls at the lower edge and rises at the upper one.
-
-Common-mode loop
-----------------
-
-The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and each load mirrors it by its width over the diode's, which is 2 in the integrator op-amp and 1 in the summer op-amp. With gm9 = 98 uS (5 uA at gm/ID 19.5) each first-stage output sees 98 uS against Cc in the integrator op-amp and 49 uS in the summer. The hand calculation puts the crossover at gm9/(2 pi Cc) = 31.8 MHz for the integrator op-amp (Cc = 0.491 pF) and at gm9/(4 pi Cc) = 63.9 MHz for the summer (Cc = 0.122 pF).
-
-``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in the first integrator's network. ``loopsizer.opamp.break_cmfb`` moves that gate to a port of its own and renames the subcircuit to ``opamp_broken``, the name the bench instantiates. Its cell argument selects ``summer`` for the summer op-amp, which therefore runs in the integrator's network too, not in its own resistive feedback. ``tests/test_opamp_sim.py`` asks both op-amps for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds the integrator op-amp's crossover at tt to the hand value within 30 %. We ran the bench on both schematics through ``loopsizer.spice.run``:
-
-==========  =========  ==========  ==========  ============
-Op-amp      Corner     Loop gain   Crossover   Phase margin
-==========  =========  ==========  ==========  ============
-integrator  tt         75.2 dB     25.4 MHz    77.1 deg
-integrator  ss_cold    77.0 dB     28.4 MHz    77.5 deg
-integrator  ff_hot     70.9 dB     21.6 MHz    77.0 deg
-summer      tt         72.0 dB     43.8 MHz    67.5 deg
-summer      ss_cold    74.6 dB     49.8 MHz    67.2 deg
-summer      ff_hot     66.9 dB     36.5 MHz    68.0 deg
-==========  =========  ==========  ==========  ============
-
-Both op-amps have more than 40 dB and 60 degrees at all three corners. At tt the integrator op-amp's crossover lies 20 % below the hand value and the summer's 31 % below it, which is outside the 30 % that the test allows the integrator op-amp. We have not traced the difference. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (3.5/0.61 um, two fingers).
-
-``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires the integrator op-amp's output common mode to settle within 10 mV of the new level with less than 15 % overshoot at every corner. We ran it on both schematics, the summer again renamed to ``opamp``:
-
-==========  =========  ==============  ===========  ===========
-Op-amp      Corner     Start error     Final error  Overshoot
-==========  =========  ==============  ===========  ===========
-integrator  tt         4.0 mV          2.7 mV       5 %
-integrator  ss_cold    9.2 mV          4.2 mV       6 %
-integrator  ff_hot     3.8 mV          2.9 mV       4 %
-summer      tt         4.2 mV          2.9 mV       22 %
-summer      ss_cold    9.4 mV          4.4 mV       25 %
-summer      ff_hot     4.2 mV          3.2 mV       19 %
-==========  =========  ==============  ===========  ===========
-
-The integrator op-amp meets the test's bounds. The summer op-amp overshoots by more than 15 % at every corner in this network, although its loop keeps 67 degrees of margin. The integrator's network is not the summer's, and no bench steps the summer's common mode in its own resistive network yet, so no test judges this, and ``signoff/pending`` lists it. We have not traced where the overshoot comes from. The start error is the offset of the output common mode from vdd/2 before the step. At ss_cold it is 9.2 mV, close to the 10 mV bound.
-
-Why not a folded cascode
-------------------------
-
-The thesis "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" (chapter 4) gives up the folded cascode because the resistive input of the next integrator takes away its gain, and SKY130 shows the same. We sized a fully differential folded cascode with an NMOS pair from the gm/ID tables at tt, within the two-stage op-amp's 140 uA (5 uA bias diode, 75 uA tail and two 30 uA sinks), and ran both op-amps in the integrator part of ``benches/opamp_ac.sp`` with and without the 50 kOhm load. On its own the folded cascode has 13.9 MOhm of output resistance and 80.0 dB of gain, but the 50 kOhm input resistor in parallel leaves 49.8 kOhm, so the gain falls to about gm1 (731 uS) times that, which is 31.1 dB in the bench. The two-stage op-amp starts from only 48.5 kOhm and loses 6.1 dB, because its first stage gives about 36 dB ahead of the load and the drivers' 606 uS still give 23.6 dB into 24.9 kOhm. With the load it reaches 60.3 MHz of UGF at 79 degrees, against 73.5 MHz at 19 degrees for the folded cascode, because the sizer spends its Cc on phase margin over the supply and passive corners. In this study the folded cascode's cascode gates come from ideal sources, and its CMFB is a 1 GOhm ideal resistive sense with an ideal amplifier (an ngspice E-source), which flatters only its unloaded gain. Its phase margin was not tuned (19 degrees in the bench). The numbers are from ``studies/folded_cascode/results.txt``, written by ``python3 studies/folded_cascode/run.py`` on the committed sizing of revision 92f4663.
-
-================  ================  ==========  =========  ==============
-Op-amp            Load              DC gain     UGF        Output res.
-================  ================  ==========  =========  ==============
-two-stage Miller  50 kOhm + 0.7 pF  59.4 dB     60.3 MHz   24.9 kOhm
-two-stage Miller  0.7 pF only       65.5 dB     63.4 MHz   48.5 kOhm
-folded cascode    50 kOhm + 0.7 pF  31.1 dB     73.5 MHz   49.8 kOhm
-folded cascode    0.7 pF only       80.0 dB     74.0 MHz   13.9 MOhm
-================  ================  ==========  =========  ==============
+``loopsizer.opamp.hand`` repeats the calculation in closed form from the design point at tt that the sizer writes (gm/ID and gds/ID of each device, the load and the kit's passives). The first stage gives A1 = gm1/(gds1 + gds3). The second gives A2 = gm5/(gds5 + gds7 + 1/Rload + 1/Rsense), where gm5 is taken at the driver's current, the sink current less what the load feeds in. The unity-gain frequency follows from gm1/(2 pi Cc) with the second pole gm5/(2 pi (CL + C1)), the zero of Rz and Cc and the pole of Rz with C1. The hand calculation leaves out the divide at the input, which the sizer's model and the bench carry. ``tests/test_opamp_sim.py`` holds its gain and UGF to the schematic's ``.ac`` within 20 % for each op-amp.
 
 Testbench
 ---------
 
-``benches/opamp_ac.sp`` loads each output with the first integrator's provisional passives as deck parameters: 50 kOhm to the next virtual ground, a 0.5 pF integrating capacitor and 0.2 pF of wiring. The inputs are biased through the input, DAC and pull-up resistors, so the op-amp sits at the Vx it will see in the loop. A differential-only DC feedback (a VCVS on the output difference into a 1e12 F low-pass and back into the inputs as a current) keeps the outputs balanced at DC and leaves the common mode to the resistors. The integrating capacitor is tied to ground, which is what it looks like from the output with the loop open. The bench prints gain_db, ugf_mhz and pm_deg, and also vx_v, vocm_v and opamp_idd_ua (the op-amp's own supply current with ibias) for reference.
+``benches/opamp_ac.sp`` runs the three op-amps open loop, each in its surroundings in the modulator. Every resistor and capacitor comes from the passives include ``netlist/sky130/passives.spice``, which ``loopsizer.passives include`` renders from ``sizing/sky130/passives.toml``, and the bench sets no value of its own besides the 5 uA bias. The include is named relative to the bench's folder, where signoff finds it. Tests and studies that copy the bench elsewhere make it absolute against that folder first (``bench_text`` in ``tests/test_opamp_sim.py``).
+
+==================  ====================================================  ====================================================
+Op-amp              Input side, each virtual ground                       Output side, each output
+==================  ====================================================  ====================================================
+opamp (xdut)        r1 and rdac from vdd/2, rpu1 to vdd, the resonator's  r2 and ra1 to Vx, c1 into the replica, wire1
+                    common-mode path (2 rt) to vdd/2, c1 + cvg1 to
+                    ground
+opamp2 (xdut2)      r2 from vdd/2, rpu2 to vdd, c2 + cvg2 to ground       ra2 to Vx, the resonator's T-network to Vx, c2
+                                                                          into the replica, wire2
+summer (xsummer)    the a0 and kb T-networks, ra1, ra2 and rsf from       rsf into the replica, wires
+                    vdd/2, rspu to vdd, cvgs to ground
+==================  ====================================================  ====================================================
+
+Each virtual ground is biased through its input network, so the op-amp sits at the Vx it will see in the loop. The feedback element (c1, c2 or rsf) leaves the output into a replica of its virtual ground, which is the virtual ground's capacitance in parallel with the resistance of its input network to Vx. On the input side the integrating capacitor, held at its output end, loads the virtual ground together with the virtual ground's capacitance, as it does in the integrator. The test source sits between that node and the op-amp's input, so the gain includes the divide of the pair's gate capacitance against the input network, as in the sizer's model. A differential-only DC feedback (a VCVS on the output difference into a 1e12 F low-pass and back into the inputs as a current) keeps the outputs balanced at DC and leaves the common mode to the resistors.
+
+The bench prints vx_v, vocm_v and opamp_idd_ua (the op-amp's supply current with its ibias) for each op-amp, the second and the summer with the prefixes ``opamp2_`` and ``summer_``. It then prints gain_db, ugf_mhz and pm_deg once for each op-amp in the order opamp, opamp2, summer, which signoff reads as one value per op-amp.
+
+After extraction
+----------------
+
+``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of the three layouts at every corner and over 40 mismatch samples at tt. The same run checks DRC, LVS and extraction of the cells, compares the sizing files, netlists and passives include that it rebuilds with the committed ones, and runs the planted faults. The last run on record (the run record "signoff run ctdsm_sky130", revision 92f4663) is of the earlier 50 kOhm design with two op-amps, the integrator op-amp and the summer. There the worst loaded gain was 55.34 dB (summer, ss_cold), the worst UGF 46.5 MHz (integrator op-amp, ff_hot) and the worst phase margin 61.5 degrees (summer, tt).
+
+Crossings of the ranges
+-----------------------
+
+The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction of the op-amps at all 81. ``loopsizer.crossings`` keeps the worst crossing of each row over the op-amps and for each, and writes the limits of ``signoff/opamp_crossings.toml``. They hold tt, the worst crossing of each row for each op-amp, the crossing where the hand-sized op-amp first missed (ff, 1.98 V, -40 C, high passives) and the row limits of the locked file. CI runs ``signoff run`` on it beside the main configuration.
+
+The sweep on record (the run record "Op-amp rows at every crossing of the specification's ranges", revision 6494034) is of the earlier 50 kOhm design. It took 567 s on eight cores, and its worst rows were 53.86 dB of gain and 51.75 degrees of phase margin (summer) and 41.22 MHz of UGF (integrator op-amp). No sweep of the op-amps that the passives step sized is on record yet.
+
+Input common-mode window
+------------------------
+
+The window is bounded below by the tail leaving saturation and above by the input pair entering triode against the first-stage outputs. ``benches/opamp_vx.sp`` sweeps the input common mode of the first integrator's op-amp from 0.5 to 1.6 V with the outputs held balanced and loaded by r2 and ra1, and ``loopsizer.opamp.vx_window`` puts each edge where the device keeps 50 mV over its Vdsat. ``tests/test_opamp_sim.py`` checks that the opamp_ac bench's Vx at ss_cold lies inside the window at ss_cold, where it is narrowest. As a hand check, the lower edge is the pair's Vgs plus the tail's Vdsat plus 50 mV, and the upper edge is the first-stage output voltage plus the pair's Vgs less its Vdsat and 50 mV. The sweep puts each edge a little further out than the hand check, because the pair's Vgs follows its source voltage through the body effect.
+
+Common-mode loop
+----------------
+
+The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and each load mirrors it by its width over the diode's, which is the ratio of the tail to the CMFB tail. Each first-stage output therefore sees gm9/2 times that ratio against Cc, and the hand calculation puts the crossover at that over 2 pi Cc. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (3.5/0.61 um, two fingers).
+
+``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in the first integrator's network. ``loopsizer.opamp.break_cmfb`` moves that gate to a port of its own and renames the subcircuit to ``opamp_broken``, the name the bench instantiates. Its cell argument selects ``summer`` for the summer op-amp, which therefore runs in the integrator's network too, not in its resistive feedback. ``tests/test_opamp_sim.py`` asks the first integrator's op-amp and the summer for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds the first integrator's crossover at tt to the hand value within 30 %.
+
+``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires the first integrator's output common mode to start within 10 mV of vdd/2, to settle within 10 mV of the new level and to overshoot by less than 15 % at every corner. No bench steps the summer's common mode in its resistive network yet. In the integrator's network the earlier summer op-amp overshot by 19 to 25 %, as ``signoff/pending`` lists. These benches have not been run for this document on the op-amps that the passives step sized.
+
+Why not a folded cascode
+------------------------
+
+The thesis "On Analysis of Continuous-Time Sigma-Delta ADC with Practical Considerations" (chapter 4) gives up the folded cascode because the resistive input of the next integrator takes away its gain, and SKY130 shows the same. We sized a fully differential folded cascode with an NMOS pair from the gm/ID tables at tt, within the first integrator's op-amp's 175 uA (5 uA bias diode, 90 uA tail and two 40 uA sinks), and ran both op-amps in the first op-amp's part of ``benches/opamp_ac.sp`` with and without the resistive load, r2 in parallel with ra1 (68.3 kOhm a side). C1 into its virtual ground's replica and the wiring stay in both cases (the "C1 path" of the table). On its own the folded cascode has 11.0 MOhm of output resistance and 79.5 dB of gain, but the load in parallel leaves 67.9 kOhm, so the gain falls to about gm1 (875 uS) times that, which is 35.3 dB in the bench. The two-stage op-amp starts from only 46.3 kOhm and loses 4.5 dB, because its first stage gives about 39 dB ahead of the load and the drivers' 586 uS still give about 24 dB into 28 kOhm. With the load it reaches 283 MHz of UGF at 83 degrees, against 654 MHz at 3 degrees for the folded cascode, whose phase margin was not tuned. In this study the folded cascode's cascode gates come from ideal sources, and its CMFB is a 1 GOhm ideal resistive sense with an ideal amplifier (an ngspice E-source), which flatters only its unloaded gain. The numbers are from ``studies/folded_cascode/results.txt``, written by ``python3 studies/folded_cascode/run.py`` on the committed sizing of revision 160e710.
+
+================  ===================  ==========  =========  ==============
+Op-amp            Load                 DC gain     UGF        Output res.
+================  ===================  ==========  =========  ==============
+two-stage Miller  68.3 kOhm + C1 path  63.1 dB     283.4 MHz  27.8 kOhm
+two-stage Miller  C1 path only         67.6 dB     303.1 MHz  46.3 kOhm
+folded cascode    68.3 kOhm + C1 path  35.3 dB     654.0 MHz  67.9 kOhm
+folded cascode    C1 path only         79.5 dB     664.2 MHz  11.0 MOhm
+================  ===================  ==========  =========  ==============

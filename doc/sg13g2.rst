@@ -1,9 +1,9 @@
 Integrator op-amp on SG13G2
 ===========================
 
-The SG13G2 op-amp is the SKY130 integrator op-amp moved to 1.2 V. It keeps the topology, the instance and node names and the sizing groups of the document "Integrator op-amp": a fully differential two-stage Miller amplifier with an NMOS pair, PMOS loads driven by a continuous-time CMFB, PMOS drivers with NMOS sinks, and a MIM capacitor in series with a nulling resistor on each side. Both kits' templates include the same body, ``templates/common/two_stage.j2``, so only the device lines differ.
+The SG13G2 op-amps are the SKY130 integrator op-amp moved to 1.2 V. They keep the topology, the instance and node names and the sizing groups of the document "Integrator op-amp": a fully differential two-stage Miller amplifier with an NMOS pair, PMOS loads driven by a continuous-time CMFB, PMOS drivers with NMOS sinks, and a MIM capacitor in series with a nulling resistor on each side. Both kits' templates include the same body, ``templates/common/two_stage.j2``, so only the device lines differ.
 
-The sizes live in ``sizing/sg13g2/opamp.toml``, which the op-amp sizer writes from the gm/ID tables (``make sizing SPEC=specs/ctdsm_sg13g2.toml``, see the document "Integrator op-amp", section "Sizing from the gm/ID tables"). ``netlist/sg13g2/opamp.spice`` is rendered from it (``make netlist/sg13g2/opamp.spice``), and ``loopsizer design specs/ctdsm_sg13g2.toml --no-layout --no-behavioural`` writes the same netlist under ``build/ctdsm_sg13g2/netlist``.
+The SG13G2 specification lists the first integrator's op-amp (cell ``opamp``) and the second integrator's (cell ``opamp2``). It has no summer op-amp yet. The sizes live in ``sizing/sg13g2/opamp.toml`` and ``opamp2.toml``, which the op-amp sizer writes together with the passives file ``sizing/sg13g2/passives.toml`` (``make sizing SPEC=specs/ctdsm_sg13g2.toml``). The netlists ``netlist/sg13g2/<cell>.spice`` and the bench include ``netlist/sg13g2/passives.spice`` are rendered from those files (``make committed-netlists``), and ``loopsizer design specs/ctdsm_sg13g2.toml --no-layout --no-behavioural`` writes the same netlists under ``build/ctdsm_sg13g2/netlist``.
 
 Ports
 -----
@@ -37,49 +37,44 @@ Unlike res_high_po on SKY130, rhigh takes any width from 0.5 um up. The least si
 Sizing
 ------
 
-The sizer runs with the SKY130 rules and its own choices for this kit: the pair at 0.92, 1.5 or 2.45 um, the loads and mirrors at 1.5, 2.45 or 4 um, and the drivers at gm/ID 12 to 18, because the SG13G2 NMOS gives little intrinsic gain at 1.2 V. No candidate within 140 uA reaches 53 or 50 dB at every corner, so the sizer fell back to the loop's need of 45.8 dB at every corner with the specification's 50 dB at tt, the corner of its rows. The winner draws 135 uA.
+The sizer runs with the SKY130 rules (document "Integrator op-amp", section "Sizing from the gm/ID tables"), iterated with the passives step in the same way, with these differences:
 
-==========  ==========  ============  ======  ======  =====  ======================================
-Group       Devices     Type          W (um)  L (um)  m      Current and role
-==========  ==========  ============  ======  ======  =====  ======================================
-bias        XMB         sg13_lv_nmos  2       1.5     2      5 uA, mirror reference
-tail        XM0         sg13_lv_nmos  2       1.5     20     50 uA
-pair        XM1, XM2    sg13_lv_nmos  5       0.92    1      25 uA each, gm/ID = 12
-load        XM3, XM4    sg13_lv_pmos  4.5     2.45    10     25 uA each
-driver      XM5, XM6    sg13_lv_pmos  5       0.35    9      35 uA less the load's, gm/ID = 18
-sink        XM7, XM8    sg13_lv_nmos  2       1.5     14     35 uA each
-cm_pair     XM9, XM10   sg13_lv_nmos  5       1.5     2      5 uA each
-cm_tail     XM11        sg13_lv_nmos  2       1.5     4      10 uA
-cm_load     XM12, 13    sg13_lv_pmos  4.5     2.45    2      5 uA each, a fifth of the load
-zero        XRZ1, 2     rhigh         0.5     1.16    1      4.0 kOhm
-sense       XRS1, 2     rhigh         0.5     17      10     554 kOhm per side (10 segments)
-miller      XCC1, 2     cap_cmim      21.57   21.57   --     0.70 pF
-==========  ==========  ============  ======  ======  =====  ======================================
+=====================  =============================================================================
+Setting                SG13G2
+=====================  =============================================================================
+pair                   L of 0.92, 1.5 or 2.45 um
+loads and mirrors      L of 1.5, 2.45 or 4 um
+drivers                gm/ID 12 to 18 in steps of 2, L of 0.35 or 0.56 um
+passive spread         typical only, because no crossing sweep exists for this kit
+area                   sum of the footprints (see below), because no layout exists
+op-amps                opamp (220 uA) and opamp2 (120 uA)
+=====================  =============================================================================
 
-The rhigh strip is modelled from a ``.op`` of two strips at tt (10.0 kOhm for 0.5 by 3 um, 55.4 kOhm for 0.5 by 17 um), 3243 Ohm per um of length at 0.5 um width plus 271 Ohm of heads, and cap_cmim as 1.5 fF/um² with its edge folded into a 0.05 um side increment. The hand-sized op-amp that came before (10 uA tail, 16 driver fingers, 90 uA) gave 51.8 dB at tt and 48.9 dB at ff_hot.
+The longer gates and the higher driver gm/ID are there because the SG13G2 NMOS gives little intrinsic gain at 1.2 V. Each op-amp reads its surroundings from its ``[opamp.integrator1]`` or ``[opamp.integrator2]`` table of ``sizing/sg13g2/passives.toml``, with the same keys as on SKY130. The passives step leaves the missing summer op-amp out of the noise and load constraints, and the noise allowance of each op-amp is its share of the op-amps' 0.7 of the noise power, 90 % for the first and 6 % for the second.
 
-Figures at each corner
-----------------------
+Without a layout, the area of a candidate is a sum of footprints: each transistor finger as w + 0.6 by l + 0.8 um, each Miller plate as a square 2 um wider than its side, and each resistor strip 1 um wider than drawn. On SKY130 such a sum came to about a third of the drawn area, which is enough to rank candidates. The rhigh strips and cap_cmim plates take their values from ``loopsizer.devices``, which reads rhigh's R3-CMC card and cap_cmim's model from the kit's ngspice files.
 
-The testbench ``benches/sg13g2/opamp_ac.sp`` makes the same measurement as the SKY130 one (document "Integrator op-amp", section "Testbench"), with the same provisional passives. The kit's models come from signoff, with typical passives at every corner. Every row of the SG13G2 specification is a stretch row at tt, and an analog configuration whose rows are all stretch rows can't pass ``signoff run``. Until the layout exists, CI therefore runs ``make sg13g2``, which renders the netlist and prints the rows with
+Sized op-amps
+-------------
+
+The committed design files ``sizing/sg13g2/opamp_design.toml`` and ``opamp2_design.toml`` still hold the earlier design, one op-amp written by the sizer at revision 92f4663 within 140 uA for the provisional 50 kOhm, 0.5 pF and 0.2 pF load, of which opamp2 is a copy. That op-amp draws 135 uA and was predicted at 50.66 dB, 53.6 MHz and 73.8 degrees at tt and at 48.50 dB at ff_hot, below the 50 dB row, because no candidate within 140 uA reached 50 dB at every corner. The committed passives file holds the passives step's first round only. ``make sizing SPEC=specs/ctdsm_sg13g2.toml`` sizes both op-amps with the passives step and rewrites these files.
+
+Testbench
+---------
+
+The testbench ``benches/sg13g2/opamp_ac.sp`` makes the same measurement as the SKY130 one (document "Integrator op-amp", section "Testbench") for opamp and opamp2, with their resistors and capacitors from the include ``netlist/sg13g2/passives.spice``, named relative to the bench's folder. Each output still drives the summer's input resistor of the passives step (ra1 or ra2), although the summer op-amp itself is not there yet. The bench prints vx_v, vocm_v and opamp_idd_ua for the first op-amp and the same with the prefix ``opamp2_`` for the second, then gain_db, ugf_mhz and pm_deg once for each op-amp.
+
+The kit's models come from signoff, with typical passives at every corner. Every row of the SG13G2 specification is a stretch row at tt, and an analog configuration whose rows are all stretch rows can't pass ``signoff run``. Until the layout exists, CI therefore runs ``make sg13g2``, which renders the netlists and prints the rows with
 
 ::
 
     signoff sim signoff/ctdsm_sg13g2.toml opamp_ac --schematic
 
-That command runs tt only, because the rows name tt only. The other corners were run with ``--corner tt,ss_cold,ff_hot`` on the sized netlist, beside the sizer's prediction:
+That command runs tt only, because the rows name tt only, and ``--corner tt,ss_cold,ff_hot`` runs the other corners. ``signoff sim`` exits with an error when a run gives no figure, but not when a figure misses its limit. ``tests/test_sg13g2.py`` checks each op-amp's Vx, output common mode and supply current at tt against the include and its design file, and ``tests/test_sizer_sim.py`` holds each prediction to the schematic within 20 % at every corner.
 
-=========  ==============================  ==============================  =======  =========  ============
-Corner     Predicted                       Schematic                       Vx (V)   Vocm (V)   Current (uA)
-=========  ==============================  ==============================  =======  =========  ============
-tt         50.66 dB, 53.6 MHz, 73.8 deg    50.71 dB, 54.9 MHz, 73.8 deg    0.720    0.600      138.2
-ss_cold    51.32 dB, 60.2 MHz, 76.6 deg    51.38 dB, 75.8 MHz, 76.3 deg    0.648    0.540      127.8
-ff_hot     48.50 dB, 42.9 MHz, 71.5 deg    48.60 dB, 40.1 MHz, 66.1 deg    0.792    0.659      147.2
-=========  ==============================  ==============================  =======  =========  ============
-
-The current is the op-amp's own supply current with ibias. ``signoff sim`` exits with an error when a run gives no figure, but not when a figure misses its limit. ``tests/test_sizer_sim.py`` holds the prediction to the schematic within 20 % at every corner. At ss_cold the UGF is 26 % above the prediction, which the test keeps as an expected failure and ``signoff/pending`` lists.
+The figures of the earlier design, a single op-amp sized within 140 uA for the provisional 50 kOhm, 0.5 pF and 0.2 pF load, were run on its schematic at revision 6494034 (50.71 dB, 54.9 MHz and 73.8 degrees at tt, 48.60 dB at ff_hot). The op-amps sized with the passives step have not been run on their schematics for this document.
 
 Not done yet
 ------------
 
-The common-mode loop, the common-mode step and the input common-mode window have been run on SKY130 only. The op-amp has no SG13G2 layout, so nothing here is extracted.
+The common-mode loop, the common-mode step and the input common-mode window have been run on SKY130 only. The op-amps have no SG13G2 layout, so nothing here is extracted, and the SG13G2 summer op-amp is not built yet.

@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Folded cascode against the two-stage Miller op-amp, both driving the next integrator.
+"""Folded cascode against the two-stage Miller op-amp, both driving the first integrator's load.
 
 We size a fully differential folded cascode from the SKY130 gm/ID tables at tt, at the supply
-current of the sized two-stage op-amp (search.current_ua of its design file), and run both
-op-amps in the integrator part of benches/opamp_ac.sp with and without the next integrator's
-50 kOhm input resistors. Each deck also measures the output resistance and the small-signal
-values of every transistor, which we compare with closed-form numbers from the tables.
-Writes results.txt beside this file.
+current of the sized first integrator's op-amp (search.current_ua of its design file), and run
+both op-amps in the first op-amp's part of benches/opamp_ac.sp, with the passives include of the
+bench, with and without the resistive load (the second integrator's and the summer's input
+resistors). Each deck also measures the output resistance and the small-signal values of every
+transistor, which we compare with closed-form numbers from the tables. Writes results.txt
+beside this file.
 """
 
+import math
 import re
 import subprocess
 import sys
@@ -30,7 +32,6 @@ from loopsizer import gmid, sizer, spice  # noqa: E402
 CORNER = "tt"
 VDD = 1.8
 VCM = VDD / 2
-RNEXT = 50e3
 IBIAS = 5e-6
 FINGER = 5.0
 SENSE = 1e9
@@ -38,7 +39,10 @@ CMFB_GAIN = 10
 WORKERS = 2
 
 BENCH = ROOT / "benches/opamp_ac.sp"
-SUMMER_MARKER = "* provisional network of the summer"
+NEXT_MARKER = "* second integrator's op-amp"
+
+# the first op-amp's resistive load in the bench, each name a side
+LOAD_LINES = ("r2p", "r2n", "ra1p", "ra1n")
 DESIGN = ROOT / "sizing/sky130/opamp_design.toml"
 SIZES = ROOT / "sizing/sky130/opamp.toml"
 
@@ -60,6 +64,33 @@ def budget():
     if "current_ua" not in search:
         raise StudyError(f"{DESIGN}: no search.current_ua")
     return float(search["current_ua"]) * 1e-6
+
+
+def include_parameters(text, source):
+    """{name: value} of the .param lines of a passives include; a doubled or unparsed value fails."""
+    values = {}
+    for line in text.splitlines():
+        if not line.lower().startswith(".param"):
+            continue
+        for item in line.split()[1:]:
+            name, equals, value = item.partition("=")
+            if not equals:
+                raise StudyError(f"{source}: {item!r} is not name=value")
+            if name in values:
+                raise StudyError(f"{source}: {name} is set twice")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise StudyError(f"{source}: {name}={value} is not a number") from None
+    return values
+
+
+def load_resistance(parameters, source):
+    """The first op-amp's resistive load a side: the second integrator's and the summer's input resistors."""
+    missing = [name for name in ("r2", "ra1") if name not in parameters]
+    if missing:
+        raise StudyError(f"{source}: no {' or '.join(missing)}")
+    return parallel(parameters["r2"], parameters["ra1"])
 
 
 def sense_resistance():
@@ -99,13 +130,12 @@ def operating_point(table, length, density, vds, vsb):
 
 def size(tables, total):
     # Tail and sinks mirror the 5 uA diode at one finger each, so the current left after the
-    # diode must come in whole fingers. Each sink takes a quarter of them, rounded down, and
-    # the tail the rest.
-    units = (total - IBIAS) / IBIAS
-    if abs(units - round(units)) > 1e-6 or round(units) < 3:
-        raise StudyError(f"{total * 1e6:g} uA leaves no whole number of {IBIAS * 1e6:g} uA mirror "
+    # diode is rounded down to whole fingers. Each sink takes a quarter of them, rounded down,
+    # and the tail the rest.
+    units = math.floor((total - IBIAS) / IBIAS + 1e-6)
+    if units < 3:
+        raise StudyError(f"{total * 1e6:g} uA leaves fewer than three {IBIAS * 1e6:g} uA mirror "
                          "fingers after the bias diode")
-    units = round(units)
     sink_fingers = units // 4
     tail_fingers = units - 2 * sink_fingers
     tail_current = tail_fingers * IBIAS
@@ -148,7 +178,7 @@ def size(tables, total):
     return devices, bias
 
 
-def hand_folded(devices):
+def hand_folded(devices, rload):
     pair, source, sink = devices["pair"], devices["source"], devices["sink"]
     pcascode, ncascode = devices["pcascode"], devices["ncascode"]
     upper = 1 / pcascode.gds + (1 + pcascode.gm / pcascode.gds) / (source.gds + pair.gds)
@@ -162,8 +192,8 @@ def hand_folded(devices):
         "rdown_mohm": lower / 1e6,
         "rout_kohm": rout / 1e3,
         "gain_db": db(pair.gm * rout),
-        "loaded_rout_kohm": parallel(rout, RNEXT) / 1e3,
-        "loaded_gain_db": db(pair.gm * parallel(rout, RNEXT)),
+        "loaded_rout_kohm": parallel(rout, rload) / 1e3,
+        "loaded_gain_db": db(pair.gm * parallel(rout, rload)),
     }
 
 
@@ -231,29 +261,50 @@ print rout_kohm cout_ff
 """
 
 
-def integrator_part():
-    """Lines of the bench ahead of the summer's section, which hold the integrator op-amp alone."""
-    if not BENCH.is_file():
-        raise StudyError(f"{BENCH}: no such bench")
-    _, _, body = BENCH.read_text().partition("\n")
-    marker = re.search(r"^" + re.escape(SUMMER_MARKER), body, flags=re.M)
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.M)
+
+
+def first_part(bench=BENCH):
+    """The bench ahead of the second integrator's section, which holds the first op-amp alone,
+    with its includes named from the bench's folder as signoff reads them; and the included text."""
+    bench = Path(bench)
+    if not bench.is_file():
+        raise StudyError(f"{bench}: no such bench")
+    _, _, body = bench.read_text().partition("\n")
+    marker = re.search(r"^" + re.escape(NEXT_MARKER), body, flags=re.M)
     if marker is None:
-        raise StudyError(f"{BENCH}: no line starting '{SUMMER_MARKER}', so the integrator "
-                         "op-amp's part can't be told from the rest")
+        raise StudyError(f"{bench}: no line starting {NEXT_MARKER!r}, so the first op-amp's part can't be "
+                         "told from the rest")
     part = body[:marker.start()]
     if re.search(r"^\.control", part, flags=re.M):
-        raise StudyError(f"{BENCH}: .control comes before '{SUMMER_MARKER}'")
+        raise StudyError(f"{bench}: .control comes before {NEXT_MARKER!r}")
     if len(re.findall(r"^xdut .* 0 opamp$", part, flags=re.M)) != 1:
-        raise StudyError(f"{BENCH}: no single 'xdut ... 0 opamp' line ahead of the summer")
-    if len(re.findall(r"^rn[pn] ", part, flags=re.M)) != 2:
-        raise StudyError(f"{BENCH}: expected the two load resistors rnp and rnn")
-    return part
+        raise StudyError(f"{bench}: no single 'xdut ... 0 opamp' line ahead of the second integrator")
+    for name in LOAD_LINES:
+        if len(re.findall(rf"^{name} ", part, flags=re.M)) != 1:
+            raise StudyError(f"{bench}: expected one load resistor {name} ahead of the second integrator")
+
+    included = []
+
+    def absolute(match):
+        target = Path(match.group(1))
+        if not target.is_absolute():
+            target = (bench.parent / target).resolve()
+        if not target.is_file():
+            raise StudyError(f"{bench}: included {match.group(1)} is not a file")
+        included.append(target.read_text())
+        return f".include {target}"
+
+    part = INCLUDE.sub(absolute, part)
+    if not included:
+        raise StudyError(f"{bench}: no .include ahead of the second integrator, so no passives")
+    return part, "\n".join(included)
 
 
 def deck(bench, subcircuit, devices, loaded):
     body = bench
     if not loaded:
-        body = re.sub(r"^rn[pn] .*\n", "", body, flags=re.M)
+        body = re.sub(rf"^({'|'.join(LOAD_LINES)}) .*\n", "", body, flags=re.M)
     body = re.sub(r"^(xdut .* 0) opamp$", rf"\1 {subcircuit}", body, flags=re.M)
 
     # differential test current for the output resistance, off during the gain run
@@ -289,14 +340,14 @@ def table_values(tables, devices, values):
     return rows
 
 
-def hand_two_stage(table, loaded, sense):
+def hand_two_stage(table, loaded, sense, rload):
     gm1, gds1 = table["xm1"]
     _, gds3 = table["xm3"]
     gm5, gds5 = table["xm5"]
     _, gds7 = table["xm7"]
 
     first = gm1 / (gds1 + gds3)
-    rout = parallel(1 / gds5, 1 / gds7, sense, *([RNEXT] if loaded else []))
+    rout = parallel(1 / gds5, 1 / gds7, sense, *([rload] if loaded else []))
     return {"gm1_us": gm1 * 1e6, "gm5_us": gm5 * 1e6, "first_db": db(first),
             "second_db": db(gm5 * rout), "gain_db": db(first * gm5 * rout), "rout_kohm": rout / 1e3}
 
@@ -317,14 +368,15 @@ def main():
     try:
         total = budget()
         sense = sense_resistance()
-        bench = integrator_part()
+        bench, included = first_part()
+        rload = load_resistance(include_parameters(included, BENCH), BENCH)
         tables = {polarity: gmid.open_table("sky130", polarity, CORNER, folder=ROOT / "build/gmid")
                   for polarity in ("nmos", "pmos")}
         devices, bias = size(tables, total)
     except (StudyError, gmid.TableError) as error:
         print(f"folded_cascode: {error}", file=sys.stderr)
         return 1
-    hand = hand_folded(devices)
+    hand = hand_folded(devices, rload)
 
     template = jinja2.Template((HERE / "folded_cascode.spice.j2").read_text(), keep_trailing_newline=True)
     folded = template.render(**devices, **bias, sense=f"{SENSE:g}", cmfb_gain=CMFB_GAIN)
@@ -339,7 +391,7 @@ def main():
         print(f"folded_cascode: {error}", file=sys.stderr)
         return 1
 
-    lines = report(devices, bias, hand, tables, cases, results, total, sense)
+    lines = report(devices, bias, hand, tables, cases, results, total, sense, rload)
     lines.append(f"Run time: {time.monotonic() - start:.0f} s of wall time, {len(cases)} ngspice runs, "
                  f"at most {WORKERS} at a time with one thread each.")
     (HERE / "results.txt").write_text("\n".join(lines) + "\n")
@@ -347,12 +399,18 @@ def main():
     return 0
 
 
-def report(devices, bias, hand, tables, cases, results, total, sense):
+def report(devices, bias, hand, tables, cases, results, total, sense, rload):
+    resistive = f"{rload / 1e3:.1f} kOhm + C1 path"
+    used = IBIAS + 2 * devices["source"].current
     lines = ["# generated by studies/folded_cascode/run.py",
              f"Revision: {revision()}",
              f"Corner: {CORNER}, vdd = {VDD} V, ibias = {IBIAS * 1e6:g} uA, gm/ID tables from build/gmid.",
-             f"Budget: {total * 1e6:g} uA, search.current_ua of sizing/sky130/opamp_design.toml.",
-             "Bench: benches/opamp_ac.sp up to its summer section, with the integrator op-amp alone.",
+             f"Budget: {total * 1e6:g} uA, search.current_ua of sizing/sky130/opamp_design.toml; the folded "
+             f"cascode takes {used * 1e6:g} uA of it in whole {IBIAS * 1e6:g} uA fingers.",
+             "Bench: benches/opamp_ac.sp up to its second integrator's section, with the first op-amp alone,",
+             "and its passives from netlist/sky130/passives.spice.",
+             f"Load a side: r2 || ra1 = {rload / 1e3:.1f} kOhm to Vx, C1 into the virtual ground's replica, "
+             "wiring.",
              ""]
 
     # sizes
@@ -384,8 +442,9 @@ def report(devices, bias, hand, tables, cases, results, total, sense):
               f"NMOS cascode gm/gds = {hand['ncascode_gain']:.1f}",
               f"Rup = {hand['rup_mohm']:.1f} MOhm, Rdown = {hand['rdown_mohm']:.1f} MOhm, "
               f"Rout with the 1 GOhm sense = {hand['rout_kohm'] / 1e3:.1f} MOhm",
-              f"unloaded: gm1 Rout = {hand['gain_db']:.1f} dB; loaded: Rout || 50 kOhm = "
-              f"{hand['loaded_rout_kohm']:.1f} kOhm, gm1 (Rout || 50 kOhm) = {hand['loaded_gain_db']:.1f} dB",
+              f"unloaded: gm1 Rout = {hand['gain_db']:.1f} dB; loaded: Rout || {rload / 1e3:.1f} kOhm = "
+              f"{hand['loaded_rout_kohm']:.1f} kOhm, gm1 (Rout || {rload / 1e3:.1f} kOhm) = "
+              f"{hand['loaded_gain_db']:.1f} dB",
               ""]
 
     # table values of both op-amps at the simulated bias
@@ -405,7 +464,7 @@ def report(devices, bias, hand, tables, cases, results, total, sense):
                          f"  table {gm * 1e6:7.1f} {gds * 1e6:7.3f}  sim {values[name + '_gm'] * 1e6:7.1f}"
                          f" {values[name + '_gds'] * 1e6:7.3f}")
         if subcircuit == "opamp":
-            two = hand_two_stage(table, loaded, sense)
+            two = hand_two_stage(table, loaded, sense, rload)
             lines.append(f"  closed form: A1 = {two['first_db']:.1f} dB, gm5 = {two['gm5_us']:.1f} uS into "
                          f"{two['rout_kohm']:.1f} kOhm (sense {sense / 1e3:.1f} kOhm) gives "
                          f"A2 = {two['second_db']:.1f} dB, total {two['gain_db']:.1f} dB")
@@ -418,12 +477,12 @@ def report(devices, bias, hand, tables, cases, results, total, sense):
     # the comparison
     lines += [f"{'op-amp':18s} {'load':26s} {'DC gain dB':>10s} {'UGF MHz':>8s} {'Rout kOhm':>10s}"]
     for (label, _, _, loaded), values in zip(cases, results):
-        load = "50 kOhm + 0.7 pF" if loaded else "0.7 pF only"
+        load = resistive if loaded else "C1 path only"
         lines.append(f"{label:18s} {load:26s} {values['gain_db']:10.1f} {values['ugf_mhz']:8.1f} "
                      f"{values['rout_kohm']:10.1f}")
     lines += ["", f"{'op-amp':18s} {'load':26s} {'PM deg':>8s} {'PM pins':>8s} {'Cout fF':>8s} {'Idd uA':>8s}"]
     for (label, _, _, loaded), values in zip(cases, results):
-        load = "50 kOhm + 0.7 pF" if loaded else "0.7 pF only"
+        load = resistive if loaded else "C1 path only"
         capacitance = f"{values['cout_ff']:.0f}" if label == "folded cascode" else "--"
         lines.append(f"{label:18s} {load:26s} {values['pm_deg']:8.1f} {values['pm_pins_deg']:8.1f} "
                      f"{capacitance:>8s} {values['opamp_idd_ua']:8.1f}")

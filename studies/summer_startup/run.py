@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import analyse  # noqa: E402
 import decks  # noqa: E402
 
-WORKERS = 4
+WORKERS = 2
 
 
 def simulate(name):
