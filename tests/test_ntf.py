@@ -1,16 +1,24 @@
 import math
+import re
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from loopsizer import behavioural, conversion, ntf
+from loopsizer import behavioural, cli, conversion, ntf
 from loopsizer.corners import CornerError
 from loopsizer.ntf import Limits, StudyError
+from loopsizer.passives import PassivesError
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = Limits(corners=(("tt", 1.8), ("ss_cold", 1.62), ("ff_hot", 1.98)),
                 sndr_rows={0.8: 62.0, 1.0: 68.0, 1.2: 62.0}, window=(0.2, 1.6), area_um2=50000.0)
+
+# The tests' own passives: 50 kOhm resistors and a plain resonator, as when their figures were recorded.
+PASSIVES = behavioural.Passives()
+OPTIMISED = conversion.convert(conversion.synthesise(64, 1.5, True), "half", 10.0, gains=(0.4, 0.3)).loop
+PLAIN = conversion.convert(conversion.synthesise(64, 1.5, False), "half", 10.0, gains=(0.4, 0.3)).loop
 
 
 # synthetic tables
@@ -235,8 +243,7 @@ def test_excursions_take_either_half():
 # area
 
 def test_area_against_a_hand_calculation():
-    loop = conversion.convert(conversion.synthesise(64, 1.5, True), "half", 10.0, gains=(0.4, 0.3)).loop
-    area = ntf.passive_area(loop)
+    area = ntf.passive_area(OPTIMISED, PASSIVES)
 
     # C1 = 31.25 ns / (0.4 * 50 kOhm) = 1.5625 pF, C2 = 2.0833 pF, at 2 fF/um^2, two halves each
     assert area.capacitors == pytest.approx(2 * (781.25 + 1041.6667), rel=1e-6)
@@ -263,9 +270,23 @@ def test_design_review_tee_example():
     assert 1 / 18 < tee / plain < 1 / 14
 
 
+def test_area_takes_the_designs_arms():
+    design = replace(PASSIVES, r1=100e3, resonator_arm=150e3, resonator_shunt=1.0)
+    area = ntf.passive_area(OPTIMISED, design)
+
+    # R_g doubles with r1 to 14.9404 MOhm; the shunt is 2 * 150k^2 / (14.9404M - 300k) = 3.0736 kOhm
+    assert area.resonator_ohms == pytest.approx(2 * 7.4702e6, rel=1e-4)
+    assert area.shunt_ohms == pytest.approx(3073.6, rel=1e-4)
+    assert area.tee == pytest.approx(4 * ntf.resistor_area(150e3) + ntf.resistor_area(area.shunt_ohms))
+
+
+def test_area_without_passives_fails():
+    with pytest.raises(StudyError, match="^passives"):
+        ntf.passive_area(OPTIMISED, None)
+
+
 def test_plain_loop_has_no_resonator():
-    loop = conversion.convert(conversion.synthesise(64, 1.5, False), "half", 10.0, gains=(0.4, 0.3)).loop
-    area = ntf.passive_area(loop)
+    area = ntf.passive_area(PLAIN, PASSIVES)
     assert area.resonator == area.tee == area.resonator_ohms == 0.0
     assert area.total == area.plain_total
 
@@ -277,6 +298,130 @@ def test_plain_loop_has_no_resonator():
 def test_impossible_resistors_fail(call, message):
     with pytest.raises(StudyError, match=message):
         call()
+
+
+# the design's passives on the study's loops
+
+DESIGN = behavioural.Passives(r1=120e3, r2=90e3, pullup1=200e3, pullup2=400e3, summer_load=70e3,
+                              summer_first=110e3, summer_ground=0.6, resonator_arm=150e3, resonator_shunt=1.0)
+
+
+def test_each_loop_gets_its_own_shunt():
+    own = ntf.passives_for(OPTIMISED, DESIGN)
+    assert ntf.tee_ohms(own.resonator_arm, own.resonator_shunt) == pytest.approx(0.4 * 120e3 / OPTIMISED.g,
+                                                                                 rel=1e-12)
+    assert ntf.resonator_error(OPTIMISED, own) == pytest.approx(0.0, abs=1e-12)
+    assert replace(own, resonator_shunt=DESIGN.resonator_shunt) == DESIGN
+
+
+def test_plain_loop_gets_no_tee():
+    own = ntf.passives_for(PLAIN, DESIGN)
+    assert own.resonator_arm is None and own.resonator_shunt is None
+    assert replace(own, resonator_arm=150e3, resonator_shunt=1.0) == DESIGN
+
+
+def test_plain_resonator_stays_plain():
+    assert ntf.passives_for(OPTIMISED, PASSIVES) == PASSIVES
+    assert ntf.resonator_error(OPTIMISED, PASSIVES) == 0.0
+
+
+@pytest.mark.parametrize("share, fails", [(0.4999, False), (0.5, True)])
+def test_arms_may_not_reach_the_resonator(share, fails):
+    arm = share * 0.4 * DESIGN.r1 / OPTIMISED.g
+    design = replace(DESIGN, resonator_arm=arm)
+    if fails:
+        with pytest.raises(StudyError, match="^resonator"):
+            ntf.passives_for(OPTIMISED, design)
+    else:
+        assert ntf.passives_for(OPTIMISED, design).resonator_shunt > 0
+
+
+@pytest.mark.parametrize("call, key", [
+    (lambda: ntf.passives_for(OPTIMISED, None), "passives"),
+    (lambda: ntf.resonator_error(OPTIMISED, replace(DESIGN, resonator_shunt=None)), "passives.resonator_arm"),
+    (lambda: ntf.resonator_error(PLAIN, DESIGN), "passives.resonator_arm"),
+    (lambda: ntf.run_job(ntf.Job(ntf.Candidate(1.5, True), (0.4, 0.3), ntf.cases((9,), [1.0], [("tt", 1.8)]),
+                                 None)), "passives"),
+], ids=["not-passives", "half-tee", "tee-without-resonator", "job-without-passives"])
+def test_garbled_passives_fail(call, key):
+    with pytest.raises(StudyError, match=f"^{key}:"):
+        call()
+
+
+# the specification's loop and the committed passives, read as the study reads them
+
+SPEC = cli.read_spec(ROOT / "specs/ctdsm_sky130.toml")
+
+
+def test_specification_loop_is_one_of_the_prototypes():
+    candidate, gains = ntf.design_candidate(SPEC["conversion"])
+    assert ntf.loop(candidate, gains) == SPEC["conversion"].loop
+    assert candidate in ntf.candidates()
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda loop: replace(loop, a1=loop.a1 * (1 + 1e-6)), "loop.a1"),
+    (lambda loop: replace(loop, g=loop.g * (1 - 1e-6)), "loop.g"),
+    (lambda loop: replace(loop, summer_wt=13.0), "loop.summer_wt"),
+], ids=["a1", "g", "summer-pole"])
+def test_a_loop_off_the_prototypes_fails(change, key):
+    converted = replace(SPEC["conversion"], loop=change(SPEC["conversion"].loop))
+    with pytest.raises(StudyError, match=f"^{key}:"):
+        ntf.design_candidate(converted)
+
+
+def test_a_prototype_off_the_grid_fails():
+    with pytest.raises(StudyError, match="^prototype:"):
+        ntf.design_candidate(SPEC["conversion"], gains=(1.5, 2.0))
+
+
+def passives_file(tmp_path, error):
+    """The committed passives file with its shunt moved so that the resonator is `error` off the loop's."""
+    text = (ROOT / SPEC["passives"]["sizing"]).read_text()
+    found = ntf.design_passives(SPEC["conversion"].loop, ROOT / SPEC["passives"]["sizing"], SPEC["kit"])
+    wanted = ntf.resonator_ohms(SPEC["conversion"].loop, found) * (1 + error)
+    shunt = 2 * found.resonator_arm ** 2 / (wanted - 2 * found.resonator_arm)
+    path = tmp_path / "passives.toml"
+    path.write_text(re.sub(r"\nrsh = .*\n", f"\nrsh = {shunt!r}\n", text))
+    return path
+
+
+@pytest.mark.parametrize("error, fails", [(-0.99e-4, False), (0.99e-4, False), (-1.01e-4, True), (1.01e-4, True)])
+def test_committed_passives_must_fit_the_loop(tmp_path, error, fails):
+    path = passives_file(tmp_path, error)
+    if fails:
+        with pytest.raises(StudyError, match="^passives.resonator:"):
+            ntf.design_passives(SPEC["conversion"].loop, path, SPEC["kit"])
+    else:
+        found = ntf.design_passives(SPEC["conversion"].loop, path, SPEC["kit"])
+        assert ntf.resonator_error(SPEC["conversion"].loop, found) == pytest.approx(error, rel=1e-3)
+
+
+def test_committed_passives_fit_the_specification():
+    found = ntf.design_passives(SPEC["conversion"].loop, ROOT / SPEC["passives"]["sizing"], SPEC["kit"])
+    assert abs(ntf.resonator_error(SPEC["conversion"].loop, found)) < ntf.RESONATOR_TOLERANCE
+
+
+@pytest.mark.parametrize("change, key", [
+    (lambda text: "", "kit"),
+    (lambda text: text.replace("\nrsh = ", "\nrsh = -"), "values.rsh"),
+], ids=["empty", "negative"])
+def test_garbled_passives_file_fails(tmp_path, change, key):
+    path = tmp_path / "passives.toml"
+    path.write_text(change((ROOT / SPEC["passives"]["sizing"]).read_text()))
+    with pytest.raises(PassivesError) as caught:
+        ntf.design_passives(SPEC["conversion"].loop, path, SPEC["kit"])
+    assert caught.value.key == key
+
+
+def test_missing_passives_file_fails(tmp_path):
+    with pytest.raises(PassivesError, match="no such file"):
+        ntf.design_passives(SPEC["conversion"].loop, tmp_path / "absent.toml", SPEC["kit"])
+
+
+def test_passives_of_another_kit_fail():
+    with pytest.raises(StudyError, match="^passives.kit:"):
+        ntf.design_passives(SPEC["conversion"].loop, ROOT / SPEC["passives"]["sizing"], "nokit")
 
 
 # overload
@@ -328,10 +473,11 @@ def reduced():
     tt = limits.corners[:1]
     found = {}
     for candidate in REDUCED:
-        ideal = ntf.run_job(ntf.Job(candidate, ntf.REFERENCE_GAINS, ntf.cases((9,), ntf.RC_SCALES, tt), clip=False))
+        ideal = ntf.run_job(ntf.Job(candidate, ntf.REFERENCE_GAINS, ntf.cases((9,), ntf.RC_SCALES, tt), PASSIVES,
+                                    clip=False))
         gains, _ = ntf.gains_from([ideal], limits)
-        judged = ntf.run_job(ntf.Job(candidate, gains, ntf.cases((9,), ntf.RC_SCALES, limits.corners)))
-        area = ntf.passive_area(ntf.loop(candidate, gains))
+        judged = ntf.run_job(ntf.Job(candidate, gains, ntf.cases((9,), ntf.RC_SCALES, limits.corners), PASSIVES))
+        area = ntf.passive_area(ntf.loop(candidate, gains), PASSIVES)
         found[candidate] = (gains, ntf.points([judged], limits, {candidate: area.total}), area)
     return limits, found
 
@@ -369,8 +515,9 @@ def test_loop_is_invariant_to_the_scaled_gains(reduced, candidate):
     _, found = reduced
     gains, _, _ = found[candidate]
     cases = list(ntf.cases((9,), [1.0], [("tt", 1.8)]))
-    reference = behavioural.simulate(behavioural.Model(ntf.loop(candidate, ntf.REFERENCE_GAINS)), cases)
-    scaled = behavioural.simulate(behavioural.Model(ntf.loop(candidate, gains)), cases)
+    reference = behavioural.simulate(behavioural.Model(ntf.loop(candidate, ntf.REFERENCE_GAINS), passives=PASSIVES),
+                                     cases)
+    scaled = behavioural.simulate(behavioural.Model(ntf.loop(candidate, gains), passives=PASSIVES), cases)
     assert np.array_equal(reference.bits, scaled.bits)
 
     loop = ntf.loop(candidate, gains)

@@ -6,9 +6,10 @@ import pytest
 from loopsizer import behavioural, conversion, robustness
 from loopsizer.robustness import Draw, Gaussian, Recovery, RobustnessError, Sample
 
-# The provisional loop as it stood when these bounds were set, so a new specification
-# leaves the tests alone.
+# The provisional loop and the model's 50 kOhm passives as they stood when these bounds were
+# set, so a new specification or passives file leaves the tests alone.
 LOOP = conversion.convert(conversion.synthesise(64, 1.5, True), "half", 10.0, gains=(0.4, 0.3)).loop
+MODEL = robustness.circuit_model(LOOP, behavioural.Passives())
 VCM = 0.9
 
 # Short records: bin 3 of 1024 points is bin 12 of the model's grid. The clipping runs keep
@@ -60,9 +61,15 @@ def test_offset_is_referred_to_the_dac_level():
     assert item.offset(1.8) == pytest.approx(9e-3 / 0.9)
 
 
+def test_circuit_model_carries_its_passives_and_clips():
+    passives = behavioural.Passives(r1=120e3, r2=90e3)
+    model = robustness.circuit_model(LOOP, passives)
+    assert model.passives == passives and model.clip and model.loop == LOOP
+
+
 def test_seed_model_carries_the_draws():
     item = robustness.draw(3)
-    model = robustness.monte_carlo_model(LOOP, item)
+    model = robustness.monte_carlo_model(MODEL, item)
     assert model.r_mismatch == 0.01 and model.c_mismatch == 0.002 and model.clip
     assert [opamp.dc_gain for opamp in model.opamps] == pytest.approx([10 ** (g / 20) for g in item.gains_db])
 
@@ -147,10 +154,10 @@ def test_envelope_widens_by_the_margin():
 # garbled input
 
 @pytest.mark.parametrize("call", [
-    lambda: robustness.sndr_over_bins(LOOP, (3,), math.nan, points=SHORT),
-    lambda: robustness.monte_carlo(LOOP, (0,), 3, math.nan, points=SHORT),
-    lambda: robustness.power_up(LOOP, (3,), math.nan, points=SHORT),
-    lambda: robustness.jitter(LOOP, (3,), math.nan, points=SHORT),
+    lambda: robustness.sndr_over_bins(MODEL, (3,), math.nan, points=SHORT),
+    lambda: robustness.monte_carlo(MODEL, (0,), 3, math.nan, points=SHORT),
+    lambda: robustness.power_up(MODEL, (3,), math.nan, points=SHORT),
+    lambda: robustness.jitter(MODEL, (3,), math.nan, points=SHORT),
 ], ids=["bins", "monte-carlo", "power-up", "jitter"])
 def test_nan_amplitude_fails(call):
     with pytest.raises(RobustnessError, match="amplitude"):
@@ -166,30 +173,33 @@ def test_bad_sigma_fails(sigma):
 @pytest.mark.parametrize("seeds", [[], None])
 def test_empty_seed_list_fails(seeds):
     with pytest.raises(RobustnessError, match="seeds: the list is empty"):
-        robustness.monte_carlo(LOOP, seeds, 3, points=SHORT)
+        robustness.monte_carlo(MODEL, seeds, 3, points=SHORT)
 
 
 @pytest.mark.parametrize("seeds", [[-1], [1.5], [True], [2, 2]])
 def test_bad_seed_fails(seeds):
     with pytest.raises(RobustnessError, match="seeds"):
-        robustness.monte_carlo(LOOP, seeds, 3, points=SHORT)
+        robustness.monte_carlo(MODEL, seeds, 3, points=SHORT)
 
 
 @pytest.mark.parametrize("call, key", [
-    (lambda: robustness.sndr_over_bins(LOOP, (), points=SHORT), "tone_bins"),
-    (lambda: robustness.sndr_over_bins(LOOP, (4,), points=SHORT), "tone_bins"),
-    (lambda: robustness.sndr_over_bins(LOOP, (3,), points=3000), "points"),
-    (lambda: robustness.sndr_over_bins(LOOP, (3,), points=SHORT, workers=0), "workers"),
-    (lambda: robustness.jitter(LOOP, (3,), jitter_s=-1e-12, points=SHORT), "jitter_s"),
-    (lambda: robustness.recovery(LOOP, (3,), phases=0, points=SHORT), "phases"),
-    (lambda: robustness.recovery(LOOP, (3,), starts=(64, 0), points=SHORT), "starts"),
+    (lambda: robustness.sndr_over_bins(MODEL, (), points=SHORT), "tone_bins"),
+    (lambda: robustness.sndr_over_bins(MODEL, (4,), points=SHORT), "tone_bins"),
+    (lambda: robustness.sndr_over_bins(MODEL, (3,), points=3000), "points"),
+    (lambda: robustness.sndr_over_bins(MODEL, (3,), points=SHORT, workers=0), "workers"),
+    (lambda: robustness.jitter(MODEL, (3,), jitter_s=-1e-12, points=SHORT), "jitter_s"),
+    (lambda: robustness.recovery(MODEL, (3,), phases=0, points=SHORT), "phases"),
+    (lambda: robustness.recovery(MODEL, (3,), starts=(64, 0), points=SHORT), "starts"),
     (lambda: robustness.as_model("loop"), "model"),
+    (lambda: robustness.as_model(LOOP), "model"),
+    (lambda: robustness.circuit_model(LOOP, None), "passives"),
+    (lambda: robustness.circuit_model(MODEL, behavioural.Passives()), "loop"),
     (lambda: robustness.worst_index([]), "values"),
     (lambda: robustness.worst_index([70.0, math.nan]), "values"),
     (lambda: robustness.settled_from([], 0.0, 1.0), "trace"),
     (lambda: robustness.settled_from([0.5, math.nan], 0.0, 1.0), "trace"),
-], ids=["no-bins", "even-bin", "points", "workers", "jitter", "phases", "starts", "model", "empty", "nan-value",
-        "empty-trace", "nan-trace"])
+], ids=["no-bins", "even-bin", "points", "workers", "jitter", "phases", "starts", "model", "bare-loop",
+        "no-passives", "model-as-loop", "empty", "nan-value", "empty-trace", "nan-trace"])
 def test_garbled_input_fails(call, key):
     with pytest.raises(RobustnessError, match=f"^{key}"):
         call()
@@ -205,7 +215,7 @@ def test_tone_states_must_hold_the_tone():
 # reduced regressions of each study
 
 def test_monte_carlo_reduced():
-    samples = robustness.monte_carlo(LOOP, (0, 1), 3, points=SHORT)
+    samples = robustness.monte_carlo(MODEL, (0, 1), 3, points=SHORT)
     assert [item.draw.seed for item in samples] == [0, 1]
     for item in samples:
         assert 65.0 < item.sndr_db < 80.0
@@ -218,7 +228,7 @@ def test_monte_carlo_reduced():
 
 
 def test_jitter_reduced():
-    result = robustness.jitter(LOOP, (3, 5), points=SHORT)
+    result = robustness.jitter(MODEL, (3, 5), points=SHORT)
     assert result.jittered_noise > result.clean_noise
     # the jitter noise follows eq. 3-14 within a factor of 2 on two short records
     assert 0.5 < (result.jittered_noise - result.clean_noise) / result.predicted_noise < 2.0
@@ -226,14 +236,14 @@ def test_jitter_reduced():
 
 
 def test_power_up_reduced():
-    (row,) = robustness.power_up(LOOP, (3,), points=SHORT)
+    (row,) = robustness.power_up(MODEL, (3,), points=SHORT)
     assert row.cm_periods is not None and row.cm_periods <= 5
     assert row.swing_periods is not None and row.swing_periods <= robustness.SETTLE
     assert abs(row.sndr_db - row.nominal_db) <= robustness.SNDR_TOLERANCE_DB
 
 
 def test_recovery_reduced():
-    (row,) = robustness.recovery(LOOP, (3,), phases=2, starts=(0, 64), points=CLIPPED)
+    (row,) = robustness.recovery(MODEL, (3,), phases=2, starts=(0, 64), points=CLIPPED)
     assert row.clipped == 2 and row.fine_intervals > 0
     assert row.swing_periods is not None and row.swing_periods <= 50
     assert row.cm_periods == 0

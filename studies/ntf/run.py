@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""NTF study: scales, judges and picks the loop's prototype NTF, and writes results.txt beside itself."""
+"""NTF study: scales, judges and picks the loop's prototype NTF at the design's passives, judges the
+specification's loop on them, and writes results.txt beside itself."""
 
 import os
 
@@ -19,8 +20,9 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
-from loopsizer import conversion, ntf, spectrum  # noqa: E402
+from loopsizer import cli, conversion, ntf, spectrum  # noqa: E402
 
+SPEC = "specs/ctdsm_sky130.toml"
 WORKERS = 3
 RESULTS = Path(__file__).resolve().parent / "results.txt"
 QUICK_RESULTS = ROOT / "build" / "studies" / "ntf" / "results_quick.txt"
@@ -51,6 +53,15 @@ def complex_text(values):
                      for value in values)
 
 
+def design_of(spec):
+    """The specification's prototype, gains and loop, and the passives file it names, read once."""
+    converted = spec["conversion"]
+    candidate, gains = ntf.design_candidate(converted)
+    path = spec["passives"]["sizing"]
+    found = ntf.design_passives(converted.loop, ROOT / path, spec["kit"])
+    return {"candidate": candidate, "gains": gains, "loop": converted.loop, "path": path, "passives": found}
+
+
 def combinations(limits):
     return [(scale, name) for scale in ntf.RC_SCALES for name, _ in limits.corners]
 
@@ -65,10 +76,13 @@ def grid_header(limits, width, lead):
 
 # the runs
 
-def run(settings, pool, limits, log):
+def run(settings, pool, limits, design, log):
     tt = [corner for corner in limits.corners if corner[0] == "tt"]
     bins = settings["bins"]
     found = {"outcomes": []}
+
+    def own(candidate, gains):
+        return ntf.passives_for(ntf.loop(candidate, gains), design["passives"])
 
     def batch(jobs):
         outcomes = list(pool.map(ntf.run_job, jobs))
@@ -77,8 +91,8 @@ def run(settings, pool, limits, log):
 
     # gains from ideal runs at tt vdd, every bin and RC scale in one batch
     candidates = ntf.candidates(settings["gains"])
-    ideal = batch([ntf.Job(candidate, ntf.REFERENCE_GAINS, ntf.cases(bins, ntf.RC_SCALES, tt), clip=False)
-                   for candidate in candidates])
+    ideal = batch([ntf.Job(candidate, ntf.REFERENCE_GAINS, ntf.cases(bins, ntf.RC_SCALES, tt),
+                           own(candidate, ntf.REFERENCE_GAINS), clip=False) for candidate in candidates])
     gains, largest, spread, areas = {}, {}, {}, {}
     for candidate, outcome in zip(candidates, ideal):
         gains[candidate], largest[candidate] = ntf.gains_from([outcome], limits)
@@ -86,39 +100,67 @@ def run(settings, pool, limits, log):
         scales = np.array([case.rc_scale for case in outcome.job.cases])
         spread[candidate] = max((per_case[scales == s].max(axis=0) / np.median(per_case[scales == s], axis=0)).max()
                                 for s in ntf.RC_SCALES)
-        areas[candidate] = ntf.passive_area(ntf.loop(candidate, gains[candidate]))
+        areas[candidate] = ntf.passive_area(ntf.loop(candidate, gains[candidate]), design["passives"])
     log(f"gains of {len(candidates)} prototypes")
 
     # every prototype at every RC scale, corner and summer pole, with clipping
-    jobs = [ntf.Job(candidate, gains[candidate], ntf.cases(bins, [scale], limits.corners), summer_wt=wt)
+    jobs = [ntf.Job(candidate, gains[candidate], ntf.cases(bins, [scale], limits.corners),
+                    own(candidate, gains[candidate]), summer_wt=wt)
             for candidate in candidates for wt in ntf.SUMMER_WTS for scale in ntf.RC_SCALES]
     table = ntf.points(batch(jobs), limits, {c: areas[c].total for c in candidates})
     ranking = ntf.rank(table, limits)
     chosen = ntf.pick(table, limits).candidate
     log(f"judged {len(jobs)} batches, picked {chosen.label}")
 
-    # the unit-delay form and the amplitude sweep of the pick
-    unit_jobs = [ntf.Job(chosen, gains[chosen], ntf.cases(bins, [scale], limits.corners), summer_wt=wt, form="unit")
+    # The specification's loop at exactly the file's passives, which were drawn for its gains:
+    # every point of the judging, the unit-delay form and the amplitude sweep.
+    built, scaled, exact = design["candidate"], design["gains"], design["passives"]
+    judge_jobs = [ntf.Job(built, scaled, ntf.cases(bins, [scale], limits.corners), exact, summer_wt=wt)
+                  for wt in ntf.SUMMER_WTS for scale in ntf.RC_SCALES]
+    unit_jobs = [ntf.Job(built, scaled, ntf.cases(bins, [scale], limits.corners), exact, summer_wt=wt, form="unit")
                  for wt in ntf.SUMMER_WTS for scale in ntf.RC_SCALES]
-    sweep_jobs = [ntf.Job(chosen, gains[chosen], ntf.cases(bins, ntf.RC_SCALES, tt, level))
+    sweep_jobs = [ntf.Job(built, scaled, ntf.cases(bins, ntf.RC_SCALES, tt, level), exact)
                   for level in settings["levels"]]
-    outcomes = batch(unit_jobs + sweep_jobs)
-    unit = ntf.points(outcomes[:len(unit_jobs)], limits, {chosen: areas[chosen].total})
-    log("unit-delay form and amplitude sweep")
+    outcomes = batch(judge_jobs + unit_jobs + sweep_jobs)
+    area = ntf.passive_area(design["loop"], exact)
+    judged = ntf.points(outcomes[:len(judge_jobs)], limits, {built: area.total})
+    unit = ntf.points(outcomes[len(judge_jobs):len(judge_jobs) + len(unit_jobs)], limits, {built: area.total})
+    log("the specification's loop, its unit-delay form and amplitude sweep")
 
     return {"candidates": candidates, "gains": gains, "largest": largest, "spread": spread, "areas": areas,
-            "table": table, "ranking": ranking, "chosen": chosen, "unit": unit,
-            "sweep": outcomes[len(unit_jobs):], "outcomes": found["outcomes"]}
+            "table": table, "ranking": ranking, "chosen": chosen, "design": design, "design_area": area,
+            "judged": judged, "unit": unit, "sweep": outcomes[len(judge_jobs) + len(unit_jobs):],
+            "outcomes": found["outcomes"]}
 
 
 # the results file
+
+def passives_text(design):
+    chosen = design["passives"]
+    tee = chosen.resonator_arm is not None
+    return [
+        f"Passives of {design['path']}, the specification's own, one half in kOhm: r1 {chosen.r1 / 1e3:.6g},"
+        f" r2 {chosen.r2 / 1e3:.6g}, pull-ups {chosen.pullup1 / 1e3:.6g} and {chosen.pullup2 / 1e3:.6g},"
+        f" summer inputs on the first and second integrator {chosen.summer_first / 1e3:.6g} and"
+        f" {chosen.summer_load / 1e3:.6g} at {chosen.summer_ground:g} vdd, resonator "
+        + (f"T-network of {chosen.resonator_arm / 1e3:.6g} kOhm arms and a {chosen.resonator_shunt / 1e3:.6g} kOhm"
+           f" shunt joining the halves ({ntf.resonator_error(design['loop'], chosen):+.2g} off k1 r1 / g)"
+           if tee else "plain"),
+        "Every prototype runs on them with the T-network's shunt derived again for its own k1 r1 / g (no T-network"
+        " without the optimised zero); the specification's loop runs on them exactly.",
+    ]
+
 
 def settings_text(found, limits, settings, quick):
     up, down = ntf.allowed_excursion(limits)
     binding_up = max(limits.corners, key=lambda corner: corner[1])[0]
     binding_down = min(limits.corners, key=lambda corner: corner[1])[0]
     prototypes = len(found["candidates"])
-    return [
+    chosen = found["design"]["passives"]
+    arms = (f"the design's {chosen.resonator_arm / 1e3:.6g} kOhm arms" if chosen.resonator_arm is not None
+            else f"two {ntf.TEE_ARM_OHMS / 1e3:g} kOhm arms")
+    return passives_text(found["design"]) + [
+        "",
         f"mode {'quick' if quick else 'full'}: {prototypes} prototypes (out-of-band gain"
         f" {', '.join(f'{g:.1f}' for g in settings['gains'])}, with and without the optimised zero),"
         f" tone bins {', '.join(map(str, settings['bins']))}",
@@ -137,9 +179,9 @@ def settings_text(found, limits, settings, quick):
         f"Area model: MIM at {ntf.MIM_F_PER_UM2 * 1e15:g} fF/um^2 (plate only), res_high_po at"
         f" {ntf.SHEET_OHMS:g} ohm/sq, {ntf.RESISTOR_WIDTH_UM:g} um wide at a {ntf.RESISTOR_SPACING_UM:g} um"
         f" spacing, strips of at most {ntf.STRIP_UM:g} um with a {ntf.CONTACT_HEAD_UM:g} um contact head at each end",
-        "counted: C1, C2, the input, DAC and second-integrator resistors (50 kOhm), two halves each, and the"
-        " resonator resistor R_g of an optimised zero, plain or as T-networks with two"
-        f" {ntf.TEE_ARM_OHMS / 1e3:g} kOhm arms a half and one shunt joining the halves",
+        f"counted: C1, C2, the input and DAC resistors ({chosen.r1 / 1e3:.6g} kOhm) and the second integrator's"
+        f" input ({chosen.r2 / 1e3:.6g} kOhm), two halves each, and the resonator resistor R_g of an optimised"
+        f" zero, plain or as T-networks with {arms} a half and one shunt joining the halves",
         "",
         "Score: eligible when the worst swing margin is not negative, nothing clipped and the passives (with the"
         f" T-network) take at most {ntf.AREA_SHARE:.0%} of the {limits.area_um2:g} um^2 row;"
@@ -192,14 +234,15 @@ def scaling_rows(found):
 
 
 def area_rows(found):
+    chosen = found["design"]["passives"]
     lines = ["Passive area (um^2)",
              f"{'gain':>4} {'zero':>4} {'C1 pF':>6} {'C2 pF':>6} {'caps':>6} {'main R':>6} {'R_g MOhm':>8}"
              f" {'shunt kOhm':>10} {'R_g':>6} {'tee':>5} {'plain':>6} {'with tee':>8}"]
     for candidate in found["candidates"]:
         k1, k2 = found["gains"][candidate]
         area = found["areas"][candidate]
-        c1 = ntf.PERIOD / (k1 * 50e3) * 1e12
-        c2 = ntf.PERIOD / (k2 * 50e3) * 1e12
+        c1 = ntf.PERIOD / (k1 * chosen.r1) * 1e12
+        c2 = ntf.PERIOD / (k2 * chosen.r2) * 1e12
         lines.append(f"{candidate.gain:4.1f} {'opt' if candidate.optimised else 'dc':>4} {c1:6.3f} {c2:6.3f}"
                      f" {area.capacitors:6.0f} {area.resistors:6.0f} {area.resonator_ohms / 1e6:8.3f}"
                      f" {area.shunt_ohms / 1e3:10.2f} {area.resonator:6.0f} {area.tee:5.0f}"
@@ -208,7 +251,7 @@ def area_rows(found):
 
 
 def ranking_rows(found, count=5):
-    lines = [f"Top {count}",
+    lines = [f"Top {count} at the design's passives",
              f"{'rank':>4} {'gain':>4} {'zero':>4} {'SNDR margin dB':>14} {'swing margin mV':>15} {'area um^2':>9}"]
     for place, score in enumerate(found["ranking"][:count], 1):
         lines.append(f"{place:4d} {score.gain:4.1f} {'opt' if score.optimised else 'dc':>4}"
@@ -229,27 +272,72 @@ def point_rows(table, limits):
     return lines
 
 
-def pick_rows(found, limits):
+def pick_rows(found):
     chosen = found["chosen"]
     k1, k2 = found["gains"][chosen]
-    converted = ntf.conversion_of(chosen, (k1, k2))
+    score = found["ranking"][0]
+    design = found["design"]
+    built = design["candidate"]
+    same = chosen == built
+    moved = [found_gain / given - 1 for found_gain, given in zip((k1, k2), design["gains"])]
+    return [
+        f"Pick at the design's passives: out-of-band gain {chosen.gain:.1f},"
+        f" {'with' if chosen.optimised else 'without'} the optimised zero, k1 = {k1:.6g}, k2 = {k2:.6g}",
+        f"worst SNDR margin {score.sndr_margin_db:+.2f} dB, worst swing margin {score.swing_margin_v * 1e3:.1f} mV,"
+        f" meets every row: {'yes' if score.meets else 'no'}",
+        f"{SPEC} holds out-of-band gain {built.gain:.1f} {'with' if built.optimised else 'without'} the optimised"
+        f" zero at k1 = {design['gains'][0]:.6g}, k2 = {design['gains'][1]:.6g}: the pick "
+        + ("is the same prototype" if same else "differs")
+        + ("" if not same else " with the same gains" if max(map(abs, moved)) < 1e-9
+           else f", its gains {moved[0]:+.3%} and {moved[1]:+.3%} off"),
+    ]
+
+
+def worst_grid(table, limits):
+    """Worst bin at each summer pole, RC scale and corner, then over the poles with the swing margin and clips."""
+    pairs = combinations(limits)
+    swing = ntf.swing_margins(table, limits)
+
+    def cells(value, wt=None):
+        found = []
+        for scale, corner in pairs:
+            at = np.isclose(table["rc_scale"], scale) & (table["corner"] == corner)
+            if wt is not None:
+                at &= np.isclose(table["summer_wt"], wt)
+            found.append(value(at))
+        return " ".join(found)
+
+    lines = list(grid_header(limits, 7, " " * 14))
+    for wt in ntf.SUMMER_WTS:
+        lines.append(f"{f'wp T {wt:g}':>9} {'dB':>4} " + cells(lambda at: f"{table['sndr_db'][at].min():7.2f}", wt))
+    return lines + [f"{'worst':>9} {'dB':>4} " + cells(lambda at: f"{table['sndr_db'][at].min():7.2f}"),
+                    f"{'':>9} {'mV':>4} " + cells(lambda at: f"{swing[at].min() * 1e3:7.1f}"),
+                    f"{'':>9} {'clips':>4} " + cells(lambda at: f"{table['clipped'][at].sum():7d}")]
+
+
+def design_rows(found, limits):
+    design = found["design"]
+    built, (k1, k2) = design["candidate"], design["gains"]
+    converted = ntf.conversion_of(built, (k1, k2))
     loop = converted.loop
     prototype = converted.prototype
     zeros, poles = loop.ntf()
-    score = found["ranking"][0]
-    area = found["areas"][chosen]
-    table = found["table"]
-    mine = (table["gain"] == chosen.gain) & (table["optimised"] == chosen.optimised)
+    judged = found["judged"]
+    score = ntf.rank(judged, limits)[0]
+    area = found["design_area"]
+    chosen = design["passives"]
     peak, in_band = conversion.ntf_figures(*loop.dt_equivalent(), ntf.OSR)
     _, ideal_band = conversion.ntf_figures(*prototype.loop_filter(), ntf.OSR)
-    return [
-        f"Pick: out-of-band gain {chosen.gain:.1f}, {'with' if chosen.optimised else 'without'} the optimised zero",
+    lines = [
+        f"Specification's loop at the passives of {design['path']}: out-of-band gain {built.gain:.1f},"
+        f" {'with' if built.optimised else 'without'} the optimised zero",
         f"k1 = {k1!r}",
         f"k2 = {k2!r}",
         f"worst SNDR margin {score.sndr_margin_db:+.2f} dB, worst swing margin {score.swing_margin_v * 1e3:.1f} mV,"
-        f" meets every row: {'yes' if score.meets else 'no'}",
+        f" {score.clipped} clipped half periods, meets every row: {'yes' if score.meets else 'no'}",
         f"passive area {area.total:.0f} um^2 with the T-network ({area.total / limits.area_um2:.1%} of the row),"
-        f" {area.plain_total:.0f} um^2 with plain resonator resistors",
+        f" {area.plain_total:.0f} um^2 with plain resonator resistors, C1 {ntf.PERIOD / (k1 * chosen.r1) * 1e12:.4g} pF"
+        f" and C2 {ntf.PERIOD / (k2 * chosen.r2) * 1e12:.4g} pF a half",
         f"prototype NTF zeros: {complex_text(prototype.zeros)}",
         f"prototype NTF poles: {complex_text(prototype.poles)}",
         f"half-delay coefficients at wp T {ntf.NOMINAL_WT:g}: a0 = {float(loop.a0)!r}, a1 = {float(loop.a1)!r},"
@@ -258,19 +346,23 @@ def pick_rows(found, limits):
         f"exact DT equivalent's NTF poles: {complex_text(poles)}",
         f"peak |NTF| {peak:.4f}, in-band noise power gain {10 * math.log10(in_band / ideal_band):+.4f} dB"
         " against the prototype",
-        f"resonator R_g {area.resonator_ohms:.6g} ohm a half; T-network arms {ntf.TEE_ARM_OHMS:.6g} ohm,"
-        f" shunt joining the halves {area.shunt_ohms:.6g} ohm",
+        f"resonator R_g {area.resonator_ohms:.6g} ohm a half"
+        + (f"; T-network of the file: arms {chosen.resonator_arm:.6g} ohm, shunt joining the halves"
+           f" {chosen.resonator_shunt:.6g} ohm" if chosen.resonator_arm is not None else ", plain"),
         "",
-        "Points of the pick",
-    ] + point_rows(table[mine], limits)
+        "Worst bin of the specification's loop at each summer pole, RC scale and corner, then over the summer"
+        " poles with the worst swing margin and the clipped half periods",
+    ]
+    lines += worst_grid(judged, limits)
+    return lines + ["", "Points of the specification's loop"] + point_rows(judged, limits)
 
 
 def unit_rows(found, limits):
-    chosen = found["chosen"]
-    gains = found["gains"][chosen]
-    half, unit = found["table"], found["unit"]
-    half = half[(half["gain"] == chosen.gain) & (half["optimised"] == chosen.optimised)]
-    lines = ["Unit-delay form of the pick, same gains, wp T 7, 10, 13 with coefficients converted for 10"]
+    chosen = found["design"]["candidate"]
+    gains = found["design"]["gains"]
+    half, unit = found["judged"], found["unit"]
+    lines = ["Unit-delay form of the specification's loop, same gains and passives, wp T 7, 10, 13 with"
+             " coefficients converted for 10"]
     for form in ("half", "unit"):
         loop = ntf.conversion_of(chosen, gains, form).loop
         peak, in_band = conversion.ntf_figures(*loop.dt_equivalent(), ntf.OSR)
@@ -294,7 +386,7 @@ def unit_rows(found, limits):
 
 
 def sweep_rows(found, settings):
-    lines = ["Amplitude sweep of the pick: tt with clipping, wp T 10; worst and median over the bins,"
+    lines = ["Amplitude sweep of the specification's loop: tt with clipping, wp T 10; worst and median over the bins,"
              " and the half periods that clipped",
              f"{'dBFS':>5} " + " ".join(f"{f'RC {s:g} worst':>13} {'median':>7} {'clips':>6}" for s in ntf.RC_SCALES)]
     by_scale = {scale: {"worst": [], "median": [], "clipped": []} for scale in ntf.RC_SCALES}
@@ -339,6 +431,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     settings = QUICK if args.quick else FULL
     limits = ntf.read_limits(ROOT / ntf.LIMITS)
+    design = design_of(cli.read_spec(ROOT / SPEC))
     started = time.perf_counter()
     stamp = revision()
 
@@ -346,13 +439,14 @@ def main(argv=None):
         print(f"{time.perf_counter() - started:7.0f} s  {message}", file=sys.stderr, flush=True)
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        found = run(settings, pool, limits, log)
+        found = run(settings, pool, limits, design, log)
     seconds = time.perf_counter() - started
 
     lines = ["# generated by studies/ntf/run.py", f"revision {stamp}", ""]
     for part in (settings_text(found, limits, settings, args.quick), prototype_rows(found, limits),
-                 scaling_rows(found), area_rows(found), ranking_rows(found), pick_rows(found, limits),
-                 unit_rows(found, limits), sweep_rows(found, settings), cost_rows(found, seconds)):
+                 scaling_rows(found), area_rows(found), ranking_rows(found), pick_rows(found),
+                 design_rows(found, limits), unit_rows(found, limits), sweep_rows(found, settings),
+                 cost_rows(found, seconds)):
         lines += part + [""]
     path = QUICK_RESULTS if args.quick else RESULTS
     path.parent.mkdir(parents=True, exist_ok=True)

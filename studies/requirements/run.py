@@ -1,4 +1,5 @@
-"""Op-amp requirements of the default specification's loop, their SNDR confirmations and current-limit costs."""
+"""Op-amp requirements of the default specification's loop on its passives, their SNDR confirmations and
+current-limit costs."""
 
 import os
 
@@ -18,7 +19,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
-from loopsizer import behavioural, cli, requirements, spectrum  # noqa: E402
+from loopsizer import behavioural, cli, ntf, requirements, spectrum  # noqa: E402
 from loopsizer import corners as corner_table  # noqa: E402
 from loopsizer.requirements import with_opamp, with_summer  # noqa: E402
 
@@ -84,16 +85,17 @@ def both(model, **settings):
 
 # jobs, each run in a worker
 
-def timed_compute(spec, corners):
+def timed_compute(spec, corners, passives):
     start = time.perf_counter()
-    figures = requirements.compute(spec, corners=corners)
+    figures = requirements.compute(spec, corners=corners, passives=passives)
     return figures, time.perf_counter() - start
 
 
 def timed_searches(model, osr):
     start = time.perf_counter()
     reference, found = requirements.searches(model, osr)
-    return reference, found, time.perf_counter() - start
+    factors = requirements.joint(model, reference, found, osr)
+    return reference, found, factors, time.perf_counter() - start
 
 
 def sndr_run(model, dbfs=requirements.MINUS_3_DBFS, vdd=1.8):
@@ -161,7 +163,8 @@ def main():
     highest_vdd = max(corners, key=lambda corner: corner[1])
     gain_db, gain_where = signed_off_worst(SIGNOFF_RECORD, GAIN_ROW)
     ugf_mhz, ugf_where = signed_off_worst(SIGNOFF_RECORD, UGF_ROW)
-    ideal = behavioural.Model(loop, fs_hz=spec["fs_hz"])
+    chosen = ntf.design_passives(loop, ROOT / spec["passives"]["sizing"], spec["kit"])
+    ideal = behavioural.Model(loop, fs_hz=spec["fs_hz"], passives=chosen)
     clipped = replace(ideal, clip=True)
     signed_off = {"dc_gain": 10 ** (gain_db / 20), "gbw_hz": ugf_mhz * 1e6}
 
@@ -176,7 +179,7 @@ def main():
         limited[f"40 at {highest_vdd[0]}"] = pool.submit(
             sndr_run, both(clipped, sink_a=40e-6), requirements.MINUS_3_DBFS, highest_vdd[1])
         overload = pool.submit(clipped_overload, ideal, corners)
-        computed = pool.submit(timed_compute, spec, corners)
+        computed = pool.submit(timed_compute, spec, corners, chosen)
         searched = pool.submit(timed_searches, ideal, osr)
         runs = {"ideal": pool.submit(sndr_run, ideal), "ideal:clip": pool.submit(sndr_run, clipped),
                 "ideal:clip:highest": pool.submit(sndr_run, clipped, requirements.MINUS_3_DBFS, highest_vdd[1]),
@@ -184,15 +187,15 @@ def main():
         amplitudes = {dbfs: pool.submit(sndr_run, ideal, dbfs) for dbfs in levels}
 
         # second wave: every point that the thresholds fix
-        reference, found, search_seconds = searched.result()
+        reference, found, factors, search_seconds = searched.result()
         least = {key: search.value for key, search in found.items()}
         wp_t_min = requirements.summer_wp_t_min(least["summer.wp_t"], loop.summer_wt)
         points = threshold_points(ideal, least, wp_t_min, ugf_mhz * 1e6)
         runs.update({key: pool.submit(sndr_run, model) for key, model in points.items()})
 
         data = {
-            "spec": spec, "osr": osr, "corners": corners, "reference": reference, "found": found, "least": least,
-            "wp_t_min": wp_t_min,
+            "spec": spec, "passives": chosen, "osr": osr, "corners": corners, "reference": reference, "found": found,
+            "least": least, "factors": factors, "wp_t_min": wp_t_min,
             "signed_off": (gain_db, gain_where, ugf_mhz, ugf_where),
             "runs": {key: future.result() for key, future in runs.items()},
             "limited": {key: future.result() for key, future in limited.items()},
@@ -221,7 +224,7 @@ def main():
 def loop_used(lines, data):
     spec = data["spec"]
     loop = spec["conversion"].loop
-    passives = behavioural.Passives()
+    chosen = data["passives"]
     prototype = spec["conversion"].prototype
     zero = prototype.zero_angle()
     poles = ", ".join(f"{pole.real:.4f}{pole.imag:+.4f}j" for pole in prototype.poles)
@@ -232,8 +235,13 @@ def loop_used(lines, data):
               f" summer wp T = {loop.summer_wt:g}",
               f"a0 = {loop.a0:.6f}, a1 = {loop.a1:.6f}, a2 = {loop.a2:.6f}, kb = {loop.kb:.6f}, g = {loop.g:.6e};"
               f" fs = {spec['fs_hz'] / 1e6:g} MHz, OSR {data['osr']:g}",
-              f"r1 = r2 = {passives.r1 / 1e3:g} kOhm, summer load {passives.summer_load / 1e3:g} kOhm; corners "
-              + ", ".join(f"{name} {vdd:g} V" for name, vdd in data["corners"])]
+              f"passives of {spec['passives']['sizing']}, one half: r1 = {chosen.r1 / 1e3:.6g} kOhm,"
+              f" r2 = {chosen.r2 / 1e3:.6g} kOhm, pull-ups {chosen.pullup1 / 1e3:.6g} and"
+              f" {chosen.pullup2 / 1e3:.6g} kOhm, summer inputs {chosen.summer_first / 1e3:.6g} and {chosen.summer_load / 1e3:.6g} kOhm at"
+              f" {chosen.summer_ground:g} vdd, resonator "
+              + (f"T-network of {chosen.resonator_arm / 1e3:.6g} kOhm arms and a {chosen.resonator_shunt / 1e3:.6g}"
+                 " kOhm shunt joining the halves" if chosen.resonator_arm is not None else "plain"),
+              "corners " + ", ".join(f"{name} {vdd:g} V" for name, vdd in data["corners"])]
 
 
 def requirement_table(lines, data):
@@ -261,16 +269,25 @@ def requirement_table(lines, data):
               f" {requirements.SUMMER_GAIN_FLOOR_DB:g} dB floor of the op-amp gain row.",
               f"Every op-amp at its threshold together: {data['combined_db']:+.3f} dB. The signed-off op-amp"
               f" ({gain_db:g} dB, {ugf_mhz:g} MHz) in both integrators: {data['signed_off_db']:+.3f} dB."]
-    figures = data["figures"]
-    step_db = figures["integrator1.dc_gain_db_min"] - figures["integrator1.dc_gain_db_alone"]
-    factor = figures["integrator1.gbw_hz_min"] / figures["integrator1.gbw_hz_alone"]
+    figures, factors = data["figures"], data["factors"]
+    step_db = 20 * math.log10(factors["dc_gain"])
     lines += ["",
-              f"requirements.json raises both integrators' least gains by one step ({step_db:+.2f} dB) and their"
-              f" least GBWs by one factor ({factor:.3f}) until the two together hold {requirements.LIMIT_DB} dB:",
+              f"Both integrators' least gains raised by one step ({step_db:+.2f} dB) and their least GBWs by one"
+              f" factor ({factors['gbw']:.3f}) until the two together hold {requirements.LIMIT_DB} dB, on these"
+              " passives:",
               f"{'op-amp':12} {'DC gain dB':>11} {'GBW MHz':>9}"]
     for stage in requirements.STAGES:
-        lines.append(f"{'integrator' + str(stage):12} {figures[f'integrator{stage}.dc_gain_db_min']:11.2f}"
-                     f" {figures[f'integrator{stage}.gbw_hz_min'] / 1e6:9.1f}")
+        lines.append(f"{'integrator' + str(stage):12}"
+                     f" {least[f'integrator{stage}.dc_gain_db'] + step_db:11.2f}"
+                     f" {least[f'integrator{stage}.gbw_hz'] * factors['gbw'] / 1e6:9.1f}")
+    lines += ["",
+              "requirements.compute on the same specification, corners and passives, as loopsizer design writes it"
+              " to requirements.json:",
+              f"{'op-amp':12} {'DC gain dB':>11} {'GBW MHz':>9} {'alone dB':>9} {'alone MHz':>9}"]
+    for stage in requirements.STAGES:
+        name = f"integrator{stage}"
+        lines.append(f"{name:12} {figures[f'{name}.dc_gain_db_min']:11.2f} {figures[f'{name}.gbw_hz_min'] / 1e6:9.1f}"
+                     f" {figures[f'{name}.dc_gain_db_alone']:9.2f} {figures[f'{name}.gbw_hz_alone'] / 1e6:9.1f}")
 
 
 def search_tables(lines, data):
@@ -447,7 +464,7 @@ def run_time(lines, data):
     seconds = data["seconds"]
     lines += ["Run time",
               f"requirements.compute on the default specification: {seconds['compute']:.1f} s in a worker beside"
-              f" two others; the five searches alone take {seconds['searches']:.1f} s",
+              f" two others; the five searches and the joint step take {seconds['searches']:.1f} s",
               f"+3 dBFS clipped runs at the three corners: {seconds['overload']:.1f} s",
               f"whole study with {WORKERS} workers: {seconds['study']:.1f} s"]
 

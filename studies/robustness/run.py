@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Monte Carlo, DAC jitter, power-up and overload recovery of the specification's loop; writes results.txt."""
+"""Monte Carlo, DAC jitter, power-up and overload recovery of the specification's loop on its passives;
+writes results.txt."""
 
 import os
 
@@ -17,7 +18,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "src"))
-from loopsizer import cli, robustness, spectrum  # noqa: E402
+from loopsizer import cli, ntf, robustness, spectrum  # noqa: E402
 
 SPEC = "specs/ctdsm_sky130.toml"
 WORKERS = 2
@@ -47,11 +48,19 @@ def clip_sides(low, high):
             (False, False): "neither"}[(low, high)]
 
 
-def loop_lines(spec):
+def design_model(spec):
+    """The specification's loop on the passives file that it names, with the clip levels on."""
+    loop = spec["conversion"].loop
+    found = ntf.design_passives(loop, ROOT / spec["passives"]["sizing"], spec["kit"])
+    return robustness.circuit_model(loop, found)
+
+
+def loop_lines(spec, model):
     table = spec["loop"]
     conversion = spec["conversion"]
     loop = conversion.loop
     prototype = conversion.prototype
+    chosen = model.passives
     return ["", "Loop", "",
             f"{SPEC}: order {table.get('order')}, OSR {table.get('osr')}, {conversion.form} delay,"
             f" summer wp T = {loop.summer_wt:g}",
@@ -59,7 +68,15 @@ def loop_lines(spec):
             f" zero angle {prototype.zero_angle():.5f} rad a sample",
             "", f"{'k1':>7} {'k2':>7} {'a0':>7} {'a1':>8} {'a2':>8} {'kb':>8} {'g':>10}",
             f"{loop.k1:7.4f} {loop.k2:7.4f} {loop.a0:7.4f} {loop.a1:8.5f} {loop.a2:8.5f} {loop.kb:8.5f}"
-            f" {loop.g:10.3e}"]
+            f" {loop.g:10.3e}",
+            "", f"Passives of {spec['passives']['sizing']}, one half, kOhm:", "",
+            f"{'r1':>8} {'r2':>8} {'pull-up1':>8} {'pull-up2':>8} {'summer1':>8} {'summer2':>8} {'T arm':>8}"
+            f" {'T shunt':>8}",
+            " ".join(f"{value / 1e3:8.3f}" if value is not None else f"{'plain':>8}"
+                     for value in (chosen.r1, chosen.r2, chosen.pullup1, chosen.pullup2, chosen.summer_first,
+                                   chosen.summer_load, chosen.resonator_arm, chosen.resonator_shunt)),
+            f"The summer inputs end at its virtual ground, {chosen.summer_ground:g} vdd. The T-network's arms and"
+            " shunt replace R_g, and its shunt joins the halves."]
 
 
 def distribution_lines():
@@ -81,13 +98,13 @@ def distribution_lines():
     return lines
 
 
-def monte_carlo_lines(loop, timing):
+def monte_carlo_lines(model, timing):
     clock = time.monotonic()
-    samples = robustness.monte_carlo(loop, workers=WORKERS)
+    samples = robustness.monte_carlo(model, workers=WORKERS)
     timing.append(("Monte Carlo, 40 seeds, one batch a seed", time.monotonic() - clock))
 
     clock = time.monotonic()
-    scatter = robustness.sndr_over_bins(loop, (spectrum.BENCH_BIN,), phases=SCATTER_PHASES, workers=WORKERS)[:, 0]
+    scatter = robustness.sndr_over_bins(model, (spectrum.BENCH_BIN,), phases=SCATTER_PHASES, workers=WORKERS)[:, 0]
     timing.append(("nominal record scatter, 40 phases", time.monotonic() - clock))
 
     lines = ["", f"Monte Carlo at -3 dBFS on bin {spectrum.BENCH_BIN}, seeds 0 to 39, clip levels on", "",
@@ -116,14 +133,17 @@ def monte_carlo_lines(loop, timing):
                   f" ({draw.offset():.5f} DAC levels), op-amp gains {draw.gains_db[0]:.3f} and"
                   f" {draw.gains_db[1]:.3f} dB",
               "its element draws, % of nominal:"]
-    names = sorted(worst.elements)
+
+    # The model draws R_g on every seed, so that a loop keeps its sequence, but a T-network takes its place.
+    tee = model.passives.resonator_shunt is not None
+    names = sorted(name for name in worst.elements if not (tee and name.startswith("r_g")))
     for start in range(0, len(names), 4):
         row = names[start:start + 4]
-        lines.append("  " + "  ".join(f"{name:6} {worst.elements[name] * 100:+7.3f}" for name in row))
+        lines.append("  " + "  ".join(f"{name:7} {worst.elements[name] * 100:+7.3f}" for name in row))
 
     clock = time.monotonic()
-    seed_bins = robustness.seed_over_bins(loop, draw)
-    nominal_bins = robustness.sndr_over_bins(loop)[0]
+    seed_bins = robustness.seed_over_bins(model, draw)
+    nominal_bins = robustness.sndr_over_bins(model)[0]
     timing.append(("worst seed and nominal on 14 bins", time.monotonic() - clock))
     lines += ["", f"Worst seed {draw.seed} on every tone bin, against the nominal loop", "",
               f"{'bin':>4} {'seed dB':>8} {'nominal':>8} {'diff':>6}"]
@@ -134,9 +154,9 @@ def monte_carlo_lines(loop, timing):
     return lines, worst, nominal_bins
 
 
-def jitter_lines(loop, timing):
+def jitter_lines(model, timing):
     clock = time.monotonic()
-    result = robustness.jitter(loop, workers=WORKERS)
+    result = robustness.jitter(model, workers=WORKERS)
     timing.append(("jitter, 14 bins, with and without", time.monotonic() - clock))
     lines = ["", f"DAC jitter {robustness.JITTER_S * 1e12:g} ps rms at -3 dBFS, seed 0"
                  " (stretch row: at least 68 dB)", "",
@@ -159,7 +179,7 @@ def jitter_lines(loop, timing):
     return lines, result
 
 
-def power_up_lines(loop, worst, timing):
+def power_up_lines(model, worst, timing):
     lines = ["", "Power-up from 0 V with the clock running, -3 dBFS, clip levels on", "",
              "The common mode has settled when both integrators' output common mode stays within",
              f"{robustness.CM_TOLERANCE_V * 1e3:g} mV of vdd/2. The differential swing has settled when each"
@@ -174,9 +194,9 @@ def power_up_lines(loop, worst, timing):
              "its mean in-band noise, after 256 settling periods in both runs. Settling and parting are the",
              "worst phase's."]
     results = {}
-    for label, design, seed, offset in (("nominal loop", loop, 0, 0.0),
+    for label, design, seed, offset in (("nominal loop", model, 0, 0.0),
                                         (f"worst Monte Carlo seed {worst.draw.seed}",
-                                         robustness.monte_carlo_model(loop, worst.draw), worst.draw.seed,
+                                         robustness.monte_carlo_model(model, worst.draw), worst.draw.seed,
                                          worst.draw.offset())):
         clock = time.monotonic()
         rows = robustness.power_up(design, phases=POWER_UP_PHASES, seed=seed, offset=offset, workers=WORKERS)
@@ -199,9 +219,9 @@ def power_up_lines(loop, worst, timing):
     return lines, results
 
 
-def recovery_lines(loop, timing):
+def recovery_lines(model, timing):
     clock = time.monotonic()
-    rows = robustness.recovery(loop, workers=WORKERS)
+    rows = robustness.recovery(model, workers=WORKERS)
     timing.append((f"overload recovery, 14 bins x {robustness.RECOVERY_PHASES} phases", time.monotonic() - clock))
     starts = rows[0].starts
     lines = ["", f"Overload recovery: {robustness.SETTLE} periods at -3 dBFS, +3 dBFS for"
@@ -245,22 +265,22 @@ def recovery_lines(loop, timing):
 def main():
     started = time.monotonic()
     spec = cli.read_spec(ROOT / SPEC)
-    loop = spec["conversion"].loop
+    model = design_model(spec)
     timing = []
 
     lines = ["# generated by studies/robustness/run.py", "", f"Revision {revision()}.",
              "Every run is at -3 dBFS (amplitude 10^(-3/20) of the DAC level) with 4096-point records after",
              "256 settling periods from rest unless stated, and clip levels at 0.2 V and vdd - 0.2 V.",
              f"Worker processes: {WORKERS}, one thread each."]
-    lines += loop_lines(spec)
+    lines += loop_lines(spec, model)
     lines += distribution_lines()
-    part, worst, _ = monte_carlo_lines(loop, timing)
+    part, worst, _ = monte_carlo_lines(model, timing)
     lines += part
-    part, _ = jitter_lines(loop, timing)
+    part, _ = jitter_lines(model, timing)
     lines += part
-    part, _ = power_up_lines(loop, worst, timing)
+    part, _ = power_up_lines(model, worst, timing)
     lines += part
-    part, _ = recovery_lines(loop, timing)
+    part, _ = recovery_lines(model, timing)
     lines += part
 
     own = resource.getrusage(resource.RUSAGE_SELF)
