@@ -64,3 +64,89 @@ Iteration with the op-amp sizer
 The first round gives the op-amps 70 % of the noise power, the share that ``studies/noise_share`` found least in area, and assumes 40 fF of input capacitance. The sizer then sizes the three op-amps for the loads that result. Each integrator's output drives its capacitor into its virtual ground, so its load is that capacitor in series with the virtual ground's own capacitance, while the capacitor shunts the op-amp's input network. The sizer keeps each op-amp's noise at the input within its part of the share, 90 % of it for the first integrator, 6 % for the second and 4 % for the summer, through the transfers of the first round's network, which it keeps for every later round. Later rounds judge the passives with the sized op-amps' own figures.
 
 The sizer's pick is discrete, and a small change of the loads can flip it between two op-amps whose input capacitance moves R1 back and forth. Each round therefore judges the passives with the most demanding figures of every op-amp sized so far (the largest noise and input capacitance, the smallest sink and gain), which can only grow, so the passives hold with any of those op-amps and the rounds settle. The flow stops with a message that gives every round's largest move after 10 rounds without agreement, and nothing is written.
+
+Chosen values
+-------------
+
+``make design`` and ``make sizing`` wrote ``sizing/sky130/passives.toml`` and ``sizing/sg13g2/passives.toml``. Both agreed within 2 % in three rounds. Values of one half:
+
+===================  ==================================  ==================================
+Element              SKY130                              SG13G2
+===================  ==================================  ==================================
+R1 = DAC resistor    99.3 kOhm                           48.1 kOhm
+C1                   1.63 pF                             3.37 pF
+first pull-up        170 kOhm                            87.3 kOhm
+T arms, shunt        148 kOhm, 8.32 kOhm                 118 kOhm, 11.2 kOhm
+R2                   168 kOhm                            79.0 kOhm
+C2                   0.80 pF                             1.69 pF
+second pull-up       670 kOhm                            316 kOhm
+Rs (all four paths)  41.4 kOhm                           40.5 kOhm
+summer feedback      22.7 kOhm                           22.2 kOhm
+===================  ==================================  ==================================
+
+The files give every value and shape. On SKY130, R1 is drawn as five 0.69 um strips of 41.0 um, which keeps HD3 at -106.6 dBc (the narrowest strips miss -80 dBc at this value), and the DAC resistor as two 0.35 um strips. C1 is 32 units of 4.9 um a half in a 10 by 10 array with 36 dummies, and C2 24 units of 3.9 um in 10 by 8. The active constraints are both feedback factors, so the op-amps' input devices set the capacitors, and the second op-amp's load current. The edge delay of the DAC resistor would bind next: at 0.35 um it allows about 143 kOhm.
+
+The tables below come from ``python3 -m loopsizer.passives report specs/ctdsm_<kit>.toml`` on the committed files, which judges the passives again with the sized op-amps' own figures.
+
+Noise
+-----
+
+In-band noise at the input at the hottest corner (125 C; SKY130 at 1.98 V, SG13G2 at 1.32 V), against the -3 dBFS signal:
+
+====================================  ============  ============
+Source                                SKY130, uV    SG13G2, uV
+====================================  ============  ============
+first integrator's op-amp             78.5          33.0
+of which flicker                      73.9          19.9
+R1                                    32.0          22.3
+DAC resistor                          32.0          22.3
+resonator arms                        25.5          13.7
+first pull-up                         24.4          16.5
+second integrator's op-amp            9.5           3.0
+second integrator's resistors         7.2           4.9
+resonator shunt                       4.2           2.8
+summer's op-amp and resistors         4.2           1.1
+total                                 98.2          50.8
+signal                                991 mV        661 mV
+margin (limit 78 dB)                  80.1 dB       82.3 dB
+====================================  ============  ============
+
+The first op-amp takes 64 % of the noise power on SKY130, almost all of it flicker noise. Its allowance is 90 % of the op-amps' 70 % share, and the sizer met it with a pair whose input capacitance, about 100 fF, is what holds C1 up through the feedback factor.
+
+Area
+----
+
+=======================================  ============  ============
+Block                                    SKY130, um2   SG13G2, um2
+=======================================  ============  ============
+resistors                                2 364         422
+C1 array                                 3 913         9 394
+C2 array                                 2 222         5 330
+first integrator's op-amp                4 589         2 638
+second integrator's op-amp               2 958         1 512
+summer op-amp                            3 167         not sized
+comparator, latch, clock phases, DAC     1 050         1 050
+switches (estimate)
+bias (estimate)                          1 200         1 200
+whole, times 1.25 for placement          26 827        26 930
+=======================================  ============  ============
+
+The op-amps' areas on SKY130 are the layout's bounding boxes as ``loopsizer.area`` computes them, which ``tests/test_area.py`` holds to the drawn cells; those of SG13G2 are sums of device footprints, since no SG13G2 layout exists. The comparator, latch, clock phases, DAC switches and bias are estimates of ours until those cells are drawn: a StrongARM latch with its SR latch of about 450 um2, a latch of 150 um2, the clock phases of 250 um2, four DAC switches of 50 um2 each and a beta-multiplier with its resistor of 1 200 um2. A factor of 1.25 stands for the placement and wiring between the blocks. The specification's row is 50 000 um2 on the laid-out modulator.
+
+Supply current
+--------------
+
+================================  ==================  ==================
+Block, uA                         SKY130 tt / ff_hot  SG13G2 tt / ff_hot
+================================  ==================  ==================
+first integrator's op-amp         185.7 / 188.5       221.0 / 227.1
+second integrator's op-amp        115.6 / 117.2       119.6 / 122.2
+summer op-amp                     95.3 / 96.7         not sized
+pull-ups                          39.4 / 43.3         33.6 / 37.0
+main and kb DAC legs              12.2 / 13.4         13.4 / 14.7
+comparator and digital (budget)   40 / 40             40 / 40
+bias (budget)                     40 / 40             40 / 40
+total                             528.1 / 539.1       467.6 / 480.9
+================================  ==================  ==================
+
+The op-amps' currents are the sizer's at each corner, the resistors' the DC current from vdd at rest. The specification's row is 600 uA over the modulator's record.

@@ -283,7 +283,6 @@ def test_design_command_writes_nothing_when_the_rounds_do_not_agree(project, mon
     (project / "signoff/ctdsm_sky130.limits.toml").write_text(LIMITS.read_text())
     values = iter([100e3, 130e3] * 6)
     monkeypatch.setattr(passives, "choose", lambda *args, **kwargs: fake_choice(next(values)))
-    monkeypatch.setattr(passives.requirements, "loop_part", lambda spec: {})
     monkeypatch.setattr(passives.requirements, "compute", lambda *args, **kwargs: {})
     monkeypatch.setattr(passives, "surroundings", lambda *args, **kwargs: {})
     monkeypatch.setattr(passives.sizer, "spec_roles", lambda *args: [])
@@ -376,7 +375,6 @@ def test_dac_sink_is_left_to_the_sizer_but_held_in_the_last_round(monkeypatch):
     # the design step refuses a last round whose sized op-amp misses it, just past and just inside
     spec = cli.read_spec(SPEC)
     last = fake_choice(120e3)
-    monkeypatch.setattr(passives.requirements, "loop_part", lambda spec: {})
     monkeypatch.setattr(passives.requirements, "compute", lambda *args, **kwargs: {})
     monkeypatch.setattr(passives, "surroundings", lambda *args, **kwargs: {})
     monkeypatch.setattr(passives.sizer, "spec_roles", lambda *args: [])
@@ -397,3 +395,29 @@ def test_dac_sink_is_left_to_the_sizer_but_held_in_the_last_round(monkeypatch):
             assert caught.value.key == "dac_sink"
         else:
             assert passives.design(spec, FOUND).choice is judged
+
+
+# the committed design's tables
+
+def test_report_of_the_committed_design(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    text = passives.report("specs/ctdsm_sky130.toml")
+    assert "meets the 78 dB limit" in text
+    whole = float(text.split("whole, times 1.25 for placement: ")[1].split()[0])
+    assert 0 < whole < 50000
+    totals = [float(line.split("total ")[1]) for line in text.splitlines() if "; total " in line]
+    assert len(totals) == 3 and all(0 < total < 600 for total in totals)
+
+
+def test_resistor_currents_by_hand():
+    # (1.8 - 1.08) V over each pull-up a side, and over one DAC leg at vdd
+    values = passives.values_for(replace(LOOP, g=0.0), 100e3, 100e3, 40e3)
+    currents = passives.resistor_currents(values, 1.8)
+    assert currents["main DAC"] == pytest.approx(0.72 / 100e3)
+    assert currents["pull-ups"] == pytest.approx(2 * 0.72 * (1 / values.rpu1 + 1 / values.rpu2 + 1 / values.rspu))
+
+
+def test_report_of_a_missing_spec_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(PassivesError):
+        passives.report("specs/absent.toml")

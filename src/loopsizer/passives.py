@@ -883,15 +883,13 @@ def design(spec, corners, tables="build/gmid", rounds=ROUNDS, workers=3, source=
                    spec["fs_hz"], spec["vdd"])
     found = tuple(corners)
     source = source or f"build/{kit}/requirements.json"
-    loop_figures = requirements.loop_part(spec)
     band = noise.record_band(loop.fs_hz)
     latest = {"opamps": first_opamps(share)}
 
     # The op-amps' noise targets are set in the first round, from the first round's network,
     # and kept, so that the sizer's picks move with their loads alone and the rounds settle.
     def size(choice):
-        needs = requirements.compute(spec, corners=found, passives=behavioural_passives(choice.values),
-                                     loop_figures=loop_figures)
+        needs = requirements.compute(spec, corners=found, passives=behavioural_passives(choice.values))
         around = surroundings(choice, loop, latest["opamps"], share)
         if "noise" not in latest:
             latest["noise"] = {key: {name: value for name, value in entry.items() if name.startswith("noise_")}
@@ -927,17 +925,98 @@ def design(spec, corners, tables="build/gmid", rounds=ROUNDS, workers=3, source=
     return Design(loop, final, history, needs, texts, latest["opamps"], best, latest["surroundings"])
 
 
+# the committed design's tables for doc/passives.rst
+
+def design_opamps(kit, cells=("opamp", "opamp2", "summer")):
+    """OpampFigures of the committed op-amps of a kit, read from their design files' predicted rows.
+
+    A kit without a summer gets a quiet one, as the design step judges it.
+    """
+    found = []
+    for cell in cells:
+        path = Path("sizing") / kit / f"{cell}_design.toml"
+        if not path.is_file():
+            found.append(OpampFigures(noise.OpampNoise(0.0, 0.0), FIRST_INPUT_F))
+            continue
+        rows = {name: row for name, row in render.read_toml(path, PassivesError).get("predicted", {}).items()
+                if name != "crossings"}
+        hottest = max(rows, key=lambda name: rows[name]["noise_white_nv2_hz"])
+        found.append(OpampFigures(
+            noise.OpampNoise(rows[hottest]["noise_white_nv2_hz"] * 1e-18, rows[hottest]["noise_flicker_nv2"] * 1e-18),
+            max(row["input_ff"] for row in rows.values()) * 1e-15,
+            {name: row["sink_ua"] * 1e-6 for name, row in rows.items()},
+            {name: (row["first_stage_gain"], row["gm5_us"] * 1e-6, row["own_us"] * 1e-6) for name, row in rows.items()},
+            float(render.read_toml(path, PassivesError)["search"]["area_um2"]),
+            {name: row["current_ua"] * 1e-6 for name, row in rows.items()}))
+    return tuple(found)
+
+
+def resistor_currents(values, vdd):
+    """Current from vdd into the passives at rest: the pull-ups, and the DAC legs high on one half."""
+    vx = VX_FRACTION * vdd
+    kb = values.rkb_arm * 2 if values.rkb_arm else values.rkb
+    return {"pull-ups": 2 * (vdd - vx) * (1 / values.rpu1 + 1 / values.rpu2 + 1 / values.rspu),
+            "main DAC": (vdd - vx) / values.rdac, "kb DAC": (vdd - vx) / kb}
+
+
+def report(spec_path):
+    """The chosen values, the noise, area and supply-current tables of the committed design, as text."""
+    spec = cli_spec(spec_path)
+    kit = spec["kit"]
+    found = corner_table.read(corner_table.limits_path(kit))
+    _, values, shapes, _ = read(spec["passives"]["sizing"])
+    converted = spec["conversion"].loop
+    loop = loop_of({name: getattr(converted, name) for name in ("k1", "k2", "a0", "a1", "a2", "kb", "g")},
+                   spec["fs_hz"], spec["vdd"])
+    opamps = design_opamps(kit)
+    rs = 1 / sum(1 / getattr(values, name) for name in ("ra0", "ra1", "ra2", "rkb"))
+    width = shapes["r1"]["w"]
+    choice = judge(kit, loop, values.r1, values.r2, rs, values.rsh, width, opamps, found)
+    lines = [f"{kit}: passives {choice.passive_um2:.0f} um2, noise {choice.budget.total_v * 1e6:.2f} uV, "
+             f"margin {choice.budget.margin_db:.2f} dB, feedback {choice.feedback[0]:.3f} and {choice.feedback[1]:.3f}, "
+             f"HD3 {choice.hd3_dbc:.1f} dBc", "", choice.budget.table(), "", "area, um2"]
+    area = {name: value for name, value in choice.area_um2.items()}
+    for index, cell in enumerate(("opamp", "opamp2", "summer")):
+        area[cell] = opamps[index].area_um2
+    area.update(OTHER_BLOCKS_UM2)
+    for name, value in area.items():
+        lines.append(f"  {name}: {value:.0f}")
+    lines.append(f"  whole, times {PLACEMENT_FACTOR:g} for placement: {total_um2(choice, opamps):.0f}")
+    lines.append("supply current, uA")
+    for corner in found:
+        currents = {cell: opamps[index].current_a[corner.name] if opamps[index].current_a else 0.0
+                    for index, cell in enumerate(("opamp", "opamp2", "summer"))}
+        currents.update(resistor_currents(values, corner.vdd))
+        currents.update({name: value * 1e-6 for name, value in OTHER_BLOCKS_UA.items()})
+        listed = ", ".join(f"{name} {value * 1e6:.1f}" for name, value in currents.items())
+        lines.append(f"  {corner.name}: {listed}; total {sum(currents.values()) * 1e6:.1f}")
+    return "\n".join(lines) + "\n"
+
+
+def cli_spec(path):
+    from loopsizer import cli
+    try:
+        return cli.read_spec(path)
+    except cli.SpecError as error:
+        raise PassivesError(error.key, error.problem) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="loopsizer-passives", description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     include = commands.add_parser("include", help="write the benches' SPICE include of a passives file")
     include.add_argument("passives")
     include.add_argument("--out", required=True)
+    tables = commands.add_parser("report", help="print the committed design's noise, area and current tables")
+    tables.add_argument("spec")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "report":
+            print(report(arguments.spec), end="")
+            return 0
         text = include_text(arguments.passives)
     except PassivesError as error:
-        print(f"loopsizer-passives: {render.with_file(arguments.passives, error)}", file=sys.stderr)
+        print(f"loopsizer-passives: {error}", file=sys.stderr)
         return 1
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)

@@ -409,9 +409,13 @@ def corner_pairs(corners):
     return corners
 
 
-def loop_part(spec, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRID_POINTS):
-    """The figures that depend on the loop alone: the op-amps' least gains and GBWs, the summer
-    pole and the overload amplitude. They hold for any passives, which only scale the currents."""
+def loop_part(spec, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRID_POINTS, passives=None):
+    """The op-amps' least gains and GBWs, the summer pole and the overload amplitude.
+
+    The passives enter through the conductance on each virtual ground, which sets how much of
+    an op-amp's finite gain and GBW reaches the loop: a T-network's arm on the first virtual
+    ground asks more of the first op-amp than a plain resonator resistor does.
+    """
     for key in ("conversion", "fs_hz", "bandwidth_hz", "vdd"):
         if key not in spec:
             raise RequirementError(key, "missing")
@@ -420,7 +424,7 @@ def loop_part(spec, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRI
     vdd = _positive("vdd", spec["vdd"])
     osr = fs_hz / (2 * bandwidth_hz)
     loop = spec["conversion"].loop
-    model = behavioural.Model(loop, fs_hz=fs_hz)
+    model = behavioural.Model(loop, fs_hz=fs_hz, passives=passives or behavioural.Passives())
 
     reference, found = searches(model, osr, points, grid_points)
     nominal = loop.summer_wt
@@ -453,14 +457,13 @@ def loop_part(spec, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRI
 
 
 def compute(spec, corners=None, bins=spectrum.TONE_BINS, points=BAND_POINTS, grid_points=GRID_POINTS,
-            passives=None, loop_figures=None):
+            passives=None):
     """Every figure of requirements.json for a specification that cli.read_spec has read.
 
-    corners defaults to the [[corner]] tables of signoff/ctdsm_<kit>.limits.toml, passives
-    (a behavioural.Passives) to the model's own, and loop_figures to loop_part(spec), which
-    the passives step computes once for all its rounds.
+    corners defaults to the [[corner]] tables of signoff/ctdsm_<kit>.limits.toml, and passives
+    (a behavioural.Passives) to the model's own.
     """
-    figures = dict(loop_figures or loop_part(spec, bins, points, grid_points))
+    figures = loop_part(spec, bins, points, grid_points, passives)
     if corners is None:
         if "kit" not in spec:
             raise RequirementError("kit", "missing, and no corners given")
