@@ -157,6 +157,12 @@ CM_TAIL_FINGERS = 4
 # degrees of margin at a ratio of 4, tests/test_opamp_sim.py), so a larger tail takes a
 # larger CMFB tail.
 CM_RATIO = 2
+
+# The CMFB node's pole over the common-mode crossover of cm_pole_ratio(), which overstates the
+# crossover about four times. The earlier op-amp (revision 0eb75b0), with over 60 degrees of
+# common-mode margin in benches/opamp_cmloop.sp, had 1.27 at tt; the first op-amp sized in this
+# step, with 12 degrees, had 0.12.
+CM_POLE_RATIO = 1.2
 TAIL_FINGERS = tuple(range(4, 25, 4))
 SINK_MARGIN = 1.2
 GAIN_MARGIN_DB = 3.0
@@ -528,6 +534,15 @@ class Sizer:
         window = min(vtail - 2 / tail["gm_id"], d1 - vtail - 2 / pair["gm_id"],
                      abs(drv["vgs"]) - 2 / load["gm_id"], corner.vdd / 2 - 2 / drv["gm_id"]) - WINDOW_MARGIN_V
         cm_pair = look("cm_pair")
+
+        # common-mode loop: the CMFB pair's gm, the diode that mirrors it into the loads, and the
+        # loads' and the diode's gates on the CMFB node
+        cm_current = devices["cm_tail"].current / 2
+        cm_load = devices["cm_load"]
+        diode = self.figures("pmos", cm_load.length, cm_current / cm_load.total_width, corner, *bias["load"])
+        gm_cm = cm_pair["gm_id"] * cm_current
+        gm_diode = diode["gm_id"] * cm_current
+        c_cmfb = load["cgg_w"] * devices["load"].total_width * 2 + diode["cgg_w"] * cm_load.total_width * 2
         devices_out = {"pair": pair, "load": load, "driver": drv, "sink": snk, "cm_pair": cm_pair,
                        "c1_f": c1, "cout_f": cl - self.load_capacitance(cin) - self.role.cwire_f,
                        "cload_f": self.load_capacitance(cin)}
@@ -538,6 +553,7 @@ class Sizer:
                 "g2": drv["gds_id"] * driver_current + snk["gds_id"] * sink_current + gload,
                 "rin": self.role.input_ohm, "cin": cin, "own": own + 1 / rsense,
                 "cfb": self.role.feedback_f + self.role.ground_f,
+                "cm_gain_bandwidth": gm_cm * gm3 / gm_diode, "cm_pole": gm_diode / c_cmfb,
                 "gm1": gm1, "gm3": gm3, "gm5": gm5, "a1": a1, "a2": a2, "gain_db": 20 * math.log10(a1 * a2),
                 "gain_unloaded_db": 20 * math.log10(a1 * a2_unloaded),
                 "c1": c1, "cl": cl, "cz": self.kit.wiring["z"], "cgd": drv["cgd_w"] * driver.total_width,
@@ -757,7 +773,19 @@ class Sizer:
                                np.array([rz * res for _, res, _ in spread]))
         if pm.min() < CROSSING_PM_TARGET_DEG:
             return None
+        if min(self.cm_pole_ratio(point, cc) for point in listed) < CM_POLE_RATIO:
+            return None
         return cc, rz
+
+    @staticmethod
+    def cm_pole_ratio(point, cc):
+        """The CMFB node's pole over the common-mode loop's crossover.
+
+        For the common mode, the CMFB pair drives the loads through their diode, and the first
+        stage's output integrates on Cc as it does for the difference, so the loop crosses over
+        near gm_cm (gm3 / gm_diode) / Cc. The diode's pole on the loads' gates comes next.
+        """
+        return point["cm_pole"] / (point["cm_gain_bandwidth"] / cc)
 
     def highest_level(self, points, levels):
         """Index of the highest goal a candidate meets, or None.
