@@ -211,7 +211,7 @@ def test_garbled_bench_fails(change, problem):
 @pytest.mark.parametrize("change, problem", [
     (lambda text: garble(text, ".subckt opamp ", ".subckt other "), "0 subcircuits"),
     (lambda text: garble(text, "inp inn outp outn vcm", "inn inp outp outn vcm"), "ports"),
-    (lambda text: garble(text, " W=5 L=0.38 m=2\n", "\n+ W=5 L=0.38 m=2\n"), "continuation"),
+    (lambda text: garble(text, " sky130_fd_pr__nfet_01v8 W=", "\n+ sky130_fd_pr__nfet_01v8 W="), "continuation"),
     (lambda text: garble(text, "XM1 d1 inp tail", "XM1 d1 tail inp"), "input pair"),
     (lambda text: garble(text, "XM5 outp d1 ", "XM5 outp z1 "), "output drivers"),
     (lambda text: garble(text, "XM4 d2 cmfb ", "XM4 d2 vss "), "loads"),

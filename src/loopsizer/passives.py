@@ -2,11 +2,12 @@
 
 Three resistances are free: R1 (the first integrator's input and main DAC resistors), R2 (the
 second integrator's input) and Rs (the summer's input resistance, the parallel of its four
-paths). The pull-ups, the summer's paths and feedback, the resonator's T-network and both
-integrating capacitors follow from them and the loop's coefficients, and every value is drawn
-as the kit's device. scipy minimises the drawn area over log R1, R2 and Rs under the noise,
-linearity, feedback-factor, DAC-current and load constraints, and iterate() alternates that
-choice with the op-amp sizer until no resistor moves by more than 2 %.
+paths); with a resonator, its T-network's shunt is a fourth. The pull-ups, the summer's paths
+and feedback, the T-networks and both integrating capacitors follow from them and the loop's
+coefficients, and every value is drawn as the kit's device. scipy minimises the drawn area
+over the logs of the free values under the noise, linearity, feedback-factor, delay and load
+constraints, and iterate() alternates that choice with the op-amp sizer until no resistor
+moves by more than 2 %.
 """
 
 import argparse
@@ -33,7 +34,7 @@ ROUNDS = 10
 ACTIVE_MARGIN = 1e-3
 
 # The pull-ups hold every virtual ground at this fraction of vdd, which the op-amps' NMOS
-# input window needs at ss_cold, and the summer's noise gain is held near 2 (R3).
+# input window needs at ss_cold, and the summer's noise gain is held near 2.
 VX_FRACTION = 0.6
 SUMMER_NOISE_GAIN = 2.0
 
@@ -72,18 +73,18 @@ STRIP_SHARE = 0.5
 FIRST_SHARE = 0.7
 FIRST_INPUT_F = 40e-15
 
-# bounds of the free resistances
+# bounds of the free resistances, and the search
 BOUNDS = {"r1": (5e3, 2e6), "r2": (5e3, 2e6), "rs": (5e3, 2e6), "rsh": (5e3, 200e3)}
 GRID_POINTS = 3
 STARTS = 3
+COBYLA_STEP = 0.5
+COBYLA_TOLERANCE = 1e-4
+COBYLA_STEPS = 600
 
 # The sizer gives the first op-amp's sink 1.2 times the peak current at the chosen R1, so the
 # DAC-sink margin holds by its construction; judged against an earlier op-amp's sink it would
 # only keep R1 from falling, so the optimiser reports it and the last round must meet it.
 SIZED_BY_SIZER = ("dac_sink",)
-COBYLA_STEP = 0.5
-COBYLA_TOLERANCE = 1e-4
-COBYLA_STEPS = 600
 
 # the blocks that are not sized yet, as area estimates in um2 (doc/passives.rst), and the
 # share of the bounding box that placement and wiring between the blocks add
@@ -99,27 +100,6 @@ SUMMER_TEES = ("ra0", "rkb")
 TEE_RATIO = 3.0
 OPTIONAL = ("rt", "rsh", "ra0_arm", "ra0_shunt", "rkb_arm", "rkb_shunt")
 CAPACITORS = ("c1", "c2")
-DESCRIPTIONS = {
-    "r1": "first integrator, input",
-    "rdac": "first integrator, main DAC",
-    "rpu1": "first integrator, pull-up",
-    "rt": "resonator, T arms",
-    "rsh": "resonator, T shunt joining the halves",
-    "r2": "second integrator, input",
-    "rpu2": "second integrator, pull-up",
-    "ra0": "summer, input feed-in",
-    "ra0_arm": "summer, input feed-in T arms",
-    "ra0_shunt": "summer, input feed-in T shunt joining the halves",
-    "ra1": "summer, first integrator",
-    "ra2": "summer, second integrator",
-    "rkb": "summer, kb DAC",
-    "rkb_arm": "summer, kb DAC T arms",
-    "rkb_shunt": "summer, kb DAC T shunt joining the halves",
-    "rspu": "summer, pull-up",
-    "rsf": "summer, feedback",
-    "c1": "first integrator",
-    "c2": "second integrator",
-}
 
 
 class PassivesError(KeyedError):
