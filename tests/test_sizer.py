@@ -362,4 +362,4 @@ def test_rank_orders_before_area_in_both_orders():
 def test_common_mode_pole_just_either_side_of_its_ratio(ratio, meets):
     # crossover gm_cm gm3 / gm_diode / Cc = 100e-6 * 2 / 1e-12 = 2e8 rad/s; a pole at ratio times that
     point = {"cm_gain_bandwidth": 100e-6 * 2, "cm_pole": ratio * 2e8}
-    assert (sizer.Sizer.cm_pole_ratio(point, 1e-12) >= sizer.CM_POLE_RATIO) == meets
+    assert (sizer.Sizer.cm_pole_ratio(point, 1e-12) >= sizer.CM_POLE_RATIO["sky130"]) == meets

@@ -159,10 +159,11 @@ CM_TAIL_FINGERS = 4
 CM_RATIO = 2
 
 # The CMFB node's pole over the common-mode crossover of cm_pole_ratio(), which overstates the
-# crossover about four times. The earlier op-amp (revision 0eb75b0), with over 60 degrees of
-# common-mode margin in benches/opamp_cmloop.sp, had 1.27 at tt; the first op-amp sized in this
-# step, with 12 degrees, had 0.12.
-CM_POLE_RATIO = 1.2
+# crossover about four times. The earlier SKY130 op-amp (revision 0eb75b0), with over 60 degrees
+# of common-mode margin in benches/opamp_cmloop.sp, had 1.27 at tt; the first op-amp sized in
+# this step, with 12 degrees, had 0.12. SG13G2 has no common-mode bench to calibrate it on, so
+# its op-amps are not held to it.
+CM_POLE_RATIO = {"sky130": 1.2}
 TAIL_FINGERS = tuple(range(4, 25, 4))
 SINK_MARGIN = 1.2
 GAIN_MARGIN_DB = 3.0
@@ -773,7 +774,8 @@ class Sizer:
                                np.array([rz * res for _, res, _ in spread]))
         if pm.min() < CROSSING_PM_TARGET_DEG:
             return None
-        if min(self.cm_pole_ratio(point, cc) for point in listed) < CM_POLE_RATIO:
+        limit = CM_POLE_RATIO.get(self.kit.name)
+        if limit is not None and min(self.cm_pole_ratio(point, cc) for point in listed) < limit:
             return None
         return cc, rz
 
