@@ -63,10 +63,11 @@ SKY130_SPREAD = ((1.0, 1.0), (277 / 325, 1.78 / 2.0), (370 / 325, 2.23 / 2.0))
 
 # Lengths the search tries, all of them lengths of the tables, and the drivers' gm/ID. The SKY130
 # layout rows are drawn for gates of 0.3 um and longer, and the SG13G2 devices need longer gates
-# and more driver gm for their gain at 1.2 V.
-SKY130_CHOICES = {"pair": (0.38, 0.61, 0.98), "driver": (0.38, 0.61), "long": (0.98, 1.57),
+# and more driver gm for their gain at 1.2 V. The SKY130 loads stay at 0.98 um, because their
+# gates load the CMFB node and longer loads pulled its pole under the common-mode crossover.
+SKY130_CHOICES = {"pair": (0.38, 0.61, 0.98), "driver": (0.38, 0.61), "long": (0.98, 1.57), "load": (0.98,),
                   "driver_gm_id": (10.0, 12.0, 14.0)}
-SG13G2_CHOICES = {"pair": (0.92, 1.5, 2.45), "driver": (0.35, 0.56), "long": (1.5, 2.45, 4.0),
+SG13G2_CHOICES = {"pair": (0.92, 1.5, 2.45), "driver": (0.35, 0.56), "long": (1.5, 2.45, 4.0), "load": (1.5, 2.45, 4.0),
                   "driver_gm_id": (12.0, 14.0, 16.0, 18.0)}
 KITS = {
     "sky130": KitData("sky130", "res_high_po", 0.69, 325.0, 0.247, 345.8, "cap_mim_m3_1", 2e-15, 0.15, 0.42,
@@ -152,11 +153,11 @@ CM_PAIR_GM_ID = 20.0
 # are a whole number of CMFB diodes.
 CM_TAIL_FINGERS = 4
 
-# The loads mirror the CMFB diodes at the ratio of the two tails, and the diodes' pole at the
-# loads' gates falls with that ratio; past 2 it fell inside the common-mode crossover (20
-# degrees of margin at a ratio of 4, tests/test_opamp_sim.py), so a larger tail takes a
-# larger CMFB tail.
-CM_RATIO = 2
+# The loads mirror the CMFB diodes at the ratio of the two tails. The common-mode crossover
+# rises with that ratio and the diodes' pole at the loads' gates falls with it, so the CMFB
+# tail follows the main tail one to one, which costs its current but lets Cc stay near what
+# the difference asks.
+CM_RATIO = 1
 
 # The CMFB node's pole over the common-mode crossover of cm_pole_ratio(), which overstates the
 # crossover about four times. The earlier SKY130 op-amp (revision 0eb75b0), with over 60 degrees
@@ -692,12 +693,12 @@ class Sizer:
 
     def choices(self):
         lengths = self.kit.choices
-        for axis in ("pair", "driver", "long"):
+        for axis in ("pair", "driver", "long", "load"):
             for length in lengths[axis]:
                 if not np.any(np.isclose(self.tables["nmos", "tt"].axes["L"], length)):
                     raise SizerError(f"choices.{axis}", f"{length} um is not a length of the tables")
         sinks = (self.role.sink_a,) + tuple(value for value in SINK_CHOICES_A if value > self.role.sink_a)
-        for values in itertools.product(PAIR_GM_ID, lengths["pair"], LOAD_GM_ID, lengths["long"], lengths["driver_gm_id"],
+        for values in itertools.product(PAIR_GM_ID, lengths["pair"], LOAD_GM_ID, lengths["load"], lengths["driver_gm_id"],
                                         lengths["driver"], lengths["long"], TAIL_FINGERS, sinks):
             yield dict(zip(("pair_gm_id", "pair_l", "load_gm_id", "load_l", "driver_gm_id", "driver_l",
                             "mirror_l", "tail_fingers", "sink_a"), values))
