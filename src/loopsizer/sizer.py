@@ -154,10 +154,10 @@ CM_PAIR_GM_ID = 20.0
 CM_TAIL_FINGERS = 4
 
 # The loads mirror the CMFB diodes at the ratio of the two tails. The common-mode crossover
-# rises with that ratio and the diodes' pole at the loads' gates falls with it, so the CMFB
-# tail follows the main tail one to one, which costs its current but lets Cc stay near what
-# the difference asks.
-CM_RATIO = 1
+# rises with that ratio and the diodes' pole at the loads' gates falls with it, so on SKY130
+# the CMFB tail follows the main tail one to one, which costs its current but lets Cc stay
+# nearer what the difference asks. SG13G2, which has no common-mode bench yet, keeps 2.
+CM_RATIO = {"sky130": 1, "sg13g2": 2}
 
 # The CMFB node's pole over the common-mode crossover of cm_pole_ratio(), which overstates the
 # crossover about four times. The earlier SKY130 op-amp (revision 0eb75b0), with over 60 degrees
@@ -418,7 +418,7 @@ class Sizer:
         mirror_density = unit / MIRROR_WIDTH
         tail_current = unit * choice["tail_fingers"]
         sink_fingers = math.ceil(max(role.sink_a, choice["sink_a"]) / unit - 1e-9)
-        cm_tail_fingers = max(CM_TAIL_FINGERS, choice["tail_fingers"] // CM_RATIO)
+        cm_tail_fingers = max(CM_TAIL_FINGERS, choice["tail_fingers"] // CM_RATIO[self.kit.name])
         devices = {
             "bias": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, BIAS_FINGERS, IBIAS),
             "tail": Device("nmos", choice["mirror_l"], MIRROR_WIDTH, choice["tail_fingers"], tail_current),
