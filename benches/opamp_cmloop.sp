@@ -29,17 +29,28 @@ ra1n outn next {ra1}
 cwp outp 0 {wire1}
 cwn outn 0 {wire1}
 
-* The gate of the CMFB pair draws no current, so a voltage injected there breaks the loop exactly.
-lbreak sense sense_loop 1e9
-cinject inject sense_loop 1
-vinject inject 0 dc 0 ac 1
+* The loop is opened at the gate of the CMFB pair, between the sense strings' node (sense, the
+* loop's driving side) and the gate (sense_loop, its loaded side), by a 0 V source that keeps the
+* operating point. Two runs give Middlebrook's voltage and current loop gains there, and their
+* combination is the loop gain with both sides loaded as in the closed loop (the gate's
+* capacitance stays on the sense node): 1 + T = (1 + Tv)(1 + Ti) / (2 + Tv + Ti).
+vbreak sense_loop sense dc 0 ac 1
+iinject 0 sense dc 0 ac 0
 
 xdut xp xn outp outn mid ibias vdd 0 sense sense_loop opamp_broken
 
 .control
 set num_threads=1
+* voltage injection: Tv = -v(sense) / v(sense_loop)
 ac dec 50 10 1g
-let loop = -v(sense)/v(sense_loop)
+let tv = -v(sense)/v(sense_loop)
+* current injection into sense: the current on into the gate side is -i(vbreak), so
+* Ti = 1 / (-i(vbreak)) - 1 for a unit injected current
+alter vbreak acmag = 0
+alter iinject acmag = 1
+ac dec 50 10 1g
+let ti = -1/i(vbreak) - 1
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 meas ac cm_loop_db find vdb(loop) at=100
 meas ac cm_crossover when vdb(loop)=0
 let phase = 180/pi*cph(loop)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. A review of the plan's steps 1 to 3 added R16 to R20, a measurement of a rough all-transistor loop added R21, and a review of steps 4 to 8 added R22 to R27. C1 was found by running the op-amp bench at crossings of the specification's ranges that the locked corners do not reach. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
+The plan was read by three reviewers before design work started, each hunting one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan later added R14 and R15, each checked by the shortest simulation or calculation that shows it. A review of the plan's steps 1 to 3 added R16 to R20, a measurement of a rough all-transistor loop added R21, and a review of steps 4 to 8 added R22 to R27. C1 was found by running the op-amp bench at crossings of the specification's ranges that the locked corners do not reach, and C2 by holding the common-mode loop bench to the closed form of a known loop. The table keeps each finding with the fix in the plan and what covers it now. A row that names a ``loopsizer:`` key is still open and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,8 @@ The plan was read by three reviewers before design work started, each hunting on
      - serious
      - Drivers shortened to 0.35 um at the same W/L, the nulling resistor and Miller plates trimmed, one more sink finger a side within the 90 uA share. All 81 crossings are run on the extraction outside CI, and the worst crossing of each op-amp row is kept in a configuration that CI signs off.
      - ``signoff/opamp_crossings.toml`` (57.66 degrees at that crossing, the worst of all 81 in ``runs/opamp_crossings.md``). ``studies/opamp_crossing`` shows the cause on the schematic
+   * - C2
+     - The common-mode loop bench opened the loop with a large inductor and drove the CMFB pair's gate from a source, so the gate's capacitance was missing from the sense node, where it makes a pole with the 70 kOhm sense strings. On the first integrator's op-amp of revision dfafc31 the bench gave 69 degrees where the loop had 28 to 31 (crossover 24 to 29 MHz), and the common-mode step overshot by 49 to 58 % against the test's 15 %.
+     - serious
+     - The bench opens the loop by Middlebrook's double injection, which keeps both sides loaded. A capacitor across each sense string, 1.7 times the CMFB pair's gate capacitance, makes the sense node follow the outputs; the sizer counts it in the outputs' load and in the area, and the layout draws it beside the Miller capacitors.
+     - ``tests/test_cmloop_bench.py`` holds the bench's method to the closed form of a synthetic loop. ``test_common_mode_loop_margin`` and ``test_common_mode_step_settles`` in ``tests/test_opamp_sim.py`` run the sized op-amps (``doc/opamp.rst``, "Common-mode loop")

@@ -118,7 +118,7 @@ Choosing the winner
 
 Cc follows from gm1 and the unity-gain goal at the slowest corner, and Rz puts the zero on the second pole at tt. The sizer takes the first gain target of the list that any candidate meets. A lower unity-gain goal takes a larger Cc and so more phase margin, so the goals that a candidate meets are the lower end of the list, and a bisection over the list finds the highest of them. The highest goal that any candidate reaches is kept, and among the candidates that reach it the least area wins. The search's figures use the planned densities and a 50 mV bias grid to keep the table lookups few, so the winner is the smallest candidate whose exact figures still meet every target, the crossings included.
 
-The area of a candidate is the bounding box that its layout would have. ``loopsizer.area`` repeats the floorplan of ``layout/sky130/two_stage.tcl`` on a sizing (the transistor rows, the resistor banks, both Miller capacitors and the metal3 channel at the right), with the start-up row for the summer, and ``tests/test_area.py`` holds it to the drawn cells within 15 % in width, height and area. The lengths of the resistor strips and the sides of the Miller plates come from ``loopsizer.devices``, which reads the kit's model files.
+The area of a candidate is the bounding box that its layout would have. ``loopsizer.area`` repeats the floorplan of ``layout/sky130/two_stage.tcl`` on a sizing (the transistor rows, the resistor banks, both Miller capacitors with the sense capacitors beside them and the metal3 channel at the right), with the start-up row for the summer, and ``tests/test_area.py`` holds it to the drawn cells within 15 % in width, height and area. The lengths of the resistor strips and the sides of the capacitor plates come from ``loopsizer.devices``, which reads the kit's model files.
 
 Why these targets
 ~~~~~~~~~~~~~~~~~
@@ -131,7 +131,7 @@ The summer's output is the loop's sum scaled for a noise gain of 2, which stays 
 
 The three budgets add up to 440 uA, which leaves 160 uA of the modulator's 600 uA row for the comparator, the bias, the DAC and the resistors. The first integrator's op-amp gets the most, because the in-band rule asks 174.5 MHz of it against 105 MHz of the second.
 
-The CMFB diodes carry 5 uA each, and the loads are whole multiples of them in the same finger width, because a 1.2 um CMFB finger against 3 um load fingers set the output common mode 45 mV high. With 2.5 uA diodes the pole of the diode with the load gates sat at about 70 MHz and took the common-mode loop's phase margin down to 54 degrees. The CMFB pair runs at gm/ID 20. At 18 it left 16 mV of output common-mode error at ss_cold, at 22 the common-mode step overshot by 27 %.
+The CMFB diodes carry 5 uA each, and the loads are whole multiples of them in the same finger width, because a 1.2 um CMFB finger against 3 um load fingers set the output common mode 45 mV high. With 2.5 uA diodes the pole of the diode with the load gates sat at about 70 MHz and took the common-mode loop's phase margin down to 54 degrees (both on the earlier version of the loop bench, described under "Common-mode loop", which overstated the margin). The CMFB pair runs at gm/ID 20. At 18 it left 16 mV of output common-mode error at ss_cold, at 22 the common-mode step overshot by 27 %.
 
 Sized op-amps
 -------------
@@ -167,7 +167,7 @@ The noise is the op-amp's own, referred to the modulator's input through the pas
 Hand calculation
 ----------------
 
-``loopsizer.opamp.hand`` repeats the calculation in closed form from the design point at tt that the sizer writes (gm/ID and gds/ID of each device, the load and the kit's passives). The first stage gives A1 = gm1/(gds1 + gds3). The second gives A2 = gm5/(gds5 + gds7 + 1/Rload + 1/Rsense), where gm5 is taken at the driver's current, the sink current less what the load feeds in. The unity-gain frequency follows from gm1/(2 pi Cc) with the second pole gm5/(2 pi (CL + C1)), the zero of Rz and Cc and the pole of Rz with C1. The hand calculation leaves out the divide at the input, which the sizer's model and the bench carry. ``tests/test_opamp_sim.py`` holds its gain and UGF to the schematic's ``.ac`` within 20 % for each op-amp.
+``loopsizer.opamp.hand`` repeats the calculation in closed form from the design point at tt that the sizer writes (gm/ID and gds/ID of each device, the load and the kit's passives). The first stage gives A1 = gm1/(gds1 + gds3). The second gives A2 = gm5/(gds5 + gds7 + 1/Rload + 1/Rsense), where gm5 is taken at the driver's current, the sink current less what the load feeds in. The unity-gain frequency follows from gm1/(2 pi Cc) with the second pole gm5/(2 pi (CL + C1)), where CL holds the sense capacitor of its side, the zero of Rz and Cc and the pole of Rz with C1. The hand calculation leaves out the divide at the input, which the sizer's model and the bench carry. ``tests/test_opamp_sim.py`` holds its gain and UGF to the schematic's ``.ac`` within 20 % for each op-amp.
 
 Testbench
 ---------
@@ -210,11 +210,28 @@ The window is bounded below by the tail leaving saturation and above by the inpu
 Common-mode loop
 ----------------
 
-The common-mode loop runs from the outputs through the sense strings, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and each load mirrors it by its width over the diode's, which is the ratio of the tail to the CMFB tail. Each first-stage output therefore sees gm9/2 times that ratio against Cc, and the hand calculation puts the crossover at that over 2 pi Cc. The sense strings and the gate capacitance of the CMFB pair form a pole of their own, so the pair is kept small (3.5/0.61 um, two fingers).
+The common-mode loop runs from the outputs through the sense network, the CMFB pair and its diode to the first-stage loads, and back through the Miller-compensated second stage. Half of gm9 reaches the diode XM12, and each load mirrors it by its width over the diode's, which is the ratio of the tail to the CMFB tail. Each first-stage output therefore sees gm9/2 times that ratio against Cc, and the hand calculation puts the crossover at that over 2 pi Cc.
 
-``benches/opamp_cmloop.sp`` breaks the loop at the gate of XM9, which draws no current, and injects there with the op-amp closed in the first integrator's network. ``loopsizer.opamp.break_cmfb`` moves that gate to a port of its own and renames the subcircuit to ``opamp_broken``, the name the bench instantiates. Its cell argument selects ``summer`` for the summer op-amp, which therefore runs in the integrator's network too, not in its resistive feedback. ``tests/test_opamp_sim.py`` asks the first integrator's op-amp and the summer for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds the first integrator's crossover at tt to the hand value within 30 %.
+The sense network is a resistor string from each output to the sense node with a capacitor across each string (``sense_cap``, XCS1 and XCS2, top plates on the sense node). Alone, the strings (about 70 kOhm each on SKY130) and the gate capacitance Cgg of the CMFB pair make a pole at the sense node inside the loop. With the capacitors the sense node follows the outputs through a pole and a zero whose ratio is 1 + Cgg/(2 Cs). The sizer draws each capacitor at 1.7 times the pair's gate capacitance at tt from the tables (``SENSE_CAP_RATIO``), which puts that ratio at 1.3, and counts it in each output's load, since the sense node is the difference's ground. The layout puts the two plates right of the Miller capacitors, between their bottom-plate runs, so a plate is at most half a Miller side less 1 um long and is drawn longer than square where that is short.
 
-``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires the first integrator's output common mode to start within 10 mV of vdd/2, to settle within 10 mV of the new level and to overshoot by less than 15 % at every corner. No bench steps the summer's common mode in its resistive network yet. In the integrator's network the earlier summer op-amp overshot by 19 to 25 %, as ``signoff/pending`` lists. These benches have not been run for this document on the op-amps that the passives step sized.
+``benches/opamp_cmloop.sp`` opens the loop at the gate of XM9 with the op-amp closed in the first integrator's network. ``loopsizer.opamp.break_cmfb`` moves that gate to a port of its own and renames the subcircuit to ``opamp_broken``, the name the bench instantiates; its cell argument selects ``summer`` for the summer op-amp, which therefore runs in the integrator's network too, not in its resistive feedback. A 0 V source between the sense node and the gate keeps the operating point, and two ``.ac`` runs give Middlebrook's voltage and current loop gains Tv and Ti there, one injecting a voltage in series and one a current into the sense node. Their combination T = (Tv Ti - 1)/(Tv + Ti + 2) is the loop gain with both sides loaded as in the closed loop. An earlier version of the bench opened the loop with a large inductor and drove the gate from a source, which left the gate's capacitance off the sense node: on the op-amp of revision dfafc31 it gave 69 degrees where the loop has 30. ``tests/test_cmloop_bench.py`` runs the bench's method on a synthetic loop (``tests/cases/cmloop_known.sp``: one transconductor with its output pole, a 30 kOhm sense resistor and capacitance on both sides of the break) and holds it to the loop's closed form within 1 % in crossover and 1 degree in phase margin, where the closed form with the gate side left off differs by more than 20 degrees.
+
+The capacitors were chosen on the first integrator's op-amp of revision dfafc31, sized without them, by running the loop and step benches on copies of its netlist with one change each (the runs were made for this document and are not kept as a study):
+
+=====================================  ======================  =======================  ===========================
+First integrator's op-amp              CM phase margin (deg)   CM step overshoot (%)    Output CM error at ss_cold
+                                       tt / ss_cold / ff_hot   tt / ss_cold / ff_hot    (mV)
+=====================================  ======================  =======================  ===========================
+as sized, no sense capacitors          29.5 / 27.9 / 31.2      53 / 58 / 49             within 10
+CMFB pair of one finger, no capacitor  62 to 67                not recorded             40 to 46
+167 fF a side (9 um square plates)     74 to 75                11.5 / 13.5 / 10.8       8.7
+the same, Miller plates 14 um          65.1 / 65.9 / 65.2      16.3 / 18.4 / 15.3       8.7
+the same, Miller plates 12 um          57.0 / 57.7 / 57.5      24.3 / 26.4 / 22.7       8.7
+=====================================  ======================  =======================  ===========================
+
+The one-finger pair fixes the margin but, at gm/ID far below 20, leaves the CMFB tail in triode at ss_cold. The capacitors cost the difference 2 % of its unity-gain frequency and 7 degrees of phase margin at tt. Smaller Miller plates would buy differential bandwidth but take the common-mode step past its 15 % limit, so the common-mode pole ratio of the search (the CMFB node's pole over the hand crossover, at least 1.2 on SKY130) stays as it was; with the capacitors in place the 1.2 of revision dfafc31 gave 74 to 75 degrees.
+
+``tests/test_opamp_sim.py`` asks the first integrator's op-amp and the summer for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds the first integrator's crossover at tt to the hand value within 30 %. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires the first integrator's output common mode to start within 10 mV of vdd/2, to settle within 10 mV of the new level and to overshoot by less than 15 % at every corner. No bench steps the summer's common mode in its resistive network yet. SG13G2 has no common-mode bench yet, so its op-amps carry the sense capacitors by the same rule but are not held to the pole ratio.
 
 Why not a folded cascode
 ------------------------

@@ -22,6 +22,7 @@ VARIANTS = {
     "zero_length_x2": ("opamp", {"zero.l": 17.66}),
     "sink_one_row": ("opamp", {"sink.m": 4}),
     "startup_fingers_x3": ("summer", {"startup.m": 3}),
+    "sense_cap_wide": ("opamp", {"sense_cap.w": 30.0}),
 }
 
 
@@ -150,7 +151,9 @@ def sink_rows(sizes):
 def test_sinks_split_only_past_the_widest_row(margin, rows):
     sizes = copy.deepcopy(today("opamp"))
     one_row = area.row_width([area.pair_cell(sizes, *area.SINK_ROW)])
-    sizes["miller"]["w"] = sizes["miller"]["l"] = round(one_row - 2 * area.CAP_SIDE_UM - margin, 3)
+    others = area.capacitor_block_width(sizes) - sizes["miller"]["w"]
+    sizes["miller"]["w"] = sizes["miller"]["l"] = round(one_row - others - margin, 3)
+    assert area.capacitor_block_width(sizes) == pytest.approx(one_row - margin)
     assert sink_rows(sizes) == rows
 
 
@@ -189,6 +192,7 @@ def test_garbled_value_raises(group, field, value, key):
 @pytest.mark.parametrize("group, entry", [
     ("zero", {"device": "cap_mim_m3_1", "w": 5.0, "l": 5.0}),
     ("miller", {"device": "res_high_po", "w": 0.69, "l": 5.0, "segments": 1}),
+    ("sense_cap", {"device": "res_high_po", "w": 0.69, "l": 5.0, "segments": 1}),
     ("pair", {"device": "pfet", "w": 5.0, "l": 0.38, "m": 2}),
 ])
 def test_device_of_another_slot_raises(group, entry):
@@ -199,13 +203,27 @@ def test_device_of_another_slot_raises(group, entry):
     assert caught.value.key == f"{group}.device"
 
 
-@pytest.mark.parametrize("group", ["sink", "zero", "miller"])
+@pytest.mark.parametrize("group", ["sink", "zero", "miller", "sense_cap"])
 def test_missing_group_raises(group):
     sizes = today("opamp")
     del sizes[group]
     with pytest.raises(area.AreaError) as caught:
         area.opamp_um2(sizes)
     assert caught.value.key == group
+
+
+# The sense capacitors sit between the Miller capacitors' bottom-plate runs, which leave half
+# a Miller side less 1 um; one grid step past that is refused.
+@pytest.mark.parametrize("past, refused", [(0.0, False), (0.005, True)])
+def test_sense_capacitor_longer_than_its_room_raises(past, refused):
+    sizes = today("opamp")
+    sizes["sense_cap"]["l"] = round(sizes["miller"]["l"] / 2 - area.SENSE_CAP_CLEAR_UM + past, 3)
+    if not refused:
+        assert area.opamp_um2(sizes) > 0
+        return
+    with pytest.raises(area.AreaError) as caught:
+        area.opamp_um2(sizes)
+    assert caught.value.key == "sense_cap.l"
 
 
 def test_missing_field_raises():

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -54,7 +55,9 @@ def test_garbled_specification(project, capsys):
 
 def test_bad_sizing_behind_a_good_specification(project, capsys):
     sizing = project / "sizing/sky130/opamp.toml"
-    sizing.write_text(sizing.read_text().replace("m = 8", 'm = "x"'))
+    text, count = re.subn(r"(\[tail\][^\[]*?\nm = )\d+", r'\1"x"', sizing.read_text())
+    assert count == 1
+    sizing.write_text(text)
     assert run(project, SPEC) == 1
     assert "tail.m" in capsys.readouterr().err
     assert not (project / "build").exists()

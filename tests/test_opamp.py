@@ -44,6 +44,7 @@ HAND_DESIGN = "tests/cases/opamp/hand_design.toml"
     ("driver = 14.5\n", "", "gm_id.driver"),
     ("sink = 0.097", "sink = -0.097", "gds_id.sink"),
     ("[kit]", "[kits]", "kit"),
+    ("pair_cgg_f = 0.1e-12", "pair_cgg_f = 0", "cmfb.pair_cgg_f"),
 ])
 def test_malformed_design_point(tmp_path, old, new, key):
     text = open(HAND_DESIGN).read()
@@ -223,3 +224,17 @@ def test_figures_each_refuses_garbled_values():
         opamp.figures_each("gain_db = 5x6\n", ["gain_db"], 1)
     with pytest.raises(opamp.MeasureError, match="not finite"):
         opamp.figures_each("gain_db = nan\n", ["gain_db"], 1)
+
+
+def test_sense_capacitors_divide_against_the_cmfb_gate(tmp_path):
+    # sense plates of 9 by 7.7 um: 2 fF/um2 x 9.15 x 7.85 = 143.7 fF a side, against 100 fF of gate:
+    # 287.4 / 387.4 = 0.742; with 300 fF of gate 287.4 / 587.4 = 0.489
+    base = opamp.hand(HAND_SIZING, HAND_DESIGN)
+    assert base["sense_divide"] == pytest.approx(0.742, abs=0.001)
+    heavier = tmp_path / "opamp_design.toml"
+    heavier.write_text(open(HAND_DESIGN).read().replace("pair_cgg_f = 0.1e-12", "pair_cgg_f = 0.3e-12"))
+    loaded = opamp.hand(HAND_SIZING, heavier)
+    assert loaded["sense_divide"] == pytest.approx(0.489, abs=0.001)
+    assert loaded["cm_crossover_mhz"] / base["cm_crossover_mhz"] == pytest.approx(0.489 / 0.742, rel=0.003)
+    # the difference does not see the gate
+    assert loaded["ugf_mhz"] == base["ugf_mhz"]

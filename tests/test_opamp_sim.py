@@ -151,13 +151,13 @@ def test_common_mode_step_settles(corner, tmp_path):
 
 def cm_loop(corner, tmp_path, cell="opamp"):
     broken = tmp_path / "opamp_broken.spice"
-    netlist = NETLIST if cell == "opamp" else SUMMER_NETLIST
+    netlist = {"opamp": NETLIST, "opamp2": SECOND_NETLIST, "summer": SUMMER_NETLIST}[cell]
     broken.write_text(opamp.break_cmfb(Path(netlist).read_text(), cell))
     output, _ = spice.run(bench_copy("benches/opamp_cmloop.sp", tmp_path), corner, [broken])
     return opamp.figures(output, ["cm_loop_db", "cm_crossover_mhz", "cm_pm_deg"])
 
 
-@pytest.mark.parametrize("cell", ["opamp", "summer"])
+@pytest.mark.parametrize("cell", ["opamp", "opamp2", "summer"])
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_common_mode_loop_margin(corner, cell, tmp_path):
     loop = cm_loop(corner, tmp_path, cell)

@@ -363,3 +363,51 @@ def test_common_mode_pole_just_either_side_of_its_ratio(ratio, meets):
     # crossover gm_cm gm3 / gm_diode / Cc = 100e-6 * 2 / 1e-12 = 2e8 rad/s; a pole at ratio times that
     point = {"cm_gain_bandwidth": 100e-6 * 2, "cm_pole": ratio * 2e8}
     assert (sizer.Sizer.cm_pole_ratio(point, 1e-12) >= sizer.CM_POLE_RATIO["sky130"]) == meets
+
+
+# Sense capacitors
+
+def test_sense_plate_is_square_where_it_fits():
+    # 100 fF is a square of about 6.8 um, inside the 14 um that a 30 um Miller side leaves
+    plate = sizer.sense_plate(100e-15, 30.0, "sky130")
+    assert plate["w"] == plate["l"] == sizer.kit_devices.square_side("sky130", 100e-15)
+    assert sizer.kit_devices.capacitor_f("sky130", plate["w"], plate["l"]) == pytest.approx(100e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("step, square", [(0.0, True), (-0.005, False)])
+def test_sense_plate_keeps_its_length_within_the_room(step, square):
+    side = sizer.kit_devices.square_side("sky130", 100e-15)
+    # a Miller side that leaves exactly the square's side, then one grid step less
+    miller = 2 * (side + sizer.area_model.SENSE_CAP_CLEAR_UM + step)
+    plate = sizer.sense_plate(100e-15, miller, "sky130")
+    assert (plate["w"] == plate["l"]) == square
+    assert plate["l"] <= miller / 2 - sizer.area_model.SENSE_CAP_CLEAR_UM + 1e-9
+    # the longer plate keeps the capacitance to within a grid step of width
+    assert sizer.kit_devices.capacitor_f("sky130", plate["w"], plate["l"]) == pytest.approx(100e-15, rel=0.005)
+
+
+def test_sense_plate_against_a_hand_calculation():
+    # 167 fF on a 17.835 um Miller side: l = 7.915 um, and 2 fF/um2 w l + 0.15 fF/um 2 (w + l) + 0.045 fF
+    # gives w = (167 - 0.045 - 0.3 x 7.915) / (2 x 7.915 + 0.3) = 10.203 um, 10.205 on the grid
+    plate = sizer.sense_plate(167e-15, 17.835, "sky130")
+    assert plate["l"] == pytest.approx(7.915)
+    assert plate["w"] == pytest.approx(10.203, abs=0.0026)
+
+
+@pytest.mark.parametrize("farads, miller", [(167e-15, 5.95), (2e-12, 17.835), (-1e-15, 17.835)])
+def test_sense_plate_outside_the_kit_is_refused(farads, miller):
+    # a room of 1.975 um is under the 2 um least side; 2 pF on 7.915 um needs a 125 um width
+    with pytest.raises(sizer.kit_devices.DeviceError):
+        sizer.sense_plate(farads, miller, "sky130")
+
+
+def test_sense_capacitor_is_its_ratio_of_the_cmfb_gate():
+    integrator = sizer.Sizer("sky130", CORNERS, tables(), role(requirements()))
+    choice = next(integrator.choices())
+    devices = integrator.devices(choice)
+    cm_pair = devices["cm_pair"]
+    vds, vsb = sizer.planned_bias(1.8)["cm_pair"]
+    gate = integrator.figures("nmos", cm_pair.length, cm_pair.density, CORNERS[0], vds, vsb)["cgg_w"]
+    # drawn on the grid of a square side, within 1 %
+    assert integrator.sense_cap(devices) == pytest.approx(sizer.SENSE_CAP_RATIO * gate * cm_pair.total_width,
+                                                          rel=0.01)

@@ -2,8 +2,9 @@
 #
 # Transistor rows are stacked with the PMOS on top in one n-well, the NMOS
 # below, then the zero and sense resistor banks with the two Miller capacitors
-# above them on metal3 and metal4. Every net meets its own metal3 spine in the
-# channel at the right, where the ports are labelled. A cell may add rows of
+# and, right of them, the two sense capacitors above them on metal3 and metal4.
+# Every net meets its own metal3 spine in the channel at the right, where the
+# ports are labelled. A cell may add rows of
 # device pairs below the input pair, each given as the arguments of
 # lay::pair_cell, on nets that the channel already carries.
 
@@ -36,7 +37,7 @@ proc two_stage_build {cell root ports extra} {
 
     # The sinks take two rows, the second mirrored, when one row would be the widest part.
     set sinks [list [lay::pair_cell nfet sink outp outn ibias ibias vss vss]]
-    set widest [+ $size(miller.w) 1.86]
+    set widest [+ $size(miller.w) $size(sense_cap.w) 5.02]
     foreach row [concat $pmos $nmos] {
         set widest [expr {max($widest, [lay::mos_row_width $row])}]
     }
@@ -117,6 +118,26 @@ proc two_stage_build {cell root ports extra} {
             $plate_edge [+ $tab_y [* $side 0.2]]
         lay::run $plate m4 $tab_y [- $plate_edge 1.0]
     }
+
+    # Sense capacitors, right of the Miller capacitors (1.3 um apart, for the 1.34 um from a
+    # MIM plate to another metal3) and between their bottom-plate runs,
+    # bottom plates to the outputs and top plates joined by one tab to the sense node. The
+    # sizer keeps their length within half a Miller side less 1 um.
+    set cs_w $size(sense_cap.w)
+    set cs_l $size(sense_cap.l)
+    set cs_cell [lay::generate sky130_fd_pr__cap_mim_m3_1 w $cs_w l $cs_l]
+    set cs_x [+ $cap_w 1.86 1.3 [/ $cs_w 2.0] 0.93]
+    set cs_plate_x [- $cs_x 0.73]
+    set cs_edge [+ $cs_plate_x [/ $cs_w 2.0] -0.195]
+    lay::extent [+ $cs_x [/ $cs_w 2.0] 0.93]
+    foreach {net side} {outp 1 outn -1} {
+        set cs_y [lay::grid [+ $bank_y [* $side [+ [/ $cs_l 2.0] 0.8]]]]
+        lay::place $cs_cell $cs_x $cs_y
+        lay::run $net m4 $cs_y [+ $cs_plate_x [/ $cs_w 2.0] 1.16]
+    }
+    # the tab reaches 1 um into each top plate
+    lay::rect m4 [- $cs_edge 1.0] [lay::grid [- $bank_y 1.8]] $cs_edge [lay::grid [+ $bank_y 1.8]]
+    lay::run sense m4 $bank_y [- $cs_edge 1.0]
 
     # spine channel, with a quiet spine between the nets of the two halves
     set spines [lay::channel {vdd d1 cmfb d2 cref outp sense outn ibias z1 vcm z2 tail inp ctail inn vss} \

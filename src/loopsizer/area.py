@@ -69,6 +69,8 @@ FIRST_LEVEL = 2  # two_stage_build, levels the sense bank's links use
 CAP_SIDE_UM = 0.93  # two_stage_build, cell edge past the plate on each side
 CAP_SPACE_UM = 0.8  # two_stage_build, bank centre to plate edge, plate edge to tab
 CAP_HALF_UM = 2.6  # two_stage_build, least half height of the bank block past l
+SENSE_CAP_GAP_UM = 1.3  # two_stage_build, Miller cell to sense-capacitor cell, for capm.11 (1.34 um plate to metal3)
+SENSE_CAP_CLEAR_UM = 1.0  # two_stage_build, sense plate length within half a Miller side less this
 
 # Channel
 
@@ -100,6 +102,7 @@ EXTRA_ROWS = {"opamp": (), "summer": (STARTUP_ROW,)}
 
 TRANSISTOR_GROUPS = ("cm_load", "load", "driver", "pair", "cm_pair", "bias", "tail", "cm_tail", "sink")
 RESISTOR_GROUPS = ("zero", "sense")
+CAPACITOR_GROUPS = ("miller", "sense_cap")
 KIT = render.KITS["sky130"]
 # The layout refuses shorter gates, because the generator moves its contacts under 0.3 um.
 MIN_GATE_UM = 0.3
@@ -176,6 +179,11 @@ def row_height(cells):
     return max(cell.ring_height + ROW_TOP_UM for cell in cells)
 
 
+def capacitor_block_width(sizes):
+    """The Miller capacitor's cell, the gap and the sense capacitor's cell side by side."""
+    return sizes["miller"]["w"] + sizes["sense_cap"]["w"] + 4 * CAP_SIDE_UM + SENSE_CAP_GAP_UM
+
+
 def transistor_rows(sizes, extra_rows=()):
     """The PMOS and NMOS rows from the top, each a list of cells, with the sinks split as the layout splits them."""
     pmos = [[pair_cell(sizes, *args)] for args in PMOS_ROWS]
@@ -185,7 +193,7 @@ def transistor_rows(sizes, extra_rows=()):
 
     # sinks over two rows, the second mirrored, when one row would be wider than the rest and the capacitors
     sinks = [pair_cell(sizes, *SINK_ROW)]
-    widest = max([sizes["miller"]["w"] + 2 * CAP_SIDE_UM] + [row_width(row) for row in pmos + nmos])
+    widest = max([capacitor_block_width(sizes)] + [row_width(row) for row in pmos + nmos])
     count = sizes["sink"]["m"]
     if count > 1 and row_width(sinks) > widest:
         first = (count + 1) // 2
@@ -324,7 +332,7 @@ def checked_sizes(sizes, kit="sky130", extra_rows=()):
                 raise AreaError(f"extra_rows[{index}]", f"net {net!r} has no spine in the channel")
         rows.append(tuple(row))
 
-    groups = TRANSISTOR_GROUPS + tuple(row[1] for row in rows) + RESISTOR_GROUPS + ("miller",)
+    groups = TRANSISTOR_GROUPS + tuple(row[1] for row in rows) + RESISTOR_GROUPS + CAPACITOR_GROUPS
     try:
         checked = render.validate({group: sizes[group] for group in groups if group in sizes}, groups, kit)
     except render.SizingError as error:
@@ -344,9 +352,14 @@ def checked_sizes(sizes, kit="sky130", extra_rows=()):
         if checked[group]["device"] != KIT.resistor:
             raise AreaError(f"{group}.device", f"the layout draws a {KIT.resistor} bank here, "
                                                f"not {checked[group]['device']!r}")
-    if checked["miller"]["device"] != KIT.capacitor:
-        raise AreaError("miller.device", f"the layout draws a {KIT.capacitor} here, "
-                                         f"not {checked['miller']['device']!r}")
+    for group in CAPACITOR_GROUPS:
+        if checked[group]["device"] != KIT.capacitor:
+            raise AreaError(f"{group}.device", f"the layout draws a {KIT.capacitor} here, "
+                                               f"not {checked[group]['device']!r}")
+    room = checked["miller"]["l"] / 2 - SENSE_CAP_CLEAR_UM
+    if checked["sense_cap"]["l"] > room + 1e-9:
+        raise AreaError("sense_cap.l", f"{checked['sense_cap']['l']} um does not fit between the Miller "
+                                       f"capacitors' runs, which leave {room:.4g} um")
     return checked, rows
 
 
@@ -394,6 +407,13 @@ def opamp_box(sizes, kit="sky130", extra_rows=()):
         cap_y = _grid(bank_y + side * (miller["l"] / 2 + CAP_SPACE_UM))
         runs.append((net, "m4", cap_y))
         runs.append((plate, "m4", _grid(cap_y + side * (miller["l"] / 2 + CAP_SPACE_UM))))
+
+    # sense capacitors right of the Miller capacitors, bottom plates to the outputs, one tab to sense
+    cs = sizes["sense_cap"]
+    right = max(right, capacitor_block_width(sizes))
+    for net, side in (("outp", 1), ("outn", -1)):
+        runs.append((net, "m4", _grid(bank_y + side * (cs["l"] / 2 + CAP_SPACE_UM))))
+    runs.append(("sense", "m4", _grid(bank_y)))
 
     spines = _channel(runs, right + CHANNEL_GAP_UM)
     left = -WELL_EDGE_UM

@@ -936,6 +936,20 @@ def square_side(kit, farads):
     return side
 
 
+def plate_width(kit, farads, length):
+    """Width on the layout grid of the plate of length `length` nearest `farads`, refused outside the side limits."""
+    capacitor = rules(kit)[1]
+    farads, length = _positive("farads", farads), _positive("length", length)
+    width = on_grid((farads - capacitor.f_per_plate - 2 * capacitor.f_per_um * length)
+                    / (capacitor.f_per_um2 * length + 2 * capacitor.f_per_um), capacitor.grid_um)
+    for name, side in (("length", length), ("width", width)):
+        if side < capacitor.min_side - 1e-9 or side > capacitor.max_side + 1e-9:
+            raise DeviceError("farads", f"{farads:.4g} F on a plate {length:g} um long needs a {name} of "
+                                        f"{side:g} um, outside the kit's {capacitor.min_side:g} to "
+                                        f"{capacitor.max_side:g} um")
+    return width
+
+
 def _array(capacitor, side, units_each, count):
     """The least-area core of rows by columns that holds every unit, inside a ring of dummies."""
     units = units_each * count

@@ -53,6 +53,7 @@ DESIGN_KEYS = {
     "gm_id": ("pair", "driver", "cm_pair"),
     "gds_id": ("pair", "load", "driver", "sink"),
     "load": ("rnext_ohm", "vnext_v", "vocm_v", "cint_f", "cwire_f", "c1_f", "cout_f"),
+    "cmfb": ("pair_cgg_f",),
     "kit": ("mim_f_per_um2", "mim_dw_um", "res_high_po_ohm_sq", "res_high_po_dl_um",
             "res_high_po_head_ohm_um"),
 }
@@ -107,7 +108,8 @@ def hand(sizing_path, design_path):
     rzero = resistor_ohm(sizes["zero"], kit)
     cc = capacitor_f(sizes["miller"], kit)
     gload = 1 / load["rnext_ohm"] + 1 / rsense
-    cl = load["cint_f"] + load["cwire_f"] + load["cout_f"]
+    # each sense capacitor goes to the common-mode node, the difference's ground
+    cl = load["cint_f"] + load["cwire_f"] + load["cout_f"] + capacitor_f(sizes["sense_cap"], kit)
     c1 = load["c1_f"]
 
     a1 = gm1 / (gds1 + gds3)
@@ -125,16 +127,21 @@ def hand(sizing_path, design_path):
 
     ugf = brentq(magnitude, 1e5, 1e10)
 
-    # common-mode loop: half of gm9 reaches the CMFB diode, the loads mirror it four times over
+    # common-mode loop: near the crossover the sense node follows the outputs through the two
+    # sense capacitors against the CMFB pair's gate, half of gm9 reaches the CMFB diode, and the
+    # loads mirror it by their width over the diode's
+    csense = capacitor_f(sizes["sense_cap"], kit)
+    divide = 2 * csense / (2 * csense + design["cmfb"]["pair_cgg_f"])
     gm9 = design["gm_id"]["cm_pair"] * branch["cm_tail"] / 2
     mirror = (sizes["load"]["w"] * sizes["load"]["m"]) / (sizes["cm_load"]["w"] * sizes["cm_load"]["m"])
-    cm_crossover = gm9 / 2 * mirror / (2 * math.pi * cc)
+    cm_crossover = divide * gm9 / 2 * mirror / (2 * math.pi * cc)
     pm = 90 - math.degrees(math.atan(ugf / p2)) + math.degrees(math.atan(ugf / zero)) \
         - math.degrees(math.atan(ugf / p3))
     return {"gain_db": gain_db, "ugf_mhz": ugf / 1e6, "pm_deg": pm, "gm1_s": gm1, "gm5_s": gm5,
             "cc_f": cc, "rzero_ohm": rzero, "rsense_ohm": rsense, "p2_mhz": p2 / 1e6,
             "zero_mhz": zero / 1e6, "p3_mhz": p3 / 1e6, "a1_db": 20 * math.log10(a1),
-            "a2_db": 20 * math.log10(a2), "cm_crossover_mhz": cm_crossover / 1e6, "currents": branch}
+            "a2_db": 20 * math.log10(a2), "cm_crossover_mhz": cm_crossover / 1e6, "sense_divide": divide,
+            "currents": branch}
 
 
 def figures(text, names):

@@ -135,6 +135,7 @@ class Candidate:
     figures: dict = field(default_factory=dict)
     area_um2: float = 0.0
     rank_um2: float = None
+    csense_f: float = 0.0
 
     @property
     def cost_um2(self):
@@ -182,6 +183,15 @@ PM_TARGET_DEG = 66.0
 CROSSING_PM_TARGET_DEG = 64.0
 WINDOW_MARGIN_V = 0.05
 SENSE = {"sky130": {"w": 0.35, "l": 30.0, "segments": 5}, "sg13g2": {"w": 0.5, "l": 17.0, "segments": 10}}
+
+# A capacitor across each sense string, at this many times the CMFB pair's gate capacitance
+# at tt. Alone, the strings and that gate make a pole inside the common-mode loop (on the
+# SKY130 op-amp sized without them, at R1 104.6 kOhm, the loop had 28 to 31 degrees of margin
+# in benches/opamp_cmloop.sp). With the capacitors the sense node follows the outputs through
+# a pole and zero whose ratio is 1 + Cgg / (2 Cs), 1.3 here. On that op-amp, 167 fF a side
+# (1.7 times its 99 fF) gave 74 to 75 degrees at tt, ss_cold and ff_hot, and cost 2 % of its
+# unity-gain frequency; doc/opamp.rst gives the runs.
+SENSE_CAP_RATIO = 1.7
 
 # virtual ground as a fraction of the supply, set by the pull-ups, and the current shares
 VX_FRACTION = 0.6
@@ -445,6 +455,20 @@ class Sizer:
         assert abs(devices["bias"].density - mirror_density) < 1e-18
         return devices
 
+    def sense_cap(self, devices):
+        """The drawn capacitance of each sense capacitor, SENSE_CAP_RATIO times the CMFB pair's gate at tt."""
+        cm_pair = devices["cm_pair"]
+        key = ("sense_cap", cm_pair.length, cm_pair.total_width, round(cm_pair.density, 15))
+        if key not in self.cache:
+            vds, vsb = planned_bias(self.typical.vdd)["cm_pair"]
+            gate = self.figures("nmos", cm_pair.length, cm_pair.density, self.typical, vds, vsb)["cgg_w"]
+            try:
+                side = capacitor_side(SENSE_CAP_RATIO * gate * cm_pair.total_width, self.kit)
+            except kit_devices.DeviceError as error:
+                raise SizerError(f"{self.role.key}.sense_cap", error.problem) from None
+            self.cache[key] = capacitor_f(side, self.kit)
+        return self.cache[key]
+
     def load_current(self, corner):
         """DC current from the load into the output at the output common mode."""
         return (self.role.vload_v / self.typical.vdd * corner.vdd - corner.vdd / 2) / self.role.rload_ohm
@@ -527,7 +551,9 @@ class Sizer:
         a2_unloaded = gm5 / (own + 1 / rsense)
         c1 = ((drv["cgg_w"] - drv["cgd_w"]) * driver.total_width + pair["cdb_w"] * devices["pair"].total_width
               + load["cdb_w"] * devices["load"].total_width + self.kit.wiring["d1"])
-        cl = (self.load_capacitance(cin) + self.role.cwire_f + drv["cdb_w"] * driver.total_width
+        # each sense capacitor loads its output, the sense node being the difference's ground
+        csense = self.sense_cap(devices)
+        cl = (self.load_capacitance(cin) + self.role.cwire_f + csense + drv["cdb_w"] * driver.total_width
               + snk["cdb_w"] * sink.total_width + self.kit.wiring["out"])
 
         # headroom: tail, input pair, load and driver each keep 2/(gm/ID) plus a margin
@@ -546,7 +572,7 @@ class Sizer:
         gm_diode = diode["gm_id"] * cm_current
         c_cmfb = load["cgg_w"] * devices["load"].total_width * 2 + diode["cgg_w"] * cm_load.total_width * 2
         devices_out = {"pair": pair, "load": load, "driver": drv, "sink": snk, "cm_pair": cm_pair,
-                       "c1_f": c1, "cout_f": cl - self.load_capacitance(cin) - self.role.cwire_f,
+                       "c1_f": c1, "cout_f": cl - self.load_capacitance(cin) - self.role.cwire_f - csense,
                        "cload_f": self.load_capacitance(cin)}
         scale = (tail_current / devices["tail"].current, sink_current / sink.current)
         supply = (devices["bias"].current + devices["tail"].current * scale[0] + 2 * sink_current
@@ -672,13 +698,16 @@ class Sizer:
         rz = (1 + (typical["cl"] + typical["c1"]) / cc) / typical["gm5"]
         return cc, rz
 
-    def area(self, devices, cc, rz):
+    def area(self, devices, cc, rz, csense):
         """The drawn area of a candidate, from the layout's floorplan on SKY130.
 
         SG13G2 has no layout yet, so there we sum the devices' footprints and the capacitors'
         squares, which the SKY130 layouts showed to be about a third of the drawn area.
         """
-        sizes = sizes_of(devices, cc, rz, self.role, self.kit.name)
+        try:
+            sizes = sizes_of(devices, cc, rz, self.role, self.kit.name, csense)
+        except kit_devices.DeviceError as error:
+            raise SizerError(f"{self.role.key}.sense_cap", error.problem) from None
         if self.kit.name == "sky130":
             try:
                 return area_model.opamp_um2(sizes, "sky130", area_model.EXTRA_ROWS[
@@ -686,10 +715,10 @@ class Sizer:
             except area_model.AreaError as error:
                 raise SizerError(f"{self.role.key}.area", str(error)) from None
         mos = sum(d.fingers * (d.width + 0.6) * (d.length + 0.8) for d in devices.values())
-        side = sizes["miller"]["w"]
+        capacitors = sum(2 * (sizes[name]["w"] + 2.0) * (sizes[name]["l"] + 2.0) for name in ("miller", "sense_cap"))
         resistors = sum(2 * entry["segments"] * (entry["w"] + 1.0) * entry["l"]
                         for entry in (sizes["zero"], sizes["sense"]))
-        return mos + 2 * (side + 2.0) ** 2 + resistors
+        return mos + capacitors + resistors
 
     def choices(self):
         lengths = self.kit.choices
@@ -825,9 +854,10 @@ class Sizer:
             for highest, choice, devices, points in reached:
                 if highest <= index:
                     cc, rz = self.compensate(points, goal)
-                    area = self.area(devices, cc, rz)
+                    csense = self.sense_cap(devices)
+                    area = self.area(devices, cc, rz, csense)
                     passing.append(Candidate(devices, cc, rz, {"choice": choice}, area,
-                                             area + self.induced_um2(points)))
+                                             area + self.induced_um2(points), csense))
 
             # the search's figures are approximate, so the winner is the smallest candidate
             # whose exact figures still meet every target
@@ -927,7 +957,7 @@ DEVICE_ORDER = ("bias", "pair", "tail", "load", "driver", "sink", "cm_pair", "cm
 STARTUP = {"w": 0.42, "l": 4.0, "m": 1}
 
 
-def sizes_of(devices, cc, rz, role, kit):
+def sizes_of(devices, cc, rz, role, kit, csense):
     """The sizing groups of a candidate, as render.load gives them from its sizing file."""
     kit_data = KITS[kit]
     names = {"nmos": "nfet", "pmos": "pfet"}
@@ -943,11 +973,24 @@ def sizes_of(devices, cc, rz, role, kit):
     sizes["sense"] = {"device": kit_data.resistor, **SENSE[kit]}
     side = capacitor_side(cc, kit_data)
     sizes["miller"] = {"device": kit_data.capacitor, "w": side, "l": side}
+    sizes["sense_cap"] = {"device": kit_data.capacitor, **sense_plate(csense, side, kit)}
     return sizes
 
 
+def sense_plate(farads, miller_side, kit):
+    """The sense capacitor's plate: square where it fits beside the Miller capacitors, else as long as fits."""
+    square = kit_devices.square_side(kit, farads)
+    grid = kit_devices.rules(kit)[1].grid_um
+    # the layout puts it beside the Miller capacitors, between their bottom-plate runs
+    band = math.floor((miller_side / 2 - area_model.SENSE_CAP_CLEAR_UM) / grid + 1e-9) * grid
+    if square <= band:
+        return {"w": square, "l": square}
+    band = round(band, 9)
+    return {"w": kit_devices.plate_width(kit, farads, band), "l": band}
+
+
 def sizing_text(candidate, role, kit, source):
-    sizes = sizes_of(candidate.devices, candidate.cc_f, candidate.rzero_ohm, role, kit)
+    sizes = sizes_of(candidate.devices, candidate.cc_f, candidate.rzero_ohm, role, kit, candidate.csense_f)
     lines = [f"# generated by loopsizer.sizer from {source} and the gm/ID tables; rerun it, do not edit",
              f'kit = "{kit}"', f'cell = "{role.cell}"', "",
              "# Widths and lengths in um. A transistor is m parallel fingers of width w."]
@@ -960,9 +1003,11 @@ def sizing_text(candidate, role, kit, source):
         entry = sizes[name]
         lines += [f"[{name}]", f'device = "{entry["device"]}"', f"w = {entry['w']:g}", f"l = {entry['l']:g}",
                   f"segments = {entry['segments']}", ""]
-    entry = sizes["miller"]
-    lines += ["# Capacitors: one plate of w by l", "[miller]", f'device = "{entry["device"]}"',
-              f"w = {entry['w']:g}", f"l = {entry['l']:g}"]
+    lines += ["# Capacitors: one plate of w by l"]
+    for name in ("miller", "sense_cap"):
+        entry = sizes[name]
+        lines += [f"[{name}]", f'device = "{entry["device"]}"', f"w = {entry['w']:g}", f"l = {entry['l']:g}", ""]
+    lines.pop()
     return "\n".join(lines) + "\n"
 
 
@@ -992,6 +1037,8 @@ def design_text(candidate, role, kit, source):
              "[load]", f"rnext_ohm = {role.rload_ohm:g}", f"vnext_v = {role.vload_v:.4g}",
              f"vocm_v = {candidate.figures['vocm_v']:.4g}", f"cint_f = {tt['cload_f']:.4g}",
              f"cwire_f = {role.cwire_f:.4g}", f"c1_f = {tt['c1_f']:.4g}", f"cout_f = {tt['cout_f']:.4g}", "",
+             "# the CMFB pair's gate, on the sense node", "[cmfb]",
+             f"pair_cgg_f = {tt['cm_pair']['cgg_w'] * candidate.devices['cm_pair'].total_width:.4g}", "",
              *kit_lines(kit), "",
              "[search]"]
     for key, value in candidate.figures["choice"].items():
@@ -1003,6 +1050,7 @@ def design_text(candidate, role, kit, source):
               f"sink_ua = {candidate.figures['sink_ua']:.4g}", f"required_sink_ua = {role.sink_a * 1e6:.4g}",
               f"current_ua = {candidate.figures['current_ua']:.4g}", f"budget_ua = {role.budget_a * 1e6:.4g}",
               f"cc_pf = {candidate.cc_f * 1e12:.4g}", f"rzero_kohm = {candidate.rzero_ohm / 1e3:.4g}",
+              f"csense_ff = {candidate.csense_f * 1e15:.4g}",
               f"area_um2 = {candidate.area_um2:.1f}", "",
               "[currents]"]
     for name in ("bias", "tail", "sink", "cm_tail"):

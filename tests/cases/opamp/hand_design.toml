@@ -25,6 +25,10 @@ c1_f = 0.07e-12
 # junction capacitance on each output
 cout_f = 0.05e-12
 
+# the CMFB pair's gate on the sense node
+[cmfb]
+pair_cgg_f = 0.1e-12
+
 [kit]
 mim_f_per_um2 = 2e-15
 mim_dw_um = 0.15

@@ -75,3 +75,8 @@ segments = 5
 device = "cap_mim_m3_1"
 w = 17.5
 l = 17.5
+
+[sense_cap]
+device = "cap_mim_m3_1"
+w = 9
+l = 7.7

@@ -28,6 +28,8 @@
 * common-mode sense
 {{ resistor("XRS1", "outp", "sense", sense) }}
 {{ resistor("XRS2", "outn", "sense", sense) }}
+{{ capacitor("XCS1", "sense outp", sense_cap) }}
+{{ capacitor("XCS2", "sense outn", sense_cap) }}
 
 * common-mode error amplifier
 {{ fet("XM9", "cmfb sense ctail vss", cm_pair) }}
