@@ -26,7 +26,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - At a noise gain of 3 to 6 and a 32 MHz UGF the summer's pole is near 0.3 fs, the kb step settles to 41 % and SNDR falls to 37 to 53 dB.
      - serious
      - The summer pole enters the model and the coefficient rule. Summing gains are scaled for a noise gain near 2, and the summer op-amp gets its own GBW of about 100 MHz.
-     - The summer pole in the coefficient rule: ``tests/test_conversion.py`` and ``tests/test_conversion_pulse.py`` (``doc/conversion.rst``). In the model and its requirement (wp T of at least 7, 71.3 MHz at a noise gain of 2): ``doc/behavioural.rst``, ``tests/test_requirements.py``. The summing gains and the summer cell: ``loopsizer:review:R3``, ``loopsizer:cell:summer_opamp``
+     - The summer pole in the coefficient rule: ``tests/test_conversion.py`` and ``tests/test_conversion_pulse.py`` (``doc/conversion.rst``). In the model and its requirement (wp T of at least 7, 71.3 MHz at a noise gain of 2): ``doc/behavioural.rst``, ``tests/test_requirements.py``. The summing gains are scaled for a noise gain near 2 by the passives step (``doc/passives.rst``) and the summer op-amp is sized and laid out (``doc/opamp.rst``), short of its GBW: ``loopsizer:review:R3``
    * - R4
      - Eq. 3-16 is exact for NRZ feedback only at m = 1 and m = 0. At m = 0.5 the exact first sample is 0.875, where the equation gives 1.0.
      - serious
@@ -76,7 +76,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - An analog configuration whose rows are all stretch can't pass signoff's spec check.
      - moderate
      - CI measures the SG13G2 rows with ``signoff sim`` on the schematic until its layout exists.
-     - ``make sg13g2``, which CI runs after the SKY130 sign-off, renders the SG13G2 op-amp and prints its rows with ``signoff sim signoff/ctdsm_sg13g2.toml opamp_ac --schematic``. The missed stretch gain stands in ``loopsizer:sg13g2:opamp_gain``
+     - ``make sg13g2``, which CI runs after the SKY130 sign-off, renders the SG13G2 op-amps and prints their rows with ``signoff sim signoff/ctdsm_sg13g2.toml opamp_ac --schematic``; the rows that wait for the modulator stand in ``loopsizer:sg13g2:rows``
    * - R14
      - With the summer's outputs at 0 V on power-up its virtual grounds fall and its NMOS pair may not turn on. On the project's op-amp in a summer of noise gain 2 at ss_cold, outputs forced to 0 V start at Vx = 0.65 V and settle in 0.41 us, because the CMFB turns the first-stage loads off and the pair's subthreshold current pulls the first stage down. Recovery slows about 30 times for every 0.15 V less starting Vx. With the summer's inputs also at 0 V (integrators not up yet) Vx starts at 0.32 V and the outputs had not recovered after 2 ms (``studies/summer_startup``).
      - serious
@@ -116,7 +116,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - On a rough all-transistor loop (two of the project's op-amps, 50 kOhm input and DAC resistors, rail-to-rail DAC) every DAC edge steps the current into a virtual ground by vdd/Rdac = 36 uA a side. With the next stage's input resistor the first op-amp must sink about 40 uA at peak, but its class-A output sink carries 27.5 uA. It slews at every edge (outputs down to 0.13 V, common mode down to 0.63 V), and the loop gives 38 to 42 dB where an ideal model with the same coefficients gives 68 dB. With the sinks doubled or tripled and nothing else changed, SNDR rose from 39.1 to 58.8 and 60.5 dB on the same 2048-point record. Neither the behavioural model nor the op-amp requirements had an output current limit.
      - serious
      - The behavioural model limits each op-amp's output current (source and sink, per corner) and reports the peak current each must deliver at -3 dBFS and in overload. The sizer meets that peak with margin at every corner, with more sink current or a class-AB output stage. An integrator step bench checks the virtual-ground excursion and charge error of each integrator at every corner.
-     - The model's current limit: ``test_sink_limit_loses_the_excess_charge_each_period`` and ``test_sink_limit_below_the_dac_step_costs_sndr`` in ``tests/test_behavioural.py``. The peak currents at -3 dBFS and in overload come from ``loopsizer.requirements``, and the sizer gives each sink 1.2 times the worst peak (52.5 uA against 42.8 uA, 46.3 uA at overload; ``test_roles_take_the_worst_corner_and_the_margin`` in ``tests/test_sizer.py``). The step bench ``benches/integrator_step.sp`` runs in ``signoff/integrator_step.toml`` and still misses its rows through the op-amp's GBW: ``loopsizer:review:R21``, ``integrator_step:spec:vg_excursion``, ``integrator_step:spec:charge_error``
+     - The model's current limit: ``test_sink_limit_loses_the_excess_charge_each_period`` and ``test_sink_limit_below_the_dac_step_costs_sndr`` in ``tests/test_behavioural.py``. The peak currents at -3 dBFS and in overload come from ``loopsizer.requirements``, and the sizer gives each sink at least 1.2 times the worst peak (``test_roles_take_the_worst_corner_and_the_margin`` in ``tests/test_sizer.py``); at R1 104.6 kOhm the first op-amp's peak is 22.6 uA (24.3 uA in overload) and its sink 60 uA, set by the bandwidth rather than the peak. The step bench ``benches/integrator_step.sp`` runs in ``signoff/integrator_step.toml`` and still misses its rows through the op-amp's GBW: ``loopsizer:review:R21``, ``integrator_step:spec:vg_excursion``, ``integrator_step:spec:charge_error``
    * - R22
      - The step-bound accuracy test compared bits and SNDR over 512 periods with a 0.05 ns reference. The bits part within 25 to 60 periods at every bound, because the loop is chaotic, and a 512-point record leaves the estimator at most two noise bins, a scatter larger than what separates the candidate bounds.
      - serious

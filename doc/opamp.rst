@@ -136,33 +136,33 @@ The CMFB diodes carry 5 uA each, and the loads are whole multiples of them in th
 Sized op-amps
 -------------
 
-The figures below come from the design files ``sizing/sky130/*_design.toml`` of revision 160e710, which hold the sizer's choices and its prediction at each corner, and from the sign-off run on the extracted layouts.
+The figures below come from the design files ``sizing/sky130/*_design.toml`` of revision d94cbd9, which hold the sizer's choices and its prediction at each corner, and from ``signoff run signoff/ctdsm_sky130.toml`` on that revision's extracted layouts.
 
-======  ============  =========  =============  ===============  =======  =========  ==========  ===============  ==========
-Op-amp  Current (uA)  Sink (uA)  Pair gm/ID, L  Driver gm/ID, L  Cc (pF)  Rz (kOhm)  Goal (MHz)  GBW asked (MHz)  Area (um2)
-======  ============  =========  =============  ===============  =======  =========  ==========  ===============  ==========
-opamp   175 of 220    60         20, 0.61       10, 0.38         0.230    3.885      192.0       174.5            3922
-opamp2  115 of 120    40         18, 0.38       14, 0.38         0.171    5.576      115.7       105.1            2957
-summer  95 of 100     30         18, 0.61       14, 0.38         0.221    5.948      78.4        71.3             3190
-======  ============  =========  =============  ===============  =======  =========  ==========  ===============  ==========
+======  ============  =========  =============  ===============  =======  =========  ========  ==========  ===============  ==========
+Op-amp  Current (uA)  Sink (uA)  Pair gm/ID, L  Driver gm/ID, L  Cc (pF)  Rz (kOhm)  Cs (fF)   Goal (MHz)  GBW asked (MHz)  Area (um2)
+======  ============  =========  =============  ===============  =======  =========  ========  ==========  ===============  ==========
+opamp   205 of 220    60         20, 0.61       12, 0.38         0.641    2.547      168.9     70.4        227.5            5744
+opamp2  105 of 120    40         20, 0.38       14, 0.38         0.161    6.304      39.6      67.7        105.2            2781
+summer  85 of 100     30         18, 0.61       14, 0.38         0.160    7.765      39.6      53.1        71.3             2698
+======  ============  =========  =============  ===============  =======  =========  ========  ==========  ===============  ==========
 
-The current is the sum of the nominal mirror currents with the bias diode, against the op-amp's budget. The goal is the unity-gain goal that the winner met, which is the requirement's GBW times 1.1 when that is reached. The area is the bounding box that ``loopsizer.area`` predicts.
+The current is the sum of the nominal mirror currents with the bias diode, against the op-amp's budget. Cs is each sense capacitor as the sizer chose it. The goal is the unity-gain goal that the winner met; none of the three reaches the requirement's GBW times 1.1, because a lower goal is the highest that keeps the phase margins at the crossings and the common-mode pole ratio within the current budget (``signoff/pending`` lists the gaps under ``loopsizer:requirements:integrator_gbw`` and ``loopsizer:review:R3``). The area is the bounding box that ``loopsizer.area`` predicts.
 
-======  =======  ============================  ===================  =========
+======  =======  ============================  ===================  ============================
 Op-amp  Corner   Predicted                     Noise at input (uV)  Extracted
-======  =======  ============================  ===================  =========
-opamp   tt       63.2 dB, 251.3 MHz, 75.8 deg  71.8
-opamp   ss_cold  56.5 dB, 298.0 MHz, 76.0 deg  69.1
-opamp   ff_hot   63.9 dB, 195.4 MHz, 74.3 deg  78.4
-opamp2  tt       59.0 dB, 145.1 MHz, 77.2 deg  9.0
-opamp2  ss_cold  58.0 dB, 177.5 MHz, 79.4 deg  8.7
-opamp2  ff_hot   58.2 dB, 116.8 MHz, 74.2 deg  9.5
-summer  tt       55.3 dB, 104.8 MHz, 78.0 deg  3.8
-summer  ss_cold  53.9 dB, 130.1 MHz, 80.7 deg  3.6
-summer  ff_hot   54.2 dB, 82.9 MHz, 74.4 deg   4.1
-======  =======  ============================  ===================  =========
+======  =======  ============================  ===================  ============================
+opamp   tt       65.7 dB, 86.9 MHz, 88.3 deg   72.5                 65.6 dB, 79.1 MHz, 81.2 deg
+opamp   ss_cold  62.0 dB, 101.0 MHz, 93.8 deg  69.8                 62.0 dB, 90.3 MHz, 84.0 deg
+opamp   ff_hot   65.6 dB, 71.0 MHz, 82.6 deg   79.2                 65.7 dB, 64.8 MHz, 78.9 deg
+opamp2  tt       59.2 dB, 84.4 MHz, 82.0 deg   9.2                  59.2 dB, 80.1 MHz, 78.1 deg
+opamp2  ss_cold  58.3 dB, 99.1 MHz, 85.4 deg   8.9                  58.2 dB, 91.1 MHz, 80.3 deg
+opamp2  ff_hot   58.3 dB, 68.7 MHz, 79.1 deg   10.0                 58.5 dB, 65.8 MHz, 77.3 deg
+summer  tt       55.3 dB, 69.3 MHz, 84.8 deg   5.3                  55.3 dB, 67.5 MHz, 78.1 deg
+summer  ss_cold  53.9 dB, 82.9 MHz, 88.2 deg   5.2                  53.9 dB, 78.5 MHz, 80.0 deg
+summer  ff_hot   54.2 dB, 55.9 MHz, 81.6 deg   5.8                  54.3 dB, 54.9 MHz, 77.5 deg
+======  =======  ============================  ===================  ============================
 
-The noise is the op-amp's own, referred to the modulator's input through the passives' gains. At the crossings the model's least phase margin is 65.4 degrees for the first integrator's op-amp, 66.7 for the second's and 66.5 for the summer's, each at ff, 1.98 V with low passives.
+The noise is the op-amp's own, referred to the modulator's input through the passives' gains. At the crossings the model's least phase margin is 74.5 degrees for the first integrator's op-amp, 72.8 for the second's and 75.9 for the summer's, each at ff, 1.98 V with low passives, and its least UGF 63.9, 62.2 and 50.8 MHz at ff, 1.62 V with high passives. The extracted phase margins lie 2 to 10 degrees under the model, as the targets allow for.
 
 Hand calculation
 ----------------
@@ -193,7 +193,7 @@ The bench prints vx_v, vocm_v and opamp_idd_ua (the op-amp's supply current with
 After extraction
 ----------------
 
-``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of the three layouts at every corner and over 40 mismatch samples at tt. The same run checks DRC, LVS and extraction of the cells, compares the sizing files, netlists and passives include that it rebuilds with the committed ones, and runs the planted faults. The last run on record (the run record "signoff run ctdsm_sky130", revision 92f4663) is of the earlier 50 kOhm design with two op-amps, the integrator op-amp and the summer. There the worst loaded gain was 55.34 dB (summer, ss_cold), the worst UGF 46.5 MHz (integrator op-amp, ff_hot) and the worst phase margin 61.5 degrees (summer, tt).
+``signoff run signoff/ctdsm_sky130.toml`` simulates the opamp_ac bench on the RC extraction of the three layouts at every corner and over 40 mismatch samples at tt. The same run checks DRC, LVS and extraction of the cells, compares the sizing files, netlists and passives include that it rebuilds with the committed ones, and runs the planted faults. The run on revision d94cbd9's layouts passed DRC, LVS and extraction of the three cells and both planted faults; its worst loaded gain was 53.90 dB (summer, ss_cold), 54.83 dB over the 40 mismatch samples, its worst UGF 54.9 MHz (summer, ff_hot) and its worst phase margin 77.3 degrees (second integrator's op-amp, ff_hot). Its rebuilt check failed on that run alone, because the design files in ``build/`` came from before the CMFB gate was added to them; the run record under ``runs/`` is of the committed state.
 
 Crossings of the ranges
 -----------------------
@@ -231,7 +231,17 @@ the same, Miller plates 12 um          57.0 / 57.7 / 57.5      24.3 / 26.4 / 22.
 
 The one-finger pair fixes the margin but, at gm/ID far below 20, leaves the CMFB tail in triode at ss_cold. The capacitors cost the difference 2 % of its unity-gain frequency and 7 degrees of phase margin at tt. Smaller Miller plates would buy differential bandwidth but take the common-mode step past its 15 % limit, so the common-mode pole ratio of the search (the CMFB node's pole over the hand crossover, at least 1.2 on SKY130) stays as it was; with the capacitors in place the 1.2 of revision dfafc31 gave 74 to 75 degrees.
 
-``tests/test_opamp_sim.py`` asks the first integrator's op-amp and the summer for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds the first integrator's crossover at tt to the hand value within 30 %. ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires the first integrator's output common mode to start within 10 mV of vdd/2, to settle within 10 mV of the new level and to overshoot by less than 15 % at every corner. No bench steps the summer's common mode in its resistive network yet. SG13G2 has no common-mode bench yet, so its op-amps carry the sense capacitors by the same rule but are not held to the pole ratio.
+``tests/test_opamp_sim.py`` asks each of the three op-amps for more than 40 dB of loop gain and 60 degrees of phase margin at every corner, and holds the first integrator's crossover at tt to the hand value within 30 % (37.9 MHz by hand with the sense divide of 0.77, 32.8 MHz simulated on revision d94cbd9). ``benches/opamp_cmstep.sp`` steps ``vcm`` by 50 mV with the op-amp in the same integrator network, and the test requires each op-amp's output common mode to start within 10 mV of vdd/2, to settle within 10 mV of the new level and to overshoot by less than 15 % at every corner; the summer and the second op-amp run there under the subcircuit name ``opamp``. On revision d94cbd9, with the sense capacitors in place:
+
+======  ==================================  ======================  =====================
+Op-amp  CM loop gain (dB), tt/ss/ff         CM phase margin (deg)   CM step overshoot (%)
+======  ==================================  ======================  =====================
+opamp   79 / 81 / 75, crossover 28-36 MHz   76.8 / 77.8 / 76.0      10.8 / 12.8 / 10.2
+opamp2  77 / 79 / 72, crossover 27-35 MHz   71.4 / 70.9 / 71.7      8.8 / 10.4 / 7.8
+summer  75 / 78 / 70, crossover 27-35 MHz   72.3 / 71.6 / 72.5      8.3 / 10.0 / 7.4
+======  ==================================  ======================  =====================
+
+The output common mode starts within the test's 10 mV of vdd/2 at every corner; ss_cold is the furthest off, 9.4 mV for the summer and the second op-amp. No bench steps the summer's common mode in its own resistive network yet. SG13G2 has no common-mode bench yet, so its op-amps carry the sense capacitors by the same rule but are not held to the pole ratio.
 
 Why not a folded cascode
 ------------------------

@@ -68,23 +68,23 @@ The sizer's pick is discrete, and a small change of the loads can flip it betwee
 Chosen values
 -------------
 
-``make sizing``, run on the revision that added the sense capacitors to the op-amps, wrote ``sizing/sky130/passives.toml`` and ``sizing/sg13g2/passives.toml``. SKY130 agreed within 2 % in three rounds (moves of 35.3 % and under 0.05 %), SG13G2 in SGROUNDS. Values of one half:
+``make sizing``, run on the revision that added the sense capacitors to the op-amps, wrote ``sizing/sky130/passives.toml`` and ``sizing/sg13g2/passives.toml``. SKY130 agreed within 2 % in three rounds (moves of 35.3 % and under 0.05 %), SG13G2 in six (moves of 95.8, 58.7, 44.8, 53.3 and 0.0 %). Values of one half:
 
 ===================  ==================================  ==================================
 Element              SKY130                              SG13G2
 ===================  ==================================  ==================================
-R1 = DAC resistor    104.6 kOhm                          48.1 kOhm
-C1                   1.55 pF                             3.36 pF
-first pull-up        178 kOhm                            87.3 kOhm
-T arms, shunt        147 kOhm, 7.78 kOhm                 118 kOhm, 11.2 kOhm
+R1 = DAC resistor    104.6 kOhm                          45.7 kOhm
+C1                   1.55 pF                             3.54 pF
+first pull-up        178 kOhm                            85.1 kOhm
+T arms, shunt        147 kOhm, 7.78 kOhm                 154 kOhm, 21.1 kOhm
 R2                   168 kOhm                            79.0 kOhm
 C2                   0.80 pF                             1.69 pF
 second pull-up       673 kOhm                            316 kOhm
-Rs (all four paths)  41.5 kOhm                           40.5 kOhm
-summer feedback      22.7 kOhm                           22.2 kOhm
+Rs (all four paths)  41.5 kOhm                           46.5 kOhm
+summer feedback      22.7 kOhm                           25.4 kOhm
 ===================  ==================================  ==================================
 
-The files give every value and shape. On SKY130, R1 is drawn as five 0.69 um strips of 43.3 um, which keeps HD3 at -108.5 dBc (the narrowest strips miss -80 dBc at this value), and the DAC resistor as three 0.35 um strips. C1 is 32 units of 4.77 um a half in a 10 by 10 array with 36 dummies, and C2 24 units of 3.92 um in 10 by 8. On SG13G2, R1 and the DAC resistor are one 0.5 um rhigh strip of 14.8 um each, C1 40 units of 7.43 um in 12 by 10 and C2 32 units of 5.89 um in 10 by 10. The active constraints are both feedback factors on both kits, so the op-amps' input devices set the capacitors, with the second op-amp's load current on SKY130 and its gain on SG13G2.
+The files give every value and shape. On SKY130, R1 is drawn as five 0.69 um strips of 43.3 um, which keeps HD3 at -108.5 dBc (the narrowest strips miss -80 dBc at this value), and the DAC resistor as three 0.35 um strips. C1 is 32 units of 4.77 um a half in a 10 by 10 array with 36 dummies, and C2 24 units of 3.92 um in 10 by 8. On SG13G2, R1 and the DAC resistor are one 0.5 um rhigh strip of 14.0 um each, C1 40 units of 7.63 um in 12 by 10 and C2 32 units of 5.89 um in 10 by 10. The active constraints are both feedback factors on both kits, so the op-amps' input devices set the capacitors, with the second op-amp's load current on SKY130 and its gain on SG13G2.
 
 The tables below come from ``python3 -m loopsizer.passives report specs/ctdsm_<kit>.toml`` on the committed files, which judges the passives again with the sized op-amps' own figures.
 
@@ -96,19 +96,19 @@ In-band noise at the input at the hottest corner (125 C; SKY130 at 1.98 V, SG13G
 ====================================  ============  ============
 Source                                SKY130, uV    SG13G2, uV
 ====================================  ============  ============
-first integrator's op-amp             80.5          33.0
-of which flicker                      75.8          19.9
-R1                                    32.8          22.3
-DAC resistor                          32.8          22.3
-resonator arms                        27.0          13.7
-first pull-up                         25.2          16.5
+first integrator's op-amp             80.5          32.1
+of which flicker                      75.8          17.1
+R1                                    32.8          21.7
+DAC resistor                          32.8          21.7
+resonator arms                        27.0          11.1
+first pull-up                         25.2          15.9
 second integrator's op-amp            10.0          3.0
 second integrator's resistors         7.2           4.9
-resonator shunt                       4.3           2.8
-summer's op-amp and resistors         5.9           1.1
-total                                 101.0         50.8
+resonator shunt                       4.3           2.7
+summer's op-amp and resistors         5.9           1.2
+total                                 101.0         48.9
 signal                                991 mV        661 mV
-margin (limit 78 dB)                  79.8 dB       82.3 dB
+margin (limit 78 dB)                  79.8 dB       82.6 dB
 ====================================  ============  ============
 
 The second integrator's resistors are R2 and the second pull-up; the summer's row adds its op-amp and its six resistors in power. On SG13G2 the summer is not sized, so its op-amp adds nothing there. The first op-amp takes 64 % of the noise power on SKY130, almost all of it flicker noise. Its allowance is 90 % of the op-amps' 70 % share, and the sizer met it with a pair whose input capacitance, about 100 fF, is what holds C1 up through the feedback factor.
@@ -119,16 +119,16 @@ Area
 =======================================  ============  ============
 Block                                    SKY130, um2   SG13G2, um2
 =======================================  ============  ============
-resistors                                2 408         419
-C1 array                                 3 752         9 394
+resistors                                2 408         455
+C1 array                                 3 752         9 813
 C2 array                                 2 218         5 330
-first integrator's op-amp                5 744         2 634
-second integrator's op-amp               2 781         1 512
+first integrator's op-amp                5 744         2 532
+second integrator's op-amp               2 781         1 803
 summer op-amp                            2 698         not sized
 comparator, latch, clock phases, DAC     1 050         1 050
 switches (estimate)
 bias (estimate)                          1 200         1 200
-whole, times 1.25 for placement          27 313        26 925
+whole, times 1.25 for placement          27 313        27 730
 =======================================  ============  ============
 
 The op-amps' areas on SKY130 are the layout's bounding boxes as ``loopsizer.area`` computes them, which ``tests/test_area.py`` holds to the drawn cells; those of SG13G2 are sums of device footprints, since no SG13G2 layout exists. The comparator, latch, clock phases, DAC switches and bias are our own estimates until those cells are drawn: a StrongARM latch with its SR latch of about 450 um2, a latch of 150 um2, the clock phases of 250 um2, four DAC switches of 50 um2 each and a beta-multiplier with its resistor of 1 200 um2. A factor of 1.25 stands for the placement and wiring between the blocks. The specification's row is 50 000 um2 on the laid-out modulator.
@@ -139,14 +139,14 @@ Supply current
 ================================  ==================  ==================
 Block, uA                         SKY130 tt / ff_hot  SG13G2 tt / ff_hot
 ================================  ==================  ==================
-first integrator's op-amp         205.0 / 208.4       221.0 / 227.1
+first integrator's op-amp         205.0 / 208.4       219.6 / 224.2
 second integrator's op-amp        106.1 / 107.4       119.6 / 122.2
 summer op-amp                     85.6 / 86.7         not sized
-pull-ups                          38.9 / 42.8         33.6 / 37.0
+pull-ups                          38.9 / 42.8         31.4 / 34.5
 main and kb DAC legs              11.8 / 13.0         13.4 / 14.7
 comparator and digital (budget)   40 / 40             40 / 40
 bias (budget)                     40 / 40             40 / 40
-total                             527.4 / 538.3       467.6 / 480.9
+total                             527.4 / 538.3       464.0 / 475.7
 ================================  ==================  ==================
 
 The op-amps' currents are the sizer's at each corner, the resistors' the DC current from vdd at rest. The specification's row is 600 uA over the modulator's record.

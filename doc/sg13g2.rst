@@ -52,12 +52,21 @@ op-amps                opamp (220 uA) and opamp2 (120 uA)
 
 The longer gates and the higher driver gm/ID are there because the SG13G2 NMOS gives little intrinsic gain at 1.2 V. Each op-amp reads its surroundings from its ``[opamp.integrator1]`` or ``[opamp.integrator2]`` table of ``sizing/sg13g2/passives.toml``, with the same keys as on SKY130. The passives step leaves the missing summer op-amp out of the noise and load constraints, and the noise allowance of each op-amp is its share of the op-amps' 0.7 of the noise power, 90 % for the first and 6 % for the second.
 
-Without a layout, the area of a candidate is a sum of footprints: each transistor finger as w + 0.6 by l + 0.8 um, each Miller plate as a square 2 um wider than its side, and each resistor strip 1 um wider than drawn. On SKY130 such a sum came to about a third of the drawn area, which is enough to rank candidates. The rhigh strips and cap_cmim plates take their values from ``loopsizer.devices``, which reads rhigh's R3-CMC card and cap_cmim's model from the kit's ngspice files.
+Without a layout, the area of a candidate is a sum of footprints: each transistor finger as w + 0.6 by l + 0.8 um, each Miller and sense-capacitor plate 2 um wider and 2 um longer than drawn, and each resistor strip 1 um wider than drawn. On SKY130 such a sum came to about a third of the drawn area, which is enough to rank candidates. The rhigh strips and cap_cmim plates take their values from ``loopsizer.devices``, which reads rhigh's R3-CMC card and cap_cmim's model from the kit's ngspice files.
 
 Sized op-amps
 -------------
 
-The committed design files ``sizing/sg13g2/opamp_design.toml`` and ``opamp2_design.toml`` still hold the earlier design, one op-amp written by the sizer at revision 92f4663 within 140 uA for the provisional 50 kOhm, 0.5 pF and 0.2 pF load, of which opamp2 is a copy. That op-amp draws 135 uA and was predicted at 50.66 dB, 53.6 MHz and 73.8 degrees at tt and at 48.50 dB at ff_hot, below the 50 dB row, because no candidate within 140 uA reached 50 dB at every corner. The committed passives file holds the passives step's first round only. ``make sizing SPEC=specs/ctdsm_sg13g2.toml`` sizes both op-amps with the passives step and rewrites these files.
+``make sizing SPEC=specs/ctdsm_sg13g2.toml`` on revision d94cbd9 sized both op-amps with the passives step, which agreed in six rounds (``doc/passives.rst``). The design files ``sizing/sg13g2/opamp_design.toml`` and ``opamp2_design.toml`` hold the sizer's choices and its prediction:
+
+======  ============  =========  =============  ===============  =======  =======  ==========  ===============  ==========
+Op-amp  Current (uA)  Sink (uA)  Pair gm/ID, L  Driver gm/ID, L  Cc (pF)  Cs (fF)  Goal (MHz)  GBW asked (MHz)  Area (um2)
+======  ============  =========  =============  ===============  =======  =======  ==========  ===============  ==========
+opamp   210 of 220    80         16, 2.45       12, 0.35         0.246    200.9    89.2        195.2            2532
+opamp2  115 of 120    40         14, 2.45       12, 0.35         0.162    134.0    78.3        105.1            1803
+======  ============  =========  =============  ===============  =======  =======  ==========  ===============  ==========
+
+The area is the sum of footprints above, with the sense capacitors' plates counted as the Miller plates are. Like the SKY130 op-amps, neither reaches its GBW times 1.1 (``loopsizer:requirements:integrator_gbw``).
 
 Testbench
 ---------
@@ -72,7 +81,22 @@ The kit's models come from signoff, with typical passives at every corner. Every
 
 That command runs tt only, because the rows name tt only, and ``--corner tt,ss_cold,ff_hot`` runs the other corners. ``signoff sim`` exits with an error when a run gives no figure, but not when a figure misses its limit. ``tests/test_sg13g2.py`` checks each op-amp's Vx, output common mode and supply current at tt against the include and its design file, and ``tests/test_sizer_sim.py`` holds each prediction to the schematic within 20 % at every corner.
 
-The figures of the earlier design, a single op-amp sized within 140 uA for the provisional 50 kOhm, 0.5 pF and 0.2 pF load, were run on its schematic at revision 6494034 (50.71 dB, 54.9 MHz and 73.8 degrees at tt, 48.60 dB at ff_hot). The op-amps sized with the passives step have not been run on their schematics for this document.
+``signoff sim signoff/ctdsm_sg13g2.toml opamp_ac --schematic --corner tt,ss_cold,ff_hot`` on revision d94cbd9 gave these figures, against the sizer's prediction:
+
+======  =======  ============================  ============================
+Op-amp  Corner   Predicted                     Schematic
+======  =======  ============================  ============================
+opamp   tt       53.9 dB, 126.5 MHz, 79.5 deg  54.0 dB, 129.1 MHz, 60.1 deg
+opamp   ss_cold  54.2 dB, 152.3 MHz, 81.1 deg  54.3 dB, 190.5 MHz, 57.1 deg
+opamp   ff_hot   53.2 dB, 97.2 MHz, 78.1 deg   53.1 dB, 91.9 MHz, 56.4 deg
+opamp2  tt       50.9 dB, 105.6 MHz, 76.5 deg  51.0 dB, 112.7 MHz, 67.5 deg
+opamp2  ss_cold  51.3 dB, 129.2 MHz, 77.1 deg  51.4 dB, 172.2 MHz, 64.3 deg
+opamp2  ff_hot   50.1 dB, 80.1 MHz, 75.6 deg   50.0 dB, 78.7 MHz, 62.5 deg
+======  =======  ============================  ============================
+
+Every row is met at tt, where the specification sets them; at ff_hot the second op-amp's gain is 49.95 dB, under the 50 dB that the row asks at tt. The gains agree with the prediction within 0.1 dB and the unity-gain frequencies within 20 % at tt and ff_hot, but at ss_cold the schematic crosses over 25 % (first op-amp) and 33 % (second) above it, and the phase margins lie 9 to 24 degrees under the model's at every corner. On SKY130 the model's margins lie 2 to 10 degrees over the extracted layouts' (``doc/opamp.rst``), so the SG13G2 model misses a pole or a phase lag that the SKY130 one does not; ``signoff/pending`` lists the gap as ``loopsizer:proof:opamp_sizing_sg13g2``.
+
+To see which part costs the first op-amp's margin, copies of its netlist were run on the same bench with one part changed at a time (runs made for this document, not kept as a study). The nulling resistors, the Miller capacitors, the sense capacitors and the sense strings each swapped for an ideal element of the model's value move no figure by more than 0.6 MHz or 0.1 degree at tt, so the kit's passive models are not the cause. Without the sense capacitors the op-amp gives 71.5, 66.4 and 65.4 degrees at tt, ss_cold and ff_hot (137.5, 246.0 and 95.9 MHz): the 201 fF a side cost it 9 to 11 degrees, against 7 degrees on SKY130, and the model's 79.5 degrees at tt, which counts them, lies 8 degrees over even the schematic without them. The ss_cold crossover lies far above the prediction in both cases, so the gap is in the transistors' part of the model on this kit.
 
 Not done yet
 ------------

@@ -139,9 +139,23 @@ def test_bench_virtual_ground_inside_the_window_at_ss_cold(tmp_path):
     assert low < vx < high, f"Vx {vx:.3f} V outside {low:.3f} to {high:.3f} V"
 
 
+def as_opamp(cell, tmp_path):
+    """The cell's netlist with its subcircuit named opamp, the name that opamp_cmstep instantiates."""
+    if cell == "opamp":
+        return NETLIST
+    source = {"opamp2": SECOND_NETLIST, "summer": SUMMER_NETLIST}[cell]
+    text = re.sub(rf"^\.subckt {cell} ", ".subckt opamp ", Path(source).read_text(), count=1, flags=re.M)
+    text = re.sub(rf"^\.ends {cell}$", ".ends opamp", text, count=1, flags=re.M)
+    renamed = tmp_path / f"{cell}_as_opamp.spice"
+    renamed.write_text(text)
+    return str(renamed)
+
+
+# Each op-amp in the first integrator's network; the summer's own resistive network has no step bench.
+@pytest.mark.parametrize("cell", ["opamp", "opamp2", "summer"])
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_common_mode_step_settles(corner, tmp_path):
-    output, _ = spice.run(bench_copy("benches/opamp_cmstep.sp", tmp_path), corner, [NETLIST])
+def test_common_mode_step_settles(corner, cell, tmp_path):
+    output, _ = spice.run(bench_copy("benches/opamp_cmstep.sp", tmp_path), corner, [as_opamp(cell, tmp_path)])
     cm = opamp.figures(output, ["cm_start", "cm_peak", "cm_final"])
     vdd = spice.CORNERS[corner]["vdd"]
     assert abs(cm["cm_start"] - vdd / 2) < CM_ERROR_V

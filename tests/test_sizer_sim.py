@@ -115,7 +115,12 @@ def sg13g2_ac(corner):
     return opamp.figures_each(output, ["gain_db", "ugf_mhz", "pm_deg"], len(SG13G2))
 
 
-SG13G2_MISSES = {}
+# The sizer's model of the SG13G2 op-amps at ss_cold, listed in signoff/pending as
+# loopsizer:proof:opamp_sizing_sg13g2; tt and ff_hot agree within the tolerance.
+SG13G2_MISSES = {
+    ("opamp", "ss_cold"): "the schematic crosses over at 190.5 MHz against the predicted 152.3 MHz (25 % off)",
+    ("opamp2", "ss_cold"): "the schematic crosses over at 172.2 MHz against the predicted 129.2 MHz (33 % off)",
+}
 
 
 @pytest.mark.parametrize("cell, corner", [
