@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)/src
 SPEC ?= specs/ctdsm_sky130.toml
 BUILD := build/$(basename $(notdir $(SPEC)))
 
-.PHONY: design views sizing netlist layout unit signoff test record crossings proof-conversion proof-currents conversion-table bench-behavioural figures gmid clean
+.PHONY: design views sizing netlist layout unit signoff test record crossings proof-conversion proof-currents proof-cm-loop conversion-table bench-behavioural figures gmid clean
 
 # Python packages, installed once per build folder; pydsm builds against the system's CBLAS
 DEPS := build/.deps
@@ -106,6 +106,10 @@ proof-conversion: $(TEST_DEPS)
 # the op-amps' branch currents against the sizer's; the tail_quarter_width fault runs it
 proof-currents: $(TEST_DEPS)
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_sizer_sim.py -k branch_currents
+
+# the first integrator's op-amp's common-mode loop on its committed netlist, at every corner
+proof-cm-loop: $(TEST_DEPS)
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_opamp_sim.py -k "loop_margin and not opamp2 and not summer"
 
 # coefficients of the prototypes that the conversion tests use
 conversion-table: $(DEPS)

@@ -241,7 +241,7 @@ opamp2  77 / 79 / 72, crossover 27-35 MHz   71.4 / 70.9 / 71.7      8.8 / 10.4 /
 summer  75 / 78 / 70, crossover 27-35 MHz   72.3 / 71.6 / 72.5      8.3 / 10.0 / 7.4
 ======  ==================================  ======================  =====================
 
-The output common mode starts within the test's 10 mV of vdd/2 at every corner; ss_cold is the furthest off, 9.4 mV for the summer and the second op-amp. No bench steps the summer's common mode in its own resistive network yet. SG13G2 has no common-mode bench yet, so its op-amps carry the sense capacitors by the same rule but are not held to the pole ratio.
+The output common mode starts within the test's 10 mV of vdd/2 at every corner; ss_cold is the furthest off, 9.4 mV for the summer and the second op-amp. No bench steps the summer's common mode in its own resistive network yet. The planted fault ``sense_caps_least_side`` of ``signoff/ctdsm_sky130.toml`` draws the first op-amp's sense capacitors at the kit's least side of 2 um; the differential rows stay met, and ``make proof-cm-loop`` fails on the common-mode margin (41.0 degrees at tt in the run made when it was added). SG13G2 has no common-mode bench yet, so its op-amps carry the sense capacitors by the same rule but are not held to the pole ratio.
 
 Why not a folded cascode
 ------------------------

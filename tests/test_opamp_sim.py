@@ -175,8 +175,8 @@ def cm_loop(corner, tmp_path, cell="opamp"):
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_common_mode_loop_margin(corner, cell, tmp_path):
     loop = cm_loop(corner, tmp_path, cell)
-    assert loop["cm_loop_db"] > CM_LOOP_GAIN_DB
-    assert loop["cm_pm_deg"] > CM_PHASE_MARGIN
+    assert loop["cm_loop_db"] > CM_LOOP_GAIN_DB, f"{cell}: common-mode loop gain {loop['cm_loop_db']:.1f} dB"
+    assert loop["cm_pm_deg"] > CM_PHASE_MARGIN, f"{cell}: common-mode phase margin {loop['cm_pm_deg']:.1f} deg"
 
 
 def test_common_mode_crossover_against_hand_calculation(tmp_path):
