@@ -151,7 +151,7 @@ The plan was read by three reviewers before design work started, each hunting on
      - The op-amp's phase margin was 42.8 degrees on the extraction at ff, 1.98 V, -40 C with high passives, a crossing that the locked corners miss. The nulling resistor's zero fell below gm1/(2 pi Cc) there and carried the crossover out to the poles at the outputs of both stages.
      - serious
      - Drivers shortened to 0.35 um at the same W/L, the nulling resistor and Miller plates trimmed, one more sink finger a side within the 90 uA share. All 81 crossings are run on the extraction outside CI, and the worst crossing of each op-amp row is kept in a configuration that CI signs off.
-     - ``signoff/opamp_crossings.toml`` (57.66 degrees at that crossing, the worst of all 81 in ``runs/opamp_crossings.md``). ``studies/opamp_crossing`` shows the cause on the schematic
+     - ``signoff/opamp_crossings.toml`` (at that crossing 93.7 degrees for the first integrator's op-amp of revision f8cb2b0, whose worst of all 81 is 69.56 degrees, ``runs/opamp_crossings.md``). ``studies/opamp_crossing`` shows the cause on the schematic
    * - C2
      - The common-mode loop bench opened the loop with a large inductor and drove the CMFB pair's gate from a source, so the gate's capacitance was missing from the sense node, where it makes a pole with the 70 kOhm sense strings. On the first integrator's op-amp of revision dfafc31 the bench gave 69 degrees where the loop had 28 to 31 (crossover 24 to 29 MHz), and the common-mode step overshot by 49 to 58 % against the test's 15 %.
      - serious

@@ -200,7 +200,7 @@ Crossings of the ranges
 
 The three locked corners move process, supply, temperature and passives together. The specification's ranges allow every crossing of them (ss, tt and ff, 1.62, 1.8 and 1.98 V, -40, 27 and 125 C, low, typical and high passives), and ``make crossings`` runs the opamp_ac bench on the RC extraction of the op-amps at all 81. ``loopsizer.crossings`` keeps the worst crossing of each row over the op-amps and for each, and writes the limits of ``signoff/opamp_crossings.toml``. They hold tt, the worst crossing of each row for each op-amp, the crossing where the hand-sized op-amp first missed (ff, 1.98 V, -40 C, high passives) and the row limits of the locked file. CI runs ``signoff run`` on it beside the main configuration.
 
-The sweep on record (the run record "Op-amp rows at every crossing of the specification's ranges", revision 6494034) is of the earlier 50 kOhm design. It took 567 s on eight cores, and its worst rows were 53.86 dB of gain and 51.75 degrees of phase margin (summer) and 41.22 MHz of UGF (integrator op-amp). No sweep of the op-amps that the passives step sized is on record yet.
+The sweep on record (the run record "Op-amp rows at every crossing of the specification's ranges", revision f8cb2b0) is of the three op-amps sized with the passives step, with their sense capacitors. It took 1590 s on eight cores, with every row met at all 81 crossings: the worst gain was 52.89 dB and the worst UGF 48.07 MHz (summer, ss, 1.62 V, 125 C, low and high passives), the worst phase margin 69.56 degrees (first integrator's op-amp, ss, 1.98 V, 125 C, low passives). At the crossing where the hand-sized op-amp first missed (ff, 1.98 V, -40 C, high passives) the three op-amps give 93.7, 87.5 and 86.5 degrees.
 
 Input common-mode window
 ------------------------
