@@ -158,7 +158,7 @@ Each prototype is then judged at -3 dBFS on the 14 bins at RC scales 0.8, 1.0 an
 
 Every run takes its resistors from ``sizing/sky130/passives.toml``, the file that the specification names, through ``passives.read`` and ``passives.behavioural_passives``. Those passives were drawn for the loop of the specification, whose T-network gives its resonator k1 r1 / g and no other. Every other prototype therefore keeps the file's resistors and arms, and its shunt is derived again for its own resonator. A prototype without the optimised zero has no T-network. The study refuses a passives file whose T-network is more than 1e-4 off the specification's resonator, because the model takes the resonator from the arms and the shunt, not from g, and such a file would quietly move the NTF zeros.
 
-The passive area counts C1 and C2 as MIM at 2 fF/um^2, the file's input and DAC resistors (99.26 kOhm) and second-integrator resistor (167.6 kOhm), and the resonator resistor of an optimised zero as a T-network (R20) with the file's 148.2 kOhm arms a half and one resistor that joins the halves. All 26 prototypes take 2 018 to 3 590 um^2 this way. With a plain resonator resistor the optimised prototypes would take 9 595 to 26 165 um^2, and most would fail the 20 % share.
+The passive area counts C1 and C2 as MIM at 2 fF/um^2, the file's input and DAC resistors (104.6 kOhm) and second-integrator resistor (168.1 kOhm), and the resonator resistor of an optimised zero as a T-network (R20) with the file's 147.3 kOhm arms a half and one resistor that joins the halves. All 26 prototypes take 1 969 to 3 501 um^2 this way. With a plain resonator resistor the optimised prototypes would take 9 848 to 27 413 um^2, and most would fail the 20 % share.
 
 The pick is the out-of-band gain of 2.1 with the optimised zero, as before the passives were chosen, at the same gains. The model runs with ideal op-amps here, so the passives reach the loop only through the common mode, which the CM loops hold. Every worst bin and swing margin of the 26 prototypes repeats the run at the model's 50 kOhm passives (``studies/ntf/results.txt`` at 40d96c0), and only the areas change. Re-picking on passives that were chosen for the pick can't tell us much, so the study judges the specification's loop once more on exactly the file's values. Its worst bin over the summer-pole spread is the same at every corner, because nothing clips:
 
@@ -175,14 +175,14 @@ The swing margins are the same for both sets of passives. At RC 1.0 the worst bi
 =====  ==========================  ===========  ============  ============
 Rank   Prototype                   SNDR margin  Swing margin  Area (um^2)
 =====  ==========================  ===========  ============  ============
-1      2.1, optimised zero         +3.65 dB      42 mV        3 322
-2      1.8, optimised zero         +2.87 dB      29 mV        3 074
-3      1.6, optimised zero         +2.60 dB      17 mV        2 765
-4      2.2, optimised zero         +2.11 dB      40 mV        3 392
-5      2.3, optimised zero         +1.34 dB      51 mV        3 496
+1      2.1, optimised zero         +3.65 dB      42 mV        3 248
+2      1.8, optimised zero         +2.87 dB      29 mV        3 010
+3      1.6, optimised zero         +2.60 dB      17 mV        2 709
+4      2.2, optimised zero         +2.11 dB      40 mV        3 316
+5      2.3, optimised zero         +1.34 dB      51 mV        3 413
 =====  ==========================  ===========  ============  ============
 
-The first three lie within about 1 dB, which is inside the scatter of a worst-of-14 figure, so gains from 1.6 to 2.2 with the zero are about equal. Gains 1.9 and 2.0 scored higher than 1.8 but leave the window at RC 0.8, ff_hot and wp T = 7, because the slow summer pole adds up to 0.28 V of swing that the scaling did not see. Every prototype without the optimised zero misses a row, the best by 1.36 dB at RC 1.0. The gains of the pick are k1 = 0.1931 and k2 = 0.2336, which make C1 = 1.631 pF and C2 = 0.798 pF a half with the file's resistors. The resonator needs 5.57 MOhm a half, drawn as 148.2 kOhm arms and an 8.32 kOhm shunt joining the halves.
+The first three lie within about 1 dB, which is inside the scatter of a worst-of-14 figure, so gains from 1.6 to 2.2 with the zero are about equal. Gains 1.9 and 2.0 scored higher than 1.8 but leave the window at RC 0.8, ff_hot and wp T = 7, because the slow summer pole adds up to 0.28 V of swing that the scaling did not see. Every prototype without the optimised zero misses a row, the best by 1.36 dB at RC 1.0. The gains of the pick are k1 = 0.1931 and k2 = 0.2336, which make C1 = 1.548 pF and C2 = 0.796 pF a half with the file's resistors. The resonator needs 5.87 MOhm a half, drawn as 147.3 kOhm arms and a 7.78 kOhm shunt joining the halves.
 
 In the unit-delay form the same prototype reaches a peak NTF gain of 3.04 against 2.08, and misses the 62 dB row at RC 0.8 (60.94 dB) with its outputs leaving the window. The half-delay form stays.
 
@@ -201,7 +201,7 @@ dBFS     RC 0.8         RC 1.0         RC 1.2
 
 The overload amplitude is -1 dBFS at every RC scale, taken as the lowest level at which an output clips or the worst bin falls more than 6 dB below its peak. The last clean level, -2 dBFS, leaves only 1 dB above the -3 dBFS test level.
 
-The whole study takes 364 s on three worker processes (12 558 cases of 4352 periods). Its figures are in ``studies/ntf/results.txt``, and ``tests/test_ntf.py`` runs a reduced form in CI on the model's 50 kOhm passives, which its recorded figures were taken with.
+The whole study took 425 s on three worker processes (12 558 cases of 4352 periods) at revision 131ecde, with sign-off runs sharing the machine; 364 s alone at revision 48b5878. Its figures are in ``studies/ntf/results.txt``, and ``tests/test_ntf.py`` runs a reduced form in CI on the model's 50 kOhm passives, which its recorded figures were taken with.
 
 SNDR budget
 -----------
@@ -212,16 +212,16 @@ The budget starts from the worst bin of the specification's loop on the chosen p
 Entry                                  Cost        Source
 =====================================  ==========  ==============================================================
 quantisation noise, worst bin          72.02 dB    ``studies/ntf/results.txt``, amplitude sweep at RC 1.0
-thermal noise, 80.08 dB below signal   -0.63 dB    ``sizing/sky130/passives.toml``, ``[figures]``, 98.17 uV at ff_hot
+thermal noise, 79.83 dB below signal   -0.67 dB    ``sizing/sky130/passives.toml``, ``[figures]``, 101.0 uV at ff_hot
 DC gain of each op-amp                 -0.25 dB    allotment; ``studies/requirements/results.txt``
 GBW of each op-amp and the summer      -0.25 dB    allotment; ``studies/requirements/results.txt``
 summer pole at +-30 %                  -0.37 dB    71.65 against 72.02 dB, ``studies/ntf/results.txt``
 jitter, 30 ps rms                      stretch     68.98 dB median, ``studies/robustness/results.txt``
 mismatch and comparator offset         none seen   Monte Carlo, ``studies/robustness/results.txt``
-left for extraction                    2.52 dB     to the 68 dB row
+left for extraction                    2.48 dB     to the 68 dB row
 =====================================  ==========  ==============================================================
 
-The thermal entry is the in-band noise of the chosen passives and the sized op-amps at the hottest corner, 98.17 uV, which lies 80.08 dB below the -3 dBFS signal and so meets the 78 dB limit with 2.08 dB to spare. Added in power to the 72.02 dB of quantisation noise it costs 0.63 dB. The DC-gain and GBW entries are the allotments that the requirements below hold: both integrators' gains together cost 0.25 dB of in-band figure, and so do their GBWs together. Jitter at 30 ps belongs to the stretch row, so the budget does not carry it. The Monte Carlo spreads no wider than one record's own scatter.
+The thermal entry is the in-band noise of the chosen passives and the sized op-amps at the hottest corner, 101.0 uV (``python3 -m loopsizer.passives report specs/ctdsm_sky130.toml`` on revision d94cbd9's files), which lies 79.83 dB below the -3 dBFS signal and so meets the 78 dB limit with 1.83 dB to spare. Added in power to the 72.02 dB of quantisation noise it costs 0.67 dB. The DC-gain and GBW entries are the allotments that the requirements below hold: both integrators' gains together cost 0.25 dB of in-band figure, and so do their GBWs together. Jitter at 30 ps belongs to the stretch row, so the budget does not carry it. The Monte Carlo spreads no wider than one record's own scatter.
 
 Op-amp requirements
 -------------------
@@ -231,22 +231,22 @@ Op-amp requirements
 ==============  ==============  ============  ===========================  ============================  ======================
 Op-amp          Least DC gain   Least GBW     Peak source / sink, -3 dBFS  Peak source / sink, overload  Swing at -3 dBFS
 ==============  ==============  ============  ===========================  ============================  ======================
-integrator 1    47.6 dB         224.3 MHz     17.8 / 23.5 uA (ff_hot)      19.5 / 25.2 uA (ff_hot)       0.575 to 1.277 V
-integrator 2    40.2 dB         105.1 MHz     0.4 / 7.1 uA (ff_hot)        4.2 / 11.0 uA (ff_hot)        0.667 to 1.165 V
+integrator 1    47.7 dB         227.5 MHz     16.9 / 22.6 uA (ff_hot)      18.6 / 24.3 uA (ff_hot)       0.575 to 1.277 V
+integrator 2    40.2 dB         105.2 MHz     0.4 / 7.1 uA (ff_hot)        4.2 / 11.0 uA (ff_hot)        0.667 to 1.165 V
 summer          50 dB floor     71.3 MHz      --                           --                            --
 ==============  ==============  ============  ===========================  ============================  ======================
 
-The least gains and GBWs are the study's joint figures on the chosen passives (``studies/requirements/results.txt``). The peaks and swings are those of ``build/ctdsm_sky130/requirements.json`` from the design command on the same passives, and the study's own compute gives the same values. Note that ``requirements.json`` still carries 45.8 dB and 174.5 MHz for the first integrator. Its least gains and GBWs come from ``requirements.loop_part``, which runs the model on its default 50 kOhm passives and a plain resonator, and there the first integrator's virtual ground sees 2.81 MOhm of resonator where the chosen T-network puts a 148.2 kOhm arm. The arm raises the conductance on that virtual ground over C1, which the gain and GBW errors scale with, so the first integrator's figures rise. The second integrator's are unchanged.
+The least gains and GBWs are the study's joint figures on the chosen passives (``studies/requirements/results.txt`` at revision 131ecde, R1 104.6 kOhm). The peaks and swings are those of ``build/ctdsm_sky130/requirements.json`` from the design command on the same passives, and the study's own compute gives the same values. ``requirements.json`` carries the same least gains and GBWs, because the design command runs the model on the passives of ``sizing/sky130/passives.toml`` with the T-network's arm on the first integrator's virtual ground. The arm raises the conductance on that virtual ground over C1, which the gain and GBW errors scale with, so the first integrator's figures lie above those of a loop with a plain resonator resistor (45.8 dB and 174.5 MHz on the model's default 50 kOhm passives); the second integrator's are unchanged.
 
-Overload is taken at -1 dBFS, because at +3 dBFS the loop is unstable without clipping. With clipping at +3 dBFS the first op-amp must sink 27.9 uA and the second 24.1 uA at ff_hot. The summer's DC gain scales all its inputs alike, so it can't change a 1-bit decision, and the only floor given is the op-amp gain row of 50 dB. The in-band figure does not see the summer pole until the loop turns unstable at wp T = 1.15, so the summer's requirement is the ±30 % spread of the plan, wp T of at least 7, which is GBW = 7 fs x 2 / 2 pi = 71.3 MHz at a noise gain of 2.
+Overload is taken at -1 dBFS, because at +3 dBFS the loop is unstable without clipping. With clipping at +3 dBFS the first op-amp must sink 26.8 uA and the second 24.1 uA at ff_hot. The summer's DC gain scales all its inputs alike, so it can't change a 1-bit decision, and the only floor given is the op-amp gain row of 50 dB. The in-band figure does not see the summer pole until the loop turns unstable at wp T = 1.15, so the summer's requirement is the ±30 % spread of the plan, wp T of at least 7, which is GBW = 7 fs x 2 / 2 pi = 71.3 MHz at a noise gain of 2.
 
-Alone, the figures are 41.6 dB and 111.4 MHz for the first integrator and 34.1 dB and 52.2 MHz for the second, a step of 6.03 dB and a factor of 2.01 below the joint ones. SNDR runs over the 14 bins confirm each single point within 0.25 dB plus three standard errors of the per-bin difference (1.5 to 2.0 dB). Twenty dB less gain costs 6.2 and 8.2 dB, and a quarter of the summer pole costs 11.7 dB, so the runs can see a real loss. A quarter of either integrator's GBW costs nothing measurable. The in-band figure of GBW is almost all a static gain error, which a 1-bit quantiser absorbs, so it overstates the need, and it scales with k1.
+Alone, the figures are 41.7 dB and 112.9 MHz for the first integrator and 34.1 dB and 52.2 MHz for the second, a step of 6.02 dB and a factor of 2.02 below the joint ones. SNDR runs over the 14 bins confirm each single point within 0.25 dB plus three standard errors of the per-bin difference (1.5 to 2.0 dB). Twenty dB less gain costs 6.3 and 8.2 dB, and a quarter of the summer pole costs 11.7 dB, so the runs can see a real loss. A quarter of either integrator's GBW costs nothing measurable. The in-band figure of GBW is almost all a static gain error, which a 1-bit quantiser absorbs, so it overstates the need, and it scales with k1.
 
-Against the signed-off integrator op-amp (55.34 dB worst at ss_cold and 46.49 MHz worst at ff_hot, ``runs/ctdsm_sky130_signoff.md``, and a class-A sink of 30 uA a side):
+Against the signed-off op-amps (``runs/ctdsm_sky130_signoff.md`` at revision 131ecde: 53.90 dB worst at ss_cold and 54.9 MHz worst at ff_hot, both the summer's, the worst of the three op-amps, which the study takes for both integrators), and the first integrator's class-A sink of 60 uA a side:
 
-* the gain lies 13.8 dB above the single 41.6 dB figure and 7.7 dB above the joint 47.6 dB;
-* the UGF is 0.42 of the single 111.4 MHz figure and 0.21 of the joint 224.3 MHz, so it fails the in-band rule, although SNDR runs see no cost (+0.21 +- 0.66 dB with it in the first integrator);
-* the sink holds. The loop needs 23.5 uA at ff_hot and 25.2 uA in overload, and at tt a 30 uA sink, or even 27.5 uA, leaves every bin as it is without a limit.
+* the gain lies 12.2 dB above the single 41.7 dB figure and 6.2 dB above the joint 47.7 dB;
+* the UGF is 0.49 of the single 112.9 MHz figure and 0.24 of the joint 227.5 MHz, so it fails the in-band rule, although SNDR runs see no cost (+0.01 +- 0.62 dB with both integrators at those figures, +0.02 +- 0.71 dB with the first alone);
+* the sink holds. The loop needs 22.6 uA at ff_hot and 24.3 uA in overload, and the limited runs at 27.5, 30, 40 and 60 uA leave every bin as it is without a limit.
 
 The current limit in the model discards the excess charge rather than letting the virtual ground move, so it does not show the output dip that R21 measured on transistors.
 
@@ -264,7 +264,7 @@ comparator offset   0            5 mV        provisional StrongARM figure, one D
 op-amp DC gain      60.41 dB     0.15 dB     the signed-off op-amp's 40 samples at tt, each op-amp
 ==================  ===========  ==========  ===========================================================
 
-The comparator and gain spreads are provisional until the transistor-level draws of the comparator and the summer exist. Over 40 seeds at -3 dBFS on bin 9 the SNDR runs from 70.44 to 75.44 dB (5th percentile 70.92, median 72.32 dB). The nominal loop at 40 tone phases spreads from 69.35 to 75.78 dB, so the spread is the record's own. The worst seed (34) over all 14 bins has a median of 74.67 dB against 75.41 dB nominal, with single bins 3.9 dB below and 2.8 dB above. No seed clipped, and the in-band noise gain moved by at most 0.2 dB.
+The comparator and gain spreads are provisional until the transistor-level draws of the comparator and the summer exist. Over 40 seeds at -3 dBFS on bin 9 the SNDR runs from 68.97 to 74.47 dB (5th percentile 70.46, median 72.22 dB; ``studies/robustness/results.txt`` at revision 131ecde, R1 104.6 kOhm). The nominal loop at 40 tone phases spreads from 69.35 to 75.78 dB, so the spread is the record's own. The worst seed (15) over all 14 bins has a median of 75.44 dB against 75.41 dB nominal, with single bins 3.1 dB below and 2.7 dB above. No seed clipped, and the in-band noise gain moved by at most 0.2 dB.
 
 With 30 ps rms of jitter on the DAC edges the median over the 14 bins falls from 75.41 to 68.98 dB and the worst bin to 67.24 dB, so one bin of 14 misses the 68 dB stretch row. The rise agrees with eq. 3-14 applied to the runs' own DAC transitions (4.50e-8 against 4.98e-8).
 

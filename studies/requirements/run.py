@@ -11,6 +11,7 @@ import math  # noqa: E402
 import subprocess  # noqa: E402
 import sys  # noqa: E402
 import time  # noqa: E402
+import tomllib  # noqa: E402
 from concurrent.futures import ProcessPoolExecutor  # noqa: E402
 from dataclasses import replace  # noqa: E402
 from pathlib import Path  # noqa: E402
@@ -34,10 +35,10 @@ BINS = spectrum.TONE_BINS
 GAIN_ROW = "DC gain of each op-amp with the load it drives in the modulator"
 UGF_ROW = "unity-gain frequency of each loaded op-amp"
 
-# class-A sink a side of the signed-off op-amp and of its first layout
-SIGNED_OFF_SINK_A = 30e-6
-FIRST_LAYOUT_SINK_A = 27.5e-6
-SINK_LIMITS_A = (FIRST_LAYOUT_SINK_A, SIGNED_OFF_SINK_A, 40e-6, 60e-6)
+# class-A sink a side of the first integrator's sized op-amp, from its design file, and the
+# sinks that the limited runs sweep (27.5 uA was the first layout's)
+SIGNED_OFF_SINK_A = tomllib.loads((ROOT / "sizing/sky130/opamp_design.toml").read_text())["search"]["sink_ua"] * 1e-6
+SINK_LIMITS_A = (27.5e-6, 30e-6, 40e-6, 60e-6)
 
 # +3 dBFS with clipping steps most half periods finely, so those runs keep 1024 points
 SHORT_SETTLE = 64
@@ -174,7 +175,7 @@ def main():
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         # first wave: what needs no threshold, the slow runs first
         limited = {f"{sink * 1e6:g}": pool.submit(sndr_run, both(clipped, sink_a=sink)) for sink in SINK_LIMITS_A}
-        limited["30, signed-off gain and UGF"] = pool.submit(
+        limited[f"{SIGNED_OFF_SINK_A * 1e6:g}, signed-off gain and UGF"] = pool.submit(
             sndr_run, both(clipped, sink_a=SIGNED_OFF_SINK_A, **signed_off))
         limited[f"40 at {highest_vdd[0]}"] = pool.submit(
             sndr_run, both(clipped, sink_a=40e-6), requirements.MINUS_3_DBFS, highest_vdd[1])
