@@ -77,17 +77,17 @@ The step bound of 0.25 ns moved no figure by more than 0.2 % against 0.05 ns on 
 Results
 -------
 
-The figures below were measured before the bench took the passives include, with 50 kOhm input and DAC resistors, 100 kOhm pull-ups, a 3.2368 pF C1 and a 50 kOhm load, and they have not been rerun since. ``signoff run signoff/integrator_step.toml`` on the extracted op-amp (``rc``) of ``build/ctdsm_sky130``, with the sizer's op-amp (20 uA tail, 52.5 uA class-A sinks, Cc = 0.491 pF), took about 1.5 minutes on 8 cores. Each corner's run takes about 45 s at one thread, and the schematic about 12 s.
+The figures below come from ``signoff run signoff/integrator_step.toml`` at revision 131ecde (the run record "signoff run integrator_step"), with every resistor and capacitor from the passives include (R1 and the DAC resistor 104.6 kOhm, C1 1.548 pF a half) and the extracted first integrator's op-amp (``rc``) of ``build/ctdsm_sky130``: 40 uA tail, 60 uA class-A sinks, Cc = 0.641 pF, and its sense capacitors. The run took 149 s on 8 cores, 147 s of it the three corners.
 
 =========  ===============  ==================  ================
 Corner     vg excursion     vg common mode      charge error
 =========  ===============  ==================  ================
-tt         126.0 mV         31.5 mV             2.37 %
-ss_cold    102.3 mV         19.9 mV             2.00 %
-ff_hot     156.2 mV         47.6 mV             2.99 %
+tt         51.1 mV          8.0 mV              1.83 %
+ss_cold    40.4 mV          5.4 mV              1.67 %
+ff_hot     66.6 mV          11.3 mV             2.18 %
 =========  ===============  ==================  ================
 
-Both rows are still missed at every corner, by 5 to 7 times on the excursion and 3 to 5 times on the charge, and ``signoff/pending`` lists them. The hand-sized op-amp, with its class-A sink of 30 uA a side below the 35 to 43 uA that the loop asks for at -3 dBFS, gave 302 to 371 mV and 4.9 to 6.8 %, and its common mode moved by 180 to 212 mV. The sized op-amp's 52.5 uA sinks took the common-mode excursion down to 20 to 48 mV. What is left follows the op-amp's GBW of 46 to 63 MHz after extraction, against the 174.5 MHz at which the limits were derived. The limits stay as derived, and the op-amp must meet them.
+Both rows are still missed at every corner, by 1.9 to 3.2 times on the excursion and 2.6 to 3.4 times on the charge, and ``signoff/pending`` lists them. The earlier op-amp sized for the 50 kOhm network (20 uA tail, 52.5 uA sinks, Cc = 0.491 pF) gave 102 to 156 mV and 2.00 to 2.99 % there, and the hand-sized one before it, with a class-A sink of 30 uA a side below what the loop asked, gave 302 to 371 mV and 4.9 to 6.8 % with its common mode moving by 180 to 212 mV. The sinks no longer limit (60 uA against a peak of 22.6 uA), and the common mode now moves by at most 11 mV. What is left follows the op-amp's unity-gain frequency of 65 to 90 MHz after extraction (``doc/opamp.rst``), against the 174.5 MHz at which the limits were derived and the 227.5 MHz that the in-band rule asks at the chosen passives. The limits stay as derived, and the op-amp must meet them.
 
 Running it
 ----------
