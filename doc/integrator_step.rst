@@ -87,7 +87,7 @@ ss_cold    40.4 mV          5.4 mV              1.67 %
 ff_hot     66.6 mV          11.3 mV             2.18 %
 =========  ===============  ==================  ================
 
-Both rows are still missed at every corner, by 1.9 to 3.2 times on the excursion and 2.6 to 3.4 times on the charge, and ``signoff/pending`` lists them. The earlier op-amp sized for the 50 kOhm network (20 uA tail, 52.5 uA sinks, Cc = 0.491 pF) gave 102 to 156 mV and 2.00 to 2.99 % there, and the hand-sized one before it, with a class-A sink of 30 uA a side below what the loop asked, gave 302 to 371 mV and 4.9 to 6.8 % with its common mode moving by 180 to 212 mV. The sinks no longer limit (60 uA against a peak of 22.6 uA), and the common mode now moves by at most 11 mV. What is left follows the op-amp's unity-gain frequency of 65 to 90 MHz after extraction (``doc/opamp.rst``), against the 174.5 MHz at which the limits were derived and the 227.5 MHz that the in-band rule asks at the chosen passives. The limits stay as derived, and the op-amp must meet them.
+Both rows are still missed at every corner, by 1.9 to 3.2 times on the excursion and 2.6 to 3.4 times on the charge, and ``signoff/pending`` lists them. The earlier op-amp sized for the 50 kOhm network (20 uA tail, 52.5 uA sinks, Cc = 0.491 pF) gave 102 to 156 mV and 2.00 to 2.99 % there, and the hand-sized one before it, with a class-A sink of 30 uA a side below what the loop asked, gave 302 to 371 mV and 4.9 to 6.8 % with its common mode moving by 180 to 212 mV. The sinks no longer limit (60 uA against a peak of 22.6 uA), and the common mode now moves by at most 11 mV. What is left follows the op-amp's unity-gain frequency of 65 to 90 MHz after extraction (``doc/opamp.rst``), against the 174.5 MHz at which the limits were derived and the 227.5 MHz that the in-band rule asks at the chosen passives. The limits stay as derived, and the op-amp must meet them. ``studies/integrator_step_loss``, which divided the earlier op-amp's miss among its parts, refuses this op-amp: its fit of two poles and a zero misses the open loop by 6.36 dB and 37.9 degrees within five times the unity-gain frequency, so its division of the miss is not redone here (``loopsizer:study:integrator_step_loss``).
 
 Running it
 ----------
