@@ -86,7 +86,7 @@ summer feedback      22.7 kOhm                           25.4 kOhm
 
 The files give every value and shape. On SKY130, R1 is drawn as five 0.69 um strips of 43.3 um, which keeps HD3 at -108.5 dBc (the narrowest strips miss -80 dBc at this value), and the DAC resistor as three 0.35 um strips. C1 is 32 units of 4.77 um a half in a 10 by 10 array with 36 dummies, and C2 24 units of 3.92 um in 10 by 8. On SG13G2, R1 and the DAC resistor are one 0.5 um rhigh strip of 14.0 um each, C1 40 units of 7.63 um in 12 by 10 and C2 32 units of 5.89 um in 10 by 10. The active constraints are both feedback factors on both kits, so the op-amps' input devices set the capacitors, with the second op-amp's load current on SKY130 and its gain on SG13G2.
 
-The tables below come from ``python3 -m loopsizer.passives report specs/ctdsm_<kit>.toml`` on the committed files, which judges the passives again with the sized op-amps' own figures.
+The tables below come from ``python3 -m loopsizer.passives report specs/ctdsm_<kit>.toml`` on the files of revision d94cbd9, which judges the passives again with the sized op-amps' own figures.
 
 Noise
 -----

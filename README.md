@@ -25,7 +25,7 @@ Render the netlists and layouts from the committed sizing alone, without the beh
 
     make views
 
-Run the op-amp bench at all 81 crossings of the ranges on the extraction, outside CI (about 3 minutes on 8 cores):
+Run the op-amp bench at all 81 crossings of the ranges on the extraction, outside CI (about 27 minutes on 8 cores for the three op-amps, `runs/opamp_crossings.md`):
 
     make crossings
 
