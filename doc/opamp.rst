@@ -111,7 +111,7 @@ crossings                  on the winner, 64 degrees and 35.2 MHz at each table'
                            1.98 V with low, typical and high passives
 =========================  ===============================================================================
 
-The noise of a candidate is that of its pair and its loads, white (4kT gamma/gm) and flicker (K/(W L f^AF)), the loads' referred through the pair. ``loopsizer.noise`` takes gamma, K and AF from the tables at each device's own length and current density. The passives' two gains carry the white density and the flicker coefficient to the modulator's input over the band. The op-amps together may add 0.7 of the noise power there, the share that the noise-share study (``studies/noise_share``) found to give the least area, and the first integrator's op-amp takes 90 % of it, the second 6 % and the summer 4 %. The passives step sets the gains and the allowances in its first round and keeps them for every later round, so that the op-amps' sizes move with their loads alone and the rounds settle.
+The noise of a candidate is that of its pair and its loads, white (4kT gamma/gm) and flicker (K/(W L f^AF)), the loads' referred through the pair. ``loopsizer.noise`` takes gamma, K and AF from the tables at each device's own length and current density. The passives' two gains carry the white density and the flicker coefficient to the modulator's input over the band. The op-amps together may add 0.7 of the noise power there, the share that the noise-share study (``studies/noise_share``) found to give the least area at revision 7223368 (``doc/passives.rst`` gives its later run), and the first integrator's op-amp takes 90 % of it, the second 6 % and the summer 4 %. The passives step sets the gains and the allowances in its first round and keeps them for every later round, so that the op-amps' sizes move with their loads alone and the rounds settle.
 
 Choosing the winner
 ~~~~~~~~~~~~~~~~~~~

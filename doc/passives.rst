@@ -61,7 +61,7 @@ For each R1 width the optimiser runs scipy's COBYLA from the three best feasible
 Iteration with the op-amp sizer
 -------------------------------
 
-The first round gives the op-amps 70 % of the noise power, the share that ``studies/noise_share`` found least in area, and assumes 40 fF of input capacitance. The sizer then sizes the three op-amps for the loads that result. Each integrator's output drives its capacitor into its virtual ground, so its load is that capacitor in series with the virtual ground's own capacitance, while the capacitor shunts the op-amp's input network. The sizer keeps each op-amp's noise at the input within its part of the share, 90 % of it for the first integrator, 6 % for the second and 4 % for the summer, through the transfers of the first round's network, which it keeps for every later round. Later rounds judge the passives with the sized op-amps' own figures.
+The first round gives the op-amps 70 % of the noise power, the share that ``studies/noise_share`` found least in area at revision 7223368. Run again at revision 2fd86b8, with the sense capacitors, the study found the 50 % and 85 % shares 3.3 % and 4.5 % smaller in total area than 70 % (26 422 and 26 093 against 27 313 um^2, the 85 % point with no noise margin left), differences of the size of the sizer's discrete picks; the share has not been changed (``loopsizer:study:noise_share``). The first round also assumes 40 fF of input capacitance. The sizer then sizes the three op-amps for the loads that result. Each integrator's output drives its capacitor into its virtual ground, so its load is that capacitor in series with the virtual ground's own capacitance, while the capacitor shunts the op-amp's input network. The sizer keeps each op-amp's noise at the input within its part of the share, 90 % of it for the first integrator, 6 % for the second and 4 % for the summer, through the transfers of the first round's network, which it keeps for every later round. Later rounds judge the passives with the sized op-amps' own figures.
 
 The sizer's pick is discrete, and a small change of the loads can flip it between two op-amps whose input capacitance moves R1 back and forth. Each round therefore judges the passives with the most demanding figures of every op-amp sized so far (the largest noise and input capacitance, the smallest sink and gain), which can only grow, so the passives hold with any of those op-amps and the rounds settle. The flow stops with a message that gives every round's largest move after 10 rounds without agreement, and nothing is written.
 

@@ -9,5 +9,6 @@ The first three studies ran on this machine (8 cores) from the default specifica
 | Monte Carlo, jitter, power-up, overload | `python3 studies/robustness/run.py` | 2 | 384 s (270 s alone at 48b5878) | 576 s of processor time |
 | behavioural proofs | `python3 studies/behavioural_proofs/run.py` | 1 | about 150 s | at 8e0e5bf |
 | folded cascode against the two-stage op-amp | `python3 studies/folded_cascode/run.py` | 2 | 23 s | four ngspice runs at tt, 40 s of processor time, at 21c5b2b with an earlier sizing; rerun at 92f4663 on the committed sizing |
+| op-amps' share of the noise power | `python3 studies/noise_share/run.py` | 2 processes of 2 sizer workers | 633 s | four shares, each iterated to agreement, at 2fd86b8 with nothing else running |
 
 `loopsizer design` runs `loopsizer.requirements.compute` and the datasheet's batch on every build, about 40 s together (`make netlist` at 40d96c0).
