@@ -411,3 +411,27 @@ def test_sense_capacitor_is_its_ratio_of_the_cmfb_gate():
     # drawn on the grid of a square side, within 1 %
     assert integrator.sense_cap(devices) == pytest.approx(sizer.SENSE_CAP_RATIO * gate * cm_pair.total_width,
                                                           rel=0.01)
+
+
+def test_undrawable_sense_plate_refuses_the_candidate_not_the_search(narrow, monkeypatch):
+    def refuse(farads, miller_side, kit):
+        raise sizer.kit_devices.DeviceError("farads", "no room")
+    monkeypatch.setattr(sizer, "sense_plate", refuse)
+    # every candidate is refused, so the search reports its goal, not the plate
+    with pytest.raises(sizer.SizerError) as caught:
+        sizer.Sizer("sky130", CORNERS, tables(), role(requirements())).size()
+    assert not caught.value.key.endswith(".capacitor")
+
+
+def test_a_refused_plate_leaves_the_other_candidates(narrow, monkeypatch):
+    drawn = sizer.sense_plate
+    calls = []
+
+    def first_refused(farads, miller_side, kit):
+        calls.append(miller_side)
+        if len(calls) == 1:
+            raise sizer.kit_devices.DeviceError("farads", "no room")
+        return drawn(farads, miller_side, kit)
+    monkeypatch.setattr(sizer, "sense_plate", first_refused)
+    best = sizer.Sizer("sky130", CORNERS, tables(), role(requirements())).size()
+    assert len(calls) > 1 and best.csense_f > 0

@@ -4,9 +4,9 @@
 # below, then the zero and sense resistor banks with the two Miller capacitors
 # and, right of them, the two sense capacitors above them on metal3 and metal4.
 # Every net meets its own metal3 spine in the channel at the right, where the
-# ports are labelled. A cell may add rows of
-# device pairs below the input pair, each given as the arguments of
-# lay::pair_cell, on nets that the channel already carries.
+# ports are labelled. A cell may add rows of device pairs below the input pair,
+# each given as the arguments of lay::pair_cell, on nets that the channel
+# already carries.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -37,6 +37,7 @@ proc two_stage_build {cell root ports extra} {
 
     # The sinks take two rows, the second mirrored, when one row would be the widest part.
     set sinks [list [lay::pair_cell nfet sink outp outn ibias ibias vss vss]]
+    # the capacitor block: Miller cell, 1.3 um, sense-capacitor cell, each cell 0.93 um past its plate
     set widest [+ $size(miller.w) $size(sense_cap.w) 5.02]
     foreach row [concat $pmos $nmos] {
         set widest [expr {max($widest, [lay::mos_row_width $row])}]

@@ -107,9 +107,10 @@ def hand(sizing_path, design_path):
     rsense = resistor_ohm(sizes["sense"], kit)
     rzero = resistor_ohm(sizes["zero"], kit)
     cc = capacitor_f(sizes["miller"], kit)
+    csense = capacitor_f(sizes["sense_cap"], kit)
     gload = 1 / load["rnext_ohm"] + 1 / rsense
     # each sense capacitor goes to the common-mode node, the difference's ground
-    cl = load["cint_f"] + load["cwire_f"] + load["cout_f"] + capacitor_f(sizes["sense_cap"], kit)
+    cl = load["cint_f"] + load["cwire_f"] + load["cout_f"] + csense
     c1 = load["c1_f"]
 
     a1 = gm1 / (gds1 + gds3)
@@ -130,7 +131,6 @@ def hand(sizing_path, design_path):
     # common-mode loop: near the crossover the sense node follows the outputs through the two
     # sense capacitors against the CMFB pair's gate, half of gm9 reaches the CMFB diode, and the
     # loads mirror it by their width over the diode's
-    csense = capacitor_f(sizes["sense_cap"], kit)
     divide = 2 * csense / (2 * csense + design["cmfb"]["pair_cgg_f"])
     gm9 = design["gm_id"]["cm_pair"] * branch["cm_tail"] / 2
     mirror = (sizes["load"]["w"] * sizes["load"]["m"]) / (sizes["cm_load"]["w"] * sizes["cm_load"]["m"])

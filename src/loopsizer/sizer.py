@@ -456,7 +456,11 @@ class Sizer:
         return devices
 
     def sense_cap(self, devices):
-        """The drawn capacitance of each sense capacitor, SENSE_CAP_RATIO times the CMFB pair's gate at tt."""
+        """Each sense capacitor, SENSE_CAP_RATIO times the CMFB pair's gate at tt, on a square plate's grid.
+
+        The drawn plate (sense_plate) may be longer than square beside a small Miller plate; it keeps
+        this capacitance to within a grid step of its width.
+        """
         cm_pair = devices["cm_pair"]
         key = ("sense_cap", cm_pair.length, cm_pair.total_width, round(cm_pair.density, 15))
         if key not in self.cache:
@@ -707,7 +711,7 @@ class Sizer:
         try:
             sizes = sizes_of(devices, cc, rz, self.role, self.kit.name, csense)
         except kit_devices.DeviceError as error:
-            raise SizerError(f"{self.role.key}.sense_cap", error.problem) from None
+            raise SizerError(f"{self.role.key}.capacitor", error.problem) from None
         if self.kit.name == "sky130":
             try:
                 return area_model.opamp_um2(sizes, "sky130", area_model.EXTRA_ROWS[
@@ -855,7 +859,14 @@ class Sizer:
                 if highest <= index:
                     cc, rz = self.compensate(points, goal)
                     csense = self.sense_cap(devices)
-                    area = self.area(devices, cc, rz, csense)
+                    try:
+                        area = self.area(devices, cc, rz, csense)
+                    except SizerError as error:
+                        # a Miller or sense plate outside the kit's sides, or a sense plate that
+                        # doesn't fit beside this Miller plate, refuses the candidate, not the search
+                        if error.key != f"{self.role.key}.capacitor":
+                            raise
+                        continue
                     passing.append(Candidate(devices, cc, rz, {"choice": choice}, area,
                                              area + self.induced_um2(points), csense))
 
